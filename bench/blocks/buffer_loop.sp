@@ -1,0 +1,64 @@
+* qc_buffer loop gain into 10 pF, Tian's method at the feedback node
+
+* ---------------------------------------------------------------------------
+* buffer_loop.sp: qc_buffer loop gain and phase margin
+* ---------------------------------------------------------------------------
+
+* ---- corner ---------------------------------------------------------------
+.include /work/main/build/models/tt.spice
+.temp 27
+.param vsupply = 3.3
+.param vinput  = 1.24
+
+.include /work/main/cells/qc_buffer.spice
+
+* ---- supply and bias --------------------------------------------------------
+vdd   vdd   0     {vsupply}
+vss   vss   0     0
+* bias source, PMOS mirror as in the bias cell
+iref  pref  vss   1u
+xpr   pref  pref  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpo   ib    pref  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- input and load -----------------------------------------------------------
+vref  refsrc vss  {vinput}
+rsrc  refsrc inp  200k
+cload out   vss   10p
+
+* ---- loop break -------------------------------------------------------------
+* The open-loop amplifier of the cell is used, with the probe between OUT and INN.
+xamp  vdd vss inp fb out ib qc_buffer_amp
+vprobe fb   out   dc 0 ac 1
+iprobe 0    fb    dc 0 ac 0
+
+.control
+save v(out) v(fb) i(vprobe)
+op
+print v(out) v(inp) v(out)-v(inp)
+
+* voltage injection
+ac dec 40 10 1g
+let tv = -v(out)/v(fb)
+
+* current injection
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 10 1g
+let ti = i(vprobe)/(1 - i(vprobe))
+
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0
+meas ac phase_at_ugf find tph at=ugf
+meas ac dc_gain_db find tdb at=10
+let pm = 180 + phase_at_ugf
+let ugf_mhz = ugf/1e6
+print pm ugf_mhz dc_gain_db
+meas ac f180 when tph=-180
+meas ac gm_at_f180 find tdb at=f180
+echo "pm_deg = $&pm"
+echo "ugf_hz = $&ugf"
+echo "loop_gain_dc_db = $&dc_gain_db"
+.endc
+.end

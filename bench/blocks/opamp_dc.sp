@@ -1,0 +1,84 @@
+qc_opamp operating point at a forced input common mode
+* ---------------------------------------------------------------------------
+* opamp_dc.sp: qc_opamp bias, gain and tail margin
+* ---------------------------------------------------------------------------
+.include /work/main/build/models/tt.spice
+.include /work/main/cells/qc_opamp.spice
+.temp 27
+.param vsupply=3.3
+.param vcm=VCMX
+
+* ---------------------------------------------------------------------------
+* supply and bias feed
+* ---------------------------------------------------------------------------
+vdd     VDD   0     {vsupply}
+vamp    VDD   VDDA  0
+iref    PREF  0     1u
+xpref   PREF  PREF  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpbias  IBX   PREF  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vib     IBX   IB    0
+
+* ---------------------------------------------------------------------------
+* amplifier with a core-like return path
+* ---------------------------------------------------------------------------
+* The return path copies the core at DC (0.5 V/V from PG to the input
+* difference) and holds OUT at VDD - 1.4 V, so the input difference at the
+* settled point is the systematic offset.
+xamp    VDDA  0  INP  INM  OUT  IB  qc_opamp
+vinm    INM   0     {vcm}
+eret    INP   INM   OUT  PGSET  -0.5
+vpgset  VDD   PGSET 1.4
+cpg     OUT   0     4.5p
+
+.control
+save all @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[gm]
++ @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
++ @m.xamp.xpmir.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xamp.xpmir.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xamp.xnsink1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xamp.xnsink1.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xamp.xnbias.msky130_fd_pr__nfet_g5v0d10v5[id]
+op
+let vos_uv = 1e6*(v(INP) - v(INM))
+let tail = v(xamp.TAIL)
+let tail_vdsat = @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let tail_margin = tail - tail_vdsat
+let itail_ratio = 4*@m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[id]/@m.xamp.xnbias.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ipair_ua = 1e6*(@m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[id])
+let pair_vds = v(xamp.N1) - tail
+let pair_vdsat = @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let gmid_tail = @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gmid_pair = @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gmid_mirror = @m.xamp.xpmir.msky130_fd_pr__pfet_g5v0d10v5[gm]/@m.xamp.xpmir.msky130_fd_pr__pfet_g5v0d10v5[id]
+let gmid_second = @m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[gm]/@m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let gmid_sink = @m.xamp.xnsink1.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xamp.xnsink1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gm2_us = 8e6*@m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let iamp_ua = 1e6*(i(vamp) + i(vib))
+let vdd_minus_out = v(VDD) - v(OUT)
+echo "vdd_minus_out = $&vdd_minus_out"
+echo "vos_uv = $&vos_uv"
+echo "tail = $&tail"
+echo "tail_vdsat = $&tail_vdsat"
+echo "tail_margin = $&tail_margin"
+echo "itail_ratio = $&itail_ratio"
+echo "ipair_ua = $&ipair_ua"
+echo "pair_vds = $&pair_vds"
+echo "pair_vdsat = $&pair_vdsat"
+echo "gmid_tail = $&gmid_tail"
+echo "gmid_pair = $&gmid_pair"
+echo "gmid_mirror = $&gmid_mirror"
+echo "gmid_second = $&gmid_second"
+echo "gmid_sink = $&gmid_sink"
+echo "gm2_us = $&gm2_us"
+echo "iamp_ua = $&iamp_ua"
+
+* gain from a second point 0.2 V lower on OUT
+let vdiff1 = v(INP) - v(INM)
+let out1 = v(OUT)
+alter vpgset dc = 1.6
+op
+let adc = (op1.out1 - v(OUT))/(op1.vdiff1 - (v(INP) - v(INM)))
+let adc_db = db(adc)
+echo "adc_db = $&adc_db"
+.endc
+.end

@@ -1,0 +1,137 @@
+* ---------------------------------------------------------------------------
+* qc_array.spice: stacked PNP core, R0, R1 and trim ladder
+* ---------------------------------------------------------------------------
+* Unit PNP is sky130_fd_pr__pnp_05v5_W3p40L3p40, one instance a unit.
+* Precision resistors are res_high_po 1.41 um wide. The R unit (l=45.4,
+* 10.75 kOhm) builds R0 and R1; the step unit (l=12.69, 3.2 kOhm) builds
+* the trim segments, 8 mV each at 2.5 uA.
+
+.subckt qc_array VSS A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB
+
+* ---------------------------------------------------------------------------
+* Stack A, 2 units a level at 1.25 uA a unit
+* ---------------------------------------------------------------------------
+* 1.25 uA a unit keeps the high-injection and VAR error of 2dVBE near 1.2 %
+xqa0_1 VSS VSS A0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqa0_2 VSS VSS A0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqa1_1 VSS A0  A1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqa1_2 VSS A0  A1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ---------------------------------------------------------------------------
+* Stack B, 16 units a level, 1:8 density against stack A
+* ---------------------------------------------------------------------------
+xqb0_1 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_2 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_3 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_4 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_5 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_6 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_7 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_8 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_9 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_10 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_11 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_12 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_13 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_14 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_15 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb0_16 VSS VSS B0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+xqb1_1 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_2 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_3 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_4 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_5 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_6 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_7 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_8 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_9 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_10 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_11 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_12 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_13 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_14 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_15 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1_16 VSS B0  B1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ---------------------------------------------------------------------------
+* Output PNP, same density as stack A
+* ---------------------------------------------------------------------------
+xqo_1 VSS VSS S0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqo_2 VSS VSS S0 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ---------------------------------------------------------------------------
+* Base-current replicas
+* ---------------------------------------------------------------------------
+* QRA runs at the density of stack A and QO, QRB at that of stack B (I/8
+* into 2 units). Their bases feed the sinks in qc_mirrors.
+xqra_1 VSS BA RA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqra_2 VSS BA RA sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_1 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_2 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ---------------------------------------------------------------------------
+* R0, 4 R units, 43 kOhm
+* ---------------------------------------------------------------------------
+* R0 = 2dVBE / I = 107.5 mV / 2.5 uA
+xr0_1 VB   r0_1 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr0_2 r0_1 r0_2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr0_3 r0_2 r0_3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr0_4 r0_3 B1   VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+
+* ---------------------------------------------------------------------------
+* R1, 18 R units and one trim-target unit
+* ---------------------------------------------------------------------------
+xr1_1 REF r1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_2 r1_1 r1_2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_3 r1_2 r1_3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_4 r1_3 r1_4 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_5 r1_4 r1_5 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_6 r1_5 r1_6 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_7 r1_6 r1_7 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_8 r1_7 r1_8 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_9 r1_8 r1_9 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_10 r1_9 r1_10 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_11 r1_10 r1_11 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_12 r1_11 r1_12 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_13 r1_12 r1_13 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_14 r1_13 r1_14 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_15 r1_14 r1_15 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_16 r1_15 r1_16 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_17 r1_16 r1_17 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+xr1_18 r1_17 r1_18 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
+* sets code 1000 on the trim target at tt, 27 C
+xr1_adj r1_18 S4 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+
+* ---------------------------------------------------------------------------
+* Trim segments, step units of 3.2 kOhm
+* ---------------------------------------------------------------------------
+* S4 to S3 is 8 steps (TRIM3), S3 to S2 4 (TRIM2), S2 to S1 2 (TRIM1) and
+* S1 to S0 1 (TRIM0).
+xs3_1 S4 s3_1 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs3_2 s3_1 s3_2 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs3_3 s3_2 s3_3 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs3_4 s3_3 s3_4 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs3_5 s3_4 s3_5 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs3_6 s3_5 s3_6 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs3_7 s3_6 s3_7 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs3_8 s3_7 S3 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs2_1 S3 s2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs2_2 s2_1 s2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs2_3 s2_2 s2_3 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs2_4 s2_3 S2 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs1_1 S2 s1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs1_2 s1_1 S1 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+xs0_1 S1 S0 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+
+* ---------------------------------------------------------------------------
+* Wire load estimate
+* ---------------------------------------------------------------------------
+* Estimated routing across a 120 x 70 um core, not extracted
+cw_a1  A1  VSS 40f
+cw_vb  VB  VSS 40f
+cw_b1  B1  VSS 30f
+cw_ref REF VSS 30f
+cw_s0  S0  VSS 30f
+
+.ends qc_array

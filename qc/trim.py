@@ -1,0 +1,34 @@
+# ---------------------------------------------------------------------------
+# trim.py: trim code search at 27 C
+# ---------------------------------------------------------------------------
+"""Picks the trim code whose VREF lies nearest the trim target."""
+
+import math
+
+CODES = 16
+
+# VREF of least box TC at tt, 3.3 V, found by `make target` (scripts/find_target.py)
+TARGET_V = 1.2300
+
+
+def nearest_code(vref_by_code, target=TARGET_V):
+    """The code (index into vref_by_code) whose VREF is nearest the target.
+
+    A tie goes to the lower code. Every code must have a finite VREF.
+    """
+    values = list(vref_by_code)
+    if len(values) != CODES:
+        raise ValueError(f"trim: {len(values)} VREF values, expected one for each of {CODES} codes")
+    for code, value in enumerate(values):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"trim: VREF at code {code:04b} is {value!r}")
+    if not math.isfinite(target):
+        raise ValueError(f"trim: target {target!r} is not finite")
+    return min(range(CODES), key=lambda code: (abs(values[code] - target), code))
+
+
+def code_bits(code):
+    """TRIM0 to TRIM3 of a code, TRIM3 the most significant."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim: code {code} is outside 0 to {CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(4)]
