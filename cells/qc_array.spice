@@ -80,7 +80,7 @@ xr0_3 r0_2 r0_3 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr0_4 r0_3 B1   VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 
 * ---------------------------------------------------------------------------
-* R1, 18 R units and one trim-target unit
+* R1, 17 R units and one trim-target unit
 * ---------------------------------------------------------------------------
 xr1_1 REF r1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_2 r1_1 r1_2 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
@@ -99,9 +99,8 @@ xr1_14 r1_13 r1_14 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_15 r1_14 r1_15 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_16 r1_15 r1_16 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_17 r1_16 r1_17 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
-xr1_18 r1_17 r1_18 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
-* sets code 1000 on the trim target at tt, 27 C
-xr1_adj r1_18 S4 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+* Sets code 1000 on the trim target, 1.2312 V at tt, 27 C, 3.3 V
+xr1_adj r1_17 S4 VSS sky130_fd_pr__res_high_po w=1.41 l=29.88
 
 * ---------------------------------------------------------------------------
 * Trim segments, step units of 3.2 kOhm

@@ -1,82 +1,89 @@
 * ---------------------------------------------------------------------------
-* qc_buffer.spice: two-stage unity-gain buffer for VREF
+* qc_buffer.spice: unity-gain VREF buffer, two-stage Miller
 * ---------------------------------------------------------------------------
 
+* The amplifier is its own subcircuit with INN brought out, so the loop-gain
+* testbench can open the feedback on these same devices.
 .subckt qc_buffer_amp VDD VSS INP INN OUT IB
 
-* ---- bias mirror ----------------------------------------------------------
-xmb    IB    IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS unit, gm/ID 12 at 1 uA
+* ---- bias mirror -------------------------------------------------------------
+xmb    IB     IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ unit, gm/ID 12 at 1 uA, VDSAT 0.13 V
+
 * tail, 4 units
-xmt1   tail  IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit, gm/ID 12, low VDSAT for tail headroom
-xmt2   tail  IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt3   tail  IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt4   tail  IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* second-stage sink, 20 units
-xms1   OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
-xms2   OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms3   OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms4   OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms5   OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms6   OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms7   OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms8   OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms9   OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms10  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms11  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms12  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms13  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms14  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms15  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms16  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms17  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms18  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms19  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms20  OUT   IB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt1   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm/ID 12, saturated at INP 1.18 V in every corner
+xmt2   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmt3   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmt4   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* ---- input pair -----------------------------------------------------------
-xm1    diode INN   tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ gm/ID PAIRGM, offset share PAIROFF mV sigma
-xm2    x     INP   tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* output sink, 20 units
+xms1   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm/ID 12, 20 uA sets gm of the output stage
+xms2   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms3   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms4   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms5   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms6   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms7   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms8   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms9   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms10  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms11  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms12  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms13  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms14  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms15  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms16  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms17  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms18  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms19  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xms20  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* ---- mirror load, 2 units a side -------------------------------------------
-xml1   diode diode VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS unit, gm/ID LOADGM, offset share LOADOFF mV sigma
-xml2   diode diode VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmr1   x     diode VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmr2   x     diode VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- input pair --------------------------------------------------------------
+xm1    diode  INN    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=32  l=4  nf=2 ad=9.28  as=9.28  pd=64.58  ps=64.58  $ gm/ID 18, 1.0 mV sigma of the 1.4 mV total
+xm2    x      INP    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=32  l=4  nf=2 ad=9.28  as=9.28  pd=64.58  ps=64.58
 
-* ---- second stage, 20 units ----------------------------------------------
-* Same unit and current density as the load, so its VSG equals the diode VSG and the stage adds no systematic offset
-xmo1   OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID OUTGM at 1 uA a unit
-xmo2   OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo3   OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo4   OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo5   OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo6   OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo7   OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo8   OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo9   OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo10  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo11  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo12  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo13  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo14  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo15  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo16  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo17  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo18  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo19  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo20  OUT   x     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- mirror load -------------------------------------------------------------
+* 2 units a side
+xml1   diode  diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58  $ gm/ID 9.4, 0.9 mV sigma referred to the input
+xml2   diode  diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmr1   x      diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmr2   x      diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 
-* ---- compensation ---------------------------------------------------------
-xrz x zero VSS sky130_fd_pr__res_high_po w=1.41 l=65  $ RZVAL, LHP zero near the output pole
-xcc zero OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ CCVAL
+* ---- output stage ------------------------------------------------------------
+* Same unit and current density as the load, so its VSG equals the diode
+* VSG and the stage adds no systematic offset.
+xmo1   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58  $ gm/ID 9.3, gm 190 uS puts the output pole above 2 MHz
+xmo2   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo3   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo4   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo5   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo6   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo7   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo8   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo9   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo10  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo11  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo12  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo13  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo14  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo15  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo16  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo17  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo18  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo19  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmo20  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 
-* ---- wire load estimate ---------------------------------------------------
-cw1 tail  VSS 30f
-cw2 diode VSS 30f
-cw3 x     VSS 50f
-cw4 IB    VSS 50f
+* ---- compensation ------------------------------------------------------------
+xrz    x      zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=65  $ 15 kOhm, LHP zero near the output pole
+xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, UGF 1 MHz with the pair gm of 35 uS
+
+* ---- wire load estimate ------------------------------------------------------
+cw1    tail   VSS   30f
+cw2    diode  VSS   30f
+cw3    x      VSS   50f
+cw4    IB     VSS   50f
 .ends qc_buffer_amp
 
+* ---- unity-gain buffer -------------------------------------------------------
 .subckt qc_buffer VDD VSS INP OUT IB
-xamp VDD VSS INP OUT OUT IB qc_buffer_amp
+xamp   VDD VSS INP OUT OUT IB qc_buffer_amp
 .ends qc_buffer

@@ -29,7 +29,7 @@ xmc_ref REF PC ns_ref VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 
 xms_ra ns_ra PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ I, gm/ID 5
 xms_rb ns_rb PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=18 ad=0.58 as=0.58 pd=4.6 ps=4.6      $ I/8
 xmc_ra RA PC ns_ra VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6     $ gm/ID 14
-xmc_rb RB PC ns_rb VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6        $ gm/ID 14
+xmc_rb RB PC ns_rb VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6        $ density of the stack cascodes
 
 * ---------------------------------------------------------------------------
 * Cascode bias
@@ -45,30 +45,48 @@ xmb_pd  PC   PC   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=18 ad=0.58 as=0.58 
 * Stack A base-current return
 * ---------------------------------------------------------------------------
 * The QRA base current is returned 1:1 at A1, S0 and RA, each below any
-* resistor. Long channels keep the copies within 1 % across the VDS spread.
-xna_d  BA  BA  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ replica base current
-xna_m  npa BA  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpa_d  npa npa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpa_a1 A1  npa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpa_s0 S0  npa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpa_ra RA  npa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* resistor. Every mirror device is cascoded so that all of them see the same
+* VDS at any supply. The NMOS cascode takes its gate from the replica emitter
+* RA, one VEB above BA, which puts the copy's drain near the diode's VGS.
+xna_d  BA   BA   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ weak inversion, long L for matching
+xna_m  nna  BA   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xna_c  npa  RA   nna  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6    $ cascode, VGS near one VEB
+xpa_d  spa_d npa VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpa_dc npa  PC   spa_d VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6   $ w=2 l=2 bin has 100 % impact-ionisation current at 3.5 V
+xpa_a1 spa_1 npa VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpa_ac A1   PC   spa_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpa_s0 spa_2 npa VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpa_sc S0   PC   spa_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpa_ra spa_3 npa VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpa_rc RA   PC   spa_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * ---------------------------------------------------------------------------
 * Stack B base-current return
 * ---------------------------------------------------------------------------
 * QRB runs at I/8, so B1 takes 8 copies of its base current and RB one.
-xnb_d  BB  BB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ replica base current
-xnb_m  npb BB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_d  npb npb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_b1_1 B1 npb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_b1_2 B1 npb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_b1_3 B1 npb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_b1_4 B1 npb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_b1_5 B1 npb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_b1_6 B1 npb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_b1_7 B1 npb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_b1_8 B1 npb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_rb RB  npb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xnb_d  BB   BB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ weak inversion, long L for matching
+xnb_m  nnb  BB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xnb_c  npb  RB   nnb  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6    $ cascode, VGS near one VEB
+xpb_d  spb_d npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_dc npb  PC   spb_d VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb_b1  spb_1 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_c1  B1   PC   spb_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb_b2  spb_2 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_c2  B1   PC   spb_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb_b3  spb_3 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_c3  B1   PC   spb_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb_b4  spb_4 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_c4  B1   PC   spb_4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb_b5  spb_5 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_c5  B1   PC   spb_5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb_b6  spb_6 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_c6  B1   PC   spb_6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb_b7  spb_7 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_c7  B1   PC   spb_7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb_b8  spb_8 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_c8  B1   PC   spb_8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb_rb spb_9 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_rc RB   PC   spb_9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * ---------------------------------------------------------------------------
 * Wire load estimate

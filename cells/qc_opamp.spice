@@ -4,24 +4,27 @@
 .subckt qc_opamp VDD VSS INP INM OUT IB
 
 * bias reference
-xnbias  IB    IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ unit sink, gm/ID 14 at 1 uA
+xnbias  IB    IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 14 at 1 uA, unit for every sink
 
 * tail sink, four units
-xntail1 TAIL  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Low density keeps VDSAT near 0.12 V at 125 C, because the tail sits at 0.22 V
+* with a 1.0 V input common mode in the hot corners.
+xntail1 TAIL  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 4 uA tail
 xntail2 TAIL  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xntail3 TAIL  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xntail4 TAIL  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input pair
-xninp   N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ gm/ID 14, 400 um2 for 0.58 mV pair sigma
-xninm   NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ gm/ID 14, 400 um2 for 0.58 mV pair sigma
+xninp   N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ gm/ID 19, 400 um2 for 0.58 mV pair sigma
+xninm   NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ gm/ID 19, 400 um2 for 0.58 mV pair sigma
 
 * mirror load
-xpmir   NM    NM   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 6, adds 0.7 mV input sigma
-xpload  N1    NM   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 6, adds 0.7 mV input sigma
+xpmir   NM    NM   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 5.6, adds 0.5 mV input sigma
+xpload  N1    NM   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 5.6, adds 0.5 mV input sigma
 
 * second stage, eight load units
-xpout1  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Same unit and density as the mirror, so N1 balances with no systematic offset.
+xpout1  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 5.6, gm2 92 uS in total
 xpout2  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpout3  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpout4  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -31,7 +34,7 @@ xpout7  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.
 xpout8  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * second stage sink, sixteen units
-xnsink1  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnsink1  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 16 uA sets gm2
 xnsink2  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsink3  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsink4  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -50,7 +53,7 @@ xnsink16 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.
 
 * miller compensation
 xrzero  N1    NZ   VSS       sky130_fd_pr__res_high_po w=1.41 l=100  $ 23 kOhm, twice 1/gm2, zero near the output pole
-xccomp  NZ    OUT            sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ 6 pF, crossover near 0.7 MHz
+xccomp  NZ    OUT            sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ 6 pF, loop crossover 0.4 to 0.7 MHz
 
 * wire load estimate
 cwtail  TAIL  VSS  20f

@@ -33,8 +33,6 @@ iprobe 0    fb    dc 0 ac 0
 
 .control
 save v(out) v(fb) i(vprobe)
-op
-print v(out) v(inp) v(out)-v(inp)
 
 * voltage injection
 ac dec 40 10 1g
@@ -46,6 +44,7 @@ alter iprobe acmag = 1
 ac dec 40 10 1g
 let ti = i(vprobe)/(1 - i(vprobe))
 
+* combine the two runs
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
@@ -53,12 +52,14 @@ meas ac ugf when tdb=0
 meas ac phase_at_ugf find tph at=ugf
 meas ac dc_gain_db find tdb at=10
 let pm = 180 + phase_at_ugf
-let ugf_mhz = ugf/1e6
-print pm ugf_mhz dc_gain_db
-meas ac f180 when tph=-180
-meas ac gm_at_f180 find tdb at=f180
 echo "pm_deg = $&pm"
 echo "ugf_hz = $&ugf"
 echo "loop_gain_dc_db = $&dc_gain_db"
+meas ac peak_above_ugf max tdb from=ugf to=1g
+echo "peak_above_ugf_db = $&peak_above_ugf"
+meas ac f180 when tph=-180
+meas ac gain_at_f180 find tdb at=f180
+let gain_margin = -gain_at_f180
+echo "gain_margin_db = $&gain_margin"
 .endc
 .end

@@ -2,11 +2,11 @@ qc_opamp operating point at a forced input common mode
 * ---------------------------------------------------------------------------
 * opamp_dc.sp: qc_opamp bias, gain and tail margin
 * ---------------------------------------------------------------------------
-.include /work/main/build/models/tt.spice
+.include /work/main/build/models/ss.spice
 .include /work/main/cells/qc_opamp.spice
-.temp 27
-.param vsupply=3.3
-.param vcm=VCMX
+.temp 125
+.param vsupply=3.0
+.param vcm=1.0
 
 * ---------------------------------------------------------------------------
 * supply and bias feed
@@ -26,17 +26,21 @@ vib     IBX   IB    0
 * settled point is the systematic offset.
 xamp    VDDA  0  INP  INM  OUT  IB  qc_opamp
 vinm    INM   0     {vcm}
-eret    INP   INM   OUT  PGSET  -0.5
+eret    INP   NRET  OUT  PGSET  -0.5
+vdiff   NRET  INM   dc 0 ac 1
 vpgset  VDD   PGSET 1.4
 cpg     OUT   0     4.5p
 
 .control
-save all @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(VDD) v(INP) v(INM) v(OUT) v(xamp.TAIL) v(xamp.N1) i(vamp) i(vib)
++ @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[gm]
 + @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 + @m.xamp.xpmir.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xamp.xpmir.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xamp.xnsink1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xamp.xnsink1.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+* operating point
 + @m.xamp.xnbias.msky130_fd_pr__nfet_g5v0d10v5[id]
 op
 let vos_uv = 1e6*(v(INP) - v(INM))
@@ -72,13 +76,24 @@ echo "gmid_sink = $&gmid_sink"
 echo "gm2_us = $&gm2_us"
 echo "iamp_ua = $&iamp_ua"
 
-* gain from a second point 0.2 V lower on OUT
-let vdiff1 = v(INP) - v(INM)
-let out1 = v(OUT)
-alter vpgset dc = 1.6
-op
-let adc = (op1.out1 - v(OUT))/(op1.vdiff1 - (v(INP) - v(INM)))
-let adc_db = db(adc)
+* open-loop gain from a small-signal run, since two operating points
+* a few microvolts apart sit inside the solver tolerance
+ac lin 1 1 1
+let adc_db = db(v(OUT)/(v(INP) - v(INM)))
 echo "adc_db = $&adc_db"
+
+* output swing, input error with OUT at VDD - 2.2 V and VDD - 0.3 V
+alter vpgset dc = 2.2
+op
+let vos_swing_low_uv = 1e6*(v(INP) - v(INM))
+let out_low = v(OUT)
+echo "out_low = $&out_low"
+echo "vos_swing_low_uv = $&vos_swing_low_uv"
+alter vpgset dc = 0.3
+op
+let vos_swing_high_uv = 1e6*(v(INP) - v(INM))
+let out_high = v(OUT)
+echo "out_high = $&out_high"
+echo "vos_swing_high_uv = $&vos_swing_high_uv"
 .endc
 .end

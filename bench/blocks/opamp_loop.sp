@@ -88,6 +88,7 @@ xqb0p   0  0   B0  sky130_fd_pr__pnp_05v5_W3p40L3p40
 * analysis
 * ---------------------------------------------------------------------------
 .control
+* operating point
 save v(VDD) v(OUT) v(PGX) v(VB) v(A1) v(xamp.TAIL) i(vinj) i(vamp) i(vib)
 op
 let vos_mv = 1000*(v(VB) - v(A1))
@@ -100,6 +101,7 @@ echo "vin_diff_mv = $&vos_mv"
 echo "tail = $&v(xamp.TAIL)"
 echo "iamp_ua = $&iamp_ua"
 
+* voltage run, then current run
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
 ac dec 40 1 1e9
@@ -107,6 +109,9 @@ alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 1 1e9
 
+* Tian combination. Tv is the voltage return ratio from the first run and Ti
+* the driver-side over load-side current from the second, which keeps the
+* loading of OUT by the 4.5 pF bus in the result.
 let tv = -ac1.v(OUT)/ac1.v(PGX)
 let ti = (1 + i(vinj))/(-i(vinj))
 let t = (tv*ti - 1)/(tv + ti + 2)

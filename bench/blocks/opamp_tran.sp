@@ -84,6 +84,7 @@ xqb0p   0  0   B0  sky130_fd_pr__pnp_05v5_W3p40L3p40
 * analysis
 * ---------------------------------------------------------------------------
 .control
+* ramp and settle
 save v(VDD) v(PG) v(VB) v(A1) i(vamp) i(vib)
 tran 50n 200u 0 200n uic
 let vin_err = abs(v(VB) - v(A1))

@@ -1,0 +1,24 @@
+* ratio.sp: R0 current against R1 current over temperature
+.include cells/quellcurve.spice
+
+* supply and pins
+vsup  sup   0 {vdd}
+rsup  sup   VDD 2
+vtlo  tlo   0 0
+rt0   tlo   T0 1k
+rt1   tlo   T1 1k
+rt2   tlo   T2 1k
+rt3   VDD   T3 1k
+
+xdut  VDD 0 T0 T1 T2 T3 VREF quellcurve
+cload VREF 0 10p
+
+* Body currents of the first unit of R0 and of R1, the ends nearest the sources
+.control
+save @r.xdut.xarray.xr0_1.rbody[i] @r.xdut.xarray.xr1_1.rbody[i]
+dc temp -40 125 5
+let share = @r.xdut.xarray.xr0_1.rbody[i] / @r.xdut.xarray.xr1_1.rbody[i]
+let ratio_error_pct = vecmax(abs(share - 1)) * 100
+print ratio_error_pct
+.endc
+.end

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# trim_search.py: trim at 27 C, then box TC over temperature
+# ---------------------------------------------------------------------------
+"""Steps the 16 codes at 27 C, keeps the code nearest the trim target and
+sweeps -40 to 125 C in 5 C steps, all in one ngspice run so that a mismatch
+sample keeps its draw. Prints tc_ppm, code and vref_trimmed.
+
+Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_VDD set. Exits non-zero when a simulation fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from qc.measure import MeasureError, box_tc_ppm, read_wrdata  # noqa: E402
+from qc.trim import CODES, code_bits, nearest_code  # noqa: E402
+
+TRIM_TEMP = 27
+SWEEP = (-40, 125, 5)
+MARKER = "@@trim_search@@"
+VREF_RANGE = (0.9, 1.6)
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+                     r"no such (vector|command)|not a valid|unable to open", re.I)
+VALUE = re.compile(r"^\s*v\(vref\)\s*=\s*(\S+)", re.I)
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or printed what can't be read."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"trim_search: {name} is not set (the script runs as a signoff command bench)")
+    return value
+
+
+def deck(header, netlist, vdd):
+    return f"""* trim search of quellcurve
+.include {header}
+.include {netlist}
+.include {ROOT / 'cells/quellcurve.spice'}
+vsup  sup VDD dc {vdd}
+rsup  sup VDD 2
+vt0   t0  0 dc 0
+vt1   t1  0 dc 0
+vt2   t2  0 dc 0
+vt3   t3  0 dc {vdd}
+rt0   t0  T0 1k
+rt1   t1  T1 1k
+rt2   t2  T2 1k
+rt3   t3  T3 1k
+xdut  VDD 0 T0 T1 T2 T3 VREF quellcurve
+cload VREF 0 10p
+.end
+""".replace("vsup  sup VDD", "vsup  sup 0")
+
+
+class Session:
+    """One interactive ngspice run fed through a pipe."""
+
+    def __init__(self, deck_path, log_path):
+        self.log = open(log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck_path)], cwd=deck_path.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def command(self, text):
+        self.process.stdin.write(f"{text}\necho {MARKER}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == MARKER:
+                break
+            lines.append(line)
+        else:
+            raise SimulationError(f"trim_search: ngspice ended during {text.splitlines()[0]!r}")
+        failed = [line.strip() for line in lines if FAILURE.search(line)]
+        if failed:
+            raise SimulationError(f"trim_search: ngspice failed on {text.splitlines()[0]!r}: {failed[0]}")
+        return lines
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+def vref_at_op(session):
+    lines = session.command("op\nprint v(VREF)")
+    values = [float(match[1]) for match in map(VALUE.match, lines) if match]
+    if len(values) != 1:
+        raise SimulationError("trim_search: no VREF printed after the operating point")
+    if not VREF_RANGE[0] < values[0] < VREF_RANGE[1]:
+        raise SimulationError(f"trim_search: VREF is {values[0]} V at the operating point, so the core did not start")
+    return values[0]
+
+
+def set_code(session, code, vdd):
+    session.command("\n".join(f"alter vt{bit} dc = {vdd * level}" for bit, level in enumerate(code_bits(code))))
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    deck_path = folder / "trim.sp"
+    deck_path.write_text(deck(header, netlist, vdd))
+
+    session = Session(deck_path, folder / "trim.log")
+    try:
+        session.command(f"option temp={TRIM_TEMP}")
+        vrefs = []
+        for code in range(CODES):
+            set_code(session, code, vdd)
+            vrefs.append(vref_at_op(session))
+        chosen = nearest_code(vrefs)
+        set_code(session, chosen, vdd)
+        start, stop, step = SWEEP
+        session.command(f"dc temp {start} {stop} {step}\nwrdata {folder / 'sweep.data'} v(VREF)")
+    finally:
+        session.close()
+
+    temperatures, (vref,) = read_wrdata(folder / "sweep.data", 1)
+    expected = (stop - start) // step + 1
+    if len(temperatures) != expected:
+        raise SimulationError(f"trim_search: the sweep has {len(temperatures)} points, expected {expected}")
+    for code, value in enumerate(vrefs):
+        print(f"vref_code_{code:04b} = {value:.6f}")
+    print(f"code = {chosen}")
+    print(f"vref_trimmed = {vrefs[chosen]:.6f}")
+    print(f"vref_peak_to_peak_mv = {(vref.max() - vref.min()) * 1e3:.4f}")
+    print(f"tc_ppm = {box_tc_ppm(temperatures, vref):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, ValueError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
