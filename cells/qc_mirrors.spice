@@ -8,18 +8,21 @@
 * Matched sources, I = 2.5 uA each
 * ---------------------------------------------------------------------------
 * w=16 l=18 puts each source at gm/ID 5 with 290 um2 of gate, for 0.35 %
-* current sigma. Cascodes w=16 l=2 sit near gm/ID 14 so their VSG stays low.
+* current sigma. Cascodes are w=16 l=1, near gm/ID 17, so their VSG stays low.
+* Note that the l=2 bin of the kit's pfet_g5v0d10v5 must be avoided here: at
+* ss, -40 C its impact-ionisation current is 4 % of the drain current at a VSD
+* of 2 V, against 1e-9 for l=1.
 xms_a0  ns_a0  PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
 xms_a1  ns_a1  PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
 xms_b0  ns_b0  PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
 xms_vb  ns_vb  PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
 xms_ref ns_ref PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
 
-xmc_a0  A0  PC ns_a0  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 14, low VSG
-xmc_a1  A1  PC ns_a1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 14, low VSG
-xmc_b0  B0  PC ns_b0  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 14, low VSG
-xmc_vb  VB  PC ns_vb  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 14, low VSG
-xmc_ref REF PC ns_ref VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 14, low VSG
+xmc_a0  A0  PC ns_a0  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
+xmc_a1  A1  PC ns_a1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
+xmc_b0  B0  PC ns_b0  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
+xmc_vb  VB  PC ns_vb  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
+xmc_ref REF PC ns_ref VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
 
 * ---------------------------------------------------------------------------
 * Replica sources
@@ -28,7 +31,7 @@ xmc_ref REF PC ns_ref VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 
 * match the stacks closely. RB carries I/8 from one eighth of the width.
 xms_ra ns_ra PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ I, gm/ID 5
 xms_rb ns_rb PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=18 ad=0.58 as=0.58 pd=4.6 ps=4.6      $ I/8
-xmc_ra RA PC ns_ra VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6     $ gm/ID 14
+xmc_ra RA PC ns_ra VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
 xmc_rb RB PC ns_rb VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6        $ density of the stack cascodes
 
 * ---------------------------------------------------------------------------

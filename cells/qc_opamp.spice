@@ -22,6 +22,18 @@ xninm   NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=5 ad=23.2 as=23
 xpmir   NM    NM   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 5.6, adds 0.5 mV input sigma
 xpload  N1    NM   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 5.6, adds 0.5 mV input sigma
 
+* keep-alive pull-ups
+* Equal currents into both sides of the mirror cost no offset. With the pair
+* cut off (both inputs near VSS after a supply dip or a PG held at 0 V), they
+* pull N1 up in a few microseconds, so the output PMOS turns off and the sink
+* and the start-up can pull PG down. Without them N1 recovers through the
+* Miller capacitor on pair leakage alone, which took about 1 ms at ff, 125 C.
+xnka    NKA   IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1 uA, IB unit
+xpka1   NKA   NKA  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpka2   NKA   NKA  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpkan1  N1    NKA  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 uA, 40 um2 for 1 % match
+xpkanm  NM    NKA  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 uA, 40 um2 for 1 % match
+
 * second stage, eight load units
 * Same unit and density as the mirror, so N1 balances with no systematic offset.
 xpout1  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 5.6, gm2 92 uS in total
@@ -33,8 +45,8 @@ xpout6  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.
 xpout7  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpout8  OUT   N1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* second stage sink, sixteen units
-xnsink1  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 16 uA sets gm2
+* second stage sink, twelve units, matching the mirror density of 1.5 uA a unit
+xnsink1  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 12 uA sets gm2
 xnsink2  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsink3  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsink4  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -46,10 +58,6 @@ xnsink9  OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.
 xnsink10 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsink11 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsink12 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnsink13 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnsink14 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnsink15 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnsink16 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * miller compensation
 xrzero  N1    NZ   VSS       sky130_fd_pr__res_high_po w=1.41 l=100  $ 23 kOhm, twice 1/gm2, zero near the output pole

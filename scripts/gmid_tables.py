@@ -24,7 +24,7 @@ from qc.gmid import COLUMNS, write_table  # noqa: E402
 from qc.measure import read_wrdata  # noqa: E402
 
 DEVICES = {"nfet": ("sky130_fd_pr__nfet_g5v0d10v5", 1), "pfet": ("sky130_fd_pr__pfet_g5v0d10v5", -1)}
-LENGTHS = (0.5, 2, 4, 8, 18, 20)
+LENGTHS = (0.5, 1, 2, 4, 5, 6, 8, 10, 18, 20)
 TEMPERATURES = (-40, 27, 125)
 WIDTH = 10.0
 VDS = 1.0

@@ -1,0 +1,156 @@
+# ---------------------------------------------------------------------------
+# test_measure.py: box TC, rejection, settling, phase margin, reader
+# ---------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from qc.measure import MeasureError, box_tc_ppm, phase_margin, read_wrdata, rejection_db, settle_time
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ---------------------------------------------------------------------------
+# wrdata reader
+# ---------------------------------------------------------------------------
+
+def test_reader_splits_scale_and_vectors(tmp_path):
+    record = tmp_path / "two.data"
+    record.write_text(" 1.0\t2.0\t1.0\t3.0\n 2.0\t4.0\t2.0\t5.0\n")
+    scale, (first, second) = read_wrdata(record, 2)
+    assert list(scale) == [1.0, 2.0]
+    assert list(first) == [2.0, 4.0]
+    assert list(second) == [3.0, 5.0]
+
+
+def test_reader_rejects_garbled_record():
+    with pytest.raises(MeasureError, match="not a number"):
+        read_wrdata(CASES / "garbled.data", 1)
+
+
+def test_reader_rejects_wrong_column_count():
+    with pytest.raises(MeasureError, match="3 columns, expected 2"):
+        read_wrdata(CASES / "short_row.data", 1)
+
+
+def test_reader_rejects_missing_record(tmp_path):
+    with pytest.raises(MeasureError, match="no such record"):
+        read_wrdata(tmp_path / "absent.data", 1)
+
+
+# ---------------------------------------------------------------------------
+# Box TC
+# ---------------------------------------------------------------------------
+
+def test_box_tc_known_answer():
+    temperatures = np.arange(-40, 130, 5)
+    vref = 1.2 + 1e-6 * (temperatures + 40)
+    # 165 uV over 165 C around a mean of 1.2000825 V
+    assert box_tc_ppm(temperatures, vref) == pytest.approx(1e-6 / 1.2000825 * 1e6, rel=1e-9)
+
+
+def test_box_tc_is_the_same_for_a_falling_curve():
+    temperatures = np.array([-40.0, 42.5, 125.0])
+    assert box_tc_ppm(temperatures, [1.2, 1.201, 1.2005]) == pytest.approx(box_tc_ppm(temperatures, [1.2005, 1.201, 1.2]))
+
+
+def test_box_tc_rejects_bad_input():
+    with pytest.raises(MeasureError, match="differ in length"):
+        box_tc_ppm([1, 2, 3], [1.2, 1.2])
+    with pytest.raises(MeasureError, match="not finite"):
+        box_tc_ppm([1, 2], [1.2, math.nan])
+    with pytest.raises(MeasureError, match="span no range"):
+        box_tc_ppm([27, 27], [1.2, 1.21])
+
+
+# ---------------------------------------------------------------------------
+# Rejection
+# ---------------------------------------------------------------------------
+
+def test_rejection_known_answer():
+    assert rejection_db(2.5, 2.5e-3) == pytest.approx(60.0)
+    assert rejection_db(1.0, 0.5) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_rejection_ignores_the_sign_of_either_change():
+    assert rejection_db(-2.5, 2.5e-3) == rejection_db(2.5, -2.5e-3) == pytest.approx(60.0)
+
+
+def test_rejection_rejects_empty_changes():
+    with pytest.raises(MeasureError, match="supply did not change"):
+        rejection_db(0.0, 1e-3)
+    with pytest.raises(MeasureError, match="did not move"):
+        rejection_db(2.5, 0.0)
+    with pytest.raises(MeasureError, match="not finite"):
+        rejection_db(2.5, math.inf)
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 100e-6, 100001)
+    value = 1.24 * (1 - np.exp(-time / 10e-6))
+    # 1 % band is reached at tau ln 100
+    assert settle_time(time, value, 1.24, 0.01) == pytest.approx(10e-6 * math.log(100), rel=1e-3)
+
+
+def test_settle_time_counts_from_start():
+    time = np.linspace(0, 100e-6, 100001)
+    value = 1.24 * (1 - np.exp(-time / 10e-6))
+    assert settle_time(time, value, 1.24, 0.01, start=20e-6) == pytest.approx(10e-6 * math.log(100) - 20e-6, rel=1e-3)
+
+
+def test_settle_time_takes_the_last_exit_from_the_band():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    rising = np.array([0.0, 1.0, 1.0, 1.5, 1.0, 1.0])
+    falling = np.array([2.0, 1.0, 1.0, 0.5, 1.0, 1.0])
+    assert settle_time(time, rising, 1.0, 0.01) == pytest.approx(settle_time(time, falling, 1.0, 0.01))
+    assert 3.0 < settle_time(time, rising, 1.0, 0.01) <= 4.0
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="outside"):
+        settle_time(time, np.linspace(0, 1, 11) * 0.5, 1.0, 0.01)
+
+
+# ---------------------------------------------------------------------------
+# Phase margin
+# ---------------------------------------------------------------------------
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(0, 8, 801)
+    loop = two_pole(frequency, 1e4, 100.0, 1e6)
+    margin, unity = phase_margin(frequency, loop.real, loop.imag)
+    loop_at = two_pole(np.array([unity]), 1e4, 100.0, 1e6)[0]
+    assert abs(loop_at) == pytest.approx(1.0, rel=2e-3)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(loop_at)), abs=0.2)
+    # Unity gain at 786 kHz, where the second pole takes 38 degrees
+    assert unity == pytest.approx(786e3, rel=0.01)
+    assert margin == pytest.approx(51.8, abs=0.3)
+
+
+def test_phase_margin_falls_with_a_lower_second_pole():
+    frequency = np.logspace(0, 8, 801)
+    high = two_pole(frequency, 1e4, 100.0, 3e6)
+    low = two_pole(frequency, 1e4, 100.0, 3e5)
+    assert phase_margin(frequency, high.real, high.imag)[0] > phase_margin(frequency, low.real, low.imag)[0] + 20
+
+
+def test_phase_margin_rejects_positive_feedback_and_short_records():
+    frequency = np.logspace(0, 8, 801)
+    loop = -two_pole(frequency, 1e4, 100.0, 1e6)
+    with pytest.raises(MeasureError, match="not negative"):
+        phase_margin(frequency, loop.real, loop.imag)
+    loop = two_pole(frequency, 1e4, 100.0, 1e9)[:100]
+    with pytest.raises(MeasureError, match="never falls below 1"):
+        phase_margin(frequency[:100], loop.real, loop.imag)

@@ -25,3 +25,15 @@ emitters so the copies see the VDS of their diodes. The PMOS cascodes of the
 returns and of RB moved to w=4 l=4 (3e-4 of the drain current at 3.5 V).
 VREF now moves by 0.25 mV from 3.0 to 5.5 V at tt, 27 C (development deck
 line_dbg.sp, not a committed bench).
+
+## Second failure, the source cascodes
+
+The whole sign-off run then showed 47.1 dB of line rejection and a trimmed
+box TC of 159 ppm/C at ss, -40 C, 5.5 V (`signoff run`, first whole run).
+The source cascodes were w=16 l=2, the same bin. At ss, -40 C its
+impact-ionisation current is 4 % of the drain current at a VSD of 2 V and
+22 % at 4 V, so the REF cascode, with 0.4 V more VSD than the VB cascode,
+delivered 3.4 % more current at 5.5 V. The cascodes are now w=16 l=1, whose
+impact-ionisation current is 1e-9 of the drain current at 2 V and 1e-3 at
+4 V. At ss, -40 C VREF now moves by 22 uV from 3.0 to 5.5 V (development
+deck, not a committed bench).
