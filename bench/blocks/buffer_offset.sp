@@ -5,12 +5,12 @@
 * ---------------------------------------------------------------------------
 
 * ---- corner ---------------------------------------------------------------
-.include /work/main/build/models/tt_mm.spice
+.include ../../build/models/tt_mm.spice
 .temp 27
 .param vsupply = 3.3
 .param vinput  = 1.24
 
-.include /work/main/cells/qc_buffer.spice
+.include ../../cells/qc_buffer.spice
 
 * ---- supply and bias --------------------------------------------------------
 vdd   vdd   0     {vsupply}

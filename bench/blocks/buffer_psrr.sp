@@ -5,12 +5,12 @@
 * ---------------------------------------------------------------------------
 
 * ---- corner ---------------------------------------------------------------
-.include /work/main/build/models/tt.spice
+.include ../../build/models/tt.spice
 .temp 27
 .param vsupply = 3.3
 .param vinput  = 1.24
 
-.include /work/main/cells/qc_buffer.spice
+.include ../../cells/qc_buffer.spice
 
 * ---- supply and bias --------------------------------------------------------
 * The bias mirror sits on the rippled supply as the bias cell will.

@@ -2,8 +2,8 @@ qc_opamp operating point at a forced input common mode
 * ---------------------------------------------------------------------------
 * opamp_dc.sp: qc_opamp bias, gain and tail margin
 * ---------------------------------------------------------------------------
-.include /work/main/build/models/ss.spice
-.include /work/main/cells/qc_opamp.spice
+.include ../../build/models/ss.spice
+.include ../../cells/qc_opamp.spice
 .temp 125
 .param vsupply=3.0
 .param vcm=1.0

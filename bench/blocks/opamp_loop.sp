@@ -2,8 +2,8 @@ qc_opamp core loop stability
 * ---------------------------------------------------------------------------
 * opamp_loop.sp: core loop gain of qc_opamp by Tian injection
 * ---------------------------------------------------------------------------
-.include /work/main/build/models/tt.spice
-.include /work/main/cells/qc_opamp.spice
+.include ../../build/models/tt.spice
+.include ../../cells/qc_opamp.spice
 .temp 27
 .param vsupply=3.3
 

@@ -2,8 +2,8 @@ qc_opamp core loop power-up transient
 * ---------------------------------------------------------------------------
 * opamp_tran.sp: simplified core settling from a supply ramp
 * ---------------------------------------------------------------------------
-.include /work/main/build/models/tt.spice
-.include /work/main/cells/qc_opamp.spice
+.include ../../build/models/tt.spice
+.include ../../cells/qc_opamp.spice
 .temp 27
 .param vsupply=3.3
 

@@ -2,8 +2,8 @@ qc_startup supply dip testbench
 * ---------------------------------------------------------------------------
 * startup_dip.sp: restart after a dip from 3.0 V to 1.5 V
 * ---------------------------------------------------------------------------
-.include /work/main/build/models/tt.spice
-.include /work/main/cells/qc_startup.spice
+.include ../../build/models/tt.spice
+.include ../../cells/qc_startup.spice
 .temp 27
 .param vsupply = 3.0
 .param vdip    = 1.5

@@ -2,8 +2,8 @@ qc_startup ramp start-up testbench
 * ---------------------------------------------------------------------------
 * startup_ramp.sp: bias and core start-up from a supply ramp
 * ---------------------------------------------------------------------------
-.include /work/main/build/models/tt.spice
-.include /work/main/cells/qc_startup.spice
+.include ../../build/models/tt.spice
+.include ../../cells/qc_startup.spice
 .temp 27
 .param vsupply = 3.3
 

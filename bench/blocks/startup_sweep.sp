@@ -2,8 +2,8 @@ qc_startup release sweep testbench
 * ---------------------------------------------------------------------------
 * startup_sweep.sp: injection against copy current over PG
 * ---------------------------------------------------------------------------
-.include /work/main/build/models/tt.spice
-.include /work/main/cells/qc_startup.spice
+.include ../../build/models/tt.spice
+.include ../../cells/qc_startup.spice
 .temp 27
 .param vsupply = 3.3
 

@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# Makefile: quellcurve tables, simulation and tests
+# ---------------------------------------------------------------------------
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+TEMP    ?= 27
+
+corner_tt := tt_027C_3v30
+corner_ss := ss_n40C_3v00
+corner_ff := ff_125C_5v50
+corner_sf := sf_n40C_3v00
+
+.PHONY: venv models tables sim target test
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
+# ---------------------------------------------------------------------------
+# Design
+# ---------------------------------------------------------------------------
+
+# Flattened kit sections for the block testbenches in bench/blocks
+models:
+	for section in tt ss ff sf fs tt_mm; do python3 scripts/kit_models.py $$section build/models/$$section.spice; done
+
+tables: venv
+	$(PYTHON) scripts/gmid_tables.py
+
+target: venv
+	$(PYTHON) scripts/find_target.py
+
+sim: venv
+	@case "$(CORNER)" in tt|ss|ff|sf) ;; \
+	  *) echo "make sim: unknown CORNER '$(CORNER)', allowed are tt, ss, ff and sf" >&2; exit 2 ;; esac
+	@$(PYTHON) -c "import sys; t = float('$(TEMP)'); sys.exit(0 if -40 <= t <= 125 else 1)" 2>/dev/null || \
+	  { echo "make sim: TEMP '$(TEMP)' is outside the allowed range of -40 to 125 C" >&2; exit 2; }
+	@signoff sim signoff/quellcurve.toml vref --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^vref "
+	@signoff sim signoff/quellcurve.toml supply --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^supply "
+	@signoff sim signoff/quellcurve.toml trim --corner $(corner_$(CORNER)) | grep -E "^trim " | tr ',' '\n' | grep -E "trim |code =|vref_trimmed|tc_ppm"
+
+# ---------------------------------------------------------------------------
+# Tests, as CI runs them
+# ---------------------------------------------------------------------------
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit $$?; done
+	@echo "signoff/pending:"
+	@cat signoff/pending

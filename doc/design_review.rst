@@ -1,0 +1,124 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst: review findings and the runs that cover them
+   ---------------------------------------------------------------------------
+
+=============================
+quellcurve design review
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed against the requirements before design work began, and
+each finding below was fixed in the plan or in the circuit. The table gives
+the failing case, its severity, the fix and the bench or row of
+``signoff/quellcurve.toml`` that covers it. Rows of the specification are
+named as in ``signoff/quellcurve.limits.toml``, and project rows as in
+``signoff/quellcurve.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Base-current returns entering above R0 or R1 put 1/beta into VREF:
+       1.196 V untrimmed at sf and a trimmed box TC above 120 ppm/C there.
+     - High
+     - Every base current returns at the emitter of its own device, below any
+       resistor (B1, A1 and S0), from cascoded mirrors.
+     - ``vref_untrimmed`` and ``tc_trimmed`` at sf; project row
+       ``base_current_ratio`` (R0 current against R1 current within 0.1 %
+       from -40 to 125 C at sf, bench ``ratio``).
+   * - DR2
+     - 2dVBE misses 1.5 % at 5 uA per unit from the card's VAR, IKF and NF.
+     - High
+     - Stack A runs at 1.25 uA per unit (I = 2.5 uA, 2 units a level, 16 in
+       stack B).
+     - ``dvbe_error`` at tt; project stretch row ``dvbe_error_corners``
+       prints the figure at every corner.
+   * - DR3
+     - An op-amp pull-down biased from PG closes a local positive loop and
+       latches the core at ss, -40 C.
+     - High
+     - The op-amp and buffer take their bias from the bias cell in
+       qc_startup, which does not depend on PG.
+     - ``pm_core`` at every corner and three temperatures; ``startup`` cold
+       and hot; project rows ``startup_pg_held`` (PG held at 0 V or at VDD
+       for 30 us) and ``supply_dip`` (3.0 V to 1.5 V and back).
+   * - DR4
+     - A start-up released by a voltage hands over cold at picoamps and takes
+       about 0.3 s.
+     - High
+     - The start-up senses current: it injects until a PG-driven copy of a
+       quarter of a source exceeds a reference of one eighth of the bias
+       current.
+     - ``startup`` at every corner, cold and hot; project row
+       ``startup_release`` (injection after release below 10 nA at 125 C).
+   * - DR5
+     - A plain Miller op-amp on a 10 pF PG bus reaches only 5 to 25 degrees.
+     - High
+     - Sources at gm/ID near 5 (w=16 l=18), a res_high_po nulling resistor
+       in series with the Miller capacitor.
+     - ``pm_core`` at every corner at -40, 27 and 125 C, loop broken at PG
+       by Tian's method with every mirror gate on the bus.
+   * - DR6
+     - A 1.8 V trim level reads differently at 3.0 and 5.5 V, and a floating
+       pin leaves a switch half on.
+     - Low
+     - TRIM inputs are inverters on VDD with weak pull-downs, so a floating
+       pin reads 0.
+     - ``function`` drives the pins through 1 kOhm at VDD level and steps
+       the code; ``line`` drives them from VDD; project row
+       ``floating_trim_pin``.
+   * - DR7
+     - The drift budget left out R0's temperature coefficient, so 20 ppm/C at
+       tt was out of reach.
+     - Low
+     - The budget was restated and the trim target set to the VREF of least
+       box TC at tt (1.2312 V, from ``make target``).
+     - ``tc_trimmed`` at every corner at 3.0 and 5.5 V; stretch row
+       ``tc_typical_stretch`` printed.
+   * - R2.1
+     - Trim bits not tied to their segments: with TRIM0 on the 8-step
+       segment, code 0000 is only 8 mV below the target and VREF is not
+       monotonic in the code, yet the vref, function and trim rows can pass.
+     - Medium
+     - The segments are named by weight in qc_array (S4 to S3 is 8 steps,
+       down to S1 to S0 at 1 step) and each TRIMn switch is placed across
+       its own segment in qc_trim.
+     - Bench ``ladder`` steps all 16 codes at 27 C: project rows
+       ``trim_step_min``, ``trim_step_max``, ``trim_range_low`` and
+       ``trim_range_high``, and ``function_trim_step`` (code 1000 to 1100).
+
+2. Cases found in simulation
+============================
+
+The whole sign-off run showed two more cases, which are kept as rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Impact-ionisation current of the pfet_g5v0d10v5 l=2 bin (22 % of the
+       drain current at 4 V, ss, -40 C) put a supply-dependent current into
+       REF: 47 dB of line rejection and 159 ppm/C at ss, 5.5 V.
+     - High
+     - Cascodes moved to w=16 l=1 and w=4 l=4.
+     - ``line_rejection`` and ``tc_trimmed`` at every corner.
+   * - With PG held at 0 V for 30 us at ff, 5.5 V, the core was still
+       discharging at 300 us, because the op-amp sees VB above A1 while the
+       stacks discharge and holds PG high against the 3 uA injection.
+     - High
+     - Keep-alive pull-ups in the op-amp fixed the 125 C case. The -40 C case
+       is open.
+     - Project row ``startup_pg_held``.
