@@ -49,7 +49,7 @@ sim: venv
 	  { echo "make sim: TEMP '$(TEMP)' is outside the allowed range of -40 to 125 C" >&2; exit 2; }
 	@signoff sim signoff/quellcurve.toml vref --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^vref "
 	@signoff sim signoff/quellcurve.toml supply --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^supply "
-	@signoff sim signoff/quellcurve.toml trim --corner $(corner_$(CORNER)) | grep -E "^trim " | tr ',' '\n' | grep -E "trim |code =|vref_trimmed|tc_ppm"
+	@signoff sim signoff/quellcurve.toml trim --corner $(corner_$(CORNER)) | grep -E "^trim " | tr ',' '\n' | grep -E "^trim |^ ?code=|vref_trimmed|tc_ppm" | sed "s/: vref_code_0000=.*/:/"
 
 # ---------------------------------------------------------------------------
 # Tests, as CI runs them
