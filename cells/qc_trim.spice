@@ -23,19 +23,13 @@ xni3 g3 TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5 ad=0.23 as=0.23 p
 * ---------------------------------------------------------------------------
 * Weak pull-downs
 * ---------------------------------------------------------------------------
-* Three long devices in series draw well under 1 uA from a pin held high.
-xnp0_1 TRIM0 VDD np0_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp0_2 np0_1 VDD np0_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp0_3 np0_2 VDD VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp1_1 TRIM1 VDD np1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp1_2 np1_1 VDD np1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp1_3 np1_2 VDD VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp2_1 TRIM2 VDD np2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp2_2 np2_1 VDD np2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp2_3 np2_2 VDD VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp3_1 TRIM3 VDD np3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp3_2 np3_1 VDD np3_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xnp3_3 np3_2 VDD VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* The gates sit on S0, one VBE above VSS, so each pull-down draws a few nA
+* whatever the supply. With the gates on VDD a pin held high drew 5.2 uA at
+* 5.5 V. Before the core runs S0 is low, but the code only matters once it does.
+xnp0 TRIM0 S0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ near threshold, 1 to 50 nA
+xnp1 TRIM1 S0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xnp2 TRIM2 S0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xnp3 TRIM3 S0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ---------------------------------------------------------------------------
 * Segment switches

@@ -60,6 +60,10 @@ layout exists, and say so.
 | Whole circuit, every corner | 1.21 to 1.27 | 1.2243 | V | sf | met on the schematic |
 | Model against extracted VREF(T) | at most 1.5 | | mV | | not built |
 
+The figure doc/vref_temperature.png shows VREF after trim against temperature
+at each corner and supply of the tc_trimmed row. It was written by
+scripts/plot_vref.py from the trim bench's records of the same run.
+
 The project's own rows from the design review (doc/design_review.rst) come
 from the same run. All are met but one: with PG held at 0 V until 30 us, the
 core takes 228 us to settle at ff, -40 C, 5.5 V (doc/failures). Every row not
