@@ -71,8 +71,8 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
      - A 1.8 V trim level reads differently at 3.0 and 5.5 V, and a floating
        pin leaves a switch half on.
      - Low
-     - TRIM inputs are inverters on VDD with weak pull-downs, so a floating
-       pin reads 0.
+     - TRIM inputs are inverters on VDD with weak pull-downs (a few nA,
+       gates on S0), so a floating pin reads 0.
      - ``function`` drives the pins through 1 kOhm at VDD level and steps
        the code; ``line`` drives them from VDD; project row
        ``floating_trim_pin``.
@@ -99,7 +99,7 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
 2. Cases found in simulation
 ============================
 
-The whole sign-off run showed two more cases, which are kept as rows.
+Simulation showed three more cases, which are kept as rows.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ The whole sign-off run showed two more cases, which are kept as rows.
      - Keep-alive pull-ups in the op-amp fixed the 125 C case. The -40 C case
        is open.
      - Project row ``startup_pg_held``.
+   * - Trim pull-downs with their gates on VDD drew 5.2 uA from each pin held
+       high at 5.5 V.
+     - Low
+     - Gates on S0, so each draws 0.2 to 7 nA.
+     - Project row ``floating_trim_pin``.

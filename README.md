@@ -38,8 +38,8 @@ The blocks below are one subcircuit each in `cells/`, wired by the top cell
 
 ## 2. Results
 
-The table below is spec/table.md of `signoff run signoff/quellcurve.toml` at
-commit bf1b89e, on the schematic of every block (the core is not drawn yet).
+The table below is spec/table.md of `signoff run signoff/quellcurve.toml`, run
+by `make test` in a clean clone at commit c9c0775, on the schematic of every block (the core is not drawn yet).
 The rows that name the extracted core are judged on the schematic until the
 layout exists, and say so.
 
@@ -49,7 +49,7 @@ layout exists, and say so.
 | Box TC -40 to 125 C after trim at 27 C | at most 35 | 31.42 | ppm/C | sf, 3.0 V | met on the schematic |
 | Box TC after trim at typical (stretch) | at most 15 | 23.93 | ppm/C | tt | missed (stretch) |
 | 2dVBE against 2 VT ln 8, -40 to 125 C | at most 1.5 | 1.237 | % | tt | met on the schematic |
-| VREF sigma before trim, 60 samples | at most 10 | 6.64 | mV | tt, 27 C | met on the schematic |
+| VREF sigma before trim, 60 samples | at most 10 | 6.34 | mV | tt, 27 C | met on the schematic |
 | DC supply rejection 3.0 to 5.5 V | at least 55 | 76.1 | dB | ff | met on the schematic |
 | Supply rejection at 100 kHz (stretch) | at least 25 | 17.5 | dB | ss | missed (stretch) |
 | Supply current | at most 120 | 63.2 | uA | tt, 3.3 V, 27 C | met on the schematic |
