@@ -49,7 +49,7 @@ def deck(header, netlist, vdd):
 .include {header}
 .include {netlist}
 .include {ROOT / 'cells/quellcurve.spice'}
-vsup  sup VDD dc {vdd}
+vsup  sup 0 dc {vdd}
 rsup  sup VDD 2
 vt0   t0  0 dc 0
 vt1   t1  0 dc 0
@@ -62,7 +62,7 @@ rt3   t3  T3 1k
 xdut  VDD 0 T0 T1 T2 T3 VREF quellcurve
 cload VREF 0 10p
 .end
-""".replace("vsup  sup VDD", "vsup  sup 0")
+"""
 
 
 class Session:
