@@ -20,11 +20,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from qc.measure import box_tc_ppm, read_wrdata  # noqa: E402
+from qc.ngspice import run_folder  # noqa: E402
 from qc.trim import CODES, code_bits  # noqa: E402
 
 CELLS = ("qc_startup", "qc_opamp", "qc_mirrors", "qc_array", "qc_trim", "qc_buffer", "quellcurve")
 VDD = 3.3
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
 
 
 def deck(models, folder):
@@ -43,10 +43,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     models = folder / "tt.spice"
     subprocess.run([sys.executable, str(ROOT / "scripts/kit_models.py"), "tt", str(models)], check=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "target.sp").write_text(deck(models, folder))
     done = subprocess.run(["ngspice", "-b", "target.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+                          env={**os.environ, **run_folder(folder)})
     (folder / "target.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "rror" in done.stdout:
         raise SystemExit(f"find_target: ngspice failed, see {folder / 'target.log'}")

@@ -22,14 +22,13 @@ sys.path.insert(0, str(ROOT))
 
 from qc.gmid import COLUMNS, write_table  # noqa: E402
 from qc.measure import read_wrdata  # noqa: E402
+from qc.ngspice import run_folder  # noqa: E402
 
 DEVICES = {"nfet": ("sky130_fd_pr__nfet_g5v0d10v5", 1), "pfet": ("sky130_fd_pr__pfet_g5v0d10v5", -1)}
 LENGTHS = (0.5, 1, 2, 4, 5, 6, 8, 10, 18, 20)
 TEMPERATURES = (-40, 27, 125)
 WIDTH = 10.0
 VDS = 1.0
-
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
 
 
 def deck(device, sign, length, temperature, models, record):
@@ -78,8 +77,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     models = folder / f"{arguments.corner}.spice"
     subprocess.run([sys.executable, str(ROOT / "scripts/kit_models.py"), arguments.corner, str(models)], check=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    os.environ.update(run_folder(folder))
     for device in DEVICES:
         for temperature in TEMPERATURES:
             table = sweep(device, temperature, models.resolve(), folder)

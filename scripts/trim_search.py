@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from qc.measure import MeasureError, box_tc_ppm, read_wrdata  # noqa: E402
+from qc.ngspice import run_folder  # noqa: E402
 from qc.trim import CODES, code_bits, nearest_code  # noqa: E402
 
 TRIM_TEMP = 27
@@ -29,8 +30,6 @@ VREF_RANGE = (0.9, 1.6)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
                      r"no such (vector|command)|not a valid|unable to open", re.I)
 VALUE = re.compile(r"^\s*v\(vref\)\s*=\s*(\S+)", re.I)
-
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
 
 
 class SimulationError(RuntimeError):
@@ -118,8 +117,7 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    os.environ.update(run_folder(folder))
     deck_path = folder / "trim.sp"
     deck_path.write_text(deck(header, netlist, vdd))
 
