@@ -15,7 +15,7 @@ corner_ss := ss_n40C_3v00
 corner_ff := ff_125C_5v50
 corner_sf := sf_n40C_3v00
 
-.PHONY: venv models tables sim target test
+.PHONY: venv models tables sim target corners test
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -50,6 +50,14 @@ sim: venv
 	@signoff sim signoff/quellcurve.toml vref --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^vref "
 	@signoff sim signoff/quellcurve.toml supply --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^supply "
 	@signoff sim signoff/quellcurve.toml trim --corner $(corner_$(CORNER)) | grep -E "^trim " | tr ',' '\n' | grep -E "^trim |^ ?code=|vref_trimmed|tc_ppm" | sed "s/: vref_code_0000=.*/:/"
+
+# Whole-circuit rows at the locked corners and the range crossings, outside CI.
+# A row missed at a crossing still writes its record; only an error stops here.
+corners: venv
+	@status=0; signoff run corners/quellcurve_corners.toml --only spec || status=$$?; \
+	  [ $$status -le 1 ] || { echo "make corners: signoff ended with status $$status" >&2; exit $$status; }; \
+	  $(PYTHON) scripts/corners_report.py build/signoff/quellcurve_corners doc/corners.md $$status && \
+	  echo "make corners: wrote doc/corners.md (signoff status $$status)"
 
 # ---------------------------------------------------------------------------
 # Tests, as CI runs them
