@@ -123,14 +123,4 @@ xs1_1 S2 s1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
 xs1_2 s1_1 S1 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
 xs0_1 S1 S0 VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
 
-* ---------------------------------------------------------------------------
-* Wire load estimate
-* ---------------------------------------------------------------------------
-* Estimated routing across a 120 x 70 um core, not extracted
-cw_a1  A1  VSS 40f
-cw_vb  VB  VSS 40f
-cw_b1  B1  VSS 30f
-cw_ref REF VSS 30f
-cw_s0  S0  VSS 30f
-
 .ends qc_array

@@ -32,6 +32,7 @@ RPM, PSDM, NPC = (86, 20), (94, 20), (95, 20)
 # Floor plan, um
 # ---------------------------------------------------------------------------
 
+GRID = 0.005
 PITCH = 6.44            # collector rings overlap by 0.26 um
 CELL = 6.70
 ROWS, COLUMNS = 6, 7
@@ -90,7 +91,12 @@ def strip_x(index):
     return R_X0 + index * STRIP_PITCH
 
 
+def snap(value):
+    return round(value / GRID) * GRID
+
+
 def box(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                              layer=layer[0], datatype=layer[1]))
 
@@ -103,8 +109,8 @@ def via_array(cell, layer, size, pitch, x0, y0, x1, y1):
     """Vias of one size filling a box, centred in it."""
     columns = max(1, int((x1 - x0 - size) / pitch) + 1)
     rows = max(1, int((y1 - y0 - size) / pitch) + 1)
-    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+    bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
     for i in range(columns):
         for j in range(rows):
             box(cell, layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
