@@ -15,7 +15,9 @@ corner_ss := ss_n40C_3v00
 corner_ff := ff_125C_5v50
 corner_sf := sf_n40C_3v00
 
-.PHONY: venv models tables sim target test
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: venv models tables sim target layout extract test
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -50,6 +52,17 @@ sim: venv
 	@signoff sim signoff/quellcurve.toml vref --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^vref "
 	@signoff sim signoff/quellcurve.toml supply --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^supply "
 	@signoff sim signoff/quellcurve.toml trim --corner $(corner_$(CORNER)) | grep -E "^trim " | tr ',' '\n' | grep -E "^trim |^ ?code=|vref_trimmed|tc_ppm" | sed "s/: vref_code_0000=.*/:/"
+
+# ---------------------------------------------------------------------------
+# Layout of the core
+# ---------------------------------------------------------------------------
+
+layout: venv
+	$(PYTHON) scripts/layout_array.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py
+
+extract: layout
+	signoff extract signoff/qc_array.toml qc_array
 
 # ---------------------------------------------------------------------------
 # Tests, as CI runs them
