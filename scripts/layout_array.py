@@ -235,8 +235,8 @@ def via1_pad(top, x, low, high):
     via_array(top, VIA1, 0.15, 0.4, x - 0.5, low + 0.15, x + 0.5, high - 0.15)
 
 
-def draw_chain(top, chain, bottoms, lengths, first_end, metal, lane=None):
-    """Joins strips in series at alternate ends; returns the free end of the last."""
+def draw_chain(top, chain, bottoms, lengths, first_end, metal):
+    """Joins strips in series at alternate ends."""
     end = first_end
     for one, other in zip(chain, chain[1:]):
         end = "top" if end == "bottom" else "bottom"
@@ -254,7 +254,6 @@ def draw_chain(top, chain, bottoms, lengths, first_end, metal, lane=None):
             box(top, MET1, a - 0.655, near, b + 0.655, far)
             box(top, MET1, a - 0.655, near, a + 0.655, (low + high) / 2)
             box(top, MET1, b - 0.655, near, b + 0.655, (low + high) / 2)
-    return "top" if end == "bottom" else "bottom"
 
 
 def draw_resistors(top, buses, spans):
