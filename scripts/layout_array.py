@@ -305,15 +305,17 @@ def draw_resistors(top, buses, spans):
     for i in S_DUMMIES:
         box(top, MET1, strip_x(i) - 0.655, pad_y(S_BOTTOM, L_STEP, "bottom")[0], strip_x(i) + 0.655, rail_high)
 
-    # B1 from the last R0 strip to its bus, in met2 under the VSS rail
+    # B1 from the last R0 strip to its bus, in met2 under the VSS rail. This
+    # run is in series with R0, so it is made wide.
     x = strip_x(R0_CHAIN[-1])
     low, high = pad_y(R_BOTTOM, L_UNIT, "bottom")
     via1_pad(top, x, low, high)
     bus = buses["B1"][1]
-    box(top, MET2, x - 0.6, rail_low - 0.1, x + 0.6, high - 0.05)
-    box(top, MET2, bus - 0.3, rail_low - 0.1, x + 0.6, rail_high + 0.1)
-    box(top, MET3, bus - 0.2, rail_low - 0.1, bus + 0.2, spans["B1"][1])
-    via2(top, bus, (rail_low + rail_high) / 2)
+    feed_low, feed_high = Y0 - 1.2, rail_high + 0.1
+    box(top, MET2, x - 0.6, feed_low, x + 0.6, high - 0.05)
+    box(top, MET2, bus - 0.3, feed_low, x + 0.6, feed_high)
+    box(top, MET3, bus - 0.2, feed_low, bus + 0.2, spans["B1"][1])
+    via_array(top, VIA2, 0.2, 0.45, bus - 0.1, feed_low + 0.1, bus + 0.1, feed_high - 0.1)
 
     # S0 from T15 to its bus, in met3 under the step row
     x = strip_x(STEP_CHAIN[-1])
