@@ -77,8 +77,9 @@ ROW_SLOTS = [
 ]
 
 # R unit row by strip index: dummy, 21 units, adjustment strip, dummy. R0 takes
-# units 2, 7, 13 and 18, whose centroid is the centre of the 21 units.
-R0_CHAIN = [3, 8, 14, 19]
+# units 2, 7, 13 and 18, whose centroid is the centre of the 21 units. It runs
+# from VB at the far end so that B1 leaves next to the array.
+R0_CHAIN = [19, 14, 8, 3]
 R1_CHAIN = [i for i in range(1, 22) if i not in R0_CHAIN] + [22]
 R_DUMMIES = [0, 23]
 # Step row runs from under the adjustment strip (T1, at S4) leftwards to T15 (S0).
@@ -240,7 +241,7 @@ def draw_chain(top, chain, bottoms, lengths, first_end, metal):
     end = first_end
     for one, other in zip(chain, chain[1:]):
         end = "top" if end == "bottom" else "bottom"
-        a, b = strip_x(one), strip_x(other)
+        a, b = sorted((strip_x(one), strip_x(other)))
         low, high = pad_y(bottoms[one], lengths[one], end)
         if metal == MET2:
             via1_pad(top, a, low, high)
