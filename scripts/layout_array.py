@@ -272,6 +272,10 @@ def draw_resistors(top, buses, spans):
     label(top, MET1_LABEL, "REF", strip_x(R1_CHAIN[0]), pad_y(R_BOTTOM, L_UNIT, "bottom")[0] + 1.0)
     label(top, MET1_LABEL, "VB", strip_x(R0_CHAIN[0]), pad_y(R_BOTTOM, L_UNIT, "bottom")[0] + 1.0)
 
+    # Inner nets that the base-current ratio bench probes, named as in the schematic
+    label(top, MET1_LABEL, "r1_1", strip_x(R1_CHAIN[0]), pad_y(R_BOTTOM, L_UNIT, "top")[0] + 1.0)
+    label(top, MET1_LABEL, "r0_1", strip_x(R0_CHAIN[0]), pad_y(R_BOTTOM, L_UNIT, "top")[0] + 1.0)
+
     # Step row
     s_bottoms = {i: S_BOTTOM for i in range(24)}
     s_lengths = {i: L_STEP for i in range(24)}
