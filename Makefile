@@ -15,7 +15,7 @@ corner_ss := ss_n40C_3v00
 corner_ff := ff_125C_5v50
 corner_sf := sf_n40C_3v00
 
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
 .PHONY: venv models tables sim target layout extract test
 
