@@ -124,6 +124,6 @@ Both paths stay inside the 0.05 % budget, and R0 stays below 20 Ohm. The heads, 
 
 ## 6. Verification
 
-The drawn block has its own configuration, signoff/qc_array.toml (kind analog, corners tt_027C_3v30, ss_n40C_3v00 and ff_125C_5v50), which runs DRC, LVS, extraction and one row. The row array_ratio drives the extracted core from 2.5 uA bench sources through R0 (VB to B1) and R1 (REF to S4), with the PNP nets held at ground, and compares R1/R0 with the same strips placed in the bench from the schematic's lengths. The limit is the 0.05 % wire budget. signoff/quellcurve.toml gives qc_array its layout with `parasitics = "c"`, so every row of the whole circuit simulates the extracted core. On it, the untrimmed VREF (vref_untrimmed, code 1000) is 1.2315 V at tt_027C_3v30, against 1.2312 V on the schematic, and its mismatch sigma over 60 samples is 6.2 mV. The nets r0_1 and r1_1 are labelled with their schematic names, so that a bench can probe them on the extracted core as on the schematic.
+The drawn block has its own configuration, signoff/qc_array.toml (kind analog, corners tt_027C_3v30, ss_n40C_3v00 and ff_125C_5v50), which runs DRC, LVS, extraction and one row. The row array_ratio drives the extracted core from 2.5 uA bench sources through R0 (VB to B1) and R1 (REF to S4), with the PNP nets held at ground, and compares R1/R0 with the same strips placed in the bench from the schematic's lengths. The limit is the 0.05 % wire budget. signoff/quellcurve.toml gives qc_array its layout with `parasitics = "c"`, so every row of the whole circuit simulates the extracted core. On it, the untrimmed VREF (vref_untrimmed, code 1000) is 1.2315 V at tt_027C_3v30 (1.231487 V, the same as on the schematic, since the extracted capacitance does not move the DC point), and its mismatch sigma over 60 samples is 6.2 mV. The nets r0_1 and r1_1 are labelled with their schematic names, so that a bench can probe them on the extracted core as on the schematic.
 
 The planted fault tests/faults/r0_head_in_r1_chain.patch draws R1's top skip joins at the head pads, straight across R0's heads, which ties two R0 strips into R1's chain. `signoff run signoff/qc_array.toml` rebuilds the layout with `make layout` and catches it in array_ratio (18.1 % against 0.05 %). LVS fails on it too.
