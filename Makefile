@@ -15,7 +15,9 @@ corner_ss := ss_n40C_3v00
 corner_ff := ff_125C_5v50
 corner_sf := sf_n40C_3v00
 
-.PHONY: venv models tables sim target corners test
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
+
+.PHONY: venv models tables sim target corners gds layout extract test
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -42,7 +44,7 @@ tables: venv
 target: venv
 	$(PYTHON) scripts/find_target.py
 
-sim: venv
+sim: gds
 	@case "$(CORNER)" in tt|ss|ff|sf) ;; \
 	  *) echo "make sim: unknown CORNER '$(CORNER)', allowed are tt, ss, ff and sf" >&2; exit 2 ;; esac
 	@$(PYTHON) -c "import sys; t = float('$(TEMP)'); sys.exit(0 if -40 <= t <= 125 else 1)" 2>/dev/null || \
@@ -53,17 +55,30 @@ sim: venv
 
 # Whole-circuit rows at the locked corners and the range crossings, outside CI.
 # A row missed at a crossing still writes its record; only an error stops here.
-corners: venv
+corners: gds
 	@status=0; signoff run corners/quellcurve_corners.toml --only spec || status=$$?; \
 	  [ $$status -le 1 ] || { echo "make corners: signoff ended with status $$status" >&2; exit $$status; }; \
 	  $(PYTHON) scripts/corners_report.py build/signoff/quellcurve_corners doc/corners.md $$status && \
 	  echo "make corners: wrote doc/corners.md (signoff status $$status)"
 
 # ---------------------------------------------------------------------------
+# Layout of the core
+# ---------------------------------------------------------------------------
+
+gds: venv
+	$(PYTHON) scripts/layout_array.py
+
+layout: gds
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py
+
+extract: layout
+	signoff extract signoff/qc_array.toml qc_array
+
+# ---------------------------------------------------------------------------
 # Tests, as CI runs them
 # ---------------------------------------------------------------------------
 
-test: venv
+test: gds
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit $$?; done
 	@echo "signoff/pending:"

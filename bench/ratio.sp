@@ -13,11 +13,13 @@ rt3   VDD   T3 1k
 xdut  VDD 0 T0 T1 T2 T3 VREF quellcurve
 cload VREF 0 10p
 
-* Body currents of the first unit of R0 and of R1, the ends nearest the sources
+* Voltages across the first unit of R0 and of R1, the ends nearest the
+* sources. Both are the same strip, so their ratio is the ratio of the
+* currents. Device names are lost in extraction, and the joins are labelled.
 .control
-save @r.xdut.xarray.xr0_1.rbody[i] @r.xdut.xarray.xr1_1.rbody[i]
+save xdut.VB xdut.xarray.r0_1 xdut.REF xdut.xarray.r1_1
 dc temp -40 125 5
-let share = @r.xdut.xarray.xr0_1.rbody[i] / @r.xdut.xarray.xr1_1.rbody[i]
+let share = (v(xdut.VB) - v(xdut.xarray.r0_1)) / (v(xdut.REF) - v(xdut.xarray.r1_1))
 let ratio_error_pct = vecmax(abs(share - 1)) * 100
 print ratio_error_pct
 .endc
