@@ -13,7 +13,7 @@ rt2   tlo   T2 1k
 rt3   VDD   T3 1k
 
 * top cell wiring, the buffer opened
-xstartup VDD 0 PG IBO IBB qc_startup
+xstartup VDD 0 PG A1 IBO IBB qc_startup
 xopamp   VDD 0 VB A1 PG IBO qc_opamp
 xmirrors VDD 0 PG A0 A1 VB B0 B1 REF S0 RA RB BA BB qc_mirrors
 xarray   0 A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB qc_array
@@ -25,6 +25,15 @@ cw_vb  VB  0 60f
 cw_ref REF 0 60f
 cw_ibo IBO 0 30f
 cw_ibb IBB 0 30f
+cw_s0  S0  0 30f
+cw_s1  S1  0 30f
+cw_s2  S2  0 30f
+cw_s3  S3  0 30f
+cw_s4  S4  0 30f
+cw_ra  RA  0 20f
+cw_rb  RB  0 20f
+cw_ba  BA  0 20f
+cw_bb  BB  0 20f
 cload VREF 0 10p
 
 * probe

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * qc_startup.spice: core start-up and amplifier bias cell
 * ---------------------------------------------------------------------------
-.subckt qc_startup VDD VSS PG IBO IBB
+.subckt qc_startup VDD VSS PG A1 IBO IBB
 
 * ===========================================================================
 * Bias loop
@@ -60,10 +60,18 @@ xml1  inj nb  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10
 xml2  inj nb  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xml3  inj nb  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* lift of A1
+* PG alone can't restart a core whose stacks are discharging with VB above A1,
+* because the op-amp then holds PG at VDD with its output PMOS in triode. A
+* bounded current into A1 turns the op-amp's inputs over until the release.
+xmla  la  pb  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 3.7, 1 uA copy of the bias unit
+xmsa  A1  cmp la  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ switch on cmp, small drain keeps leakage into A1 in the pA range
+
 * wire load estimate
 cwnb  nb  VSS 50f
 cwpb  pb  VSS 50f
 cwcmp cmp VSS 20f
 cwen  en  VSS 20f
+cwla  la  VSS 10f
 
 .ends qc_startup

@@ -7,7 +7,7 @@
 * ---------------------------------------------------------------------------
 * Blocks
 * ---------------------------------------------------------------------------
-xstartup VDD VSS PG IBO IBB qc_startup
+xstartup VDD VSS PG A1 IBO IBB qc_startup
 xopamp   VDD VSS VB A1 PG IBO qc_opamp
 xmirrors VDD VSS PG A0 A1 VB B0 B1 REF S0 RA RB BA BB qc_mirrors
 xarray   VSS A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB qc_array

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # measure.py: figures computed from simulation records
 # ---------------------------------------------------------------------------
-"""Box TC, supply rejection, settling time and the ngspice wrdata reader."""
+"""Box TC, supply rejection, settling time, start-up state and the ngspice record readers."""
 
 import math
 from pathlib import Path
@@ -43,6 +43,35 @@ def read_wrdata(path, columns):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: holds a value that is not finite")
     return table[:, 0], [table[:, 2 * index + 1] for index in range(columns)]
+
+
+def read_operating_point(path, names):
+    """Reads the named values of an operating-point record.
+
+    The record is one wrdata row written with wr_vecnames and wr_singlescale,
+    so a header line names every column. Returns a dict of the names asked for.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: {len(lines)} lines, expected a header and one row")
+    header, row = lines
+    if len(header) != len(row):
+        raise MeasureError(f"{path}: {len(header)} names but {len(row)} values")
+    try:
+        values = [float(word) for word in row]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {' '.join(row)!r}") from None
+    table = dict(zip(header, values))
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    point = {name: table[name] for name in names}
+    if not all(math.isfinite(value) for value in point.values()):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return point
 
 
 def _finite_pair(x, y, what):
@@ -114,6 +143,47 @@ def settle_time(time, value, final, tolerance, start=0.0):
     edge = final + math.copysign(tolerance * abs(final), v0 - final)
     crossing = t0 if v1 == v0 else t0 + (edge - v0) * (t1 - t0) / (v1 - v0)
     return float(min(max(crossing, t0), t1) - start)
+
+
+# ---------------------------------------------------------------------------
+# Start-up state
+# ---------------------------------------------------------------------------
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+WANTED_DVBE_TOLERANCE = 0.03
+FINAL_VREF_RANGE = (1.15, 1.32)
+
+
+def core_difference_v(celsius):
+    """2 VT ln 8, the voltage across R0 of the wanted state."""
+    return 2 * BOLTZMANN_OVER_CHARGE * (celsius + 273.15) * math.log(8)
+
+
+def core_difference_error(dvbe, celsius):
+    """V(A1) - V(B1) against 2 VT ln 8, as a fraction."""
+    if celsius < -273.15:
+        raise MeasureError(f"start-up: the temperature of {celsius} C is below absolute zero")
+    return dvbe / core_difference_v(celsius) - 1
+
+
+def startup_settling(time, vref, point, tolerance, start=0.0):
+    """Settling time of VREF onto the operating-point VREF of the same run.
+
+    `point` holds op_vref, op_dvbe and op_celsius. The operating point must be
+    the wanted state and the record must end at a plausible VREF, because a
+    dead core settles onto its own level just as well.
+    """
+    time, vref = _finite_pair(time, vref, "start-up")
+    error = core_difference_error(point["op_dvbe"], point["op_celsius"])
+    if abs(error) > WANTED_DVBE_TOLERANCE:
+        raise MeasureError(
+            f"start-up: the operating point is not the wanted state, V(A1) - V(B1) is "
+            f"{point['op_dvbe'] * 1e3:.4g} mV against 2 VT ln 8 = {core_difference_v(point['op_celsius']) * 1e3:.4g} mV "
+            f"at {point['op_celsius']:.4g} C ({error:+.2%}, at most {WANTED_DVBE_TOLERANCE:.0%})")
+    low, high = FINAL_VREF_RANGE
+    if not low <= vref[-1] <= high:
+        raise MeasureError(f"start-up: the record ends at VREF = {vref[-1]:.6g} V, outside {low} to {high} V")
+    return settle_time(time, vref, point["op_vref"], tolerance, start)
 
 
 # ---------------------------------------------------------------------------

@@ -9,21 +9,24 @@ from pathlib import Path
 
 import numpy as np
 
-from qc.measure import MeasureError, phase_margin, read_wrdata, rejection_db, settle_time
+from qc.measure import (
+    MeasureError,
+    core_difference_error,
+    phase_margin,
+    read_operating_point,
+    read_wrdata,
+    rejection_db,
+    startup_settling,
+)
 
 SUPPLY_LOW, SUPPLY_HIGH = 3.0, 5.5
 SETTLE_BAND = 0.01
 DIP_RETURN_S = 180e-6
+OPERATING_POINT = ("op_vref", "op_dvbe", "op_celsius")
 
 
 def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
-
-
-def final_value(time, value):
-    """Mean of the last tenth of a record, taken as the settled value."""
-    tail = time >= time[0] + 0.9 * (time[-1] - time[0])
-    return float(np.mean(value[tail]))
 
 
 def line():
@@ -44,22 +47,34 @@ def loop():
     print(f"pm_deg = {margin:.6g}")
 
 
+def settling(record, start=0.0):
+    """Prints the operating point and the settling of a start-up record, returns the record."""
+    point = read_operating_point(folder() / "operating.data", OPERATING_POINT)
+    time, (vref,) = read_wrdata(folder() / record, 1)
+    after = time >= start
+    print(f"vref_op = {point['op_vref']:.6g}")
+    print(f"dvbe_op_error_pct = {core_difference_error(point['op_dvbe'], point['op_celsius']) * 100:.4g}")
+    print(f"vref_final = {vref[-1]:.6g}")
+    settle = startup_settling(time[after], vref[after], point, SETTLE_BAND, start=start)
+    return point, vref, settle
+
+
 def startup():
-    time, (vref,) = read_wrdata(folder() / "startup.data", 1)
-    final = final_value(time, vref)
-    print(f"vref_final = {final:.6g}")
-    print(f"settle_us = {settle_time(time, vref, final, SETTLE_BAND) * 1e6:.6g}")
+    point, vref, settle = settling("startup.data")
+    print(f"settle_us = {settle * 1e6:.6g}")
+    print(f"vref_peak_v = {vref.max():.6g}")
+    print(f"overshoot_mv = {(vref.max() - point['op_vref']) * 1e3:.4g}")
+
+
+def startup_pg():
+    print(f"settle_us = {settling('startup.data')[2] * 1e6:.6g}")
 
 
 def dip():
-    time, (vref,) = read_wrdata(folder() / "dip.data", 1)
-    final = final_value(time, vref)
-    after = time >= DIP_RETURN_S
-    print(f"vref_final = {final:.6g}")
-    print(f"recover_us = {settle_time(time[after], vref[after], final, SETTLE_BAND, start=DIP_RETURN_S) * 1e6:.6g}")
+    print(f"recover_us = {settling('dip.data', start=DIP_RETURN_S)[2] * 1e6:.6g}")
 
 
-FIGURES = {"line": line, "loop": loop, "startup": startup, "dip": dip}
+FIGURES = {"line": line, "loop": loop, "startup": startup, "startup_pg": startup_pg, "dip": dip}
 
 
 def main(argv):

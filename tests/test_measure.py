@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_measure.py: box TC, rejection, settling, phase margin, reader
+# test_measure.py: box TC, rejection, settling, start-up, phase margin, readers
 # ---------------------------------------------------------------------------
 import math
 from pathlib import Path
@@ -7,9 +7,21 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from qc.measure import MeasureError, box_tc_ppm, phase_margin, read_wrdata, rejection_db, settle_time
+from qc import post
+from qc.measure import (
+    MeasureError,
+    box_tc_ppm,
+    core_difference_v,
+    phase_margin,
+    read_operating_point,
+    read_wrdata,
+    rejection_db,
+    settle_time,
+    startup_settling,
+)
 
 CASES = Path(__file__).parent / "cases"
+OPERATING_POINT = ("op_vref", "op_dvbe", "op_celsius")
 
 
 # ---------------------------------------------------------------------------
@@ -116,6 +128,107 @@ def test_settle_time_fails_when_never_settled():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError, match="outside"):
         settle_time(time, np.linspace(0, 1, 11) * 0.5, 1.0, 0.01)
+
+
+# ---------------------------------------------------------------------------
+# Operating-point record
+# ---------------------------------------------------------------------------
+
+def test_operating_point_reads_named_columns():
+    point = read_operating_point(CASES / "operating_wanted.data", OPERATING_POINT)
+    assert point == {"op_vref": 1.2262742367, "op_dvbe": 0.14446210875, "op_celsius": 125.0}
+
+
+def test_operating_point_rejects_missing_and_garbled_records(tmp_path):
+    with pytest.raises(MeasureError, match="no such record"):
+        read_operating_point(tmp_path / "absent.data", OPERATING_POINT)
+    with pytest.raises(MeasureError, match="not a number"):
+        read_operating_point(CASES / "operating_garbled.data", OPERATING_POINT)
+    with pytest.raises(MeasureError, match="no column op_tilt"):
+        read_operating_point(CASES / "operating_wanted.data", OPERATING_POINT + ("op_tilt",))
+
+
+def test_operating_point_rejects_a_record_of_the_wrong_shape(tmp_path):
+    record = tmp_path / "two_rows.data"
+    lines = (CASES / "operating_wanted.data").read_text().splitlines()
+    record.write_text("\n".join(lines + lines[1:]) + "\n")
+    with pytest.raises(MeasureError, match="expected a header and one row"):
+        read_operating_point(record, OPERATING_POINT)
+    record.write_text(lines[0] + "\n 1.0 1.0 0.1\n")
+    with pytest.raises(MeasureError, match="4 names but 3 values"):
+        read_operating_point(record, OPERATING_POINT)
+
+
+# ---------------------------------------------------------------------------
+# Start-up against the operating point
+# ---------------------------------------------------------------------------
+
+WANTED = {"op_vref": 1.2262742367, "op_dvbe": 0.14446210875, "op_celsius": 125.0}
+
+
+def ramp_and_settle(level, tau=10e-6):
+    time = np.linspace(0, 300e-6, 30001)
+    return time, level * (1 - np.exp(-time / tau))
+
+
+def test_core_difference_known_answer():
+    # 2 VT ln 8 is 107.6 mV at 27 C and scales with absolute temperature
+    assert core_difference_v(27.0) == pytest.approx(0.10757, abs=2e-5)
+    assert core_difference_v(125.0) / core_difference_v(-40.0) == pytest.approx(398.15 / 233.15)
+
+
+def test_startup_settles_onto_the_operating_point():
+    time, vref = ramp_and_settle(WANTED["op_vref"])
+    assert startup_settling(time, vref, WANTED, 0.01) == pytest.approx(10e-6 * math.log(100), rel=1e-3)
+
+
+def test_startup_onto_a_wrong_level_fails():
+    # 2 % below the operating point, inside the final window
+    time, vref = ramp_and_settle(0.98 * WANTED["op_vref"])
+    with pytest.raises(MeasureError, match="outside 1.000% of 1.22627"):
+        startup_settling(time, vref, WANTED, 0.01)
+
+
+def test_startup_of_a_dead_core_fails():
+    time, (vref,) = read_wrdata(CASES / "startup_dead.data", 1)
+    with pytest.raises(MeasureError, match="ends at VREF = 0.6091 V, outside 1.15 to 1.32 V"):
+        startup_settling(time, vref, WANTED, 0.01)
+    # The run's own last value would have passed it
+    assert settle_time(time, vref, vref[-1], 0.01) < 100e-6
+
+
+def test_startup_fails_unless_the_operating_point_is_the_wanted_state():
+    time, vref = ramp_and_settle(WANTED["op_vref"])
+    dead = read_operating_point(CASES / "operating_dead.data", OPERATING_POINT)
+    with pytest.raises(MeasureError, match="not the wanted state"):
+        startup_settling(time, vref, dead, 0.01)
+    ideal = core_difference_v(125.0)
+    for dvbe in (0.969 * ideal, 1.031 * ideal, -ideal):
+        with pytest.raises(MeasureError, match="not the wanted state"):
+            startup_settling(time, vref, dict(WANTED, op_dvbe=dvbe), 0.01)
+    # 2.9 % above 2 VT ln 8 is still the wanted state
+    near = dict(WANTED, op_dvbe=1.029 * ideal)
+    assert startup_settling(time, vref, near, 0.01) > 0
+
+
+def test_startup_post_prints_settling_and_peak(tmp_path, monkeypatch, capsys):
+    time, vref = ramp_and_settle(WANTED["op_vref"])
+    vref[10000:] += 0.05 * np.exp(-(time[10000:] - 100e-6) / 5e-6)
+    (tmp_path / "startup.data").write_text("".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(time, vref)))
+    (tmp_path / "operating.data").write_text((CASES / "operating_wanted.data").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.startup()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the 50 mV step at 100 us decays into the 12.3 mV band after 5 us ln(50 / 12.26)
+    assert float(figures["settle_us"]) == pytest.approx(100 + 5 * math.log(50 / 12.2627), abs=0.05)
+    assert float(figures["overshoot_mv"]) == pytest.approx(50, abs=0.1)
+
+
+def test_startup_post_fails_without_its_operating_point(tmp_path, monkeypatch):
+    (tmp_path / "startup.data").write_text((CASES / "startup_dead.data").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no such record"):
+        post.startup()
 
 
 # ---------------------------------------------------------------------------

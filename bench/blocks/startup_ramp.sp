@@ -12,7 +12,8 @@ qc_startup ramp start-up testbench
 * ===========================================================================
 vsup  sup 0   pwl(0 0 20u {vsupply})
 vcell sup vdd 0
-xsu   vdd 0   pgc ibo ibb qc_startup
+xsu   vdd 0   pgc a1s ibo ibb qc_startup
+vlift a1s a1  0
 vinj  pg  pgc 0
 
 * amplifier bias inputs

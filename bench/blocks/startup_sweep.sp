@@ -12,7 +12,8 @@ qc_startup release sweep testbench
 * ===========================================================================
 vsup  vdd 0   {vsupply}
 vpg   vdd pg  0
-xsu   vdd 0   pg  ibo ibb qc_startup
+xsu   vdd 0   pg  a1 ibo ibb qc_startup
+va1   a1  0   1.2
 xlo   ibo ibo 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlb   ibb ibb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
