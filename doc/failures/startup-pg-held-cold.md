@@ -14,8 +14,8 @@ were the dead state. Every other corner and case started.
 Forcing PG to 0 V drives every source hard (about 100 uA each), and VB rises
 to 4.4 V. Once PG is released, the op-amp sees VB far above A1 and drives PG
 to VDD, so every source turns off and both stacks discharge through their own
-PNPs. Stack B and R0 discharge more slowly than stack A, and VB stays 13 to
-15 mV above A1 for the rest of the run, with A1 near 1.19 V. The op-amp keeps
+PNPs. With no current in R0, VB equals B1, and it stays 13 to 22 mV above A1
+for the rest of the run, with A1 near 1.19 V at 300 us. The op-amp keeps
 N1 at 0.31 V and its output PMOS in triode at full gate drive, holding PG
 14 mV below VDD. The start-up sees no current in its PG copy and sinks its
 3 uA from PG, which the output stage absorbs. The stack current falls
@@ -23,7 +23,8 @@ exponentially with the stack voltage, so the discharge slows down and the
 core stays in this state.
 
 The 90 nA seen flowing into A1 with every source off is not a physical
-current. In the trapezoidal transient the capacitive currents at A1 and VB
+current. It was traced with a copy of the run's deck that has a 0 V source in
+each branch at A1 and at VB. In the trapezoidal transient the capacitive currents at A1 and VB
 alternate in sign from one 0.1 us step to the next, with about 90 nA at the
 mirror port and 150 nA at the op-amp gate. Their mean over 250 to 300 us is
 0.12 nA from the mirrors (the dying base-current returns) and 0.06 nA out of
