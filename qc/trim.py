@@ -32,3 +32,36 @@ def code_bits(code):
     if not 0 <= code < CODES:
         raise ValueError(f"trim: code {code} is outside 0 to {CODES - 1}")
     return [(code >> bit) & 1 for bit in range(4)]
+
+
+# ---------------------------------------------------------------------------
+# One code for every supply
+# ---------------------------------------------------------------------------
+
+TRIM_VDD = 3.3
+
+
+def pin_levels(code, vdd):
+    """Voltages of the sources on TRIM0 to TRIM3 for a code at a supply."""
+    if not vdd > 0:
+        raise ValueError(f"trim: supply {vdd!r} is not positive")
+    return [vdd * level for level in code_bits(code)]
+
+
+def search_and_hold(core, sweep_vdd, trim_vdd=TRIM_VDD, target=TARGET_V):
+    """Chooses the code at the trim supply, then moves the core to the sweep supply with that code held.
+
+    core has set_supply(vdd), set_code(code) and vref(), the last at the trim
+    temperature. A chip is trimmed once on the tester, so the code found at
+    trim_vdd is the code of every later supply. Returns the code and the VREF
+    of every code at trim_vdd.
+    """
+    core.set_supply(trim_vdd)
+    vrefs = []
+    for code in range(CODES):
+        core.set_code(code)
+        vrefs.append(core.vref())
+    chosen = nearest_code(vrefs, target)
+    core.set_code(chosen)
+    core.set_supply(sweep_vdd)
+    return chosen, vrefs

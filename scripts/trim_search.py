@@ -2,9 +2,10 @@
 # ---------------------------------------------------------------------------
 # trim_search.py: trim at 27 C, then box TC over temperature
 # ---------------------------------------------------------------------------
-"""Steps the 16 codes at 27 C, keeps the code nearest the trim target and
-sweeps -40 to 125 C in 5 C steps, all in one ngspice run so that a mismatch
-sample keeps its draw. Prints tc_ppm, code and vref_trimmed.
+"""Steps the 16 codes at 27 C and 3.3 V, keeps the code nearest the trim
+target, moves the supply to the bench's and sweeps -40 to 125 C in 5 C steps
+with that code, all in one ngspice run so that a mismatch sample keeps its
+draw. Prints tc_ppm, code and vref_trimmed (at 27 C and 3.3 V).
 
 Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_VDD set. Exits non-zero when a simulation fails.
@@ -21,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 from qc.measure import MeasureError, box_tc_ppm, read_wrdata  # noqa: E402
 from qc.ngspice import run_folder  # noqa: E402
-from qc.trim import CODES, code_bits, nearest_code  # noqa: E402
+from qc.trim import TRIM_VDD, pin_levels, search_and_hold  # noqa: E402
 
 TRIM_TEMP = 27
 SWEEP = (-40, 125, 5)
@@ -43,7 +44,8 @@ def environment(name):
     return value
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist):
+    vdd = TRIM_VDD
     return f"""* trim search of quellcurve
 .include {header}
 .include {netlist}
@@ -108,8 +110,29 @@ def vref_at_op(session):
     return values[0]
 
 
-def set_code(session, code, vdd):
-    session.command("\n".join(f"alter vt{bit} dc = {vdd * level}" for bit, level in enumerate(code_bits(code))))
+class Core:
+    """The whole circuit in a session, with the supply and trim pins moved by alter."""
+
+    def __init__(self, session):
+        self.session = session
+        self.supply = TRIM_VDD
+        self.code = 8
+
+    def _pins(self):
+        levels = pin_levels(self.code, self.supply)
+        self.session.command("\n".join(f"alter vt{bit} dc = {level}" for bit, level in enumerate(levels)))
+
+    def set_supply(self, vdd):
+        self.supply = vdd
+        self.session.command(f"alter vsup dc = {vdd}")
+        self._pins()
+
+    def set_code(self, code):
+        self.code = code
+        self._pins()
+
+    def vref(self):
+        return vref_at_op(self.session)
 
 
 def main():
@@ -119,17 +142,13 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     os.environ.update(run_folder(folder))
     deck_path = folder / "trim.sp"
-    deck_path.write_text(deck(header, netlist, vdd))
+    deck_path.write_text(deck(header, netlist))
 
     session = Session(deck_path, folder / "trim.log")
     try:
         session.command(f"option temp={TRIM_TEMP}")
-        vrefs = []
-        for code in range(CODES):
-            set_code(session, code, vdd)
-            vrefs.append(vref_at_op(session))
-        chosen = nearest_code(vrefs)
-        set_code(session, chosen, vdd)
+        core = Core(session)
+        chosen, vrefs = search_and_hold(core, vdd)
         start, stop, step = SWEEP
         session.command(f"dc temp {start} {stop} {step}\nwrdata {folder / 'sweep.data'} v(VREF)")
     finally:

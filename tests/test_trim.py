@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from qc.trim import CODES, TARGET_V, code_bits, nearest_code
+from qc.trim import CODES, TARGET_V, TRIM_VDD, code_bits, nearest_code, pin_levels, search_and_hold
 
 
 def ladder(centre=1.2312, step=0.008):
@@ -63,3 +63,70 @@ def test_code_bits_puts_trim3_last():
     assert code_bits(12) == [0, 0, 1, 1]
     with pytest.raises(ValueError):
         code_bits(16)
+
+
+# ---------------------------------------------------------------------------
+# One code for every supply
+# ---------------------------------------------------------------------------
+
+class SupplyCore:
+    """A core whose VREF rises 10 mV a volt of supply, with the pin levels it was last given."""
+
+    def __init__(self):
+        self.supply = None
+        self.code = None
+        self.calls = []
+
+    def set_supply(self, vdd):
+        self.supply = vdd
+        self.calls.append(("supply", vdd))
+
+    def set_code(self, code):
+        self.code = code
+        self.calls.append(("code", code))
+
+    def vref(self):
+        assert self.supply is not None and self.code is not None
+        return TARGET_V + 0.008 * (self.code - 8) + 0.010 * (self.supply - TRIM_VDD)
+
+
+def test_code_chosen_at_3v3_is_held_at_5v5():
+    # At 5.5 V this core would trim to code 5, at 3.0 V to code 8
+    core = SupplyCore()
+    code, vrefs = search_and_hold(core, 5.5)
+    assert code == 8
+    assert vrefs[8] == pytest.approx(TARGET_V)
+    assert (core.supply, core.code) == (5.5, 8)
+    assert core.calls[0] == ("supply", TRIM_VDD)
+    assert core.calls[-2:] == [("code", 8), ("supply", 5.5)]
+    assert [call for call in core.calls if call[0] == "supply"] == [("supply", TRIM_VDD), ("supply", 5.5)]
+
+
+def test_code_is_the_same_at_both_sweep_supplies():
+    low, high = SupplyCore(), SupplyCore()
+    assert search_and_hold(low, 3.0)[0] == search_and_hold(high, 5.5)[0] == 8
+
+
+def test_code_follows_the_trim_supply_when_asked():
+    core = SupplyCore()
+    code, _ = search_and_hold(core, 3.3, trim_vdd=5.5)
+    assert code == 5
+    assert (core.supply, core.code) == (3.3, 5)
+
+
+def test_pin_levels_follow_the_supply():
+    assert pin_levels(8, 3.3) == [0, 0, 0, pytest.approx(3.3)]
+    assert pin_levels(9, 5.5) == [pytest.approx(5.5), 0, 0, pytest.approx(5.5)]
+    with pytest.raises(ValueError):
+        pin_levels(8, 0)
+    with pytest.raises(ValueError):
+        pin_levels(16, 3.3)
+
+
+def test_search_fails_on_a_core_that_gives_no_vref():
+    class Dead(SupplyCore):
+        def vref(self):
+            return math.nan
+
+    with pytest.raises(ValueError, match="code 0000"):
+        search_and_hold(Dead(), 3.0)
