@@ -15,7 +15,7 @@ corner_ss := ss_n40C_3v00
 corner_ff := ff_125C_5v50
 corner_sf := sf_n40C_3v00
 
-.PHONY: venv models tables sim target test
+.PHONY: venv models tables sim target mc test
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -50,6 +50,10 @@ sim: venv
 	@signoff sim signoff/quellcurve.toml vref --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^vref "
 	@signoff sim signoff/quellcurve.toml supply --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^supply "
 	@signoff sim signoff/quellcurve.toml trim --corner $(corner_$(CORNER)) | grep -E "^trim " | tr ',' '\n' | grep -E "^trim |^ ?code=|vref_trimmed|tc_ppm" | sed "s/: vref_code_0000=.*/:/"
+
+# Mismatch records at typical, written to doc/mismatch.md
+mc: venv
+	$(PYTHON) scripts/mc.py
 
 # ---------------------------------------------------------------------------
 # Tests, as CI runs them

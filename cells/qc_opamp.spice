@@ -15,12 +15,16 @@ xntail3 TAIL  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.
 xntail4 TAIL  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input pair
-xninp   N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ gm/ID 19, 400 um2 for 0.58 mV pair sigma
-xninm   NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ gm/ID 19, 400 um2 for 0.58 mV pair sigma
+* The offset reaches VREF times R1/R0 and stays as tilt after the trim. Four
+* times the first 400 um2 cost 14 degrees of core loop margin at ff, 125 C
+* (gate load on A1 and VB), so the pair has twice that area.
+xninp   N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=112 l=7 ad=32.48 as=32.48 pd=224.58 ps=224.58  $ gm/ID 19, 784 um2
+xninm   NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=112 l=7 ad=32.48 as=32.48 pd=224.58 ps=224.58  $ gm/ID 19, 784 um2
 
 * mirror load
-xpmir   NM    NM   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 5.6, adds 0.5 mV input sigma
-xpload  N1    NM   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 5.6, adds 0.5 mV input sigma
+* Same W/L as the second-stage units, so the density and VSG still match.
+xpmir   NM    NM   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 5.6, 400 um2, sets the offset slope
+xpload  N1    NM   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 5.6, 400 um2, sets the offset slope
 
 * keep-alive pull-ups
 * Equal currents into both sides of the mirror cost no offset. With the pair
