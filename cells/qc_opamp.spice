@@ -65,7 +65,7 @@ xnsink12 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.
 
 * miller compensation
 xrzero  N1    NZ   VSS       sky130_fd_pr__res_high_po w=1.41 l=100  $ 23 kOhm, twice 1/gm2, zero near the output pole
-xccomp  NZ    OUT            sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ 6 pF, loop crossover 0.4 to 0.7 MHz
+xccomp  NZ    OUT            sky130_fd_pr__cap_mim_m3_1 w=67 l=67   $ 9 pF, loop crossover 0.3 to 0.5 MHz
 
 * wire load estimate
 cwtail  TAIL  VSS  20f

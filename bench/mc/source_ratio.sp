@@ -23,12 +23,12 @@ vba     BA    0     0
 vbb     BB    0     0
 xdut    VDD   0     PG    A0    A1    VB    B0    B1    REF   S0    RA    RB    BA    BB    qc_mirrors
 
-* PG servo
-* PG holds the R0 source at the core's PTAT current, 2.5 uA at 27 C.
-hsense  NSENSE 0    vvb   1e5
-vset    NSET  0     0.25
-vpgb    VDD   PGBASE 1.2
-epg     PG    PGBASE NSENSE NSET 1000
+* PG reference
+* A diode-connected copy of the R0 source takes the core's PTAT current, 2.5 uA
+* at 27 C. Its own mismatch moves every source together, so the ratios keep.
+iset    PG    0     2.5u
+xpd1    npd   PG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xpd2    PG    PG    npd   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
 
 .control
 save i(va0) i(va1) i(vb0) i(vvb) i(vref)
@@ -41,7 +41,7 @@ alter vvb dc = 1.64
 alter vb0 dc = 0.78
 alter vrb dc = 0.78
 alter vb1 dc = 1.56
-alter vset dc = 0.1942
+alter iset dc = 1.9420u
 op
 let value = 100*(i(vref)/i(vvb) - 1)
 set ref_m40 = "$&value"
@@ -62,7 +62,7 @@ alter vvb dc = 1.32
 alter vb0 dc = 0.61
 alter vrb dc = 0.61
 alter vb1 dc = 1.21
-alter vset dc = 0.25
+alter iset dc = 2.5u
 op
 let value = 100*(i(vref)/i(vvb) - 1)
 set ref_27 = "$&value"
@@ -83,7 +83,7 @@ alter vvb dc = 1.00
 alter vb0 dc = 0.43
 alter vrb dc = 0.43
 alter vb1 dc = 0.86
-alter vset dc = 0.3316
+alter iset dc = 3.3163u
 op
 let value = 100*(i(vref)/i(vvb) - 1)
 set ref_125 = "$&value"
