@@ -38,18 +38,18 @@ xms19  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad
 xms20  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * ---- input pair --------------------------------------------------------------
-xm1    diode  INN    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=32  l=4  nf=2 ad=9.28  as=9.28  pd=64.58  ps=64.58  $ gm/ID 18, 1.0 mV sigma of the 1.4 mV total
-xm2    x      INP    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=32  l=4  nf=2 ad=9.28  as=9.28  pd=64.58  ps=64.58
+xm1    diode  INN    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ gm/ID 18, 512 um2, offset stays as tilt after trim
+xm2    x      INP    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---- mirror load -------------------------------------------------------------
 * 2 units a side
-xml1   diode  diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58  $ gm/ID 9.4, 0.9 mV sigma referred to the input
-xml2   diode  diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmr1   x      diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmr2   x      diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
+xml1   diode  diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=12      ad=4.64  as=4.64  pd=32.58  ps=32.58  $ gm/ID 9.4, 4x the first area, same W/L as the output units
+xml2   diode  diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=12      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmr1   x      diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=12      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmr2   x      diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=12      ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * ---- output stage ------------------------------------------------------------
-* Same unit and current density as the load, so its VSG equals the diode
+* Same W/L and current density as the load, so its VSG equals the diode
 * VSG and the stage adds no systematic offset.
 xmo1   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58  $ gm/ID 9.3, gm 190 uS puts the output pole above 2 MHz
 xmo2   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
@@ -74,7 +74,7 @@ xmo20  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad
 
 * ---- compensation ------------------------------------------------------------
 xrz    x      zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=65  $ 15 kOhm, LHP zero near the output pole
-xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, UGF 1 MHz with the pair gm of 35 uS
+xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ 6 pF, UGF 0.9 MHz with the pair gm of 35 uS
 
 * ---- wire load estimate ------------------------------------------------------
 cw1    tail   VSS   30f

@@ -1,0 +1,79 @@
+# Trimmed drift under mismatch misses 35 ppm/C at mean plus three sigma
+
+## Failure
+
+The row tc_trimmed_mismatch holds trim.tc_ppm at tt and 3.3 V over 30
+fixed-seed mismatch samples, each trimmed once at 27 C and 3.3 V, to a mean
+plus three sigma of 35 ppm/C. The first landing gave 53.1 ppm/C (mean 31.7,
+sigma 7.13, 22 of 30 samples at or below 35 ppm/C), run with
+`signoff sim signoff/quellcurve.toml trim --corner tt_027C_3v30`.
+
+## Cause
+
+The 27 C trim scales the PTAT term. It removes an error that grows in
+proportion to absolute temperature and turns any other error Vo at VREF into
+a tilt of Vo (1 - T/T0). The block benches of mc/quellcurve_mc.toml measured
+each error at -40, 27 and 125 C in one run a sample (100 samples, tt). The
+table below ranks the sources of the first landing by the sigma of the tilt
+that the trim leaves, taken as the residual at 125 C minus that at -40 C.
+
+| Source | Sigma at VREF, 27 C | Sigma of the tilt left |
+|---|---|---|
+| qc_opamp offset (0.72 mV at the input) times R1/R0 of 5.02 | 3.64 mV | 1.59 mV |
+| Output-branch source against the R0 source (0.46 %) | 2.64 mV | 1.51 mV |
+| qc_buffer offset | 1.39 mV | 0.61 mV |
+| Stack sources A0, A1 and B0 against the R0 source | 0.86 mV | 0.49 mV |
+
+The op-amp and buffer offsets barely change with temperature, so nearly all
+of each becomes tilt. The output-branch source does not trim out because its
+ratio error is set by the Vth mismatch times the source's gm/ID, and gm/ID
+falls as the PTAT current rises: the error was 0.60 % sigma at -40 C, 0.46 %
+at 27 C and 0.35 % at 125 C, close to 1/T, so its product with the PTAT drop
+across R1 is nearly constant at VREF. Within the op-amp, the pair carried
+about 0.53 mV and the mirror load 0.46 mV of the input offset, and the
+keep-alive pull-ups about 0.18 mV (from runs with each group at four times
+its area). The mirror load set most of the offset's temperature slope.
+
+The PNP array is a further source that no block bench of the first landing
+held. The kit's PNP mismatch varies XTI, so one unit's VBE change from -40 to
+125 C has 0.17 mV sigma, and the stack-A units reach VREF through R1/R0. A
+scratch run that flattened the bow with res_generic_nd__hv in R1 moved the
+least-TC VREF to about 1.18 V, below the VREF row, so that is no remedy as
+it stands.
+
+## Attempts
+
+Every figure below is trim.tc_ppm from
+`signoff sim signoff/quellcurve.toml trim --corner tt_027C_3v30` over seeds
+1 to 30 at 3.3 V. The changes are cumulative.
+
+| Run | Change | Mean | Sigma | Mean + 3 sigma | Yield at 35 ppm/C |
+|---|---|---|---|---|---|
+| First landing | | 31.7 | 7.13 | 53.1 | 73 % |
+| Attempt 1 | qc_opamp pair w=112 l=7 (twice the area), mirror load w=20 l=20 (four times) | 30.3 | 5.95 | 48.1 | 80 % |
+| Attempt 2 | R0 and output-branch sources as two w=32 l=18 in series (four times the area), stack sources as two w=16 l=9, op-amp Miller capacitor 9 pF | 28.9 | 5.05 | 44.0 | 80 % |
+| Attempt 3 | qc_buffer pair w=64 l=8 and load w=16 l=12 (four times), buffer Miller capacitor 6 pF | | | | |
+
+Attempt 1 took the op-amp offset from 0.72 to 0.47 mV sigma and its slope
+from 0.93 to 0.50 uV/C sigma (opamp_offset bench, 100 samples). Four times
+the pair area instead gave 0.38 mV but cut the core loop's phase margin to
+35.9 degrees at ff, 125 C, because the pair's gate capacitance loads A1 and
+VB. Twice the area kept 49.5 degrees.
+
+Attempt 2 took the output-branch ratio from 0.46 to 0.25 % sigma. The extra
+gate area on PG cut pm_core to 33.2 degrees at ff, -40 C, and the 9 pF
+Miller capacitor brought it back to 52.3 degrees. The single stack sources
+beside the series pairs gave a systematic 6.5 % error, so they were made
+series pairs of the same W/L, which leaves about 0.8 %. That error is close
+to PTAT and raised the nominal VREF at code 1000 by 1.2 mV and the nominal
+box TC at tt from 23.9 to 24.9 ppm/C.
+
+Attempt 3 took the buffer offset from 1.39 to 0.72 mV sigma. The larger load
+cut pm_buffer to 46.4 degrees at ff, -40 C, and the 6 pF Miller capacitor
+restored 53.0 degrees. Four times the area of the keep-alive pull-ups (two
+w=4 l=20 in series) did not move the op-amp offset measurably and was
+dropped, so the start-up keeps the pull-ups as they were.
+
+## Status
+
+Open, listed in signoff/pending.
