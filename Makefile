@@ -17,7 +17,7 @@ corner_sf := sf_n40C_3v00
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
-.PHONY: venv models tables sim target corners gds layout extract test
+.PHONY: venv models tables sim target corners mc gds layout extract test
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -60,6 +60,10 @@ corners: gds
 	  [ $$status -le 1 ] || { echo "make corners: signoff ended with status $$status" >&2; exit $$status; }; \
 	  $(PYTHON) scripts/corners_report.py build/signoff/quellcurve_corners doc/corners.md $$status && \
 	  echo "make corners: wrote doc/corners.md (signoff status $$status)"
+
+# Mismatch records at typical, written to doc/mismatch.md
+mc: gds
+	$(PYTHON) scripts/mc.py
 
 # ---------------------------------------------------------------------------
 # Layout of the core
