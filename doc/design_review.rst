@@ -95,6 +95,18 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
      - Bench ``ladder`` steps all 16 codes at 27 C: project rows
        ``trim_step_min``, ``trim_step_max``, ``trim_range_low`` and
        ``trim_range_high``, and ``function_trim_step`` (code 1000 to 1100).
+   * - R2.2
+     - Settling taken against the run's own last samples: a core that stays
+       dead settles onto itself and passes the start-up rows.
+     - High
+     - Taken again as R3.2 below.
+     - As R3.2.
+   * - R2.3
+     - The trim bench chose the code again at each supply, which a chip
+       cannot do, so the drift at the other supply went unmeasured.
+     - Medium
+     - Taken again as R3.3 below.
+     - As R3.3.
 
 2. Cases found in simulation
 ============================
@@ -119,8 +131,8 @@ Simulation showed three more cases, which are kept as rows.
        discharging at 300 us, because the op-amp sees VB above A1 while the
        stacks discharge and holds PG high against the 3 uA injection.
      - High
-     - Keep-alive pull-ups in the op-amp fixed the 125 C case. The -40 C case
-       is open.
+     - Keep-alive pull-ups in the op-amp fixed the 125 C case, and the A1
+       lift in qc_startup the -40 C case (R3.1).
      - Project row ``startup_pg_held``.
    * - Trim pull-downs with their gates on VDD drew 5.2 uA from each pin held
        high at 5.5 V.
