@@ -56,9 +56,10 @@ sim: gds
 # Whole-circuit rows at the locked corners and the range crossings, outside CI.
 # A row missed at a crossing still writes its record; only an error stops here.
 corners: gds
-	@status=0; signoff run corners/quellcurve_corners.toml --only spec || status=$$?; \
+	@commit=$$(git rev-parse --short HEAD); status=0; \
+	  signoff run corners/quellcurve_corners.toml --only spec || status=$$?; \
 	  [ $$status -le 1 ] || { echo "make corners: signoff ended with status $$status" >&2; exit $$status; }; \
-	  $(PYTHON) scripts/corners_report.py build/signoff/quellcurve_corners doc/corners.md $$status && \
+	  $(PYTHON) scripts/corners_report.py build/signoff/quellcurve_corners doc/corners.md $$status $$commit && \
 	  echo "make corners: wrote doc/corners.md (signoff status $$status)"
 
 # Mismatch records at typical, written to doc/mismatch.md

@@ -5,13 +5,12 @@
 """Reads the records of `signoff run corners/quellcurve_corners.toml --only spec`
 and writes every figure of every row at every corner, with signoff's status.
 
-Usage: corners_report.py RUN_FOLDER OUTPUT EXIT_STATUS
+Usage: corners_report.py RUN_FOLDER OUTPUT EXIT_STATUS COMMIT
 """
 
 import csv
 import datetime
 import json
-import subprocess
 import sys
 import tomllib
 from collections import defaultdict
@@ -91,14 +90,13 @@ def row_status(name, items):
     return ", ".join(sorted({item["status"] for item in found})), "; ".join(item["text"] for item in found if item["text"])
 
 
-def commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+def corner_of(where, names):
+    """The longest corner name that starts the point, so a crossing is not taken for its locked corner."""
+    found = [name for name in names if where == name or where.startswith(name + " ")]
+    return max(found, key=len) if found else where
 
 
-def write(folder, output, exit_status):
+def write(folder, output, exit_status, commit):
     corners, rows = configuration(CONFIG)
     values = read_values(folder)
     verdict, items = read_report(folder)
@@ -110,7 +108,7 @@ def write(folder, output, exit_status):
         "# quellcurve at the corners and the range crossings",
         "",
         f"`signoff run {CONFIG} --only spec` ran every row of signoff/quellcurve.toml at the four locked corners "
-        f"and the crossings below, at commit {commit()} on {datetime.date.today().isoformat()}. "
+        f"and the crossings below, at commit {commit} on {datetime.date.today().isoformat()}. "
         f"The run ended SIGNOFF {verdict} with exit status {exit_status}. Rows whose keys stand in signoff/pending are "
         "still open under the configuration quellcurve, and this configuration has no pending list of its own, so such rows "
         "show as failed here.",
@@ -130,7 +128,9 @@ def write(folder, output, exit_status):
         "## 2. Rows",
         "",
         "Each row below gives its limit, the status that signoff gave it over all corners, and every figure of the run "
-        "(several at a corner where the row sweeps temperature, supply or a case). A stretch row gates nothing.",
+        "(several at a corner where the row sweeps temperature, supply or a case). A stretch row gates nothing. "
+        "The netlist column is signoff's: schematic means that some block of the run is still a schematic, and in "
+        "every run qc_array is its extracted layout. A row over mismatch samples gives the two ends of its statistic.",
         "",
     ]
     for row in rows:
@@ -145,7 +145,7 @@ def write(folder, output, exit_status):
             continue
         by_corner = defaultdict(list)
         for where, value, unit, netlist in found:
-            corner = next((candidate for candidate in names if where.startswith(candidate)), where)
+            corner = corner_of(where, names)
             by_corner[corner].append((where[len(corner):].strip(" ,") or "-", value, netlist))
         lines += ["| Corner | Point | Figure | Netlist |", "|---|---|---|---|"]
         for corner in [candidate for candidate in names if candidate in by_corner] + [other for other in by_corner if other not in names]:
@@ -156,10 +156,10 @@ def write(folder, output, exit_status):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 5:
         raise SystemExit(__doc__.splitlines()[-1])
     try:
-        write(Path(argv[1]), argv[2], int(argv[3]))
+        write(Path(argv[1]), argv[2], int(argv[3]), argv[4])
     except (ReportError, KeyError, ValueError) as error:
         raise SystemExit(f"corners_report: {error}")
 

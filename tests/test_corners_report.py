@@ -64,7 +64,15 @@ def test_row_status_takes_the_row_and_its_parts():
 def test_document_lists_every_figure(tmp_path, monkeypatch):
     folder = run_folder(tmp_path, GOOD, [{"name": "line_rejection", "status": "pass", "text": ""}])
     output = tmp_path / "corners.md"
-    corners_report.write(folder, output, 0)
+    corners_report.write(folder, output, 0, "abc1234")
     text = output.read_text()
     assert "| ff_125C_3v00 | - | 61.5 | schematic |" in text
+    assert "at commit abc1234" in text
     assert "ended SIGNOFF OPEN with exit status 0" in text
+
+
+def test_a_crossing_is_not_taken_for_its_locked_corner():
+    names = ["ff_125C_5v50", "ff_125C_5v50_rc_high"]
+    assert corners_report.corner_of("ff_125C_5v50_rc_high vdd=3.0", names) == "ff_125C_5v50_rc_high"
+    assert corners_report.corner_of("ff_125C_5v50 vdd=3.0", names) == "ff_125C_5v50"
+    assert corners_report.corner_of("ff_125C_5v50", names) == "ff_125C_5v50"
