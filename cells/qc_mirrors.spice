@@ -7,28 +7,32 @@
 * ---------------------------------------------------------------------------
 * Matched sources, I = 2.5 uA each
 * ---------------------------------------------------------------------------
-* w=16 l=18 puts each source at gm/ID 5 with 290 um2 of gate, for 0.35 %
-* current sigma. Cascodes are w=16 l=1, near gm/ID 17, so their VSG stays low.
-* Note that the l=2 bin of the kit's pfet_g5v0d10v5 must be avoided here: at
-* ss, -40 C its impact-ionisation current is 4 % of the drain current at a VSD
-* of 2 V, against 1e-9 for l=1.
+* Every source runs at gm/ID 5 and W/L 16/18. Cascodes are w=16 l=1, near
+* gm/ID 17, so their VSG stays low. Note that the l=2 bin of the kit's
+* pfet_g5v0d10v5 must be avoided here: at ss, -40 C its impact-ionisation
+* current is 4 % of the drain current at a VSD of 2 V, against 1e-9 for l=1.
+* L cannot pass 20 um in the kit's models, so each source is a series pair.
+
+* R0, output-branch and stack-A top sources
+* The R0 to output ratio sets the output current, and its Vth part scales
+* with gm/ID, which falls as the PTAT current rises, so its error at VREF is
+* nearly constant and the trim turns it into tilt. Four times the gate area
+* halves it. The A1 source takes the same pair as the R0 source, because
+* their ratio enters 2dVBE and a pair of another length misses by 0.8 %.
+xms_vb1  ns_vb1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ 4x area, 0.25 % sigma
+xms_vb2  ns_vb   PG ns_vb1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xms_ref1 ns_ref1 PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ 4x area, 0.25 % sigma
+xms_ref2 ns_ref  PG ns_ref1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xms_a11  ns_a11  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ same pair as the R0 source
+xms_a12  ns_a1   PG ns_a11  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
+
+* Lower stack sources
+* A0 against B0 sets the lower level's 1:8, so these two match each other
+* and need less area than the pairs above.
 xms_a01  ns_a01  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
 xms_a02  ns_a0   PG ns_a01  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_a11  ns_a11  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
-xms_a12  ns_a1   PG ns_a11  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xms_b01  ns_b01  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
 xms_b02  ns_b0   PG ns_b01  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6
-
-* R0 and output-branch sources, two w=32 l=18 in series
-* Their ratio sets the output current, and its Vth part scales with gm/ID,
-* which falls as the PTAT current rises, so its error at VREF is nearly
-* constant and the trim turns it into tilt. Four times the gate area at the
-* same W/L halves it. L cannot pass 20 um in the kit's models, hence the
-* series pair.
-xms_vb1  ns_vb1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ 4x area, same W/L
-xms_vb2  ns_vb   PG ns_vb1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
-xms_ref1 ns_ref1 PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ 4x area, same W/L
-xms_ref2 ns_ref  PG ns_ref1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
 
 xmc_a0  A0  PC ns_a0  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
 xmc_a1  A1  PC ns_a1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
