@@ -37,14 +37,19 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # Runs
 # ---------------------------------------------------------------------------
 
+FAILED = ("SIGNOFF ERROR", "runs failed", "not measured", "gave no value")
+
+
 def simulate(bench, cores):
+    """One bench at the corner. A missed row is a result here, and a run that failed is not."""
     folder = OUT / bench
     command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "-j", str(cores), "--out", str(folder)]
+    start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{bench}.txt").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "runs failed" in done.stdout:
+    if done.returncode not in (0, 1) or any(text in done.stdout for text in FAILED):
         raise SystemExit(f"mc: {' '.join(command)} failed, see {OUT / f'{bench}.txt'}")
-    return " ".join(command[:-2])
+    (OUT / f"{bench}.seconds").write_text(f"{time.monotonic() - start:.0f}\n")
 
 
 def commit():
@@ -197,20 +202,19 @@ def document(result, run, minutes):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--report", action="store_true", help="read the runs in build/mc, run nothing")
+    parser.add_argument("--benches", nargs="+", choices=BENCHES, default=BENCHES, help="run only these benches")
     parser.add_argument("-j", dest="cores", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    start = time.monotonic()
     run = f"signoff sim {CONFIG} BENCH --corner {CORNER} -j {args.cores}"
     if not args.report:
-        for bench in BENCHES:
+        for bench in args.benches:
             print(f"mc: {bench}", flush=True)
             simulate(bench, args.cores)
-        (OUT / "minutes").write_text(f"{(time.monotonic() - start) / 60:.2f}\n")
-    minutes_file = OUT / "minutes"
-    if not minutes_file.is_file():
-        raise SystemExit("mc: build/mc holds no finished run")
-    minutes = float(minutes_file.read_text())
+    missing = [bench for bench in BENCHES if not (OUT / f"{bench}.seconds").is_file()]
+    if missing:
+        raise SystemExit(f"mc: build/mc holds no finished run of {', '.join(missing)}")
+    minutes = sum(float((OUT / f"{bench}.seconds").read_text()) for bench in BENCHES) / 60
     try:
         result = records()
     except MeasureError as error:

@@ -52,7 +52,7 @@ Every figure below is trim.tc_ppm from
 | First landing | | 31.7 | 7.13 | 53.1 | 73 % |
 | Attempt 1 | qc_opamp pair w=112 l=7 (twice the area), mirror load w=20 l=20 (four times) | 30.3 | 5.95 | 48.1 | 80 % |
 | Attempt 2 | R0 and output-branch sources as two w=32 l=18 in series (four times the area), stack sources as two w=16 l=9, op-amp Miller capacitor 9 pF | 28.9 | 5.05 | 44.0 | 80 % |
-| Attempt 3 | qc_buffer pair w=64 l=8 and load w=16 l=12 (four times), buffer Miller capacitor 6 pF | | | | |
+| Attempt 3 | qc_buffer pair w=64 l=8 and load w=16 l=12 (four times), buffer Miller capacitor 6 pF | 28.3 | 4.83 | 42.8 | 87 % |
 
 Attempt 1 took the op-amp offset from 0.72 to 0.47 mV sigma and its slope
 from 0.93 to 0.50 uV/C sigma (opamp_offset bench, 100 samples). Four times
