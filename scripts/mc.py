@@ -172,7 +172,7 @@ def document(result, run, minutes):
     seeds_ratio, ratios = result["ratios"]
     lines += ["## 4. Source current ratios", "",
               "The qc_mirrors sources were held at the core's node voltages with every base-current return off, and "
-              "PG was servoed so that the R0 source (VB) carries the core's PTAT current "
+              "PG was set by a diode-connected copy of the R0 source carrying the core's PTAT current "
               "(bench/mc/source_ratio.sp). The table below gives the sigma of each source's current against the R0 "
               f"source, over {len(seeds_ratio)} samples.", "",
               "| Source | -40 C | 27 C | 125 C |",

@@ -74,6 +74,37 @@ restored 53.0 degrees. Four times the area of the keep-alive pull-ups (two
 w=4 l=20 in series) did not move the op-amp offset measurably and was
 dropped, so the start-up keeps the pull-ups as they were.
 
+## Remaining sources
+
+After attempt 3, `make mc` (doc/mismatch.md, 200 samples a block bench)
+ranks the tilt that the trim leaves as below.
+
+| Source | Sigma at VREF, 27 C | Sigma of the tilt left |
+|---|---|---|
+| qc_opamp offset (0.49 mV at the input) times R1/R0 | 2.44 mV | 1.18 mV |
+| PNP array and R1/R0 (qc_array with ideal PTAT currents) | 0.93 mV | 0.93 mV |
+| Output-branch source against the R0 source (0.25 %) | 1.44 mV | 0.80 mV |
+| Stack sources A0, A1 and B0 against the R0 source | 0.88 mV | 0.49 mV |
+| qc_buffer offset (0.72 mV) | 0.72 mV | 0.33 mV |
+
+The op-amp offset is still the largest, and more pair area costs the core
+loop its margin, because the pair's gates load A1 and VB. The array error
+is mostly not PTAT (0.76 mV sigma at -40 C, 0.93 mV at 27 C and 1.42 mV at
+125 C), which fits the PNP's XTI mismatch, and no area in the sources or
+amplifiers reaches it. The mean of 28.3 ppm/C is set mostly by the bow,
+since the nominal box at tt is already 24.9 ppm/C, so three sigma has only
+10 ppm/C of room.
+
+The row needs the op-amp offset removed, which is the op-amp chopping that
+the specification lists as later work, and a smaller bow, which is a
+curvature correction that keeps the least-TC VREF within 1.21 to 1.27 V.
+The 15.6 ppm/C bow of the scratch run, with the 3.4 ppm/C that mismatch
+added to the mean and the sigma of attempt 3, gives an estimate near
+34 ppm/C, which no run has shown. Rotating the output-branch
+source among the matched sources (dynamic element matching) would remove
+the third entry. All three are changes of the architecture.
+
 ## Status
 
-Open, listed in signoff/pending.
+Open, listed in signoff/pending with 42.8 ppm/C (mean 28.3, sigma 4.83,
+yield 87 % at 35 ppm/C, 30 samples at tt, 3.3 V).
