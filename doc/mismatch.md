@@ -2,7 +2,7 @@
 
 # quellcurve mismatch records
 
-These are the transistor-level mismatch statistics of quellcurve at the typical corner (tt, 27 C, 3.3 V unless stated). Every sample is one fixed seed of the kit's mismatch models, drawn by `signoff sim` from seed 1 upwards, one ngspice thread a run. The run was `signoff sim mc/quellcurve_mc.toml BENCH --corner tt_027C_3v30 -j 8` for each bench of vref_op, trim, opamp_offset, buffer_offset, source_ratio, array_error at commit bec7560 with uncommitted changes, and took 28.4 minutes.
+These are the transistor-level mismatch statistics of quellcurve at the typical corner (tt, 27 C, 3.3 V unless stated). Every sample is one fixed seed of the kit's mismatch models, drawn by `signoff sim` from seed 1 upwards, one ngspice thread a run. The run was `signoff sim mc/quellcurve_mc.toml BENCH --corner tt_027C_3v30 -j 8` for each bench of vref_op, trim, opamp_offset, buffer_offset, source_ratio, array_error at commit 2c05c14, and took 28.4 minutes.
 
 ## 1. VREF before trim
 
