@@ -130,3 +130,32 @@ def test_search_fails_on_a_core_that_gives_no_vref():
 
     with pytest.raises(ValueError, match="code 0000"):
         search_and_hold(Dead(), 3.0)
+
+
+class Recorder:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        return []
+
+
+def load_trim_search():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "scripts/trim_search.py"
+    spec = importlib.util.spec_from_file_location("trim_search", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_moves_the_pins_with_the_supply():
+    core = load_trim_search().Core(Recorder())
+    core.set_code(9)
+    core.set_supply(5.5)
+    last = core.session.commands[-1].splitlines()
+    assert core.session.commands[-2] == "alter vsup dc = 5.5"
+    assert last == ["alter vt0 dc = 5.5", "alter vt1 dc = 0.0", "alter vt2 dc = 0.0", "alter vt3 dc = 5.5"]
