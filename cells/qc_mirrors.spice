@@ -7,17 +7,21 @@
 * ---------------------------------------------------------------------------
 * Matched sources, I = 2.5 uA each
 * ---------------------------------------------------------------------------
-* w=16 l=18 puts each source at gm/ID 5 with 290 um2 of gate, for 0.35 %
-* current sigma. Cascodes are w=16 l=1, near gm/ID 17, so their VSG stays low.
+* Every matched source is a series pair near W/L 0.89 and gm/ID 5, so the
+* kit's 20 um length limit is kept. The stack sources are two w=15.87 l=9
+* (286 um2, about 0.45 % sigma against the R0 source). At w=16 they ran 0.8 %
+* above the l=18 pairs on VB and REF, which took the 2dVBE error at tt from
+* 1.24 to 1.41 %, so their width is trimmed to match. Cascodes are w=16 l=1,
+* near gm/ID 17, so their VSG stays low.
 * Note that the l=2 bin of the kit's pfet_g5v0d10v5 must be avoided here: at
 * ss, -40 C its impact-ionisation current is 4 % of the drain current at a VSD
 * of 2 V, against 1e-9 for l=1.
-xms_a01  ns_a01  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
-xms_a02  ns_a0   PG ns_a01  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_a11  ns_a11  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
-xms_a12  ns_a1   PG ns_a11  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_b01  ns_b01  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
-xms_b02  ns_b0   PG ns_b01  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xms_a01  ns_a01  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=15.87 l=9 ad=4.60 as=4.60 pd=32.32 ps=32.32  $ gm/ID 5
+xms_a02  ns_a0   PG ns_a01  VDD sky130_fd_pr__pfet_g5v0d10v5 w=15.87 l=9 ad=4.60 as=4.60 pd=32.32 ps=32.32
+xms_a11  ns_a11  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=15.87 l=9 ad=4.60 as=4.60 pd=32.32 ps=32.32  $ gm/ID 5
+xms_a12  ns_a1   PG ns_a11  VDD sky130_fd_pr__pfet_g5v0d10v5 w=15.87 l=9 ad=4.60 as=4.60 pd=32.32 ps=32.32
+xms_b01  ns_b01  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=15.87 l=9 ad=4.60 as=4.60 pd=32.32 ps=32.32  $ gm/ID 5
+xms_b02  ns_b0   PG ns_b01  VDD sky130_fd_pr__pfet_g5v0d10v5 w=15.87 l=9 ad=4.60 as=4.60 pd=32.32 ps=32.32
 
 * R0 and output-branch sources, two w=32 l=18 in series
 * Their ratio sets the output current, and its Vth part scales with gm/ID,

@@ -64,9 +64,11 @@ Attempt 2 took the output-branch ratio from 0.46 to 0.25 % sigma. The extra
 gate area on PG cut pm_core to 33.2 degrees at ff, -40 C, and the 9 pF
 Miller capacitor brought it back to 52.3 degrees. The single stack sources
 beside the series pairs gave a systematic 6.5 % error, so they were made
-series pairs of the same W/L, which leaves about 0.8 %. That error is close
-to PTAT and raised the nominal VREF at code 1000 by 1.2 mV and the nominal
-box TC at tt from 23.9 to 24.9 ppm/C.
+series pairs of the same W/L (two w=16 l=9), which left about 0.8 %. That
+error raised the 2dVBE error at tt from 1.24 to 1.41 %, the nominal VREF at
+code 1000 by 1.2 mV and the nominal box TC at tt from 23.9 to 24.9 ppm/C.
+After the make mc run the stack pairs were narrowed to w=15.87, which took
+the 2dVBE error back to 1.21 % at tt (1.27 % at ff, the worst corner).
 
 Attempt 3 took the buffer offset from 1.39 to 0.72 mV sigma. The larger load
 cut pm_buffer to 46.4 degrees at ff, -40 C, and the 6 pF Miller capacitor
