@@ -53,6 +53,7 @@ Every figure below is trim.tc_ppm from
 | Attempt 1 | qc_opamp pair w=112 l=7 (twice the area), mirror load w=20 l=20 (four times) | 30.3 | 5.95 | 48.1 | 80 % |
 | Attempt 2 | R0 and output-branch sources as two w=32 l=18 in series (four times the area), stack sources as two w=16 l=9, op-amp Miller capacitor 9 pF | 28.9 | 5.05 | 44.0 | 80 % |
 | Attempt 3 | qc_buffer pair w=64 l=8 and load w=16 l=12 (four times), buffer Miller capacitor 6 pF | 28.3 | 4.83 | 42.8 | 87 % |
+| Final | stack source pairs narrowed to w=15.87 to match the l=18 pairs (2dVBE error) | 28.4 | 5.10 | 43.7 | 90 % |
 
 Attempt 1 took the op-amp offset from 0.72 to 0.47 mV sigma and its slope
 from 0.93 to 0.50 uV/C sigma (opamp_offset bench, 100 samples). Four times
@@ -108,5 +109,6 @@ the third entry. All three are changes of the architecture.
 
 ## Status
 
-Open, listed in signoff/pending with 42.8 ppm/C (mean 28.3, sigma 4.83,
-yield 87 % at 35 ppm/C, 30 samples at tt, 3.3 V).
+Open, listed in signoff/pending with 43.7 ppm/C (mean 28.4, sigma 5.10,
+yield 90 % at 35 ppm/C, 30 samples at tt, 3.3 V) on the final circuit. The
+change from attempt 3 is within the spread of 30 samples.
