@@ -52,7 +52,8 @@ Every figure below is trim.tc_ppm from
 | First landing | | 31.7 | 7.13 | 53.1 | 73 % |
 | Attempt 1 | qc_opamp pair w=112 l=7 (twice the area), mirror load w=20 l=20 (four times) | 30.3 | 5.95 | 48.1 | 80 % |
 | Attempt 2 | R0 and output-branch sources as two w=32 l=18 in series (four times the area), stack sources as two w=16 l=9, op-amp Miller capacitor 9 pF | 28.9 | 5.05 | 44.0 | 80 % |
-| Attempt 3 | qc_buffer pair w=64 l=8 and load w=16 l=12 (four times), buffer Miller capacitor 6 pF | | | | |
+| Attempt 3 | qc_buffer pair w=64 l=8 and load w=16 l=12 (four times), buffer Miller capacitor 6 pF | 28.3 | 4.83 | 42.8 | 87 % |
+| Final | stack source pairs narrowed to w=15.87 to match the l=18 pairs (2dVBE error) | 28.4 | 5.10 | 43.7 | 90 % |
 
 Attempt 1 took the op-amp offset from 0.72 to 0.47 mV sigma and its slope
 from 0.93 to 0.50 uV/C sigma (opamp_offset bench, 100 samples). Four times
@@ -64,9 +65,11 @@ Attempt 2 took the output-branch ratio from 0.46 to 0.25 % sigma. The extra
 gate area on PG cut pm_core to 33.2 degrees at ff, -40 C, and the 9 pF
 Miller capacitor brought it back to 52.3 degrees. The single stack sources
 beside the series pairs gave a systematic 6.5 % error, so they were made
-series pairs of the same W/L, which leaves about 0.8 %. That error is close
-to PTAT and raised the nominal VREF at code 1000 by 1.2 mV and the nominal
-box TC at tt from 23.9 to 24.9 ppm/C.
+series pairs of the same W/L (two w=16 l=9), which left about 0.8 %. That
+error raised the 2dVBE error at tt from 1.24 to 1.41 %, the nominal VREF at
+code 1000 by 1.2 mV and the nominal box TC at tt from 23.9 to 24.9 ppm/C.
+After the make mc run the stack pairs were narrowed to w=15.87, which took
+the 2dVBE error back to 1.21 % at tt (1.27 % at ff, the worst corner).
 
 Attempt 3 took the buffer offset from 1.39 to 0.72 mV sigma. The larger load
 cut pm_buffer to 46.4 degrees at ff, -40 C, and the 6 pF Miller capacitor
@@ -74,6 +77,38 @@ restored 53.0 degrees. Four times the area of the keep-alive pull-ups (two
 w=4 l=20 in series) did not move the op-amp offset measurably and was
 dropped, so the start-up keeps the pull-ups as they were.
 
+## Remaining sources
+
+After attempt 3, `make mc` (doc/mismatch.md, 200 samples a block bench)
+ranks the tilt that the trim leaves as below.
+
+| Source | Sigma at VREF, 27 C | Sigma of the tilt left |
+|---|---|---|
+| qc_opamp offset (0.49 mV at the input) times R1/R0 | 2.44 mV | 1.18 mV |
+| PNP array and R1/R0 (qc_array with ideal PTAT currents) | 0.93 mV | 0.93 mV |
+| Output-branch source against the R0 source (0.25 %) | 1.44 mV | 0.80 mV |
+| Stack sources A0, A1 and B0 against the R0 source | 0.88 mV | 0.49 mV |
+| qc_buffer offset (0.72 mV) | 0.72 mV | 0.33 mV |
+
+The op-amp offset is still the largest, and more pair area costs the core
+loop its margin, because the pair's gates load A1 and VB. The array error
+is mostly not PTAT (0.76 mV sigma at -40 C, 0.93 mV at 27 C and 1.42 mV at
+125 C), which fits the PNP's XTI mismatch, and no area in the sources or
+amplifiers reaches it. The mean of 28.3 ppm/C is set mostly by the bow,
+since the nominal box at tt is already 24.9 ppm/C, so three sigma has only
+10 ppm/C of room.
+
+The row needs the op-amp offset removed, which is the op-amp chopping that
+the specification lists as later work, and a smaller bow, which is a
+curvature correction that keeps the least-TC VREF within 1.21 to 1.27 V.
+The 15.6 ppm/C bow of the scratch run, with the 3.4 ppm/C that mismatch
+added to the mean and the sigma of attempt 3, gives an estimate near
+34 ppm/C, which no run has shown. Rotating the output-branch
+source among the matched sources (dynamic element matching) would remove
+the third entry. All three are changes of the architecture.
+
 ## Status
 
-Open, listed in signoff/pending.
+Open, listed in signoff/pending with 43.7 ppm/C (mean 28.4, sigma 5.10,
+yield 90 % at 35 ppm/C, 30 samples at tt, 3.3 V) on the final circuit. The
+change from attempt 3 is within the spread of 30 samples.
