@@ -99,7 +99,7 @@ xr1_14 r1_13 r1_14 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_15 r1_14 r1_15 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_16 r1_15 r1_16 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_17 r1_16 r1_17 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
-* Sets code 1000 on the trim target, 1.2312 V at tt, 27 C, 3.3 V
+* Sets code 1000 on the trim target, 1.2314 V at tt, 27 C, 3.3 V
 xr1_adj r1_17 S4 VSS sky130_fd_pr__res_high_po w=1.41 l=29.88
 
 * ---------------------------------------------------------------------------
