@@ -111,7 +111,7 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
 2. Cases found in simulation
 ============================
 
-Simulation showed three more cases, which are kept as rows.
+Simulation showed four more cases, which are kept as rows.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,111 @@ Simulation showed three more cases, which are kept as rows.
      - Low
      - Gates on S0, so each draws 0.2 to 7 nA.
      - Project row ``floating_trim_pin``.
+   * - Stack sources drawn as series pairs of another length than the R0
+       source ran 0.8 % above it, which took the 2dVBE error at tt from
+       1.24 % to 1.41 %.
+     - Medium
+     - The upper stack-A source is the same series pair as the R0 source,
+       and the lower stack sources match each other.
+     - ``dvbe_error`` at tt and ``dvbe_error_corners``.
+
+3. Second review
+================
+
+The first landing was reviewed again, device by device and with the trim
+bench run under mismatch (R3.1 to R3.4), and the plan's sections on start-up,
+layout, model and datasheet were reviewed by reading (DR8 to DR12). The table
+gives each finding with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3.1
+     - With PG held at 0 V until 30 us at ff, -40 C, 5.5 V, VREF was 0.61 V
+       at 300 us and falling. The op-amp held PG at VDD while the stacks
+       discharged with VB above A1, and the 3 uA PG injection could not
+       overcome its output stage. The 90 nA seen into A1 was the
+       trapezoidal ringing of capacitive currents, below 0.2 nA on average.
+     - High
+     - qc_startup has a port A1 and lifts it with a switched 1 uA copy of
+       the bias unit while the PG-driven copy of I is below its reference,
+       so the op-amp's inputs turn over and PG falls.
+     - Project row ``startup_pg_held`` at every corner, PG held at 0 V and
+       at VDD, -40 and 125 C; ``pm_core`` at every corner.
+   * - R3.2
+     - Settling was measured against the run's own last samples, so a dead
+       core settled onto itself and passed.
+     - High
+     - The 1 % band is centred on an operating point at the final supply in
+       the same ngspice run, and the run fails unless that point is the
+       wanted state.
+     - ``startup``, ``startup_pg`` and ``dip``; cases in
+       tests/test_measure.py in which a wrong level, a dead record or a
+       wrong operating point fails.
+   * - R3.3
+     - The trim bench chose the code again at each sweep supply, which a chip
+       cannot do, so the drift at the other supply went unmeasured.
+     - Medium
+     - scripts/trim_search.py picks the code at 27 C and 3.3 V and holds it,
+       moving the supply and the pin levels by alter in the same ngspice
+       session, so a mismatch sample keeps its draw.
+     - ``tc_trimmed`` at every corner at 3.0 and 5.5 V; cases in
+       tests/test_trim.py in which a core that trims to another code at
+       5.5 V must keep the code chosen at 3.3 V.
+   * - R3.4
+     - Under mismatch a third of the parts missed 35 ppm/C after one trim at
+       27 C (53.1 ppm/C mean plus three sigma over 30 samples at tt).
+     - High
+     - The op-amp pair has twice and its load four times the area, the R0,
+       output-branch and upper stack-A sources four times, the buffer pair
+       and load four times, with Miller capacitors of 9 pF (core) and 6 pF
+       (buffer). The row is still missed, because the op-amp offset, the
+       PNP array's XTI mismatch and the output-branch source leave a tilt
+       that no 27 C trim removes. Op-amp chopping and a curvature correction
+       are the remedy (doc/failures/trimmed-tc-mismatch.md).
+     - Project row ``tc_trimmed_mismatch`` (trim.tc_ppm at tt, 3.3 V, 30
+       samples, mean plus three sigma at most 35 ppm/C), listed in
+       signoff/pending; ``make mc``.
+   * - DR8
+     - A constant offset at VREF becomes a tilt of Vo (1 - T/T0) after the
+       27 C trim, and the source ratio error, which falls near 1/T, acts as
+       one too, so the trimmed-TC spread is a figure of its own.
+     - High
+     - Block benches measure each error at -40, 27 and 125 C in one run a
+       sample and rank the tilt that the trim leaves (doc/mismatch.md). The
+       model's statistics will take these sigmas and slopes.
+     - ``make mc``: 200 samples a block bench, and 30 trimmed samples swept
+       at 3.0 and 5.5 V with the yield against 35 ppm/C.
+   * - DR9
+     - A fixed 1.21 to 1.27 V start-up window fails a correct part hot.
+     - Medium
+     - The run fails unless V(A1) - V(B1) at the operating point is within
+       3 % of 2 VT ln 8 and the final VREF lies within 1.15 to 1.32 V.
+     - ``startup``, ``startup_pg`` and ``dip`` at every corner, cold and hot.
+   * - DR10
+     - A 10 nA release limit is too loose at VB or A1.
+     - Medium
+     - The residual is limited at each node the start-up acts on: 3 nA into
+       A1 and 10 nA into PG, averaged over the last 50 us of the hot ramp
+       run. The bias cell's own start-up is held too.
+     - Project rows ``startup_release`` (A1), ``startup_release_pg`` (PG)
+       and ``startup_bias`` (0.4 to 2.5 uA, cold and hot).
+   * - DR11
+     - The model leaves out the closed trim switches and R1/R0 against
+       temperature, which use up most of the 1.5 mV agreement budget.
+     - Medium
+     - The model tabulates R1/R0 over temperature from the extracted array
+       and adds the closed switches' resistance from a qc_trim block run.
+     - Covered by the model, which is not built yet (signoff/pending).
+   * - DR12
+     - A supply term taken from the rejection in dB has no sign.
+     - Low
+     - A signed slope fitted from the model bench's own runs at 3.0, 3.3 and
+       5.5 V.
+     - Covered by the model, which is not built yet (signoff/pending).
