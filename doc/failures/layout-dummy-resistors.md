@@ -2,10 +2,10 @@
 
 ## Failure
 
-In the first drawing of qc_array, the dummy strip at each end of the two
-resistor rows had its heads joined to each other and left floating. LVS
-counted them as extra res_high_po devices against cells/qc_array.spice
-(`signoff run signoff/qc_array.toml`, check lvs).
+The dummy strip at each end of the two resistor rows was first drawn with its
+heads joined to each other and left floating. Such a strip is not a dummy to
+LVS, and would count as an extra res_high_po device against
+cells/qc_array.spice.
 
 ## Cause
 
