@@ -2,7 +2,7 @@
 
 # quellcurve at the corners and the range crossings
 
-`signoff run corners/quellcurve_corners.toml --only spec` ran every row of signoff/quellcurve.toml at the four locked corners and the crossings below, at commit 3af1b23 on 2026-12-25. The run ended SIGNOFF FAIL with exit status 1. Rows whose keys stand in signoff/pending are still open under the configuration quellcurve, and this configuration has no pending list of its own, so such rows show as failed here.
+`signoff run corners/quellcurve_corners.toml --only spec` ran every row of signoff/quellcurve.toml at the four locked corners and the crossings below, at commit 8b2e241 on 2026-12-25. The run ended SIGNOFF FAIL with exit status 1. Rows whose keys stand in signoff/pending are still open under the configuration quellcurve, and this configuration has no pending list of its own, so such rows show as failed here.
 
 ## 1. Corners
 
@@ -27,47 +27,47 @@ Each row below gives its limit, the status that signoff gave it over all corners
 
 ### vref_untrimmed
 
-VREF at 27 C and 3.3 V before trim, extracted core. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.231583 V (at least 1.21, at most 1.27) at sf_n40C_3v00 temp=27 vdd=3.3; 10 values from 1.2316 to 1.2332
+VREF at 27 C and 3.3 V before trim, extracted core. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.23062 V (at least 1.21, at most 1.27) at sf_n40C_3v00 temp=27 vdd=3.3; 10 values from 1.2306 to 1.2322
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 vdd=3.3 | 1.2327 | schematic |
-| ss_n40C_3v00 | temp=27 vdd=3.3 | 1.233 | schematic |
-| ff_125C_5v50 | temp=27 vdd=3.3 | 1.2327 | schematic |
-| sf_n40C_3v00 | temp=27 vdd=3.3 | 1.2316 | schematic |
-| ff_125C_3v00 | temp=27 vdd=3.3 | 1.2327 | schematic |
-| ss_n40C_5v50 | temp=27 vdd=3.3 | 1.233 | schematic |
-| ff_125C_5v50_rc_high | temp=27 vdd=3.3 | 1.2327 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 vdd=3.3 | 1.233 | schematic |
-| fs_n40C_3v00 | temp=27 vdd=3.3 | 1.2332 | schematic |
-| fs_125C_5v50 | temp=27 vdd=3.3 | 1.2332 | schematic |
+| tt_027C_3v30 | temp=27 vdd=3.3 | 1.2316 | schematic |
+| ss_n40C_3v00 | temp=27 vdd=3.3 | 1.2321 | schematic |
+| ff_125C_5v50 | temp=27 vdd=3.3 | 1.2313 | schematic |
+| sf_n40C_3v00 | temp=27 vdd=3.3 | 1.2306 | schematic |
+| ff_125C_3v00 | temp=27 vdd=3.3 | 1.2313 | schematic |
+| ss_n40C_5v50 | temp=27 vdd=3.3 | 1.2321 | schematic |
+| ff_125C_5v50_rc_high | temp=27 vdd=3.3 | 1.2311 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 vdd=3.3 | 1.2322 | schematic |
+| fs_n40C_3v00 | temp=27 vdd=3.3 | 1.2319 | schematic |
+| fs_125C_5v50 | temp=27 vdd=3.3 | 1.2319 | schematic |
 
 ### tc_trimmed
 
-Box TC from -40 to 125 C after trim at 27 C, extracted core. Limit at most 35 ppm/C. Status: pass. 32.5627 ppm/C (at most 35) at sf_n40C_3v00 vdd=3.0; 20 values from 23.383 to 32.563
+Box TC from -40 to 125 C after trim at 27 C, extracted core. Limit at most 35 ppm/C. Status: pass. 31.5772 ppm/C (at most 35) at sf_n40C_3v00 vdd=3.0; 20 values from 23.312 to 31.577
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | vdd=3.0 | 25.03 | schematic |
-| tt_027C_3v30 | vdd=5.5 | 24.087 | schematic |
-| ss_n40C_3v00 | vdd=3.0 | 24.23 | schematic |
-| ss_n40C_3v00 | vdd=5.5 | 23.981 | schematic |
-| ff_125C_5v50 | vdd=3.0 | 26.026 | schematic |
-| ff_125C_5v50 | vdd=5.5 | 25.196 | schematic |
-| sf_n40C_3v00 | vdd=3.0 | 32.563 | schematic |
-| sf_n40C_3v00 | vdd=5.5 | 31.373 | schematic |
-| ff_125C_3v00 | vdd=3.0 | 26.026 | schematic |
-| ff_125C_3v00 | vdd=5.5 | 25.196 | schematic |
-| ss_n40C_5v50 | vdd=3.0 | 24.23 | schematic |
-| ss_n40C_5v50 | vdd=5.5 | 23.981 | schematic |
-| ff_125C_5v50_rc_high | vdd=3.0 | 27.303 | schematic |
-| ff_125C_5v50_rc_high | vdd=5.5 | 26.476 | schematic |
-| ss_n40C_3v00_rc_low | vdd=3.0 | 23.383 | schematic |
-| ss_n40C_3v00_rc_low | vdd=5.5 | 23.749 | schematic |
-| fs_n40C_3v00 | vdd=3.0 | 24.004 | schematic |
-| fs_n40C_3v00 | vdd=5.5 | 24.556 | schematic |
-| fs_125C_5v50 | vdd=3.0 | 24.004 | schematic |
-| fs_125C_5v50 | vdd=5.5 | 24.556 | schematic |
+| tt_027C_3v30 | vdd=3.0 | 24.13 | schematic |
+| tt_027C_3v30 | vdd=5.5 | 24.067 | schematic |
+| ss_n40C_3v00 | vdd=3.0 | 23.691 | schematic |
+| ss_n40C_3v00 | vdd=5.5 | 24.24 | schematic |
+| ff_125C_5v50 | vdd=3.0 | 24.766 | schematic |
+| ff_125C_5v50 | vdd=5.5 | 23.934 | schematic |
+| sf_n40C_3v00 | vdd=3.0 | 31.577 | schematic |
+| sf_n40C_3v00 | vdd=5.5 | 30.385 | schematic |
+| ff_125C_3v00 | vdd=3.0 | 24.766 | schematic |
+| ff_125C_3v00 | vdd=5.5 | 23.934 | schematic |
+| ss_n40C_5v50 | vdd=3.0 | 23.691 | schematic |
+| ss_n40C_5v50 | vdd=5.5 | 24.24 | schematic |
+| ff_125C_5v50_rc_high | vdd=3.0 | 25.993 | schematic |
+| ff_125C_5v50_rc_high | vdd=5.5 | 25.169 | schematic |
+| ss_n40C_3v00_rc_low | vdd=3.0 | 23.312 | schematic |
+| ss_n40C_3v00_rc_low | vdd=5.5 | 23.893 | schematic |
+| fs_n40C_3v00 | vdd=3.0 | 24.671 | schematic |
+| fs_n40C_3v00 | vdd=5.5 | 25.224 | schematic |
+| fs_125C_5v50 | vdd=3.0 | 24.671 | schematic |
+| fs_125C_5v50 | vdd=5.5 | 25.224 | schematic |
 
 ### tc_typical_stretch
 
@@ -75,40 +75,40 @@ Box TC after trim at typical (stretch). Limit at most 15 ppm/C (stretch). Status
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 24.937 | schematic |
+| tt_027C_3v30 | - | 24.037 | schematic |
 
 ### dvbe_error
 
-Compensated core 2dVBE against 2 VT ln 8 from -40 to 125 C, schematic. Limit at most 1.5 %. Status: pass. 1.411465 % (at most 1.5) at tt_027C_3v30
+Compensated core 2dVBE against 2 VT ln 8 from -40 to 125 C, schematic. Limit at most 1.5 %. Status: pass. 1.238664 % (at most 1.5) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 1.4115 | schematic |
+| tt_027C_3v30 | - | 1.2387 | schematic |
 
 ### vref_sigma
 
-VREF sigma before trim, fixed-seed mismatch at 27 C, schematic. Limit at most 0.01 V. Status: pass. 0.003583178 V (at most 0.01) at tt_027C_3v30 temp=27 vdd=3.3, sigma of 60 samples
+VREF sigma before trim, fixed-seed mismatch at 27 C, schematic. Limit at most 0.01 V. Status: pass. 0.003706375 V (at most 0.01) at tt_027C_3v30 temp=27 vdd=3.3, sigma of 60 samples
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 vdd=3.3, sigma of 60 samples | 0.0035832 | schematic |
+| tt_027C_3v30 | temp=27 vdd=3.3, sigma of 60 samples | 0.0037064 | schematic |
 
 ### line_rejection
 
-DC supply rejection from 3.0 to 5.5 V. Limit at least 55 dB. Status: pass. 75.41 dB (at least 55) at ff_125C_5v50; 10 values from 75.41 to 86.909
+DC supply rejection from 3.0 to 5.5 V. Limit at least 55 dB. Status: pass. 75.3946 dB (at least 55) at ff_125C_5v50; 10 values from 75.395 to 86.829
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 80.156 | schematic |
-| ss_n40C_3v00 | - | 85.533 | schematic |
-| ff_125C_5v50 | - | 75.41 | schematic |
-| sf_n40C_3v00 | - | 86.909 | schematic |
-| ff_125C_3v00 | - | 75.41 | schematic |
-| ss_n40C_5v50 | - | 85.533 | schematic |
-| ff_125C_5v50_rc_high | - | 75.757 | schematic |
-| ss_n40C_3v00_rc_low | - | 82.773 | schematic |
-| fs_n40C_3v00 | - | 84.076 | schematic |
-| fs_125C_5v50 | - | 76.468 | schematic |
+| tt_027C_3v30 | - | 80.129 | schematic |
+| ss_n40C_3v00 | - | 85.457 | schematic |
+| ff_125C_5v50 | - | 75.395 | schematic |
+| sf_n40C_3v00 | - | 86.829 | schematic |
+| ff_125C_3v00 | - | 75.395 | schematic |
+| ss_n40C_5v50 | - | 85.457 | schematic |
+| ff_125C_5v50_rc_high | - | 75.737 | schematic |
+| ss_n40C_3v00_rc_low | - | 82.723 | schematic |
+| fs_n40C_3v00 | - | 84.024 | schematic |
+| fs_125C_5v50 | - | 76.448 | schematic |
 
 ### psrr_100k_stretch
 
@@ -116,150 +116,150 @@ Supply rejection at 100 kHz (stretch). Limit at least 25 dB (stretch). Status: n
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 17.25 | schematic |
-| ss_n40C_3v00 | - | 15.326 | schematic |
-| ff_125C_5v50 | - | 19.071 | schematic |
-| sf_n40C_3v00 | - | 17.6 | schematic |
-| ff_125C_3v00 | - | 18.942 | schematic |
-| ss_n40C_5v50 | - | 15.94 | schematic |
-| ff_125C_5v50_rc_high | - | 14.561 | schematic |
-| ss_n40C_3v00_rc_low | - | 20.118 | schematic |
-| fs_n40C_3v00 | - | 17.35 | schematic |
-| fs_125C_5v50 | - | 16.68 | schematic |
+| tt_027C_3v30 | - | 17.233 | schematic |
+| ss_n40C_3v00 | - | 15.309 | schematic |
+| ff_125C_5v50 | - | 19.056 | schematic |
+| sf_n40C_3v00 | - | 17.582 | schematic |
+| ff_125C_3v00 | - | 18.925 | schematic |
+| ss_n40C_5v50 | - | 15.924 | schematic |
+| ff_125C_5v50_rc_high | - | 14.546 | schematic |
+| ss_n40C_3v00_rc_low | - | 20.102 | schematic |
+| fs_n40C_3v00 | - | 17.332 | schematic |
+| fs_125C_5v50 | - | 16.665 | schematic |
 
 ### supply_current
 
-Supply current at typical, 3.3 V, 27 C. Limit at most 120 uA. Status: pass. 63.75487 uA (at most 120) at tt_027C_3v30
+Supply current at typical, 3.3 V, 27 C. Limit at most 120 uA. Status: pass. 63.69418 uA (at most 120) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 63.755 | schematic |
+| tt_027C_3v30 | - | 63.694 | schematic |
 
 ### pm_core
 
-Phase margin of the core loop. Limit at least 45 deg. Status: pass. 52.2105 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 52.211 to 64.456
+Phase margin of the core loop. Limit at least 45 deg. Status: pass. 51.3558 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 51.356 to 63.657
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 58.506 | schematic |
-| tt_027C_3v30 | temp=27 | 58.967 | schematic |
-| tt_027C_3v30 | temp=125 | 58.963 | schematic |
-| ss_n40C_3v00 | temp=-40 | 63.178 | schematic |
-| ss_n40C_3v00 | temp=27 | 63.739 | schematic |
-| ss_n40C_3v00 | temp=125 | 63.803 | schematic |
-| ff_125C_5v50 | temp=-40 | 52.741 | schematic |
-| ff_125C_5v50 | temp=27 | 53.163 | schematic |
-| ff_125C_5v50 | temp=125 | 53.178 | schematic |
-| sf_n40C_3v00 | temp=-40 | 58.996 | schematic |
-| sf_n40C_3v00 | temp=27 | 59.419 | schematic |
-| sf_n40C_3v00 | temp=125 | 59.649 | schematic |
-| ff_125C_3v00 | temp=-40 | 53.118 | schematic |
-| ff_125C_3v00 | temp=27 | 53.54 | schematic |
-| ff_125C_3v00 | temp=125 | 53.554 | schematic |
-| ss_n40C_5v50 | temp=-40 | 63.118 | schematic |
-| ss_n40C_5v50 | temp=27 | 63.654 | schematic |
-| ss_n40C_5v50 | temp=125 | 63.597 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 63.774 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 64.346 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 64.456 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 52.211 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 52.589 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 52.73 | schematic |
-| fs_n40C_3v00 | temp=-40 | 58.281 | schematic |
-| fs_n40C_3v00 | temp=27 | 58.789 | schematic |
-| fs_n40C_3v00 | temp=125 | 58.8 | schematic |
-| fs_125C_5v50 | temp=-40 | 57.961 | schematic |
-| fs_125C_5v50 | temp=27 | 58.48 | schematic |
-| fs_125C_5v50 | temp=125 | 58.528 | schematic |
+| tt_027C_3v30 | temp=-40 | 57.604 | schematic |
+| tt_027C_3v30 | temp=27 | 58.091 | schematic |
+| tt_027C_3v30 | temp=125 | 58.123 | schematic |
+| ss_n40C_3v00 | temp=-40 | 62.284 | schematic |
+| ss_n40C_3v00 | temp=27 | 62.871 | schematic |
+| ss_n40C_3v00 | temp=125 | 62.937 | schematic |
+| ff_125C_5v50 | temp=-40 | 51.968 | schematic |
+| ff_125C_5v50 | temp=27 | 52.393 | schematic |
+| ff_125C_5v50 | temp=125 | 52.446 | schematic |
+| sf_n40C_3v00 | temp=-40 | 58.096 | schematic |
+| sf_n40C_3v00 | temp=27 | 58.545 | schematic |
+| sf_n40C_3v00 | temp=125 | 58.812 | schematic |
+| ff_125C_3v00 | temp=-40 | 52.277 | schematic |
+| ff_125C_3v00 | temp=27 | 52.727 | schematic |
+| ff_125C_3v00 | temp=125 | 52.73 | schematic |
+| ss_n40C_5v50 | temp=-40 | 62.291 | schematic |
+| ss_n40C_5v50 | temp=27 | 62.812 | schematic |
+| ss_n40C_5v50 | temp=125 | 62.787 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 62.968 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 63.523 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 63.657 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 51.356 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 51.767 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 51.902 | schematic |
+| fs_n40C_3v00 | temp=-40 | 57.408 | schematic |
+| fs_n40C_3v00 | temp=27 | 57.909 | schematic |
+| fs_n40C_3v00 | temp=125 | 57.965 | schematic |
+| fs_125C_5v50 | temp=-40 | 57.138 | schematic |
+| fs_125C_5v50 | temp=27 | 57.678 | schematic |
+| fs_125C_5v50 | temp=125 | 57.723 | schematic |
 
 ### pm_buffer
 
-Phase margin of the buffer into 10 pF. Limit at least 45 deg. Status: pass. 51.8276 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 51.828 to 66.75
+Phase margin of the buffer into 10 pF. Limit at least 45 deg. Status: pass. 51.8351 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 51.835 to 66.753
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 58.314 | schematic |
-| tt_027C_3v30 | temp=27 | 59.404 | schematic |
-| tt_027C_3v30 | temp=125 | 61.005 | schematic |
-| ss_n40C_3v00 | temp=-40 | 63.299 | schematic |
-| ss_n40C_3v00 | temp=27 | 64.407 | schematic |
-| ss_n40C_3v00 | temp=125 | 65.965 | schematic |
-| ff_125C_5v50 | temp=-40 | 52.745 | schematic |
-| ff_125C_5v50 | temp=27 | 53.744 | schematic |
-| ff_125C_5v50 | temp=125 | 55.36 | schematic |
-| sf_n40C_3v00 | temp=-40 | 57.674 | schematic |
-| sf_n40C_3v00 | temp=27 | 58.805 | schematic |
-| sf_n40C_3v00 | temp=125 | 60.463 | schematic |
-| ff_125C_3v00 | temp=-40 | 52.264 | schematic |
-| ff_125C_3v00 | temp=27 | 53.342 | schematic |
-| ff_125C_3v00 | temp=125 | 55.001 | schematic |
-| ss_n40C_5v50 | temp=-40 | 63.951 | schematic |
-| ss_n40C_5v50 | temp=27 | 64.947 | schematic |
-| ss_n40C_5v50 | temp=125 | 66.432 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 64.269 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 65.276 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 66.75 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 51.828 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 52.868 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 54.526 | schematic |
-| fs_n40C_3v00 | temp=-40 | 58.847 | schematic |
-| fs_n40C_3v00 | temp=27 | 59.918 | schematic |
-| fs_n40C_3v00 | temp=125 | 61.482 | schematic |
-| fs_125C_5v50 | temp=-40 | 59.416 | schematic |
-| fs_125C_5v50 | temp=27 | 60.394 | schematic |
-| fs_125C_5v50 | temp=125 | 61.904 | schematic |
+| tt_027C_3v30 | temp=-40 | 58.319 | schematic |
+| tt_027C_3v30 | temp=27 | 59.409 | schematic |
+| tt_027C_3v30 | temp=125 | 61.01 | schematic |
+| ss_n40C_3v00 | temp=-40 | 63.301 | schematic |
+| ss_n40C_3v00 | temp=27 | 64.408 | schematic |
+| ss_n40C_3v00 | temp=125 | 65.966 | schematic |
+| ff_125C_5v50 | temp=-40 | 52.756 | schematic |
+| ff_125C_5v50 | temp=27 | 53.755 | schematic |
+| ff_125C_5v50 | temp=125 | 55.371 | schematic |
+| sf_n40C_3v00 | temp=-40 | 57.678 | schematic |
+| sf_n40C_3v00 | temp=27 | 58.809 | schematic |
+| sf_n40C_3v00 | temp=125 | 60.467 | schematic |
+| ff_125C_3v00 | temp=-40 | 52.275 | schematic |
+| ff_125C_3v00 | temp=27 | 53.352 | schematic |
+| ff_125C_3v00 | temp=125 | 55.011 | schematic |
+| ss_n40C_5v50 | temp=-40 | 63.953 | schematic |
+| ss_n40C_5v50 | temp=27 | 64.948 | schematic |
+| ss_n40C_5v50 | temp=125 | 66.433 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 64.273 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 65.28 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 66.753 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 51.835 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 52.876 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 54.533 | schematic |
+| fs_n40C_3v00 | temp=-40 | 58.854 | schematic |
+| fs_n40C_3v00 | temp=27 | 59.925 | schematic |
+| fs_n40C_3v00 | temp=125 | 61.488 | schematic |
+| fs_125C_5v50 | temp=-40 | 59.423 | schematic |
+| fs_125C_5v50 | temp=27 | 60.401 | schematic |
+| fs_125C_5v50 | temp=125 | 61.911 | schematic |
 
 ### startup
 
-Settling of VREF to 1% from the start of a 20 us supply ramp. Limit at most 100 us. Status: pass. 46.8545 us (at most 100) at ss_n40C_3v00 temp=-40; 20 values from 20.277 to 46.855
+Settling of VREF to 1% from the start of a 20 us supply ramp. Limit at most 100 us. Status: pass. 46.9605 us (at most 100) at ss_n40C_3v00 temp=-40; 20 values from 20.276 to 46.961
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 38.098 | schematic |
-| tt_027C_3v30 | temp=125 | 20.834 | schematic |
-| ss_n40C_3v00 | temp=-40 | 46.855 | schematic |
-| ss_n40C_3v00 | temp=125 | 24.105 | schematic |
-| ff_125C_5v50 | temp=-40 | 26.127 | schematic |
-| ff_125C_5v50 | temp=125 | 20.277 | schematic |
-| sf_n40C_3v00 | temp=-40 | 33.908 | schematic |
-| sf_n40C_3v00 | temp=125 | 34.203 | schematic |
-| ff_125C_3v00 | temp=-40 | 33.673 | schematic |
-| ff_125C_3v00 | temp=125 | 20.42 | schematic |
-| ss_n40C_5v50 | temp=-40 | 37.325 | schematic |
-| ss_n40C_5v50 | temp=125 | 20.428 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 30.521 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 20.484 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 25.37 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 22.119 | schematic |
-| fs_n40C_3v00 | temp=-40 | 25.172 | schematic |
-| fs_n40C_3v00 | temp=125 | 22.145 | schematic |
+| tt_027C_3v30 | temp=-40 | 38.155 | schematic |
+| tt_027C_3v30 | temp=125 | 20.888 | schematic |
+| ss_n40C_3v00 | temp=-40 | 46.961 | schematic |
+| ss_n40C_3v00 | temp=125 | 24.131 | schematic |
+| ff_125C_5v50 | temp=-40 | 26.17 | schematic |
+| ff_125C_5v50 | temp=125 | 20.276 | schematic |
+| sf_n40C_3v00 | temp=-40 | 33.951 | schematic |
+| sf_n40C_3v00 | temp=125 | 34.272 | schematic |
+| ff_125C_3v00 | temp=-40 | 33.721 | schematic |
+| ff_125C_3v00 | temp=125 | 20.461 | schematic |
+| ss_n40C_5v50 | temp=-40 | 37.451 | schematic |
+| ss_n40C_5v50 | temp=125 | 20.43 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 30.644 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 20.486 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 25.487 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 22.678 | schematic |
+| fs_n40C_3v00 | temp=-40 | 25.036 | schematic |
+| fs_n40C_3v00 | temp=125 | 22.202 | schematic |
 | fs_125C_5v50 | temp=-40 | 20.316 | schematic |
-| fs_125C_5v50 | temp=125 | 20.314 | schematic |
+| fs_125C_5v50 | temp=125 | 20.315 | schematic |
 
 ### function_typical
 
-Whole circuit from a supply ramp with driven trim pins, VREF on 10 pF. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.232739 V (at least 1.21, at most 1.27) at tt_027C_3v30
+Whole circuit from a supply ramp with driven trim pins, VREF on 10 pF. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.231589 V (at least 1.21, at most 1.27) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 1.2327 | schematic |
+| tt_027C_3v30 | - | 1.2316 | schematic |
 
 ### function_corners
 
-Whole circuit from a supply ramp with driven trim pins, every corner. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.22535 V (at least 1.21, at most 1.27) at sf_n40C_3v00; 10 values from 1.2253 to 1.2327
+Whole circuit from a supply ramp with driven trim pins, every corner. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.224551 V (at least 1.21, at most 1.27) at sf_n40C_3v00; 10 values from 1.2246 to 1.2316
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 1.2327 | schematic |
-| ss_n40C_3v00 | - | 1.2282 | schematic |
-| ff_125C_5v50 | - | 1.228 | schematic |
-| sf_n40C_3v00 | - | 1.2253 | schematic |
-| ff_125C_3v00 | - | 1.2285 | schematic |
-| ss_n40C_5v50 | - | 1.2282 | schematic |
-| ff_125C_5v50_rc_high | - | 1.2281 | schematic |
-| ss_n40C_3v00_rc_low | - | 1.2284 | schematic |
-| fs_n40C_3v00 | - | 1.2288 | schematic |
-| fs_125C_5v50 | - | 1.2281 | schematic |
+| tt_027C_3v30 | - | 1.2316 | schematic |
+| ss_n40C_3v00 | - | 1.2275 | schematic |
+| ff_125C_5v50 | - | 1.2264 | schematic |
+| sf_n40C_3v00 | - | 1.2246 | schematic |
+| ff_125C_3v00 | - | 1.2268 | schematic |
+| ss_n40C_5v50 | - | 1.2275 | schematic |
+| ff_125C_5v50_rc_high | - | 1.2263 | schematic |
+| ss_n40C_3v00_rc_low | - | 1.2277 | schematic |
+| fs_n40C_3v00 | - | 1.2277 | schematic |
+| fs_125C_5v50 | - | 1.2266 | schematic |
 
 ### model_agreement
 
@@ -273,58 +273,58 @@ Compensated core 2dVBE against 2 VT ln 8, printed at every corner. Limit at most
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 1.4115 | schematic |
-| ss_n40C_3v00 | - | 1.3349 | schematic |
-| ff_125C_5v50 | - | 1.4688 | schematic |
-| sf_n40C_3v00 | - | 1.3589 | schematic |
-| ff_125C_3v00 | - | 1.493 | schematic |
-| ss_n40C_5v50 | - | 1.3145 | schematic |
-| ff_125C_5v50_rc_high | - | 1.3975 | schematic |
-| ss_n40C_3v00_rc_low | - | 1.3984 | schematic |
-| fs_n40C_3v00 | - | 1.4296 | schematic |
-| fs_125C_5v50 | - | 1.4134 | schematic |
+| tt_027C_3v30 | - | 1.2387 | schematic |
+| ss_n40C_3v00 | - | 1.2179 | schematic |
+| ff_125C_5v50 | - | 1.2431 | schematic |
+| sf_n40C_3v00 | - | 1.2109 | schematic |
+| ff_125C_3v00 | - | 1.2675 | schematic |
+| ss_n40C_5v50 | - | 1.1972 | schematic |
+| ff_125C_5v50_rc_high | - | 1.1558 | schematic |
+| ss_n40C_3v00_rc_low | - | 1.2941 | schematic |
+| fs_n40C_3v00 | - | 1.2321 | schematic |
+| fs_125C_5v50 | - | 1.2156 | schematic |
 
 ### base_current_ratio
 
-R0 current against R1 current from -40 to 125 C at sf. Limit at most 0.1 %. Status: pass. 0.002980646 % (at most 0.1) at sf_n40C_3v00
+R0 current against R1 current from -40 to 125 C at sf. Limit at most 0.1 %. Status: pass. 0.002987638 % (at most 0.1) at sf_n40C_3v00
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| sf_n40C_3v00 | - | 0.0029806 | schematic |
+| sf_n40C_3v00 | - | 0.0029876 | schematic |
 
 ### startup_release
 
-Start-up current into A1 after release, hot. Limit at most 3 nA. Status: pass. 0.00488161 nA (at most 3) at fs_125C_5v50 temp=125; 10 values from 0.0021622 to 0.0048816
+Start-up current into A1 after release, hot. Limit at most 3 nA. Status: pass. 0.004882269 nA (at most 3) at fs_125C_5v50 temp=125; 10 values from 0.0021625 to 0.0048823
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=125 | 0.0024962 | schematic |
-| ss_n40C_3v00 | temp=125 | 0.0021662 | schematic |
-| ff_125C_5v50 | temp=125 | 0.0048032 | schematic |
-| sf_n40C_3v00 | temp=125 | 0.0021622 | schematic |
-| ff_125C_3v00 | temp=125 | 0.0022626 | schematic |
-| ss_n40C_5v50 | temp=125 | 0.004677 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 0.0047805 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 0.0021708 | schematic |
-| fs_n40C_3v00 | temp=125 | 0.0023232 | schematic |
-| fs_125C_5v50 | temp=125 | 0.0048816 | schematic |
+| tt_027C_3v30 | temp=125 | 0.0024966 | schematic |
+| ss_n40C_3v00 | temp=125 | 0.0021665 | schematic |
+| ff_125C_5v50 | temp=125 | 0.0048039 | schematic |
+| sf_n40C_3v00 | temp=125 | 0.0021625 | schematic |
+| ff_125C_3v00 | temp=125 | 0.0022632 | schematic |
+| ss_n40C_5v50 | temp=125 | 0.0046773 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 0.0047812 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 0.002171 | schematic |
+| fs_n40C_3v00 | temp=125 | 0.0023237 | schematic |
+| fs_125C_5v50 | temp=125 | 0.0048823 | schematic |
 
 ### startup_release_pg
 
-Start-up current out of PG after release, hot. Limit at most 10 nA. Status: pass. 0.01255733 nA (at most 10) at ff_125C_5v50_rc_high temp=125; 10 values from 0.0084858 to 0.012557
+Start-up current out of PG after release, hot. Limit at most 10 nA. Status: pass. 0.01255803 nA (at most 10) at ff_125C_5v50_rc_high temp=125; 10 values from 0.0084864 to 0.012558
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=125 | 0.0093451 | schematic |
-| ss_n40C_3v00 | temp=125 | 0.0086124 | schematic |
-| ff_125C_5v50 | temp=125 | 0.012467 | schematic |
+| tt_027C_3v30 | temp=125 | 0.0093456 | schematic |
+| ss_n40C_3v00 | temp=125 | 0.0086127 | schematic |
+| ff_125C_5v50 | temp=125 | 0.012468 | schematic |
 | sf_n40C_3v00 | temp=125 | 0.011618 | schematic |
-| ff_125C_3v00 | temp=125 | 0.0098697 | schematic |
-| ss_n40C_5v50 | temp=125 | 0.011137 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 0.012557 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 0.0085281 | schematic |
-| fs_n40C_3v00 | temp=125 | 0.0084858 | schematic |
-| fs_125C_5v50 | temp=125 | 0.010999 | schematic |
+| ff_125C_3v00 | temp=125 | 0.0098704 | schematic |
+| ss_n40C_5v50 | temp=125 | 0.011138 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 0.012558 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 0.0085284 | schematic |
+| fs_n40C_3v00 | temp=125 | 0.0084864 | schematic |
+| fs_125C_5v50 | temp=125 | 0.011 | schematic |
 
 ### startup_bias
 
@@ -355,77 +355,77 @@ Bias cell current into the op-amp after the supply ramp. Limit at least 0.4 and 
 
 ### startup_pg_held
 
-Settling of VREF from a supply ramp with PG first held at 0 V or at VDD. Limit at most 100 us. Status: pass. 51.6832 us (at most 100) at ss_n40C_3v00 pg_hold=1 temp=-40; 40 values from 33.172 to 51.683
+Settling of VREF from a supply ramp with PG first held at 0 V or at VDD. Limit at most 100 us. Status: pass. 51.2547 us (at most 100) at ss_n40C_3v00 pg_hold=1 temp=-40; 40 values from 33.592 to 51.255
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | pg_hold=0 temp=-40 | 35.01 | schematic |
-| tt_027C_3v30 | pg_hold=0 temp=125 | 34.293 | schematic |
-| tt_027C_3v30 | pg_hold=1 temp=-40 | 45.5 | schematic |
-| tt_027C_3v30 | pg_hold=1 temp=125 | 34.415 | schematic |
-| ss_n40C_3v00 | pg_hold=0 temp=-40 | 35.443 | schematic |
-| ss_n40C_3v00 | pg_hold=0 temp=125 | 34.659 | schematic |
-| ss_n40C_3v00 | pg_hold=1 temp=-40 | 51.683 | schematic |
-| ss_n40C_3v00 | pg_hold=1 temp=125 | 33.829 | schematic |
-| ff_125C_5v50 | pg_hold=0 temp=-40 | 39.453 | schematic |
-| ff_125C_5v50 | pg_hold=0 temp=125 | 37.519 | schematic |
-| ff_125C_5v50 | pg_hold=1 temp=-40 | 39.954 | schematic |
-| ff_125C_5v50 | pg_hold=1 temp=125 | 33.885 | schematic |
-| sf_n40C_3v00 | pg_hold=0 temp=-40 | 34.394 | schematic |
-| sf_n40C_3v00 | pg_hold=0 temp=125 | 33.68 | schematic |
-| sf_n40C_3v00 | pg_hold=1 temp=-40 | 39.269 | schematic |
-| sf_n40C_3v00 | pg_hold=1 temp=125 | 44.306 | schematic |
-| ff_125C_3v00 | pg_hold=0 temp=-40 | 33.877 | schematic |
-| ff_125C_3v00 | pg_hold=0 temp=125 | 33.763 | schematic |
-| ff_125C_3v00 | pg_hold=1 temp=-40 | 41.118 | schematic |
-| ff_125C_3v00 | pg_hold=1 temp=125 | 34.091 | schematic |
-| ss_n40C_5v50 | pg_hold=0 temp=-40 | 43.011 | schematic |
-| ss_n40C_5v50 | pg_hold=0 temp=125 | 39.651 | schematic |
-| ss_n40C_5v50 | pg_hold=1 temp=-40 | 49.345 | schematic |
-| ss_n40C_5v50 | pg_hold=1 temp=125 | 33.495 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=0 temp=-40 | 43.465 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=0 temp=125 | 39.364 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=1 temp=-40 | 43.144 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=1 temp=125 | 34.629 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=0 temp=-40 | 33.862 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=0 temp=125 | 34.506 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=1 temp=-40 | 37.242 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=1 temp=125 | 33.944 | schematic |
-| fs_n40C_3v00 | pg_hold=0 temp=-40 | 35.021 | schematic |
-| fs_n40C_3v00 | pg_hold=0 temp=125 | 34.61 | schematic |
-| fs_n40C_3v00 | pg_hold=1 temp=-40 | 35.952 | schematic |
-| fs_n40C_3v00 | pg_hold=1 temp=125 | 33.391 | schematic |
-| fs_125C_5v50 | pg_hold=0 temp=-40 | 42.181 | schematic |
-| fs_125C_5v50 | pg_hold=0 temp=125 | 39.912 | schematic |
-| fs_125C_5v50 | pg_hold=1 temp=-40 | 35.355 | schematic |
-| fs_125C_5v50 | pg_hold=1 temp=125 | 33.172 | schematic |
+| tt_027C_3v30 | pg_hold=0 temp=-40 | 34.949 | schematic |
+| tt_027C_3v30 | pg_hold=0 temp=125 | 34.589 | schematic |
+| tt_027C_3v30 | pg_hold=1 temp=-40 | 45.093 | schematic |
+| tt_027C_3v30 | pg_hold=1 temp=125 | 34.748 | schematic |
+| ss_n40C_3v00 | pg_hold=0 temp=-40 | 35.462 | schematic |
+| ss_n40C_3v00 | pg_hold=0 temp=125 | 34.501 | schematic |
+| ss_n40C_3v00 | pg_hold=1 temp=-40 | 51.255 | schematic |
+| ss_n40C_3v00 | pg_hold=1 temp=125 | 34.107 | schematic |
+| ff_125C_5v50 | pg_hold=0 temp=-40 | 39.175 | schematic |
+| ff_125C_5v50 | pg_hold=0 temp=125 | 37.629 | schematic |
+| ff_125C_5v50 | pg_hold=1 temp=-40 | 39.664 | schematic |
+| ff_125C_5v50 | pg_hold=1 temp=125 | 34.131 | schematic |
+| sf_n40C_3v00 | pg_hold=0 temp=-40 | 34.406 | schematic |
+| sf_n40C_3v00 | pg_hold=0 temp=125 | 34.012 | schematic |
+| sf_n40C_3v00 | pg_hold=1 temp=-40 | 38.763 | schematic |
+| sf_n40C_3v00 | pg_hold=1 temp=125 | 44.292 | schematic |
+| ff_125C_3v00 | pg_hold=0 temp=-40 | 33.687 | schematic |
+| ff_125C_3v00 | pg_hold=0 temp=125 | 34.348 | schematic |
+| ff_125C_3v00 | pg_hold=1 temp=-40 | 40.724 | schematic |
+| ff_125C_3v00 | pg_hold=1 temp=125 | 34.356 | schematic |
+| ss_n40C_5v50 | pg_hold=0 temp=-40 | 42.553 | schematic |
+| ss_n40C_5v50 | pg_hold=0 temp=125 | 39.589 | schematic |
+| ss_n40C_5v50 | pg_hold=1 temp=-40 | 49.035 | schematic |
+| ss_n40C_5v50 | pg_hold=1 temp=125 | 33.791 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=0 temp=-40 | 43.011 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=0 temp=125 | 39.293 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=1 temp=-40 | 42.851 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=1 temp=125 | 35.029 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=0 temp=-40 | 34.118 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=0 temp=125 | 34.537 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=1 temp=-40 | 46.504 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=1 temp=125 | 34.198 | schematic |
+| fs_n40C_3v00 | pg_hold=0 temp=-40 | 34.41 | schematic |
+| fs_n40C_3v00 | pg_hold=0 temp=125 | 34.615 | schematic |
+| fs_n40C_3v00 | pg_hold=1 temp=-40 | 36.463 | schematic |
+| fs_n40C_3v00 | pg_hold=1 temp=125 | 33.592 | schematic |
+| fs_125C_5v50 | pg_hold=0 temp=-40 | 41.581 | schematic |
+| fs_125C_5v50 | pg_hold=0 temp=125 | 39.925 | schematic |
+| fs_125C_5v50 | pg_hold=1 temp=-40 | 35.799 | schematic |
+| fs_125C_5v50 | pg_hold=1 temp=125 | 34 | schematic |
 
 ### supply_dip
 
-Recovery of VREF to 1% after a dip of the supply from 3.0 V to 1.5 V. Limit at most 100 us. Status: pass. 12.2673 us (at most 100) at ss_n40C_5v50 temp=125; 20 values from 10.115 to 12.267
+Recovery of VREF to 1% after a dip of the supply from 3.0 V to 1.5 V. Limit at most 100 us. Status: pass. 12.2959 us (at most 100) at ss_n40C_5v50 temp=125; 20 values from 10.112 to 12.296
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
 | tt_027C_3v30 | temp=-40 | 10.205 | schematic |
-| tt_027C_3v30 | temp=125 | 10.216 | schematic |
-| ss_n40C_3v00 | temp=-40 | 10.276 | schematic |
+| tt_027C_3v30 | temp=125 | 10.217 | schematic |
+| ss_n40C_3v00 | temp=-40 | 10.277 | schematic |
 | ss_n40C_3v00 | temp=125 | 10.273 | schematic |
-| ff_125C_5v50 | temp=-40 | 11.328 | schematic |
-| ff_125C_5v50 | temp=125 | 11.553 | schematic |
+| ff_125C_5v50 | temp=-40 | 11.363 | schematic |
+| ff_125C_5v50 | temp=125 | 11.589 | schematic |
 | sf_n40C_3v00 | temp=-40 | 10.178 | schematic |
 | sf_n40C_3v00 | temp=125 | 10.197 | schematic |
 | ff_125C_3v00 | temp=-40 | 10.117 | schematic |
 | ff_125C_3v00 | temp=125 | 10.131 | schematic |
-| ss_n40C_5v50 | temp=-40 | 11.888 | schematic |
-| ss_n40C_5v50 | temp=125 | 12.267 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 11.894 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 12.259 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 10.115 | schematic |
+| ss_n40C_5v50 | temp=-40 | 11.922 | schematic |
+| ss_n40C_5v50 | temp=125 | 12.296 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 11.927 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 12.29 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 10.112 | schematic |
 | ss_n40C_3v00_rc_low | temp=125 | 10.126 | schematic |
-| fs_n40C_3v00 | temp=-40 | 10.213 | schematic |
-| fs_n40C_3v00 | temp=125 | 10.204 | schematic |
-| fs_125C_5v50 | temp=-40 | 11.579 | schematic |
-| fs_125C_5v50 | temp=125 | 11.89 | schematic |
+| fs_n40C_3v00 | temp=-40 | 10.219 | schematic |
+| fs_n40C_3v00 | temp=125 | 10.205 | schematic |
+| fs_125C_5v50 | temp=-40 | 11.615 | schematic |
+| fs_125C_5v50 | temp=125 | 11.925 | schematic |
 
 ### floating_trim_pin
 
@@ -446,85 +446,85 @@ VREF with TRIM2 floating against TRIM2 driven low. Limit at most 0.5 mV. Status:
 
 ### trim_step_min
 
-Smallest VREF step between adjacent trim codes at the trim temperature. Limit at least 6.5 mV. Status: pass. 7.873 mV (at least 6.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 7.873 to 7.99
+Smallest VREF step between adjacent trim codes at the trim temperature. Limit at least 6.5 mV. Status: pass. 7.863 mV (at least 6.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 7.863 to 7.97
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 7.932 | schematic |
-| ss_n40C_3v00 | temp=27 | 7.911 | schematic |
-| ff_125C_5v50 | temp=27 | 7.983 | schematic |
-| sf_n40C_3v00 | temp=27 | 7.903 | schematic |
-| ff_125C_3v00 | temp=27 | 7.907 | schematic |
-| ss_n40C_5v50 | temp=27 | 7.981 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 7.99 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 7.873 | schematic |
-| fs_n40C_3v00 | temp=27 | 7.901 | schematic |
-| fs_125C_5v50 | temp=27 | 7.986 | schematic |
+| tt_027C_3v30 | temp=27 | 7.916 | schematic |
+| ss_n40C_3v00 | temp=27 | 7.899 | schematic |
+| ff_125C_5v50 | temp=27 | 7.963 | schematic |
+| sf_n40C_3v00 | temp=27 | 7.89 | schematic |
+| ff_125C_3v00 | temp=27 | 7.887 | schematic |
+| ss_n40C_5v50 | temp=27 | 7.97 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 7.969 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 7.863 | schematic |
+| fs_n40C_3v00 | temp=27 | 7.883 | schematic |
+| fs_125C_5v50 | temp=27 | 7.967 | schematic |
 
 ### trim_step_max
 
-Largest VREF step between adjacent trim codes at the trim temperature. Limit at most 9.5 mV. Status: pass. 8.579 mV (at most 9.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 8.277 to 8.579
+Largest VREF step between adjacent trim codes at the trim temperature. Limit at most 9.5 mV. Status: pass. 8.568 mV (at most 9.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 8.254 to 8.568
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 8.429 | schematic |
-| ss_n40C_3v00 | temp=27 | 8.442 | schematic |
-| ff_125C_5v50 | temp=27 | 8.365 | schematic |
-| sf_n40C_3v00 | temp=27 | 8.43 | schematic |
-| ff_125C_3v00 | temp=27 | 8.521 | schematic |
-| ss_n40C_5v50 | temp=27 | 8.291 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 8.277 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 8.579 | schematic |
-| fs_n40C_3v00 | temp=27 | 8.506 | schematic |
-| fs_125C_5v50 | temp=27 | 8.334 | schematic |
+| tt_027C_3v30 | temp=27 | 8.413 | schematic |
+| ss_n40C_3v00 | temp=27 | 8.431 | schematic |
+| ff_125C_5v50 | temp=27 | 8.343 | schematic |
+| sf_n40C_3v00 | temp=27 | 8.416 | schematic |
+| ff_125C_3v00 | temp=27 | 8.499 | schematic |
+| ss_n40C_5v50 | temp=27 | 8.279 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 8.254 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 8.568 | schematic |
+| fs_n40C_3v00 | temp=27 | 8.487 | schematic |
+| fs_125C_5v50 | temp=27 | 8.315 | schematic |
 
 ### trim_range_low
 
-VREF at code 0000 below the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 60.5725 mV (at least 52, at most 68) at ff_125C_5v50 temp=27; 10 values from 60.25 to 60.572
+VREF at code 0000 below the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 60.4175 mV (at least 52, at most 68) at ff_125C_5v50 temp=27; 10 values from 60.148 to 60.417
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 60.404 | schematic |
-| ss_n40C_3v00 | temp=27 | 60.313 | schematic |
-| ff_125C_5v50 | temp=27 | 60.572 | schematic |
-| sf_n40C_3v00 | temp=27 | 60.25 | schematic |
-| ff_125C_3v00 | temp=27 | 60.437 | schematic |
-| ss_n40C_5v50 | temp=27 | 60.431 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 60.456 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 60.358 | schematic |
-| fs_n40C_3v00 | temp=27 | 60.383 | schematic |
-| fs_125C_5v50 | temp=27 | 60.535 | schematic |
+| tt_027C_3v30 | temp=27 | 60.282 | schematic |
+| ss_n40C_3v00 | temp=27 | 60.227 | schematic |
+| ff_125C_5v50 | temp=27 | 60.417 | schematic |
+| sf_n40C_3v00 | temp=27 | 60.148 | schematic |
+| ff_125C_3v00 | temp=27 | 60.282 | schematic |
+| ss_n40C_5v50 | temp=27 | 60.343 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 60.29 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 60.279 | schematic |
+| fs_n40C_3v00 | temp=27 | 60.242 | schematic |
+| fs_125C_5v50 | temp=27 | 60.394 | schematic |
 
 ### trim_range_high
 
-VREF at code 1111 above the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 60.5705 mV (at least 52, at most 68) at ff_125C_5v50 temp=27; 10 values from 60.243 to 60.571
+VREF at code 1111 above the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 60.4155 mV (at least 52, at most 68) at ff_125C_5v50 temp=27; 10 values from 60.142 to 60.416
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 60.398 | schematic |
-| ss_n40C_3v00 | temp=27 | 60.305 | schematic |
-| ff_125C_5v50 | temp=27 | 60.571 | schematic |
-| sf_n40C_3v00 | temp=27 | 60.243 | schematic |
-| ff_125C_3v00 | temp=27 | 60.429 | schematic |
-| ss_n40C_5v50 | temp=27 | 60.428 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 60.455 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 60.346 | schematic |
-| fs_n40C_3v00 | temp=27 | 60.373 | schematic |
-| fs_125C_5v50 | temp=27 | 60.532 | schematic |
+| tt_027C_3v30 | temp=27 | 60.276 | schematic |
+| ss_n40C_3v00 | temp=27 | 60.218 | schematic |
+| ff_125C_5v50 | temp=27 | 60.416 | schematic |
+| sf_n40C_3v00 | temp=27 | 60.142 | schematic |
+| ff_125C_3v00 | temp=27 | 60.275 | schematic |
+| ss_n40C_5v50 | temp=27 | 60.342 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 60.289 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 60.267 | schematic |
+| fs_n40C_3v00 | temp=27 | 60.233 | schematic |
+| fs_125C_5v50 | temp=27 | 60.391 | schematic |
 
 ### function_trim_step
 
-VREF step from code 1000 to 1100 in the function bench. Limit at least 28 and at most 36 mV. Status: pass. 32.224 mV (at least 28, at most 36) at tt_027C_3v30
+VREF step from code 1000 to 1100 in the function bench. Limit at least 28 and at most 36 mV. Status: pass. 32.159 mV (at least 28, at most 36) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 32.224 | schematic |
+| tt_027C_3v30 | - | 32.159 | schematic |
 
 ### tc_trimmed_mismatch
 
-Box TC after one trim at 27 C and 3.3 V, fixed-seed mismatch, mean plus three sigma. Limit at most 35 ppm/C. Status: fail. 47.61831 ppm/C (at most 35) at tt_027C_3v30 vdd=3.3, 3sigma of 30 samples; 2 values from 13.013 to 47.618, 1 outside
+Box TC after one trim at 27 C and 3.3 V, fixed-seed mismatch, mean plus three sigma. Limit at most 35 ppm/C. Status: fail. 44.99088 ppm/C (at most 35) at tt_027C_3v30 vdd=3.3, 3sigma of 30 samples; 2 values from 13 to 44.991, 1 outside
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | 13.013 | schematic |
-| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | 47.618 | schematic |
+| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | 13 | schematic |
+| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | 44.991 | schematic |
