@@ -111,7 +111,9 @@ def write(folder, output, exit_status, commit):
         f"and the crossings below, at commit {commit} on {datetime.date.today().isoformat()}. "
         f"The run ended SIGNOFF {verdict} with exit status {exit_status}. Rows whose keys stand in signoff/pending are "
         "still open under the configuration quellcurve, and this configuration has no pending list of its own, so such rows "
-        "show as failed here.",
+        "show as failed here. Every block runs inside each whole-circuit bench, with its real neighbours as loads, "
+        "so these benches stand for the blocks' own benches at the crossings. The block testbenches in bench/blocks "
+        "carry a fixed corner of their own and were not run here.",
         "",
         "## 1. Corners",
         "",

@@ -2,7 +2,7 @@
 
 # quellcurve at the corners and the range crossings
 
-`signoff run corners/quellcurve_corners.toml --only spec` ran every row of signoff/quellcurve.toml at the four locked corners and the crossings below, at commit 8b2e241 on 2026-12-25. The run ended SIGNOFF FAIL with exit status 1. Rows whose keys stand in signoff/pending are still open under the configuration quellcurve, and this configuration has no pending list of its own, so such rows show as failed here.
+`signoff run corners/quellcurve_corners.toml --only spec` ran every row of signoff/quellcurve.toml at the four locked corners and the crossings below, at commit 8b2e241 on 2026-12-25. The run ended SIGNOFF FAIL with exit status 1. Rows whose keys stand in signoff/pending are still open under the configuration quellcurve, and this configuration has no pending list of its own, so such rows show as failed here. Every block runs inside each whole-circuit bench, with its real neighbours as loads, so these benches stand for the blocks' own benches at the crossings. The block testbenches in bench/blocks carry a fixed corner of their own and were not run here.
 
 ## 1. Corners
 
