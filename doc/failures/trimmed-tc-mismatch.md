@@ -53,7 +53,7 @@ Every figure below is trim.tc_ppm from
 | Attempt 1 | qc_opamp pair w=112 l=7 (twice the area), mirror load w=20 l=20 (four times) | 30.3 | 5.95 | 48.1 | 80 % |
 | Attempt 2 | R0 and output-branch sources as two w=32 l=18 in series (four times the area), stack sources as two w=16 l=9, op-amp Miller capacitor 9 pF | 28.9 | 5.05 | 44.0 | 80 % |
 | Attempt 3 | qc_buffer pair w=64 l=8 and load w=16 l=12 (four times), buffer Miller capacitor 6 pF | 28.3 | 4.83 | 42.8 | 87 % |
-| Final | stack source pairs narrowed to w=15.87 to match the l=18 pairs (2dVBE error) | 28.4 | 5.10 | 43.7 | 90 % |
+| Final | upper stack-A source as the R0 source's pair (doc/failures/stack-source-length.md), on the extracted core | 29.0 | 5.33 | 45.0 | 80 % |
 
 Attempt 1 took the op-amp offset from 0.72 to 0.47 mV sigma and its slope
 from 0.93 to 0.50 uV/C sigma (opamp_offset bench, 100 samples). Four times
@@ -68,8 +68,8 @@ beside the series pairs gave a systematic 6.5 % error, so they were made
 series pairs of the same W/L (two w=16 l=9), which left about 0.8 %. That
 error raised the 2dVBE error at tt from 1.24 to 1.41 %, the nominal VREF at
 code 1000 by 1.2 mV and the nominal box TC at tt from 23.9 to 24.9 ppm/C.
-After the make mc run the stack pairs were narrowed to w=15.87, which took
-the 2dVBE error back to 1.21 % at tt (1.27 % at ff, the worst corner).
+After the make mc run the upper stack-A source became the same series pair
+as the R0 source, which took the 2dVBE error back to 1.24 % at tt.
 
 Attempt 3 took the buffer offset from 1.39 to 0.72 mV sigma. The larger load
 cut pm_buffer to 46.4 degrees at ff, -40 C, and the 6 pF Miller capacitor
@@ -109,6 +109,9 @@ the third entry. All three are changes of the architecture.
 
 ## Status
 
-Open, listed in signoff/pending with 43.7 ppm/C (mean 28.4, sigma 5.10,
-yield 90 % at 35 ppm/C, 30 samples at tt, 3.3 V) on the final circuit. The
-change from attempt 3 is within the spread of 30 samples.
+Open, listed in signoff/pending with 45.0 ppm/C (mean 29.0, sigma 5.33,
+24 of 30 samples within 35 ppm/C, tt, 3.3 V), from the row's own run in
+`make corners` at commit 8b2e241 on the extracted core. The extracted core
+draws its mismatch in another order than the schematic, so its 30 samples
+are other parts than those of the attempts above, and the difference from
+attempt 3 is within the spread of 30 samples.
