@@ -2,7 +2,7 @@
 
 # quellcurve mismatch records
 
-These are the transistor-level mismatch statistics of quellcurve at the typical corner (tt, 27 C, 3.3 V unless stated). Every sample is one fixed seed of the kit's mismatch models, drawn by `signoff sim` from seed 1 upwards, one ngspice thread a run. The run was `signoff sim mc/quellcurve_mc.toml BENCH --corner tt_027C_3v30 -j 8` for each bench of vref_op, trim, opamp_offset, buffer_offset, source_ratio, array_error at commit 2c05c14, and took 28.4 minutes.
+These are the transistor-level mismatch statistics of quellcurve at the typical corner (tt, 27 C, 3.3 V unless stated). Every sample is one fixed seed of the kit's mismatch models, drawn by `signoff sim` from seed 1 upwards, one ngspice thread a run. The run was `signoff sim mc/quellcurve_mc.toml BENCH --corner tt_027C_3v30 -j 4` for each bench of vref_op, trim, opamp_offset, buffer_offset, source_ratio, array_error at commit 42074c8, and took 22.4 minutes.
 
 ## 1. VREF before trim
 
@@ -10,7 +10,7 @@ VREF at code 1000 was taken from the operating point of the whole circuit (bench
 
 | Samples | Mean | Sigma | Worst | Lowest | Highest |
 |---|---|---|---|---|---|
-| 200 | 1.2323 V | 3.63 mV | 1.2229 V | 1.2229 V | 1.2412 V |
+| 200 | 1.2319 V | 3.60 mV | 1.2423 V | 1.2237 V | 1.2423 V |
 
 ## 2. Box TC after trim
 
@@ -18,9 +18,9 @@ Each sample was trimmed once at 27 C and 3.3 V by the project's trim routine (sc
 
 | Sweep supply | Samples | Mean | Sigma | Mean + 3 sigma | Highest | Yield | Codes |
 |---|---|---|---|---|---|---|---|
-| 3.0 V | 30 | 28.3 | 4.81 | 42.8 | 41.2 | 87 % | 7 to 9 |
-| 3.3 V | 30 | 28.3 | 4.83 | 42.8 | 41.2 | 87 % | 7 to 9 |
-| 5.5 V | 30 | 28.2 | 4.95 | 43.0 | 41.8 | 87 % | 7 to 9 |
+| 3.0 V | 30 | 29.0 | 5.33 | 45.0 | 40.2 | 80 % | 7 to 9 |
+| 3.3 V | 30 | 29.0 | 5.33 | 45.0 | 40.2 | 80 % | 7 to 9 |
+| 5.5 V | 30 | 29.0 | 5.41 | 45.3 | 40.8 | 80 % | 7 to 9 |
 
 The TC figures are in ppm/C.
 
@@ -41,19 +41,19 @@ The qc_mirrors sources were held at the core's node voltages with every base-cur
 
 | Source | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| Output branch (REF) | 0.327 % | 0.253 % | 0.190 % |
-| Stack A, lower (A0) | 0.556 % | 0.430 % | 0.323 % |
-| Stack A, upper (A1) | 0.575 % | 0.444 % | 0.333 % |
-| Stack B, lower (B0) | 0.600 % | 0.463 % | 0.347 % |
+| Output branch (REF) | 0.347 % | 0.269 % | 0.202 % |
+| Stack A, lower (A0) | 0.563 % | 0.435 % | 0.326 % |
+| Stack A, upper (A1) | 0.345 % | 0.266 % | 0.200 % |
+| Stack B, lower (B0) | 0.527 % | 0.407 % | 0.305 % |
 
 ## 5. Error left after the trim
 
-Each block error above was taken to VREF (the op-amp offset times R1/R0 of 5.02, a source ratio error times the R1 drop of 545 mV at 27 C scaled with absolute temperature plus VT, the stack ratios times R1/R0 VT). The 27 C trim removes the part proportional to absolute temperature, and the rest stays as a tilt. The table below gives, for each source, the sigma of its error at 27 C and the sigma of what is left at 125 C minus what is left at -40 C, in the order of the latter. The array entry is V(S0) + (R1/R0) (V(A1) - V(B1)) of qc_array fed by ideal PTAT currents (bench/mc/array_error.sp), less its mean over the samples.
+Each block error above was taken to VREF (the op-amp offset times R1/R0 of 5.02, a source ratio error times the R1 drop of 544 mV at 27 C scaled with absolute temperature plus VT, the stack ratios times R1/R0 VT). The 27 C trim removes the part proportional to absolute temperature, and the rest stays as a tilt. The table below gives, for each source, the sigma of its error at 27 C and the sigma of what is left at 125 C minus what is left at -40 C, in the order of the latter. The array entry is V(S0) + (R1/R0) (V(A1) - V(B1)) of qc_array fed by ideal PTAT currents (bench/mc/array_error.sp), less its mean over the samples.
 
 | Source | Sigma at 27 C | Sigma of the tilt left |
 |---|---|---|
 | qc_opamp offset times R1/R0 | 2.44 mV | 1.18 mV |
-| PNP array and R1/R0 (qc_array) | 0.93 mV | 0.93 mV |
-| Output-branch source against the R0 source | 1.44 mV | 0.80 mV |
-| Stack sources A0, A1 and B0 against the R0 source | 0.88 mV | 0.49 mV |
+| Output-branch source against the R0 source | 1.53 mV | 0.85 mV |
+| PNP array and R1/R0 (qc_array) | 0.83 mV | 0.81 mV |
+| Stack sources A0, A1 and B0 against the R0 source | 0.75 mV | 0.42 mV |
 | qc_buffer offset | 0.72 mV | 0.33 mV |
