@@ -25,7 +25,8 @@ def main():
     parser.add_argument("--runs", default=str(ROOT / "build/signoff/quellcurve/spec/trim"))
     parser.add_argument("--out", default=str(ROOT / "doc/vref_temperature.png"))
     arguments = parser.parse_args()
-    records = sorted(Path(arguments.runs).glob("*/sweep.data"))
+    # Mismatch samples of the tc_trimmed_mismatch row are left out, so each curve is a corner
+    records = sorted(path for path in Path(arguments.runs).glob("*/sweep.data") if "_sample_" not in path.parent.name)
     if not records:
         raise SystemExit(f"plot_vref: no sweep.data under {arguments.runs}; run signoff first")
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)

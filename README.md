@@ -17,6 +17,10 @@ Replica PNPs at the stacks' current densities measure the base currents, and
 cascoded mirrors return each one at the emitter of its own device, below any
 resistor, so that the low PNP beta does not bend the PTAT term.
 
+The core qc_array (the PNP array with R0, R1 and the trim segments) is drawn
+by scripts/layout_array.py and simulated from its extracted netlist. The
+other blocks are schematics. doc/layout.md describes the drawn core.
+
 ## 1. Block diagram
 
 The blocks below are one subcircuit each in `cells/`, wired by the top cell
@@ -27,7 +31,8 @@ The blocks below are one subcircuit each in `cells/`, wired by the top cell
    qc_startup ──PG──► qc_mirrors: cascode PMOS sources on PG, replica
    (bias cell,          base-current sinks and cascoded returns
     current-sensing       │ A0 A1 B0 VB ▲ B1 REF S0 RA RB BA BB
-    start-up)             ▼             │
+    start-up, lifts       ▼             │
+    A1 until release)
     │IBO  │IBB        qc_array: stack A (2+2 units), stack B (16+16),
     ▼     │           R0 (VB to B1), R1 (REF to S4), segments S4..S0,
  qc_opamp │           output PNP at S0, replicas
@@ -39,25 +44,26 @@ The blocks below are one subcircuit each in `cells/`, wired by the top cell
 ## 2. Results
 
 The table below is spec/table.md of `signoff run signoff/quellcurve.toml`, run
-by `make test` in a clean clone at commit c9c0775, on the schematic of every block (the core is not drawn yet).
-The rows that name the extracted core are judged on the schematic until the
-layout exists, and say so.
+by `make test` in a clean clone at commit 42074c8 (`bash .ci/run` with
+CI=true and an empty HOME). qc_array is its extracted layout in every run.
+signoff says "on the schematic" because the other blocks are still
+schematics.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| VREF at 27 C, 3.3 V before trim | 1.21 to 1.27 | 1.2304 | V | sf | met on the schematic |
-| Box TC -40 to 125 C after trim at 27 C | at most 35 | 31.42 | ppm/C | sf, 3.0 V | met on the schematic |
-| Box TC after trim at typical (stretch) | at most 15 | 23.93 | ppm/C | tt | missed (stretch) |
-| 2dVBE against 2 VT ln 8, -40 to 125 C | at most 1.5 | 1.237 | % | tt | met on the schematic |
-| VREF sigma before trim, 60 samples | at most 10 | 6.34 | mV | tt, 27 C | met on the schematic |
-| DC supply rejection 3.0 to 5.5 V | at least 55 | 76.1 | dB | ff | met on the schematic |
-| Supply rejection at 100 kHz (stretch) | at least 25 | 17.5 | dB | ss | missed (stretch) |
-| Supply current | at most 120 | 63.2 | uA | tt, 3.3 V, 27 C | met on the schematic |
-| Phase margin, core loop | at least 45 | 63.6 | deg | ff, 125 C | met on the schematic |
-| Phase margin, buffer into 10 pF | at least 45 | 60.6 | deg | ff, -40 C | met on the schematic |
-| Settling to 1 % from a 20 us ramp | at most 100 | 46.6 | us | ss, -40 C | met on the schematic |
-| Whole circuit, typical | 1.21 to 1.27 | 1.2315 | V | tt | met on the schematic |
-| Whole circuit, every corner | 1.21 to 1.27 | 1.2243 | V | sf | met on the schematic |
+| VREF at 27 C, 3.3 V before trim, extracted core | 1.21 to 1.27 | 1.2306 | V | sf | met |
+| Box TC -40 to 125 C after trim at 27 C, extracted core | at most 35 | 31.58 | ppm/C | sf, 3.0 V | met |
+| Box TC after trim at typical (stretch) | at most 15 | 24.04 | ppm/C | tt | missed (stretch) |
+| 2dVBE against 2 VT ln 8, -40 to 125 C | at most 1.5 | 1.239 | % | tt | met |
+| VREF sigma before trim, 60 samples | at most 10 | 3.71 | mV | tt, 27 C | met |
+| DC supply rejection 3.0 to 5.5 V | at least 55 | 75.4 | dB | ff | met |
+| Supply rejection at 100 kHz (stretch) | at least 25 | 15.3 | dB | ss | missed (stretch) |
+| Supply current | at most 120 | 63.7 | uA | tt, 3.3 V, 27 C | met |
+| Phase margin, core loop | at least 45 | 52.0 | deg | ff, -40 C | met |
+| Phase margin, buffer into 10 pF | at least 45 | 52.8 | deg | ff, -40 C | met |
+| Settling to 1 % from a 20 us ramp | at most 100 | 47.0 | us | ss, -40 C | met |
+| Whole circuit, typical | 1.21 to 1.27 | 1.2316 | V | tt | met |
+| Whole circuit, every corner | 1.21 to 1.27 | 1.2246 | V | sf | met |
 | Model against extracted VREF(T) | at most 1.5 | | mV | | not built |
 
 The figure doc/vref_temperature.png shows VREF after trim against temperature
@@ -65,10 +71,27 @@ at each corner and supply of the tc_trimmed row. It was written by
 scripts/plot_vref.py from the trim bench's records of the same run.
 
 The project's own rows from the design review (doc/design_review.rst) come
-from the same run. All are met but one: with PG held at 0 V until 30 us, the
-core takes 228 us to settle at ff, -40 C, 5.5 V (doc/failures). Every row not
-met, and every part not built yet, is listed with its reason in
-signoff/pending.
+from the same run, and all are met but one. With PG held at 0 V or at VDD
+until 30 us, VREF settles within 51.3 us at every corner, measured against
+the operating-point VREF of the same run, which must be the wanted state.
+The start-up leaves 4.8 pA in A1 and 12.5 pA in PG once released, hot.
+
+The row that is missed is the box TC under mismatch. Each of 30 fixed-seed
+samples at tt is trimmed once at 27 C and 3.3 V, and the mean plus three
+sigma of the box TC is 45.0 ppm/C against 35 ppm/C (mean 29.0, sigma 5.33,
+24 of 30 samples within 35 ppm/C). A constant offset at VREF becomes a tilt
+after the trim, and the op-amp offset, the PNP array and the output-branch
+source leave more tilt than device area can remove. The three attempts and
+the remedy (op-amp chopping and a curvature correction) are in
+doc/failures/trimmed-tc-mismatch.md, and doc/mismatch.md holds the
+transistor-level records of `make mc` at the same commit.
+
+`make corners` ran every row at the four locked corners and at six crossings
+of the supply, temperature and passive ranges (doc/corners.md, commit
+8b2e241, whose circuit is that of 42074c8). Every built row is met there too,
+and the worst core loop margin is 51.4 degrees at ss, -40 C with low
+passives. Every row not met, and every part not built yet, is listed with
+its reason in signoff/pending.
 
 ## 3. Pins
 
@@ -83,8 +106,9 @@ The top cell's ports are listed below.
 
 Code 1000 is the untrimmed code. Each code step moves VREF by 8 mV at 27 C, and
 codes 0000 and 1111 lie 60 mV below and above the middle of the ladder. The
-trim target is 1.2312 V, the VREF of least box TC at tt, 3.3 V, printed by
-`make target`.
+trim target is 1.2314 V, the VREF of least box TC at tt, 3.3 V, printed by
+`make target`. The code is chosen once, at 27 C and 3.3 V, and holds at
+every supply.
 
 ## 4. Use
 
@@ -96,6 +120,18 @@ make sim CORNER=tt TEMP=-40     # VREF, supply current and trimmed code at one c
 make test                       # pytest, then signoff run on each configuration, then the pending list
 ```
 
+The longer records are make targets whose results are committed.
+
+```
+make layout                     # build/gds/qc_array.gds and doc/qc_array_layout.png
+make extract                    # build/extracted/qc_array.spice, through signoff extract
+make corners                    # every row at the locked corners and the crossings, doc/corners.md
+make mc                         # transistor-level mismatch records, doc/mismatch.md
+```
+
+`make corners` took 20 minutes on 4 cores and `make mc` 22 minutes of
+simulation on 4 cores.
+
 `make sim` accepts the corners tt, ss, ff and sf, at a temperature from -40 to
 125 C. `make tables` writes the gm/ID tables of both transistors to
 build/tables/, and `make models` writes the kit sections that the block
@@ -105,8 +141,12 @@ testbenches in bench/blocks/ include.
 
 - ngspice (45 is used here), on PATH.
 - The SKY130 PDK (sky130A) under PDK_ROOT.
-- Python 3 with venv. `make` installs numpy, scipy, pytest and matplotlib at
-  the versions in requirements.txt into build/venv.
+- Python 3 with venv. `make` installs numpy, scipy, pytest, matplotlib and
+  gdstk at the versions in requirements.txt into build/venv.
+- Magic, netgen and KLayout on PATH, which signoff runs for the drawn core's
+  DRC, LVS and extraction.
+- KLayout's Python module, for the layout picture of `make layout` only
+  (found through PYTHON_EXE, else /opt/eda/bin/python3).
 - `signoff`, the sign-off tool that the project needs. It runs the benches at
   every corner and judges each row. Only a last line of SIGNOFF PASS means
   signed off. SIGNOFF OPEN means that everything that failed is listed in
