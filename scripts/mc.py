@@ -19,8 +19,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from qc.mc import KELVIN, read_samples, summary, tilt_span  # noqa: E402
-from qc.measure import MeasureError  # noqa: E402
+from qc.mc import KELVIN, TRIM_TEMP, read_samples, summary, tilt_span  # noqa: E402
+from qc.measure import BOLTZMANN_OVER_CHARGE, MeasureError  # noqa: E402
 
 CONFIG = "mc/quellcurve_mc.toml"
 CORNER = "tt_027C_3v30"
@@ -30,7 +30,6 @@ BENCHES = ("vref_op", "trim", "opamp_offset", "buffer_offset", "source_ratio", "
 TEMPERATURES = np.array([-40.0, 27.0, 125.0])
 POINTS = ("m40", "27", "125")
 TC_LIMIT = 35.0
-BOLTZMANN_OVER_Q = 8.617333e-5
 
 
 # ---------------------------------------------------------------------------
@@ -96,8 +95,8 @@ def records():
     result["array"] = samples("array_error", [f"core_{point}_v" for point in POINTS])
 
     # Errors at VREF and what the trim leaves of them
-    vt = BOLTZMANN_OVER_Q * (TEMPERATURES + KELVIN)
-    ptat = (TEMPERATURES + KELVIN) / (27 + KELVIN)
+    vt = BOLTZMANN_OVER_CHARGE * (TEMPERATURES + KELVIN)
+    ptat = (TEMPERATURES + KELVIN) / (TRIM_TEMP + KELVIN)
     opamp = offsets["opamp_offset"][1]
     buffer = offsets["buffer_offset"][1]
     ratios = result["ratios"][1]
