@@ -17,7 +17,7 @@ corner_sf := sf_n40C_3v00
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
-.PHONY: venv models tables sim target corners mc gds layout extract test
+.PHONY: venv models tables sim target corners mc model gds layout extract test
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -61,6 +61,18 @@ corners: gds
 	  [ $$status -le 1 ] || { echo "make corners: signoff ended with status $$status" >&2; exit $$status; }; \
 	  $(PYTHON) scripts/corners_report.py build/signoff/quellcurve_corners doc/corners.md $$status $$commit && \
 	  echo "make corners: wrote doc/corners.md (signoff status $$status)"
+
+# Behavioural model fitted at typical: parameters under build/model, agreement plot in doc
+MODEL_RUN := build/signoff/quellcurve.sim.model/spec/model/$(corner_tt)
+
+model: gds
+	@mkdir -p build/model
+	@status=0; signoff sim signoff/quellcurve.toml model --corner $(corner_tt) > build/model/model.txt || status=$$?; \
+	  cat build/model/model.txt; \
+	  grep -q "max_error_mv=" build/model/model.txt || \
+	  { echo "make model: the model bench gave no figure (signoff status $$status)" >&2; exit 1; }
+	cp $(MODEL_RUN)/quellcurve_parameters.spice $(MODEL_RUN)/comparison.data $(MODEL_RUN)/command.log build/model/
+	$(PYTHON) scripts/plot_model.py build/model/comparison.data --run "commit $$(git rev-parse --short HEAD)"
 
 # Mismatch records at typical, written to doc/mismatch.md
 mc: gds

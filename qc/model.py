@@ -1,0 +1,212 @@
+# ---------------------------------------------------------------------------
+# model.py: parameter fits of the behavioural model
+# ---------------------------------------------------------------------------
+"""Fits of the terms of model/quellcurve.va to block simulations, and the
+parameter file that the compiled model reads."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from qc.measure import BOLTZMANN_OVER_CHARGE, MeasureError, read_wrdata
+
+KELVIN = 273.15
+TNOM = 27.0
+LN8 = math.log(8.0)
+
+# Points of the R1/R0 tables, as model/quellcurve.va reads them
+TABLE_CELSIUS = tuple(-40.0 + 15.0 * index for index in range(12))
+
+# Temperature sweep of every block run, C
+SWEEP = (-40, 125, 5)
+
+# Least points of each fit, so that a short record can't fit exactly
+LEAST_POINTS = 8
+
+
+def _checked(celsius, values, what, least=LEAST_POINTS):
+    celsius = np.asarray(celsius, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if celsius.shape != values.shape or celsius.ndim != 1:
+        raise MeasureError(f"{what}: {celsius.shape} temperatures against {values.shape} values")
+    if len(celsius) < least:
+        raise MeasureError(f"{what}: {len(celsius)} points, at least {least} needed")
+    if not (np.all(np.isfinite(celsius)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{what}: a point is not finite")
+    if len(np.unique(celsius)) != len(celsius):
+        raise MeasureError(f"{what}: a temperature is repeated")
+    return celsius, values
+
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+def read_sweep(record, count, sweep=SWEEP):
+    """A temperature sweep record of `count` vectors, checked to hold every point of the sweep."""
+    celsius, vectors = read_wrdata(record, count)
+    start, stop, step = sweep
+    expected = np.arange(start, stop + step / 2, step)
+    if len(celsius) != len(expected) or not np.allclose(celsius, expected):
+        raise MeasureError(f"{record}: {len(celsius)} points, expected {len(expected)} from {start} to {stop} C")
+    return celsius, vectors
+
+
+def read_point(record):
+    """The value of a wrdata record of one point of one vector."""
+    record = Path(record)
+    if not record.is_file():
+        raise MeasureError(f"{record}: no such record")
+    words = record.read_text().split()
+    if len(words) != 2:
+        raise MeasureError(f"{record}: expected one point of one vector, read {words!r}")
+    try:
+        value = float(words[1])
+    except ValueError:
+        raise MeasureError(f"{record}: not a number in {words!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{record}: {value} is not finite")
+    return value
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_CHARGE * (np.asarray(celsius, dtype=float) + KELVIN)
+
+
+# ---------------------------------------------------------------------------
+# Output VBE
+# ---------------------------------------------------------------------------
+
+def fit_vbe(celsius, vbe, tnom=TNOM):
+    """VG, VBE0 and eta of VBE = VG - (VG - VBE0) T/T0 - eta VT ln(T/T0).
+
+    The form is linear in its three parameters, so the fit is a linear least
+    squares. Returns the parameters and the largest residual in V.
+    """
+    celsius, vbe = _checked(celsius, vbe, "VBE fit")
+    ratio = (celsius + KELVIN) / (tnom + KELVIN)
+    basis = np.column_stack([1.0 - ratio, ratio, -thermal_voltage(celsius) * np.log(ratio)])
+    (vg, vbe0, eta), *_ = np.linalg.lstsq(basis, vbe, rcond=None)
+    residual = np.max(np.abs(basis @ np.array([vg, vbe0, eta]) - vbe))
+    return {"vg": vg, "vbe0": vbe0, "eta": eta}, residual
+
+
+def vbe_curve(celsius, vg, vbe0, eta, tnom=TNOM):
+    ratio = (np.asarray(celsius, dtype=float) + KELVIN) / (tnom + KELVIN)
+    return vg - (vg - vbe0) * ratio - eta * thermal_voltage(celsius) * np.log(ratio)
+
+
+# ---------------------------------------------------------------------------
+# Core difference
+# ---------------------------------------------------------------------------
+
+def fit_core_difference(celsius, difference, tnom=TNOM):
+    """e0 to e3 of V(A1) - V(B1) = 2 VT ln 8 (1 + e0 + e1 dT + e2 dT^2 + e3 dT^3).
+
+    A line leaves about 0.1 % of 2 dVBE, near 0.45 mV at VREF, because the
+    reverse Early and high-injection terms grow faster when hot, so the
+    polynomial is cubic. Returns the parameters and the largest residual in V.
+    """
+    celsius, difference = _checked(celsius, difference, "core difference fit")
+    ideal = 2.0 * thermal_voltage(celsius) * LN8
+    error = difference / ideal - 1.0
+    coefficients = np.polynomial.polynomial.polyfit(celsius - tnom, error, 3)
+    residual = np.max(np.abs((1.0 + np.polynomial.polynomial.polyval(celsius - tnom, coefficients)) * ideal
+                             - difference))
+    return {f"e{order}": value for order, value in enumerate(coefficients)}, residual
+
+
+# ---------------------------------------------------------------------------
+# Straight lines and tables over temperature
+# ---------------------------------------------------------------------------
+
+def fit_line(x, y, at=TNOM, what="line fit", least=LEAST_POINTS):
+    """Value at `at` and slope of a least-squares line, with the largest residual."""
+    x, y = _checked(x, y, what, least)
+    slope, value = np.polyfit(x - at, y, 1)
+    residual = np.max(np.abs(value + slope * (x - at) - y))
+    return value, slope, residual
+
+
+def fit_quadratic(celsius, values, tnom=TNOM, what="quadratic fit"):
+    """Value at tnom and the first- and second-order coefficients relative to it."""
+    celsius, values = _checked(celsius, values, what)
+    second, first, value = np.polyfit(celsius - tnom, values, 2)
+    residual = np.max(np.abs(np.polyval([second, first, value], celsius - tnom) - values)) / abs(value)
+    return value, first / value, second / value, residual
+
+
+def tabulate(celsius, values, points=TABLE_CELSIUS, what="table"):
+    """Values at the table's temperatures, each of which must be a point of the record."""
+    celsius, values = _checked(celsius, values, what)
+    result = []
+    for point in points:
+        match = np.flatnonzero(np.abs(celsius - point) < 1e-6)
+        if len(match) != 1:
+            raise MeasureError(f"{what}: the record has no point at {point:g} C")
+        result.append(values[match[0]])
+    return result
+
+
+def interpolate_table(celsius, table, points=TABLE_CELSIUS):
+    """The table read as model/quellcurve.va reads it, linear between points."""
+    return np.interp(celsius, points, table)
+
+
+# ---------------------------------------------------------------------------
+# Closed trim switch
+# ---------------------------------------------------------------------------
+
+def switch_resistance(celsius, vdd, beta, exponent, threshold, threshold_slope, tnom=TNOM):
+    ratio = (np.asarray(celsius, dtype=float) + KELVIN) / (tnom + KELVIN)
+    drive = np.maximum(np.asarray(vdd, dtype=float) - threshold - threshold_slope * (np.asarray(celsius) - tnom), 0.1)
+    return 1.0 / (beta * ratio ** -exponent * drive)
+
+
+def fit_switch(celsius, vdd, resistance, tnom=TNOM):
+    """beta, exponent, threshold and its slope of 1/Ron = beta (T/T0)^-exponent (VDD - Vth(T)).
+
+    The fit is made on the conductance, relative to each point, so that every
+    supply counts alike. Returns the parameters and the largest relative residual.
+    """
+    celsius = np.asarray(celsius, dtype=float)
+    vdd = np.asarray(vdd, dtype=float)
+    resistance = np.asarray(resistance, dtype=float)
+    if not celsius.shape == vdd.shape == resistance.shape or celsius.ndim != 1:
+        raise MeasureError("switch fit: temperatures, supplies and resistances differ in length")
+    if len(celsius) < LEAST_POINTS or len(np.unique(vdd)) < 2:
+        raise MeasureError("switch fit: needs at least 8 points at two supplies or more")
+    if not (np.all(np.isfinite(resistance)) and np.all(resistance > 0)):
+        raise MeasureError("switch fit: a resistance is not finite and positive")
+
+    def relative_error(parameters):
+        return switch_resistance(celsius, vdd, *parameters, tnom=tnom) / resistance - 1.0
+
+    # Start from a line of conductance against the supply at tnom
+    nearest = np.abs(celsius - tnom) == np.min(np.abs(celsius - tnom))
+    slope, intercept = np.polyfit(vdd[nearest], 1.0 / resistance[nearest], 1)
+    start = [slope, 1.5, -intercept / slope, 0.0]
+    solution = least_squares(relative_error, start, x_scale=[abs(slope), 1.0, 1.0, 1e-3])
+    if not solution.success:
+        raise MeasureError(f"switch fit: did not converge ({solution.message})")
+    names = ("switch_beta", "switch_exponent", "switch_threshold", "switch_threshold_slope")
+    return dict(zip(names, solution.x)), np.max(np.abs(relative_error(solution.x)))
+
+
+# ---------------------------------------------------------------------------
+# Parameter file
+# ---------------------------------------------------------------------------
+
+MODEL_NAME = "quellcurve_model"
+
+
+def parameter_card(parameters, module="quellcurve"):
+    """A .model card of the compiled model, one parameter a line."""
+    lines = [f".model {MODEL_NAME} {module}"]
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"model parameter {name} is {value!r}")
+        lines.append(f"+ {name:<24} = {value:.10g}")
+    return "\n".join(lines) + "\n"

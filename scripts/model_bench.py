@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model_bench.py: fit, compile and check the behavioural model
+# ---------------------------------------------------------------------------
+"""Simulates the blocks of quellcurve at the corner, fits the parameters of
+model/quellcurve.va to them, compiles it with OpenVAF and compares its
+VREF(T) at code 1000 with the whole circuit's.
+
+Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set. `make model` runs it through signoff at typical and keeps
+the parameter file and the comparison. Exits non-zero when a simulation, the
+fit or the compile fails.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from qc import model  # noqa: E402
+from qc.measure import MeasureError, box_tc_ppm  # noqa: E402
+from qc.ngspice import Core, Session, SimulationError, run_folder, signoff_environment, top_deck  # noqa: E402
+from qc.trim import TRIM_VDD, pin_levels, search_and_hold  # noqa: E402
+
+NAME = "model_bench"
+SUPPLIES = (3.0, 3.3, 5.5)
+UNTRIMMED = 8
+OPEN = 15
+TRIM_TEMP = 27
+VA_SOURCE = ROOT / "model/quellcurve.va"
+
+# Stand-in for qc_opamp in the core run. It holds VB on A1 to about 1 uV,
+# and the amplifier's own offset is a term of the model from its own run.
+LOOP_GAIN = 1e5
+PG_BELOW_VDD = 1.4
+
+# Bias of the amplifier runs, the bias cell's design current
+BIAS = 1e-6
+
+
+def sweep_command(record, vectors):
+    start, stop, step = model.SWEEP
+    return f"dc temp {start} {stop} {step}\nwrdata {record} {' '.join(vectors)}"
+
+
+def temperature_table(celsius, values):
+    """A pwl of temperature, for B sources that follow the core run."""
+    return "pwl(temper, " + ", ".join(f"{t:g}, {v:.10g}" for t, v in zip(celsius, values)) + ")"
+
+
+def set_pins(session, code, vdd):
+    levels = pin_levels(code, vdd)
+    session.command("\n".join(f"alter vt{bit} dc = {level}" for bit, level in enumerate(levels)))
+
+
+def include_lines(header, netlist):
+    return f".include {header}\n.include {netlist}"
+
+
+# ---------------------------------------------------------------------------
+# Core: qc_mirrors, qc_array and qc_trim with the loop closed
+# ---------------------------------------------------------------------------
+
+CORE_VECTORS = ["v(S0)", "v(A1)", "v(B1)", "v(VB)", "v(REF)", "v(S4)", "i(vprobe_vb)", "i(vprobe_ref)", "v(PG)"]
+
+
+def core_deck(includes):
+    return f"""* quellcurve core with its sources
+{includes}
+vsup   VDD 0 dc {TRIM_VDD}
+vt0    T0  0 dc 0
+vt1    T1  0 dc 0
+vt2    T2  0 dc 0
+vt3    T3  0 dc {TRIM_VDD}
+xmirrors VDD 0 PG A0 A1 VBM B0 B1 REFM S0 RA RB BA BB qc_mirrors
+xarray 0 A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB qc_array
+xtrim  VDD 0 T0 T1 T2 T3 S0 S1 S2 S3 S4 qc_trim
+
+* current probes between sources and array
+vprobe_vb  VBM  VB  0
+vprobe_ref REFM REF 0
+
+* loop amplifier, bounded so that no sweep point can run away
+bloop  PG 0 v = v(VDD) - {PG_BELOW_VDD} + tanh({LOOP_GAIN:g} * (v(VB) - v(A1)))
+.nodeset v(PG)={TRIM_VDD - PG_BELOW_VDD}
+.end
+"""
+
+
+def run_core(folder, includes):
+    """Sweeps at code 1000 and 1111, and code 1111 at each supply at 27 C."""
+    deck = folder / "core.sp"
+    deck.write_text(core_deck(includes))
+    with Session(deck, folder / "core.log", NAME) as session:
+        sweeps = {}
+        for code in (UNTRIMMED, OPEN):
+            set_pins(session, code, TRIM_VDD)
+            session.command(sweep_command(folder / f"core_{code:04b}.data", CORE_VECTORS))
+            sweeps[code] = model.read_sweep(folder / f"core_{code:04b}.data", len(CORE_VECTORS))
+        session.command(f"option temp={TRIM_TEMP}")
+        supply = []
+        for vdd in SUPPLIES:
+            session.command(f"alter vsup dc = {vdd}")
+            set_pins(session, OPEN, vdd)
+            session.command(f"op\nwrdata {folder / 'core_point.data'} v(REF)")
+            supply.append(model.read_point(folder / "core_point.data"))
+    return sweeps, np.array(supply)
+
+
+def check_core_state(celsius, vectors):
+    """The core run must be the wanted state: VB on A1 and 2 dVBE within 3 % of 2 VT ln 8."""
+    s0, a1, b1, vb = vectors[:4]
+    difference = (a1 - b1) / (2 * model.thermal_voltage(celsius) * model.LN8) - 1
+    if np.max(np.abs(difference)) > 0.03 or np.max(np.abs(vb - a1)) > 1e-4 or np.min(s0) < 0.3:
+        raise SimulationError(f"{NAME}: the core run is not in its wanted state "
+                              f"(2 dVBE error up to {np.max(np.abs(difference)) * 100:.2f} %, "
+                              f"VB - A1 up to {np.max(np.abs(vb - a1)) * 1e3:.3f} mV)")
+
+
+# ---------------------------------------------------------------------------
+# Amplifier, buffer and trim switch runs
+# ---------------------------------------------------------------------------
+
+def opamp_deck(includes, celsius, a1, pg_drop):
+    # The return copies the core at DC, 0.5 V/V from PG to the input
+    # difference, and holds OUT at the core's PG, so the input difference is
+    # the offset at the core's own common mode.
+    return f"""* qc_opamp offset at the core's operating point
+{includes}
+vsup   VDD 0 dc {TRIM_VDD}
+iref   VDD IB {BIAS:g}
+xamp   VDD 0 INP INM OUT IB qc_opamp
+binm   INM 0 v = {temperature_table(celsius, a1)}
+bpg    PGSET 0 v = v(VDD) - {temperature_table(celsius, pg_drop)}
+eret   INP INM OUT PGSET -0.5
+.end
+"""
+
+
+def buffer_deck(includes, celsius, ref):
+    return f"""* qc_buffer offset at the core's REF
+{includes}
+vsup   VDD 0 dc {TRIM_VDD}
+iref   VDD IB {BIAS:g}
+binp   INP 0 v = {temperature_table(celsius, ref)}
+xbuf   VDD 0 INP OUT IB qc_buffer
+cload  OUT 0 10p
+.end
+"""
+
+
+def trim_deck(includes, celsius, s0, current):
+    # Every pin low closes every switch, and the core's output current runs
+    # through all four in series down to S0, held at the core's own V(S0).
+    return f"""* qc_trim closed switches
+{includes}
+vsup   VDD 0 dc {TRIM_VDD}
+xtrim  VDD 0 0 0 0 0 S0 S1 S2 S3 S4 qc_trim
+bs0    S0 0 v = {temperature_table(celsius, s0)}
+bfeed  0 S4 i = {temperature_table(celsius, current)}
+.end
+"""
+
+
+def run_supply_sweeps(folder, name, deck_text, vectors):
+    """One temperature sweep at each supply; returns the vectors by supply."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    results = {}
+    with Session(deck, folder / f"{name}.log", NAME) as session:
+        for vdd in SUPPLIES:
+            session.command(f"alter vsup dc = {vdd}")
+            record = folder / f"{name}_{vdd:.1f}.data"
+            session.command(sweep_command(record, vectors))
+            results[vdd] = model.read_sweep(record, len(vectors))
+    return results
+
+
+# ---------------------------------------------------------------------------
+# Whole circuit and model at code 1000
+# ---------------------------------------------------------------------------
+
+def run_on_pins(folder, name, deck_text):
+    """VREF against temperature at 3.3 V, VREF at 27 C at every supply, and the trimmed box TC."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    with Session(deck, folder / f"{name}.log", NAME) as session:
+        core = Core(session)
+        core.set_supply(TRIM_VDD)
+        core.set_code(UNTRIMMED)
+        session.command(sweep_command(folder / f"{name}_sweep.data", ["v(VREF)"]))
+        celsius, (vref,) = model.read_sweep(folder / f"{name}_sweep.data", 1)
+        session.command(f"option temp={TRIM_TEMP}")
+        by_supply = {}
+        for vdd in SUPPLIES:
+            core.set_supply(vdd)
+            by_supply[vdd] = core.vref()
+    return celsius, vref, by_supply
+
+
+def model_deck(card, osdi):
+    return f"""* quellcurve behavioural model
+.include {card}
+vsup  sup 0 dc {TRIM_VDD}
+rsup  sup VDD 2
+vt0   t0  0 dc 0
+vt1   t1  0 dc 0
+vt2   t2  0 dc 0
+vt3   t3  0 dc {TRIM_VDD}
+rt0   t0  T0 1k
+rt1   t1  T1 1k
+rt2   t2  T2 1k
+rt3   t3  T3 1k
+nref  VDD 0 T0 T1 T2 T3 VREF {model.MODEL_NAME}
+cload VREF 0 10p
+.control
+pre_osdi {osdi}
+.endc
+.end
+"""
+
+
+def model_trimmed_tc(folder, card, osdi):
+    """The model trimmed once at 27 C and 3.3 V, then swept at 3.0 and 5.5 V."""
+    deck = folder / "model_trim.sp"
+    deck.write_text(model_deck(card, osdi))
+    worst = 0.0
+    with Session(deck, folder / "model_trim.log", NAME) as session:
+        session.command(f"option temp={TRIM_TEMP}")
+        for vdd in (SUPPLIES[0], SUPPLIES[-1]):
+            chosen, _ = search_and_hold(Core(session), vdd)
+            record = folder / f"model_trim_{vdd:.1f}.data"
+            session.command(sweep_command(record, ["v(VREF)"]))
+            celsius, (vref,) = model.read_sweep(record, 1)
+            worst = max(worst, box_tc_ppm(celsius, vref))
+            session.command(f"option temp={TRIM_TEMP}")
+    return chosen, worst
+
+
+# ---------------------------------------------------------------------------
+# Fit
+# ---------------------------------------------------------------------------
+
+def fit(folder, includes):
+    """Runs every block and fits the model's parameters; returns them and the fit residuals."""
+    sweeps, core_supply = run_core(folder, includes)
+    celsius, (s0, a1, b1, vb, ref, s4, i_vb, i_ref, pg) = sweeps[UNTRIMMED]
+    _, (_, _, b1_open, vb_open, _, s4_open, i_vb_open, i_ref_open, _) = sweeps[OPEN]
+    check_core_state(celsius, sweeps[UNTRIMMED][1])
+    check_core_state(celsius, sweeps[OPEN][1])
+    s0_open = sweeps[OPEN][1][0]
+
+    parameters = {"tnom": model.TNOM, "vdd_nominal": TRIM_VDD}
+    residuals = {}
+
+    # output VBE and core difference
+    values, residuals["vbe_mv"] = model.fit_vbe(celsius, s0)
+    parameters.update(values)
+    values, residuals["core_difference_mv"] = model.fit_core_difference(celsius, a1 - b1)
+    parameters.update(values)
+
+    # output current against R0 current
+    parameters["k0"], slope, residuals["current_ratio_ppm"] = model.fit_line(celsius, i_ref / i_vb, what="current ratio")
+    parameters["k1"] = slope
+
+    # resistors of the drawn array against R0
+    r0 = (vb - b1) / i_vb
+    fixed = (ref - s4) / i_ref / r0
+    step = (s4_open - s0_open) / 15 / i_ref_open / ((vb_open - b1_open) / i_vb_open)
+    for index, value in enumerate(model.tabulate(celsius, fixed, what="R1 above S4 against R0")):
+        parameters[f"fixed_{index}"] = value
+    for index, value in enumerate(model.tabulate(celsius, step, what="trim step against R0")):
+        parameters[f"step_{index}"] = value
+    residuals["table_ppm"] = max(
+        np.max(np.abs(model.interpolate_table(celsius, model.tabulate(celsius, values)) / values - 1))
+        for values in (fixed, step))
+    parameters["r0"], parameters["r0_tc1"], parameters["r0_tc2"], residuals["r0_ppm"] = \
+        model.fit_quadratic(celsius, r0, what="R0")
+
+    # op-amp offset at the core's common mode and PG
+    opamp = run_supply_sweeps(folder, "opamp", opamp_deck(includes, celsius, a1, TRIM_VDD - pg), ["v(INP)-v(INM)"])
+    parameters["core_offset"], parameters["core_offset_slope"], residuals["core_offset_uv"] = \
+        model.fit_line(celsius, opamp[TRIM_VDD][1][0], what="op-amp offset")
+
+    # buffer offset at the core's REF
+    buffer = run_supply_sweeps(folder, "buffer", buffer_deck(includes, celsius, ref), ["v(OUT)-v(INP)"])
+    parameters["buffer_offset"], parameters["buffer_offset_slope"], residuals["buffer_offset_uv"] = \
+        model.fit_line(celsius, buffer[TRIM_VDD][1][0], what="buffer offset")
+
+    # closed switches at every supply
+    switch = run_supply_sweeps(folder, "switch", trim_deck(includes, celsius, s0, i_ref),
+                               ["v(S1)-v(S0)", "v(S2)-v(S1)", "v(S3)-v(S2)", "v(S4)-v(S3)"])
+    points = [(t, vdd, np.mean([drop[index] for drop in switch[vdd][1]]) / i_ref[index])
+              for vdd in SUPPLIES for index, t in enumerate(switch[vdd][0])]
+    values, residuals["switch_relative"] = model.fit_switch(*map(np.array, zip(*points)))
+    parameters.update(values)
+
+    # signed supply slope at 27 C: the core at code 1111, where no switch is
+    # closed, and the two amplifiers' offsets, the op-amp's through R1/R0
+    gain_at_trim = parameters["k0"] * np.interp(TRIM_TEMP, celsius, fixed + 8 * step)
+    supplies = np.array(SUPPLIES)
+    core_slope = model.fit_line(supplies, core_supply, at=TRIM_VDD, what="core supply", least=3)[1]
+    opamp_slope = model.fit_line(supplies, [np.interp(TRIM_TEMP, celsius, opamp[vdd][1][0]) for vdd in SUPPLIES],
+                                 at=TRIM_VDD, what="op-amp supply", least=3)[1]
+    buffer_slope = model.fit_line(supplies, [np.interp(TRIM_TEMP, celsius, buffer[vdd][1][0]) for vdd in SUPPLIES],
+                                  at=TRIM_VDD, what="buffer supply", least=3)[1]
+    parameters["supply_slope"] = core_slope + gain_at_trim * opamp_slope + buffer_slope
+    return parameters, residuals
+
+
+# ---------------------------------------------------------------------------
+# Compile, run and compare
+# ---------------------------------------------------------------------------
+
+def compile_model(folder):
+    osdi = folder / "quellcurve.osdi"
+    result = subprocess.run(["openvaf", str(VA_SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not osdi.is_file():
+        raise SimulationError(f"{NAME}: OpenVAF failed on {VA_SOURCE.name}, see {folder / 'openvaf.log'}")
+    return osdi
+
+
+def main():
+    header = signoff_environment("SIGNOFF_HEADER", NAME)
+    netlist = signoff_environment("SIGNOFF_NETLIST", NAME)
+    folder = Path(signoff_environment("SIGNOFF_DIR", NAME))
+    os.environ.update(run_folder(folder))
+    includes = include_lines(header, netlist)
+
+    # blocks and fit
+    parameters, residuals = fit(folder, includes)
+    card = folder / "quellcurve_parameters.spice"
+    card.write_text(f"* quellcurve model parameters, written by scripts/model_bench.py at {folder.name}\n"
+                    + model.parameter_card(parameters))
+
+    # model and whole circuit
+    osdi = compile_model(folder)
+    celsius, circuit, circuit_supply = run_on_pins(
+        folder, "circuit", top_deck("quellcurve at code 1000", header, netlist, TRIM_VDD))
+    model_celsius, behaviour, model_supply = run_on_pins(folder, "model", model_deck(card, osdi))
+    if not np.array_equal(celsius, model_celsius):
+        raise MeasureError(f"{NAME}: the model and circuit sweeps differ in temperature")
+    code, model_tc = model_trimmed_tc(folder, card, osdi)
+    error = (behaviour - circuit) * 1e3
+    np.savetxt(folder / "comparison.data", np.column_stack([celsius, circuit, behaviour]),
+               header="celsius circuit_v model_v", fmt="%.10g")
+
+    # figures
+    print(f"max_error_mv = {np.max(np.abs(error)):.4f}")
+    print(f"mean_error_mv = {np.mean(error):.4f}")
+    print(f"vref_v = {model_supply[TRIM_VDD]:.6f}")
+    print(f"circuit_vref_v = {circuit_supply[TRIM_VDD]:.6f}")
+    for vdd in (SUPPLIES[0], SUPPLIES[-1]):
+        tag = f"{vdd:.1f}".replace(".", "v")
+        print(f"vref_{tag}_v = {model_supply[vdd]:.6f}")
+        print(f"circuit_vref_{tag}_v = {circuit_supply[vdd]:.6f}")
+    print(f"tc_trimmed_ppm = {model_tc:.4f}")
+    print(f"trim_code = {code}")
+    for name, value in parameters.items():
+        print(f"{name} = {value:.8g}")
+    for name, value in residuals.items():
+        print(f"residual_{name} = {value * (1e3 if name.endswith('_mv') else 1e6 if name.endswith(('_uv', '_ppm')) else 1):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, ValueError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
