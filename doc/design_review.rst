@@ -217,9 +217,13 @@ gives each finding with the run that covers it.
      - High
      - Block benches measure each error at -40, 27 and 125 C in one run a
        sample and rank the tilt that the trim leaves (doc/mismatch.md). The
-       model's statistics will take these sigmas and slopes.
-     - ``make mc``: 200 samples a block bench, and 30 trimmed samples swept
-       at 3.0 and 5.5 V with the yield against 35 ppm/C.
+       model takes the op-amp, buffer and array errors as additive terms and
+       the source errors as a PTAT gain error, each with its own slope in
+       temperature and the covariance of its block samples.
+     - ``make mc``: 200 samples a block bench, 30 trimmed transistor
+       samples swept at 3.0 and 5.5 V, and 10,000 trimmed model samples,
+       with the yield against 35 ppm/C and the two distributions side by
+       side.
    * - DR9
      - A fixed 1.21 to 1.27 V start-up window fails a correct part hot.
      - Medium
@@ -238,12 +242,18 @@ gives each finding with the run that covers it.
      - The model leaves out the closed trim switches and R1/R0 against
        temperature, which use up most of the 1.5 mV agreement budget.
      - Medium
-     - The model tabulates R1/R0 over temperature from the extracted array
-       and adds the closed switches' resistance from a qc_trim block run.
-     - Covered by the model, which is not built yet (signoff/pending).
+     - The model tabulates R1 above S4 and one trim step against R0 every
+       15 C from the extracted array in the model bench's own core run, and
+       adds the closed switches' resistance, fitted against temperature and
+       supply from a qc_trim block run at 3.0, 3.3 and 5.5 V.
+     - Row ``model_agreement`` at tt (bench ``model``), and the fit cases in
+       tests/test_model.py.
    * - DR12
      - A supply term taken from the rejection in dB has no sign.
      - Low
      - A signed slope fitted from the model bench's own runs at 3.0, 3.3 and
-       5.5 V.
-     - Covered by the model, which is not built yet (signoff/pending).
+       5.5 V: the core at code 1111 (no switch closed, since the switches
+       have their own supply term), and the op-amp and buffer offsets.
+     - Bench ``model`` prints the model's VREF at 3.0 and 5.5 V beside the
+       whole circuit's (``vref_3v0_v``, ``circuit_vref_3v0_v`` and the same
+       at 5.5 V).
