@@ -140,6 +140,8 @@ testbenches in bench/blocks/ include.
 ## 5. Dependencies
 
 - ngspice (45 is used here), on PATH.
+- OpenVAF on PATH, which compiles the behavioural model model/quellcurve.va
+  for ngspice.
 - The SKY130 PDK (sky130A) under PDK_ROOT.
 - Python 3 with venv. `make` installs numpy, scipy, pytest, matplotlib and
   gdstk at the versions in requirements.txt into build/venv.
