@@ -72,10 +72,13 @@ model: gds
 	  grep -q "max_error_mv=" build/model/model.txt || \
 	  { echo "make model: the model bench gave no figure (signoff status $$status)" >&2; exit 1; }
 	cp $(MODEL_RUN)/quellcurve_parameters.spice $(MODEL_RUN)/comparison.data $(MODEL_RUN)/command.log build/model/
+	@dirty=$$(git status --porcelain --untracked-files=no); \
+	  echo "signoff sim signoff/quellcurve.toml model --corner $(corner_tt) at commit $$(git rev-parse --short HEAD)$${dirty:+ with uncommitted changes}" \
+	  > build/model/run.txt
 	$(PYTHON) scripts/plot_model.py build/model/comparison.data --run "commit $$(git rev-parse --short HEAD)"
 
-# Mismatch records at typical, written to doc/mismatch.md
-mc: gds
+# Mismatch records at typical and the model parts drawn from them, written to doc/mismatch.md
+mc: model
 	$(PYTHON) scripts/mc.py
 
 # ---------------------------------------------------------------------------

@@ -131,6 +131,7 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
 
     real temperature, celsius, dt, vt, supply;
     real vbe, difference, gain, offset, fixed, step, resistor0, ron, switch, ratio, vref;
+    real drawn_gain, drawn_offset;
 
     analog begin
         temperature = $temperature;
@@ -145,7 +146,15 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
 
         // core difference, with the op-amp offset across R0
         difference = 2.0 * vt * ln(8.0) * (1.0 + e0 + dt * (e1 + dt * (e2 + dt * e3)));
-        offset = core_offset + core_offset_slope * dt + draw_core_offset + draw_core_offset_slope * dt;
+        drawn_offset = draw_core_offset + draw_core_offset_slope * dt;
+        offset = core_offset + core_offset_slope * dt + drawn_offset;
+
+        // The drawn gain error and op-amp offset also move the output
+        // current, and the output VBE with it by VT ln of the current ratio.
+        // For the offset this adds Vos / (2 ln 8), 0.24 Vos, at VREF, a
+        // constant that the trim turns into a tilt.
+        drawn_gain = draw_gain + draw_gain_slope * dt;
+        vbe = vbe + vt * ln((1.0 + drawn_gain) * (1.0 + drawn_offset / difference));
 
         // R1 at the code, against R0
         fixed = tabulated(celsius, fixed_0, fixed_1, fixed_2, fixed_3, fixed_4, fixed_5,
@@ -163,7 +172,7 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
                 + segment(bit(V(TRIM3, VSS), supply), 8.0 * step, switch);
 
         // PTAT term through R1
-        gain = (k0 + k1 * dt) * (1.0 + draw_gain + draw_gain_slope * dt);
+        gain = (k0 + k1 * dt) * (1.0 + drawn_gain);
 
         vref = vbe + gain * ratio * (difference + offset)
                + buffer_offset + buffer_offset_slope * dt

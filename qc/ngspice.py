@@ -119,6 +119,24 @@ cload VREF 0 10p
 
 
 # ---------------------------------------------------------------------------
+# Verilog-A model
+# ---------------------------------------------------------------------------
+
+def compile_osdi(source, folder, name):
+    """Compiles a Verilog-A file with OpenVAF into folder; returns the OSDI file."""
+    source, folder = Path(source), Path(folder)
+    osdi = folder / f"{source.stem}.osdi"
+    try:
+        result = subprocess.run(["openvaf", str(source), "-o", str(osdi)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError(f"{name}: openvaf is not on PATH") from None
+    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not osdi.is_file():
+        raise SimulationError(f"{name}: OpenVAF failed on {source.name}, see {folder / 'openvaf.log'}")
+    return osdi
+
+
+# ---------------------------------------------------------------------------
 # Whole circuit or model on pins
 # ---------------------------------------------------------------------------
 

@@ -3,12 +3,16 @@
 # mc.py: mismatch records of the reference, writes doc/mismatch.md
 # ---------------------------------------------------------------------------
 """Runs the mismatch benches of mc/quellcurve_mc.toml through `signoff sim`
-at the typical corner, reads every sample's figures from the run folders and
-writes doc/mismatch.md. With --report only, reads the folders of an earlier
-run."""
+at the typical corner, then 10,000 parts of the behavioural model drawn from
+their records, and writes doc/mismatch.md and doc/tc_histogram.png. With
+--report only, reads the folders of an earlier run. With --model, runs the
+model parts alone on the transistor records already in build/mc."""
 
 import argparse
+import json
+import multiprocessing
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -19,13 +23,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from qc.mc import KELVIN, TRIM_TEMP, read_samples, summary, tilt_span  # noqa: E402
-from qc.measure import BOLTZMANN_OVER_CHARGE, MeasureError  # noqa: E402
+from qc import statistics  # noqa: E402
+from qc.mc import KELVIN, TRIM_TEMP, read_figures, read_samples, summary, tilt_span  # noqa: E402
+from qc.measure import BOLTZMANN_OVER_CHARGE, MeasureError, box_tc_ppm, read_operating_point  # noqa: E402
+from qc.model import MODEL_NAME, SWEEP, read_sweep  # noqa: E402
+from qc.ngspice import Session, SimulationError, compile_osdi, run_folder  # noqa: E402
+from qc.trim import CODES, TRIM_VDD, pin_levels  # noqa: E402
 
 CONFIG = "mc/quellcurve_mc.toml"
 CORNER = "tt_027C_3v30"
 OUT = ROOT / "build/mc"
 DOC = ROOT / "doc/mismatch.md"
+HISTOGRAM = ROOT / "doc/tc_histogram.png"
 BENCHES = ("vref_op", "trim", "opamp_offset", "buffer_offset", "source_ratio", "array_error")
 TEMPERATURES = np.array([-40.0, 27.0, 125.0])
 POINTS = ("m40", "27", "125")
@@ -49,6 +58,7 @@ def simulate(bench, cores):
     if done.returncode not in (0, 1) or any(text in done.stdout for text in FAILED):
         raise SystemExit(f"mc: {' '.join(command)} failed, see {OUT / f'{bench}.txt'}")
     (OUT / f"{bench}.seconds").write_text(f"{time.monotonic() - start:.0f}\n")
+    (OUT / f"{bench}.run.json").write_text(json.dumps({"commit": commit(), "cores": cores}) + "\n")
 
 
 def commit():
@@ -112,21 +122,190 @@ def records():
     result["errors"] = {name: (float(error[:, 1].std(ddof=1)), float(tilt_span(TEMPERATURES, error).std(ddof=1)))
                         for name, error in errors.items()}
     result["gain"], result["r1_drop"] = gain, r1_drop
+
+    # Mismatch terms of the model
+    terms = statistics.mismatch_terms(opamp, buffer, ratios, result["array"][1])
+    result["terms"] = statistics.term_statistics(terms)
     return result
+
+
+def bench_runs():
+    """Commits and process counts of the transistor runs, as simulate() recorded them."""
+    commits, cores = set(), set()
+    for bench in BENCHES:
+        path = OUT / f"{bench}.run.json"
+        try:
+            run = json.loads(path.read_text())
+            commits.add(run["commit"])
+            cores.add(int(run["cores"]))
+        except (OSError, ValueError, KeyError, TypeError):
+            raise MeasureError(f"{path}: no readable record of the {bench} run") from None
+    return sorted(commits), sorted(cores)
+
+
+# ---------------------------------------------------------------------------
+# Model parts
+# ---------------------------------------------------------------------------
+
+MODEL = OUT / "model"
+MODEL_SOURCE = ROOT / "model/quellcurve.va"
+CARD_FOLDER = ROOT / "build/model"
+CARD_FILES = ("quellcurve_parameters.spice", "command.log", "run.txt")
+PARTS = 10000
+PARTS_PER_DECK = 1000
+SEED = 1
+UNTRIMMED = 8
+SWEEP_SUPPLIES = (3.0, 5.5)
+
+# The held code must give the trimmed VREF again at 27 C, read between the
+# sweep's points at 25 and 30 C. Half a code step (4 mV) is far above the
+# supply slope and the bow between those points, and a lost code is caught.
+HELD_TOLERANCE = 4e-3
+
+DRAWS = [name for source in statistics.SOURCES for name in statistics.draw_names(source)]
+RESULTS = ["code", "vref_trimmed_v", "vref_untrimmed_v"] + [f"tc_{vdd:.1f}_ppm".replace(".", "v", 1) for vdd in SWEEP_SUPPLIES]
+COLUMNS = ["part"] + DRAWS + RESULTS
+
+
+def parts_deck(card, osdi, draws, parts):
+    """The model parts of one deck, each with its draws, its VREF and its own trim pin sources.
+
+    A part's pin is its own source in series with the shared code source of
+    that bit. The code search moves the four shared sources, which keeps the
+    alter count per code at four, and the hold moves each part's own.
+    """
+    lines = ["* quellcurve model parts for the trimmed-TC statistics",
+             f".include {card}",
+             f"vsup VDD 0 dc {TRIM_VDD}"]
+    lines += [f"vcode{bit} code{bit} 0 dc 0" for bit in range(4)]
+    for part in parts:
+        lines += [f"vt{bit}_{part} t{bit}_{part} code{bit} dc 0" for bit in range(4)]
+        values = " ".join(f"{name}={draws[name][part]:.9e}" for name in DRAWS)
+        lines.append(f"nref_{part} VDD 0 t0_{part} t1_{part} t2_{part} t3_{part} vref_{part} {MODEL_NAME} {values}")
+    lines += [".control", f"pre_osdi {osdi}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(job):
+    """Trims the parts of one deck at 27 C and 3.3 V, then sweeps each with its code held."""
+    index, parts, draws, card, osdi = job
+    folder = MODEL / f"deck_{index:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    os.environ.update(run_folder(folder))
+    deck = folder / "parts.sp"
+    deck.write_text(parts_deck(card, osdi, draws, parts))
+    names = [f"vref_{part}" for part in parts]
+    name = f"mc model deck {index}"
+    table = np.empty((len(parts), CODES))
+    tc = {}
+    with Session(deck, folder / "parts.log", name) as session:
+        # Saving only the VREF nodes keeps wrdata fast with a thousand vectors
+        session.command(f"save {' '.join(names)}")
+        session.command(f"option temp={TRIM_TEMP}")
+
+        # every code at 27 C and 3.3 V, all parts at once
+        session.command(f"alter vsup dc = {TRIM_VDD}")
+        record = folder / "point.data"
+        for code in range(CODES):
+            levels = pin_levels(code, TRIM_VDD)
+            session.command("\n".join(f"alter vcode{bit} dc = {level}" for bit, level in enumerate(levels)))
+            session.command(f"op\nset wr_vecnames\nset wr_singlescale\nwrdata {record} {' '.join(names)}\n"
+                            "unset wr_singlescale\nunset wr_vecnames")
+            point = read_operating_point(record, names)
+            table[:, code] = statistics.check_vref_window([point[vref] for vref in names], f"{name}, code {code:04b}")
+
+        # the project's trim routine, part by part on the recorded values
+        codes = statistics.trim_codes(table, SWEEP_SUPPLIES[0])
+        trimmed = table[np.arange(len(parts)), codes]
+        session.command("\n".join(f"alter vcode{bit} dc = 0" for bit in range(4)))
+
+        # code held, swept at each supply
+        for vdd in SWEEP_SUPPLIES:
+            session.command(f"alter vsup dc = {vdd}")
+            session.command("\n".join(f"alter vt{bit}_{part} dc = {level}" for part, code in zip(parts, codes)
+                                      for bit, level in enumerate(pin_levels(int(code), vdd))))
+            record = folder / f"sweep_{vdd:.1f}.data"
+            start, stop, step = SWEEP
+            session.command(f"dc temp {start} {stop} {step}\nwrdata {record} {' '.join(names)}")
+            celsius, vectors = read_sweep(record, len(names))
+            vref = statistics.check_vref_window(np.array(vectors), f"{name}, {vdd} V sweep")
+            held = np.array([np.interp(TRIM_TEMP, celsius, row) for row in vref])
+            if np.max(np.abs(held - trimmed)) > HELD_TOLERANCE:
+                raise SimulationError(f"{name}: at {vdd} V and 27 C a part reads "
+                                      f"{np.max(np.abs(held - trimmed)) * 1e3:.2f} mV away from its trimmed VREF")
+            tc[vdd] = np.array([box_tc_ppm(celsius, row) for row in vref])
+            session.command(f"option temp={TRIM_TEMP}")
+    return codes, trimmed, table[:, UNTRIMMED], tc
+
+
+def run_model(result, cores):
+    """Draws the parts from the records, runs them deck by deck and writes the parts record."""
+    start = time.monotonic()
+    missing = [name for name in CARD_FILES if not (CARD_FOLDER / name).is_file()]
+    if missing:
+        raise SystemExit(f"mc: build/model holds no {', '.join(missing)}; run make model first")
+    if MODEL.exists():
+        shutil.rmtree(MODEL)
+    MODEL.mkdir(parents=True)
+    for name in CARD_FILES:
+        shutil.copy(CARD_FOLDER / name, MODEL / name)
+    card = MODEL / CARD_FILES[0]
+    osdi = compile_osdi(MODEL_SOURCE, MODEL, "mc model")
+
+    covariances = {source: figures["covariance"] for source, figures in result["terms"].items()}
+    draws = statistics.draw_parts(covariances, PARTS, SEED)
+    jobs = [(index, list(range(first, min(first + PARTS_PER_DECK, PARTS))), draws, card, osdi)
+            for index, first in enumerate(range(0, PARTS, PARTS_PER_DECK))]
+    with multiprocessing.Pool(max(1, min(cores, len(jobs)))) as pool:
+        decks = pool.map(run_deck, jobs)
+
+    codes, trimmed, untrimmed = (np.concatenate([deck[column] for deck in decks]) for column in range(3))
+    tc = [np.concatenate([deck[3][vdd] for deck in decks]) for vdd in SWEEP_SUPPLIES]
+    table = np.column_stack([np.arange(PARTS)] + [draws[name] for name in DRAWS] + [codes, trimmed, untrimmed] + tc)
+    np.savetxt(MODEL / "parts.data", table, fmt="%.10g", header=" ".join(COLUMNS),
+               comments="# Generated by scripts/mc.py (make mc)\n# ")
+    run = {"parts": PARTS, "parts_per_deck": PARTS_PER_DECK, "seed": SEED, "processes": min(cores, len(jobs)),
+           "commit": commit(), "card_run": (MODEL / "run.txt").read_text().strip(),
+           "seconds": round(time.monotonic() - start, 1)}
+    (MODEL / "run.json").write_text(json.dumps(run, indent=1) + "\n")
+    return run
+
+
+def model_records():
+    """The parts record and the run of the model stage."""
+    path = MODEL / "run.json"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no model run; run scripts/mc.py --model")
+    try:
+        run = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    missing = [key for key in ("parts", "parts_per_deck", "seed", "processes", "commit", "card_run", "seconds")
+               if key not in run]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    parts = statistics.read_parts(MODEL / "parts.data", COLUMNS, run["parts"])
+    card = read_figures(MODEL / "command.log")
+    if "tc_trimmed_ppm" not in card:
+        raise MeasureError(f"{MODEL / 'command.log'}: no figure tc_trimmed_ppm")
+    return run, parts, card["tc_trimmed_ppm"]
 
 
 # ---------------------------------------------------------------------------
 # Document
 # ---------------------------------------------------------------------------
 
-def document(result, run, minutes):
+def document(result, model, minutes):
     seeds, vref = result["vref"]
+    commits, cores = bench_runs()
+    run = f"signoff sim {CONFIG} BENCH --corner {CORNER} -j {' or '.join(map(str, cores))}"
     lines = ["<!-- Generated by scripts/mc.py (make mc). Do not edit. -->", "",
              "# quellcurve mismatch records", "",
              "These are the transistor-level mismatch statistics of quellcurve at the typical corner (tt, 27 C, "
-             "3.3 V unless stated). Every sample is one fixed seed of the kit's mismatch models, drawn by "
+             "3.3 V unless stated), and the trimmed drift of 10,000 parts of the behavioural model drawn from them. "
+             "Every transistor sample is one fixed seed of the kit's mismatch models, drawn by "
              f"`signoff sim` from seed 1 upwards, one ngspice thread a run. The run was `{run}` for each bench of "
-             f"{', '.join(BENCHES)} at commit {commit()}, and took {minutes:.1f} minutes.", ""]
+             f"{', '.join(BENCHES)} at commit {' and '.join(commits)}, and took {minutes:.1f} minutes.", ""]
 
     stats = summary(vref["vref_v"])
     lines += ["## 1. VREF before trim", "",
@@ -195,18 +374,208 @@ def document(result, run, minutes):
     for name, (at_27, tilt) in sorted(result["errors"].items(), key=lambda item: -item[1][1]):
         lines.append(f"| {name} | {at_27:.2f} mV | {tilt:.2f} mV |")
     lines.append("")
+    lines += model_section(result, model)
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Model section and histogram
+# ---------------------------------------------------------------------------
+
+# Name, instance parameters, scale and unit of the value and of the slope
+TERMS = {
+    "core_offset": ("qc_opamp input offset", 1e3, "mV", 1e6, "uV/C"),
+    "buffer_offset": ("qc_buffer offset", 1e3, "mV", 1e6, "uV/C"),
+    "gain": ("PTAT gain, output-branch and stack sources", 1e2, "%", 1e6, "ppm/C"),
+    "array": ("PNP array and R1/R0 (qc_array)", 1e3, "mV", 1e6, "uV/C"),
+}
+
+
+def transistor_tc(result):
+    """Trimmed box TC of the transistor samples at each sweep supply and the worse of the two, by seed."""
+    seeds = {}
+    values = {}
+    for vdd in SWEEP_SUPPLIES:
+        seeds[vdd], table = result["trim"][f"{vdd:.1f}"]
+        values[vdd] = table["tc_ppm"]
+    first, second = SWEEP_SUPPLIES
+    if seeds[first] != seeds[second]:
+        raise MeasureError("trim: the samples at 3.0 and 5.5 V are not the same seeds")
+    values["worse"] = statistics.worse_of(values[first], values[second])
+    return values
+
+
+def model_tc(parts):
+    values = {vdd: parts[name] for vdd, name in zip(SWEEP_SUPPLIES, RESULTS[3:])}
+    values["worse"] = statistics.worse_of(*(values[vdd] for vdd in SWEEP_SUPPLIES))
+    return values
+
+
+def supply_label(key):
+    return "Worse of the two" if key == "worse" else f"{key:.1f} V"
+
+
+def model_section(result, model):
+    run, parts, typical_tc = model
+    decks = -(-run["parts"] // run["parts_per_deck"])
+    lines = ["## 6. Box TC after trim, model", "",
+             f"{run['parts']:,} parts of the behavioural model (model/quellcurve.va, compiled by OpenVAF) were run on "
+             f"the parameter card of `make model` ({run['card_run']}), on which the part without mismatch trims to "
+             f"{typical_tc:.1f} ppm/C at the worse of 3.0 and 5.5 V. Each part carries its own draw of the mismatch terms below as instance "
+             "parameters. Every part was trimmed by the project's trim routine at 27 C and 3.3 V on its VREF at each "
+             "code, held at that code and swept from -40 to 125 C in 5 C steps at 3.0 and at 5.5 V. The run was "
+             f"`python scripts/mc.py --model` at commit {run['commit']}, in {decks} decks of {run['parts_per_deck']:,} "
+             f"parts on {run['processes']} ngspice processes of one thread each, and took {run['seconds']:.0f} s.", "",
+             "Each term was taken from the per-sample records of sections 3 to 5 at -40, 27 and 125 C, less its mean "
+             "over the samples, because the systematic part is already in the fitted model. The op-amp offset is "
+             "INP minus INM and the buffer offset OUT minus INP. The gain term is the output-branch source's ratio "
+             "error plus the stack sources' (A0 + A1 - B0) / (2 ln 8), since a higher A0 or A1 source raises V(A1) "
+             "and a higher B0 source raises V(B1), each by VT times its relative error. Each sample's term was "
+             "reduced to its value at 27 C and its slope by a least-squares line, and the parts were drawn from a "
+             "normal distribution with each term's own 2 x 2 covariance of value and slope, the four terms "
+             f"independent, from seed {run['seed']} of numpy's default generator. The block benches drew their own "
+             "circuits, so one seed in two benches is not one part. The table below gives the terms, the sigmas "
+             "drawn, and the RMS of what the straight line leaves out, also as a share of the term's RMS.", "",
+             "| Term | Instance parameters | Samples | Sigma at 27 C | Sigma of slope | Correlation | "
+             "Drawn at 27 C | Drawn slope | Left by the line |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for source in statistics.SOURCES:
+        figures = result["terms"][source]
+        name, scale, unit, slope_scale, slope_unit = TERMS[source]
+        value_name, slope_name = statistics.draw_names(source)
+        drawn = parts[value_name].std(ddof=1) * scale
+        drawn_slope = parts[slope_name].std(ddof=1) * slope_scale
+        lines.append(f"| {name} | {value_name}, {slope_name} | {figures['samples']} | "
+                     f"{figures['sigma'] * scale:.3f} {unit} | {figures['slope_sigma'] * slope_scale:.3f} {slope_unit} | "
+                     f"{figures['correlation']:+.2f} | {drawn:.3f} {unit} | {drawn_slope:.3f} {slope_unit} | "
+                     f"{figures['left_rms'] * scale:.4f} {unit} ({figures['left_share'] * 100:.1f} %) |")
+    lines.append("")
+
+    model_values = model_tc(parts)
+    codes = parts["code"].astype(int)
+    lines += ["The table below gives the trimmed box TC of the model parts and its yield against "
+              f"{TC_LIMIT:.0f} ppm/C. The last row takes the worse of the two sweeps of each part.", "",
+              "| Sweep supply | Parts | Mean | Sigma | 99.9th percentile | Highest | Yield | Codes |",
+              "|---|---|---|---|---|---|---|---|"]
+    for key, values in model_values.items():
+        stats = statistics.tc_summary(values, TC_LIMIT)
+        lines.append(f"| {supply_label(key)} | {stats['n']:,} | {stats['mean']:.1f} | {stats['sigma']:.2f} | "
+                     f"{stats['p999']:.1f} | {stats['max']:.1f} | {stats['yield'] * 100:.1f} % | "
+                     f"{codes.min()} to {codes.max()} |")
+    lines += ["", "The TC figures are in ppm/C.", ""]
+
+    _, transistor_vref = result["vref"]
+    untrimmed = {"Transistors (section 1)": transistor_vref["vref_v"], "Model": parts["vref_untrimmed_v"]}
+    lines += ["The table below holds VREF at code 1000, 27 C and 3.3 V before trim, the model parts against the "
+              "transistor samples of section 1.", "",
+              "| Source | Samples | Mean | Sigma |",
+              "|---|---|---|---|"]
+    for name, values in untrimmed.items():
+        stats = summary(values)
+        lines.append(f"| {name} | {stats['n']:,} | {stats['mean']:.4f} V | {stats['sigma'] * 1e3:.2f} mV |")
+    lines.append("")
+
+    transistor_values = transistor_tc(result)
+    lines += ["The table below holds the model against the transistor samples of section 2, whose seeds are the same "
+              "parts at both supplies. The standard error of the transistor mean is its sigma over the square root "
+              "of the sample count, and that of its sigma is the sigma over the square root of twice one less than "
+              "the count.", "",
+              "| Sweep supply | Transistor samples | Transistor mean | Transistor sigma | Model mean | Model sigma | "
+              "Mean difference | Sigma difference |",
+              "|---|---|---|---|---|---|---|---|"]
+    comparison = {}
+    for key in model_values:
+        ours = statistics.tc_summary(model_values[key], TC_LIMIT)
+        theirs = statistics.tc_summary(transistor_values[key], TC_LIMIT)
+        mean_error = theirs["sigma"] / np.sqrt(theirs["n"])
+        sigma_error = theirs["sigma"] / np.sqrt(2 * (theirs["n"] - 1))
+        comparison[key] = (ours, theirs, mean_error, sigma_error, model_values[key], transistor_values[key])
+        lines.append(f"| {supply_label(key)} | {theirs['n']} | {theirs['mean']:.1f} | {theirs['sigma']:.2f} | "
+                     f"{ours['mean']:.1f} | {ours['sigma']:.2f} | "
+                     f"{ours['mean'] - theirs['mean']:+.1f} ({(ours['mean'] - theirs['mean']) / mean_error:+.1f} SE) | "
+                     f"{ours['sigma'] - theirs['sigma']:+.2f} ({(ours['sigma'] - theirs['sigma']) / sigma_error:+.1f} SE) |")
+    lines += ["", "SE is the standard error of the transistor figure.", ""]
+    lines += agreement_text(comparison, summary(parts["vref_untrimmed_v"]), summary(transistor_vref["vref_v"]))
+    lines += ["The figure doc/tc_histogram.png shows the worse of the two sweeps of every model part, with the "
+              "transistor samples overlaid, from the runs named above.", ""]
+    return lines
+
+
+def agreement_text(comparison, model_vref, transistor_vref):
+    from scipy.stats import ks_2samp
+
+    ours, theirs, mean_error, sigma_error, model_values, transistor_values = comparison["worse"]
+    p_value = ks_2samp(transistor_values, model_values).pvalue
+    mean_off = (ours["mean"] - theirs["mean"]) / mean_error
+    sigma_off = (ours["sigma"] - theirs["sigma"]) / sigma_error
+    lines = [f"Taking the worse sweep of each part, the model's mean is {ours['mean']:.1f} ppm/C against "
+             f"{theirs['mean']:.1f} ppm/C and its sigma {ours['sigma']:.2f} against {theirs['sigma']:.2f} ppm/C, "
+             f"{mean_off:+.1f} and {sigma_off:+.1f} standard errors of the transistor figures. A two-sample "
+             f"Kolmogorov-Smirnov test of the {theirs['n']} transistor samples against the model parts gives "
+             f"p = {p_value:.2f}, so the samples "
+             + ("do not tell the two distributions apart" if p_value >= 0.05 else "differ from the model's distribution")
+             + " at the 5 % level.", ""]
+
+    model_sigma, transistor_sigma = model_vref["sigma"], transistor_vref["sigma"]
+    vref_off = (model_sigma - transistor_sigma) / (transistor_sigma / np.sqrt(2 * (transistor_vref["n"] - 1)))
+    if model_sigma < transistor_sigma and ours["sigma"] < theirs["sigma"]:
+        missing = np.sqrt(transistor_sigma ** 2 - model_sigma ** 2)
+        lines += [f"The model is narrower than the transistors both after trim and before it (VREF sigma "
+                  f"{model_sigma * 1e3:.2f} against {transistor_sigma * 1e3:.2f} mV over {transistor_vref['n']} "
+                  f"samples, {vref_off:+.1f} standard errors). "
+                  + ("Neither difference reaches two standard errors, but both point the same way. If they are real, a"
+                     if max(abs(vref_off), abs(sigma_off)) < 2 else "A")
+                  + " source of about "
+                  f"{missing * 1e3:.1f} mV sigma at VREF (the quadrature difference before trim) lies in the whole "
+                  "circuit and in no block bench. The block benches leave out the base-current replicas and returns "
+                  "(the source ratio bench holds every return off and the array bench every replica idle), the "
+                  "start-up and the bias currents of the amplifiers (ideal 1 uA sources in their benches). The "
+                  "array term also takes the stack PNPs at ideal currents, so the change of output current that "
+                  "their 2 dVBE error causes is missing, about 5 % of that part. A source of this kind adds to the "
+                  "trimmed-TC spread as the buffer offset does, so the model's 99.9th percentile and yield err on "
+                  "the optimistic side.", ""]
+    else:
+        lines += [f"Before trim the model's VREF sigma is {model_sigma * 1e3:.2f} against {transistor_sigma * 1e3:.2f} "
+                  f"mV over {transistor_vref['n']} transistor samples, {vref_off:+.1f} standard errors.", ""]
+    return lines
+
+
+def histogram(result, model, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    run, parts, _ = model
+    model_values = model_tc(parts)["worse"]
+    transistor_values = transistor_tc(result)["worse"]
+    bins = np.arange(np.floor(model_values.min()), np.ceil(max(model_values.max(), transistor_values.max())) + 1, 1.0)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.hist(model_values, bins=bins, density=True, color="tab:blue", alpha=0.6,
+              label=f"model, {len(model_values):,} parts")
+    axes.hist(transistor_values, bins=bins[::3], density=True, histtype="step", color="black", linewidth=1.2,
+              label=f"transistors, {len(transistor_values)} samples")
+    axes.plot(transistor_values, np.zeros_like(transistor_values), "|", color="black", markersize=12)
+    axes.axvline(TC_LIMIT, color="tab:red", linestyle="--", linewidth=1.2, label=f"limit, {TC_LIMIT:.0f} ppm/C")
+    axes.set_xlabel("Box TC after trim, worse of 3.0 and 5.5 V (ppm/C)")
+    axes.set_ylabel("Density (1/(ppm/C))")
+    axes.set_title(f"tt, trimmed at 27 C and 3.3 V (model at commit {run['commit']}, seed {run['seed']})", fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": "scripts/mc.py"})
+    plt.close(figure)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--report", action="store_true", help="read the runs in build/mc, run nothing")
+    stage = parser.add_mutually_exclusive_group()
+    stage.add_argument("--report", action="store_true", help="read the runs in build/mc, run nothing")
+    stage.add_argument("--model", action="store_true", help="run only the model parts, on the records in build/mc")
     parser.add_argument("--benches", nargs="+", choices=BENCHES, default=BENCHES, help="run only these benches")
     parser.add_argument("-j", dest="cores", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    run = f"signoff sim {CONFIG} BENCH --corner {CORNER} -j {args.cores}"
-    if not args.report:
+    if not (args.report or args.model):
         for bench in args.benches:
             print(f"mc: {bench}", flush=True)
             simulate(bench, args.cores)
@@ -216,10 +585,16 @@ def main():
     minutes = sum(float((OUT / f"{bench}.seconds").read_text()) for bench in BENCHES) / 60
     try:
         result = records()
-    except MeasureError as error:
+        if not args.report:
+            print(f"mc: model, {PARTS} parts", flush=True)
+            run = run_model(result, args.cores)
+            print(f"mc: model parts took {run['seconds']:.0f} s", flush=True)
+        model = model_records()
+        DOC.write_text(document(result, model, minutes))
+        histogram(result, model, HISTOGRAM)
+    except (MeasureError, SimulationError, ValueError) as error:
         raise SystemExit(f"mc: {error}") from None
-    DOC.write_text(document(result, run, minutes))
-    print(f"mc: wrote {DOC.relative_to(ROOT)} after {minutes:.1f} minutes of simulation")
+    print(f"mc: wrote {DOC.relative_to(ROOT)} and {HISTOGRAM.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

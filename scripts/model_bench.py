@@ -13,7 +13,6 @@ fit or the compile fails.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 
 from qc import model  # noqa: E402
 from qc.measure import MeasureError, box_tc_ppm  # noqa: E402
-from qc.ngspice import Core, Session, SimulationError, run_folder, signoff_environment, top_deck  # noqa: E402
+from qc.ngspice import Core, Session, SimulationError, compile_osdi, run_folder, signoff_environment, top_deck  # noqa: E402
 from qc.trim import TRIM_VDD, pin_levels, search_and_hold  # noqa: E402
 
 NAME = "model_bench"
@@ -317,15 +316,6 @@ def fit(folder, includes):
 # Compile, run and compare
 # ---------------------------------------------------------------------------
 
-def compile_model(folder):
-    osdi = folder / "quellcurve.osdi"
-    result = subprocess.run(["openvaf", str(VA_SOURCE), "-o", str(osdi)], capture_output=True, text=True)
-    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not osdi.is_file():
-        raise SimulationError(f"{NAME}: OpenVAF failed on {VA_SOURCE.name}, see {folder / 'openvaf.log'}")
-    return osdi
-
-
 def main():
     header = signoff_environment("SIGNOFF_HEADER", NAME)
     netlist = signoff_environment("SIGNOFF_NETLIST", NAME)
@@ -340,7 +330,7 @@ def main():
                     + model.parameter_card(parameters))
 
     # model and whole circuit
-    osdi = compile_model(folder)
+    osdi = compile_osdi(VA_SOURCE, folder, NAME)
     celsius, circuit, circuit_supply = run_on_pins(
         folder, "circuit", top_deck("quellcurve at code 1000", header, netlist, TRIM_VDD))
     model_celsius, behaviour, model_supply = run_on_pins(folder, "model", model_deck(card, osdi))

@@ -1,0 +1,266 @@
+# ---------------------------------------------------------------------------
+# statistics.py: model mismatch draws and trimmed-TC statistics
+# ---------------------------------------------------------------------------
+"""Turns the block mismatch records into the draw_* terms of the model,
+draws parts from their covariances, trims recorded parts and summarises the
+trimmed box TC."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from qc.measure import MeasureError
+from qc.mc import TRIM_TEMP
+from qc.ngspice import VREF_RANGE
+from qc.trim import CODES, TRIM_VDD, search_and_hold
+
+LN8 = math.log(8.0)
+TEMPERATURES = np.array([-40.0, 27.0, 125.0])
+POINTS = ("m40", "27", "125")
+
+# Order of the draws, fixed so that a seed gives the same parts
+SOURCES = ("core_offset", "buffer_offset", "gain", "array")
+
+
+def draw_names(source):
+    return f"draw_{source}", f"draw_{source}_slope"
+
+
+# ---------------------------------------------------------------------------
+# Records to mismatch terms
+# ---------------------------------------------------------------------------
+
+def _by_temperature(table, stem, suffix, bench):
+    columns = []
+    for point in POINTS:
+        name = f"{stem}_{point}_{suffix}"
+        if name not in table:
+            raise MeasureError(f"{bench}: no figure {name} in the records")
+        columns.append(np.asarray(table[name], dtype=float))
+    if len({len(column) for column in columns}) != 1:
+        raise MeasureError(f"{bench}: the figures of {stem} differ in sample count")
+    values = np.stack(columns, axis=1)
+    if len(values) < 3:
+        raise MeasureError(f"{bench}: {len(values)} samples, at least 3 needed for a covariance")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{bench}: a figure of {stem} is not finite")
+    return values
+
+
+def mismatch_terms(opamp, buffer, ratios, array):
+    """Every source's error in the model's units at -40, 27 and 125 C, less its mean over the samples.
+
+    Each argument is a table of read_samples. The offsets are in V, the gain
+    a fraction and the array error in V at VREF. A higher A0 or A1 source
+    raises V(A1) and a higher B0 source raises V(B1), each by VT times its
+    relative error, so the stack sources move 2 dVBE by (a0 + a1 - b0) VT.
+    """
+    core = 1e-3 * _by_temperature(opamp, "offset", "mv", "opamp_offset")
+    output = 1e-3 * _by_temperature(buffer, "offset", "mv", "buffer_offset")
+    stack = (_by_temperature(ratios, "a0", "pct", "source_ratio")
+             + _by_temperature(ratios, "a1", "pct", "source_ratio")
+             - _by_temperature(ratios, "b0", "pct", "source_ratio"))
+    gain = (_by_temperature(ratios, "ref", "pct", "source_ratio") + stack / (2 * LN8)) / 100
+    cells = _by_temperature(array, "core", "v", "array_error")
+    terms = {"core_offset": core, "buffer_offset": output, "gain": gain, "array": cells}
+    return {source: values - values.mean(axis=0) for source, values in terms.items()}
+
+
+# ---------------------------------------------------------------------------
+# Lines in temperature
+# ---------------------------------------------------------------------------
+
+def temperature_lines(values, temperatures=TEMPERATURES, at=TRIM_TEMP):
+    """Value at `at`, slope and residual of each sample's least-squares line."""
+    values = np.asarray(values, dtype=float)
+    temperatures = np.asarray(temperatures, dtype=float)
+    if values.ndim != 2 or values.shape[1] != len(temperatures) or len(temperatures) < 3:
+        raise MeasureError(f"lines: {values.shape} values against {len(temperatures)} temperatures")
+    basis = np.column_stack([np.ones_like(temperatures), temperatures - at])
+    coefficients, *_ = np.linalg.lstsq(basis, values.T, rcond=None)
+    residual = values - (basis @ coefficients).T
+    return coefficients[0], coefficients[1], residual
+
+
+def term_statistics(terms):
+    """Covariance of value and slope of every source, and how much a line leaves out.
+
+    left_rms is the RMS over samples and temperatures of what the line
+    misses, and left_share that over the RMS of the term itself.
+    """
+    result = {}
+    for source in SOURCES:
+        if source not in terms:
+            raise MeasureError(f"draws: no mismatch term {source}")
+        value, slope, residual = temperature_lines(terms[source])
+        covariance = np.cov(np.vstack([value, slope]), ddof=1)
+        total = math.sqrt(float(np.mean(np.asarray(terms[source]) ** 2)))
+        left = math.sqrt(float(np.mean(residual ** 2)))
+        result[source] = {"samples": len(value), "covariance": covariance,
+                          "sigma": math.sqrt(covariance[0, 0]), "slope_sigma": math.sqrt(covariance[1, 1]),
+                          "correlation": covariance[0, 1] / math.sqrt(covariance[0, 0] * covariance[1, 1]),
+                          "left_rms": left, "left_share": left / total if total > 0 else 0.0}
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Draws
+# ---------------------------------------------------------------------------
+
+def draw_parts(covariances, count, seed):
+    """count parts, each source drawn from its own 2 x 2 covariance, the sources independent.
+
+    Returns the instance parameters draw_* by name, one array each.
+    """
+    if count < 2:
+        raise MeasureError(f"draws: {count} parts, at least 2 needed")
+    generator = np.random.default_rng(seed)
+    draws = {}
+    for source in SOURCES:
+        if source not in covariances:
+            raise MeasureError(f"draws: no covariance of {source}")
+        covariance = np.asarray(covariances[source], dtype=float)
+        if covariance.shape != (2, 2) or not np.all(np.isfinite(covariance)):
+            raise MeasureError(f"draws: the covariance of {source} is not a finite 2 x 2 matrix")
+        if not np.allclose(covariance, covariance.T) or np.min(np.linalg.eigvalsh(covariance)) < \
+                -1e-12 * np.max(np.abs(covariance)):
+            raise MeasureError(f"draws: the covariance of {source} is not symmetric positive semidefinite")
+        pairs = generator.multivariate_normal(np.zeros(2), covariance, size=count)
+        value, slope = draw_names(source)
+        draws[value], draws[slope] = pairs[:, 0], pairs[:, 1]
+    return draws
+
+
+# ---------------------------------------------------------------------------
+# Trim of recorded parts
+# ---------------------------------------------------------------------------
+
+class RecordedPart:
+    """A part whose VREF at every code was recorded at the trim temperature and supply.
+
+    It stands for the core of search_and_hold, which asks for VREF only at
+    the trim supply. Its code and supply after the search are those held.
+    """
+
+    def __init__(self, vref_by_code, trim_vdd=TRIM_VDD):
+        values = np.asarray(vref_by_code, dtype=float)
+        if values.shape != (CODES,):
+            raise MeasureError(f"trim: {values.size} VREF values, expected one for each of {CODES} codes")
+        if not np.all(np.isfinite(values)):
+            raise MeasureError("trim: a recorded VREF is not finite")
+        self.values = values
+        self.trim_vdd = trim_vdd
+        self.supply = None
+        self.code = None
+
+    def set_supply(self, vdd):
+        self.supply = vdd
+
+    def set_code(self, code):
+        if not 0 <= code < CODES:
+            raise MeasureError(f"trim: code {code} is outside 0 to {CODES - 1}")
+        self.code = code
+
+    def vref(self):
+        if self.supply != self.trim_vdd:
+            raise MeasureError(f"trim: VREF was recorded at {self.trim_vdd} V, not at {self.supply} V")
+        if self.code is None:
+            raise MeasureError("trim: VREF asked for before a code was set")
+        return float(self.values[self.code])
+
+
+def trim_codes(vref_table, sweep_vdd):
+    """The code that search_and_hold picks for each row of VREF by code."""
+    table = np.asarray(vref_table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != CODES:
+        raise MeasureError(f"trim: a table of {table.shape} values, expected {CODES} codes a part")
+    codes = []
+    for row in table:
+        part = RecordedPart(row)
+        code, _ = search_and_hold(part, sweep_vdd)
+        if part.code != code or part.supply != sweep_vdd:
+            raise MeasureError("trim: the search did not leave its code held at the sweep supply")
+        codes.append(code)
+    return np.array(codes, dtype=int)
+
+
+# ---------------------------------------------------------------------------
+# Operating state
+# ---------------------------------------------------------------------------
+
+def check_vref_window(values, what, window=VREF_RANGE):
+    """Every VREF must lie inside the window, else a part did not reach its wanted state."""
+    values = np.asarray(values, dtype=float)
+    bad = ~np.isfinite(values) | (values <= window[0]) | (values >= window[1])
+    if np.any(bad):
+        index = np.unravel_index(int(np.argmax(bad)), values.shape)
+        raise MeasureError(f"{what}: VREF is {values[index]} V at {index}, outside {window[0]} to {window[1]} V, "
+                           f"in {int(bad.sum())} places")
+    return values
+
+
+# ---------------------------------------------------------------------------
+# Trimmed-TC figures
+# ---------------------------------------------------------------------------
+
+def worse_of(first, second):
+    """The larger of two figures of the same parts, part by part."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape:
+        raise MeasureError(f"worse of: {first.shape} against {second.shape} parts")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError("worse of: a figure is not finite")
+    return np.maximum(first, second)
+
+
+def tc_summary(values, limit):
+    """Mean, sample sigma, 99.9th percentile, highest and the share at or below limit."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise MeasureError("TC summary: at least 2 parts are needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("TC summary: a figure is not finite")
+    return {"n": len(values), "mean": float(values.mean()), "sigma": float(values.std(ddof=1)),
+            "p999": float(np.percentile(values, 99.9)), "max": float(values.max()),
+            "yield": float(np.mean(values <= limit)), "limit": limit}
+
+
+# ---------------------------------------------------------------------------
+# Parts record
+# ---------------------------------------------------------------------------
+
+def read_parts(path, columns, count):
+    """Columns of a parts record, whose last comment line names its columns.
+
+    The record must name exactly the columns asked for and hold count rows of
+    finite numbers.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    header, rows = None, []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("#"):
+            header = line[1:].split()
+            continue
+        words = line.split()
+        if not words:
+            continue
+        if header is None:
+            raise MeasureError(f"{path}:{number}: a row before the line naming the columns")
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} values, expected {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if header != list(columns):
+        raise MeasureError(f"{path}: the columns are {header}, expected {list(columns)}")
+    if len(rows) != count:
+        raise MeasureError(f"{path}: {len(rows)} parts, expected {count}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return {name: table[:, index] for index, name in enumerate(columns)}

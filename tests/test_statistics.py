@@ -1,0 +1,236 @@
+# ---------------------------------------------------------------------------
+# test_statistics.py: model mismatch draws and trimmed-TC statistics
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from qc import statistics
+from qc.measure import MeasureError
+from qc.trim import CODES, TARGET_V
+
+POINTS = statistics.POINTS
+
+
+# ---------------------------------------------------------------------------
+# Synthetic records
+# ---------------------------------------------------------------------------
+
+def offsets(rows):
+    rows = np.asarray(rows, dtype=float)
+    return {f"offset_{point}_mv": rows[:, index] for index, point in enumerate(POINTS)}
+
+
+def ratios(**stems):
+    count = len(next(iter(stems.values())))
+    table = {}
+    for stem in ("ref", "a0", "a1", "b0"):
+        rows = np.asarray(stems.get(stem, np.zeros((count, 3))), dtype=float)
+        table.update({f"{stem}_{point}_pct": rows[:, index] for index, point in enumerate(POINTS)})
+    return table
+
+
+def array(rows):
+    rows = np.asarray(rows, dtype=float)
+    return {f"core_{point}_v": rows[:, index] for index, point in enumerate(POINTS)}
+
+
+ZEROS = np.zeros((3, 3))
+SPREAD = np.array([[1.0] * 3, [0.0] * 3, [-1.0] * 3])
+
+
+def terms(**changes):
+    parts = {"opamp": offsets(ZEROS), "buffer": offsets(ZEROS), "ratios": ratios(ref=ZEROS), "array": array(ZEROS)}
+    parts.update(changes)
+    return statistics.mismatch_terms(parts["opamp"], parts["buffer"], parts["ratios"], parts["array"])
+
+
+# ---------------------------------------------------------------------------
+# Records to terms
+# ---------------------------------------------------------------------------
+
+def test_gain_error_of_each_source_has_its_sign_and_size():
+    stack = 0.01 / (2 * math.log(8))
+    assert terms(ratios=ratios(ref=SPREAD))["gain"][0] == pytest.approx([0.01] * 3)
+    assert terms(ratios=ratios(a0=SPREAD))["gain"][0] == pytest.approx([stack] * 3)
+    assert terms(ratios=ratios(a1=SPREAD))["gain"][0] == pytest.approx([stack] * 3)
+    assert terms(ratios=ratios(b0=SPREAD))["gain"][0] == pytest.approx([-stack] * 3)
+
+
+def test_offsets_in_volts_less_their_mean_with_value_and_slope():
+    celsius = statistics.TEMPERATURES
+    line = 1.0 + 0.01 * (celsius - 27.0)
+    result = terms(opamp=offsets([line + 0.5, line - 0.5, line]))
+    assert result["core_offset"][0] == pytest.approx([0.5e-3] * 3)
+    value, slope, residual = statistics.temperature_lines(result["core_offset"] + 1e-5 * (celsius - 27.0))
+    assert value == pytest.approx([0.5e-3, -0.5e-3, 0.0], abs=1e-15)
+    assert slope == pytest.approx([1e-5] * 3)
+    assert np.allclose(residual, 0, atol=1e-15)
+
+
+def test_share_left_by_the_line():
+    straight = np.outer([1.0, -1.0, 0.5, -0.5], statistics.TEMPERATURES - 27.0) * 1e-6
+    # the one shape of three points that no line holds
+    bow = np.cross(np.ones(3), statistics.TEMPERATURES - 27.0)
+    bent = straight + np.outer([1.0, -1.0, 1.0, -1.0], bow / np.linalg.norm(bow)) * 1e-6
+    figures = statistics.term_statistics({source: straight for source in statistics.SOURCES})
+    assert figures["gain"]["left_share"] == pytest.approx(0, abs=1e-9)
+    figures = statistics.term_statistics({source: bent for source in statistics.SOURCES})
+    assert figures["gain"]["left_rms"] == pytest.approx(1e-6 / math.sqrt(3), rel=1e-9)
+    assert 0 < figures["gain"]["left_share"] < 1
+
+
+def test_missing_or_garbled_records_fail():
+    broken = offsets(ZEROS)
+    del broken["offset_125_mv"]
+    with pytest.raises(MeasureError, match="no figure offset_125_mv"):
+        terms(opamp=broken)
+    garbled = array(ZEROS)
+    garbled["core_27_v"] = np.array([0.0, np.nan, 0.0])
+    with pytest.raises(MeasureError, match="not finite"):
+        terms(array=garbled)
+    short = offsets(ZEROS)
+    short["offset_m40_mv"] = np.zeros(2)
+    with pytest.raises(MeasureError, match="sample count"):
+        terms(buffer=short)
+    with pytest.raises(MeasureError, match="at least 3"):
+        terms(opamp=offsets(ZEROS[:2]), buffer=offsets(ZEROS[:2]), ratios=ratios(ref=ZEROS[:2]),
+              array=array(ZEROS[:2]))
+
+
+# ---------------------------------------------------------------------------
+# Draws
+# ---------------------------------------------------------------------------
+
+COVARIANCES = {
+    "core_offset": np.array([[0.49e-3 ** 2, 0.53 * 0.49e-3 * 0.48e-6], [0.53 * 0.49e-3 * 0.48e-6, 0.48e-6 ** 2]]),
+    "buffer_offset": np.array([[0.72e-3 ** 2, 0.0], [0.0, 0.67e-6 ** 2]]),
+    "gain": np.array([[3.5e-3 ** 2, -0.99 * 3.5e-3 * 10.7e-6], [-0.99 * 3.5e-3 * 10.7e-6, 10.7e-6 ** 2]]),
+    "array": np.array([[0.83e-3 ** 2, 0.53 * 0.83e-3 * 5.7e-6], [0.53 * 0.83e-3 * 5.7e-6, 5.7e-6 ** 2]]),
+}
+
+
+def test_covariance_recovered_from_many_draws():
+    draws = statistics.draw_parts(COVARIANCES, 200000, seed=7)
+    for source, covariance in COVARIANCES.items():
+        value, slope = statistics.draw_names(source)
+        found = np.cov(np.vstack([draws[value], draws[slope]]))
+        assert found[0, 0] == pytest.approx(covariance[0, 0], rel=0.02)
+        assert found[1, 1] == pytest.approx(covariance[1, 1], rel=0.02)
+        correlation = found[0, 1] / math.sqrt(found[0, 0] * found[1, 1])
+        assert correlation == pytest.approx(covariance[0, 1] / math.sqrt(covariance[0, 0] * covariance[1, 1]), abs=0.01)
+    assert abs(np.corrcoef(draws["draw_core_offset"], draws["draw_gain"])[0, 1]) < 0.01
+
+
+def test_draws_repeat_with_their_seed():
+    first = statistics.draw_parts(COVARIANCES, 100, seed=1)
+    again = statistics.draw_parts(COVARIANCES, 100, seed=1)
+    other = statistics.draw_parts(COVARIANCES, 100, seed=2)
+    assert all(np.array_equal(first[name], again[name]) for name in first)
+    assert not np.array_equal(first["draw_gain"], other["draw_gain"])
+
+
+def test_draws_refuse_a_bad_covariance():
+    with pytest.raises(MeasureError, match="semidefinite"):
+        statistics.draw_parts({**COVARIANCES, "gain": np.array([[1.0, 2.0], [2.0, 1.0]])}, 10, seed=1)
+    with pytest.raises(MeasureError, match="finite"):
+        statistics.draw_parts({**COVARIANCES, "array": np.array([[np.nan, 0.0], [0.0, 1.0]])}, 10, seed=1)
+    missing = dict(COVARIANCES)
+    del missing["buffer_offset"]
+    with pytest.raises(MeasureError, match="buffer_offset"):
+        statistics.draw_parts(missing, 10, seed=1)
+
+
+# ---------------------------------------------------------------------------
+# Trim of recorded parts
+# ---------------------------------------------------------------------------
+
+def ladder(nearest):
+    return TARGET_V + 0.008 * (np.arange(CODES) - nearest) + 0.001
+
+
+def test_recorded_parts_trim_to_the_nearest_code_in_either_order():
+    assert list(statistics.trim_codes([ladder(5), ladder(11)], 3.0)) == [5, 11]
+    assert list(statistics.trim_codes([ladder(11), ladder(5)], 5.5)) == [11, 5]
+
+
+def test_recorded_part_answers_only_at_the_trim_supply():
+    part = statistics.RecordedPart(ladder(3))
+    part.set_supply(5.5)
+    part.set_code(3)
+    with pytest.raises(MeasureError, match="recorded at 3.3 V"):
+        part.vref()
+    with pytest.raises(MeasureError, match="16 codes"):
+        statistics.RecordedPart(ladder(3)[:15])
+    with pytest.raises(MeasureError, match="not finite"):
+        statistics.RecordedPart(np.where(np.arange(CODES) == 4, np.nan, ladder(3)))
+
+
+def test_a_part_outside_the_window_fails():
+    assert statistics.check_vref_window([1.23, 1.24], "run") is not None
+    with pytest.raises(MeasureError, match="outside"):
+        statistics.check_vref_window([[1.23, 1.24], [1.23, 0.05]], "run")
+    with pytest.raises(MeasureError, match="outside"):
+        statistics.check_vref_window([1.23, np.nan], "run")
+
+
+# ---------------------------------------------------------------------------
+# Trimmed-TC figures
+# ---------------------------------------------------------------------------
+
+def test_worse_of_picks_the_larger_in_both_orders():
+    assert list(statistics.worse_of([24.0, 40.0], [31.0, 29.0])) == [31.0, 40.0]
+    assert list(statistics.worse_of([31.0, 29.0], [24.0, 40.0])) == [31.0, 40.0]
+    with pytest.raises(MeasureError, match="parts"):
+        statistics.worse_of([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError, match="finite"):
+        statistics.worse_of([1.0, np.inf], [1.0, 2.0])
+
+
+def test_percentile_and_yield_of_a_known_set():
+    stats = statistics.tc_summary(np.arange(0.0, 1001.0), limit=35)
+    assert stats["p999"] == pytest.approx(999.0)
+    assert stats["yield"] == pytest.approx(36 / 1001)
+    assert stats["mean"] == pytest.approx(500.0)
+    assert stats["max"] == 1000.0
+    stats = statistics.tc_summary([30.0, 35.0, 36.0, 20.0], limit=35)
+    assert stats["yield"] == pytest.approx(0.75)
+    with pytest.raises(MeasureError):
+        statistics.tc_summary([30.0], limit=35)
+    with pytest.raises(MeasureError):
+        statistics.tc_summary([30.0, np.nan], limit=35)
+
+
+# ---------------------------------------------------------------------------
+# Parts record
+# ---------------------------------------------------------------------------
+
+COLUMNS = ["part", "code", "tc_3v0_ppm"]
+
+
+def test_parts_record_reads_back(tmp_path):
+    path = tmp_path / "parts.data"
+    np.savetxt(path, [[0, 8, 24.5], [1, 7, 31.25]], header=" ".join(COLUMNS), comments="# generated\n# ")
+    table = statistics.read_parts(path, COLUMNS, 2)
+    assert list(table["tc_3v0_ppm"]) == [24.5, 31.25]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("# part code tc_3v0_ppm\n0 8 24.5\n1 7 garbled\n", "not a number"),
+    ("# part code tc_3v0_ppm\n0 8 24.5\n1 7\n", "2 values"),
+    ("# part code\n0 8\n1 7\n", "columns"),
+    ("# part code tc_3v0_ppm\n0 8 24.5\n", "1 parts"),
+    ("# part code tc_3v0_ppm\n0 8 24.5\n1 7 nan\n", "not finite"),
+    ("0 8 24.5\n", "before the line naming"),
+])
+def test_parts_record_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "parts.data"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        statistics.read_parts(path, COLUMNS, 2)
+
+
+def test_parts_record_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such record"):
+        statistics.read_parts(tmp_path / "absent.data", COLUMNS, 2)
