@@ -217,9 +217,12 @@ gives each finding with the run that covers it.
      - High
      - Block benches measure each error at -40, 27 and 125 C in one run a
        sample and rank the tilt that the trim leaves (doc/mismatch.md). The
-       model's statistics will take these sigmas and slopes.
-     - ``make mc``: 200 samples a block bench, and 30 trimmed samples swept
-       at 3.0 and 5.5 V with the yield against 35 ppm/C.
+       model takes each offset with its own slope and the source errors as
+       a PTAT gain error with its slope, and 10,000 parts drawn from these
+       records give 88.2 % within 35 ppm/C (``make mc`` at commit 8fbe51d).
+     - ``make mc``: 200 samples a block bench, 30 trimmed samples and
+       10,000 trimmed model parts swept at 3.0 and 5.5 V, with the yield
+       against 35 ppm/C.
    * - DR9
      - A fixed 1.21 to 1.27 V start-up window fails a correct part hot.
      - Medium

@@ -86,6 +86,15 @@ the remedy (op-amp chopping and a curvature correction) are in
 doc/failures/trimmed-tc-mismatch.md, and doc/mismatch.md holds the
 transistor-level records of `make mc` at the same commit.
 
+`make mc` also trims 10,000 parts of the behavioural model, each drawn from
+those records with its own op-amp and buffer offsets, PTAT gain error and
+array error, each with a temperature slope. At commit 8fbe51d, 88.2 % of
+them hold 35 ppm/C at the worse of 3.0 and 5.5 V (mean 28.3, sigma 4.43 and
+99.9th percentile 46.3 ppm/C), against 24 of the 30 transistor samples. The
+model is somewhat narrower than the transistors before and after trim, and
+section 6 of the mismatch records gives the comparison. The figure
+doc/tc_histogram.png shows both distributions from the same runs.
+
 `make corners` ran every row at the four locked corners and at six crossings
 of the supply, temperature and passive ranges (doc/corners.md, commit
 8b2e241, whose circuit is that of 42074c8). Every built row is met there too,
@@ -126,11 +135,15 @@ The longer records are make targets whose results are committed.
 make layout                     # build/gds/qc_array.gds and doc/qc_array_layout.png
 make extract                    # build/extracted/qc_array.spice, through signoff extract
 make corners                    # every row at the locked corners and the crossings, doc/corners.md
-make mc                         # transistor-level mismatch records, doc/mismatch.md
+make model                      # model fitted at tt, build/model/quellcurve_parameters.spice
+make mc                         # mismatch records and 10,000 model parts, doc/mismatch.md
 ```
 
 `make corners` took 20 minutes on 4 cores and `make mc` 22 minutes of
-simulation on 4 cores.
+transistor simulation on 4 cores. `make model` takes about 1.5 minutes, and
+the model parts of `make mc` 1.4 minutes on 2 cores. `python scripts/mc.py
+--model` runs the model parts alone on the transistor records in build/mc,
+and `--report` rewrites doc/mismatch.md from the records without simulating.
 
 `make sim` accepts the corners tt, ss, ff and sf, at a temperature from -40 to
 125 C. `make tables` writes the gm/ID tables of both transistors to

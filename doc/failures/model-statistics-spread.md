@@ -1,0 +1,42 @@
+# Model statistics narrower than the transistor samples
+
+## Failure
+
+The first model run of `make mc` (`python scripts/mc.py --model`, 10,000
+parts, seed 1) gave a trimmed box TC of 4.29 ppm/C sigma at the worse of 3.0
+and 5.5 V, against 5.35 ppm/C over the 30 transistor samples, and a VREF
+sigma before trim of 3.26 mV, against 3.60 mV over the 200 transistor
+samples of the vref_op bench. Its yield against 35 ppm/C was 89.1 %, against
+80 % of the transistor samples.
+
+## Cause
+
+Two parts were found. The model moved only the PTAT term with a drawn gain
+error or op-amp offset, while in the core both also move the output current
+and so the output VBE, by VT ln of the current ratio. An op-amp offset Vos
+adds Vos / (2 ln 8), 0.24 Vos, at VREF this way, a constant that the trim
+turns into a tilt, so the largest term was about 5 % short.
+
+The second part is in the draws. They hold only what the four block benches
+measure, and the benches leave out the base-current replicas and returns
+(the source ratio bench holds every return off and the array bench every
+replica idle), the start-up and the bias currents of the amplifiers. The
+array term takes the stack PNPs at ideal currents, so the output-current
+change that their 2 dVBE error causes is missing too.
+
+## Fix
+
+model/quellcurve.va adds VT ln((1 + gain error) (1 + Vos / 2 dVBE)) to the
+output VBE of a part. The typical part is unchanged (`make model`, largest
+error 0.039 mV before and after). At commit 8fbe51d the model gives 4.43
+against 5.35 ppm/C after trim and 3.40 against 3.60 mV before, both within
+two standard errors of the transistor figures but both low. The quadrature
+difference before trim, about 1.2 mV at VREF, is the size of the source
+still missing if the difference is real.
+
+## Status
+
+Open. A block bench of the base-current replicas and returns at -40, 27 and
+125 C, drawn as a fifth term of the model, is the next step. Until then the
+model's 99.9th percentile and yield err on the optimistic side, and the
+transistor samples remain the figure of record.
