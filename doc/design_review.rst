@@ -219,11 +219,12 @@ gives each finding with the run that covers it.
        sample and rank the tilt that the trim leaves (doc/mismatch.md). The
        model takes the op-amp, buffer and array errors as additive terms and
        the source errors as a PTAT gain error, each with its own slope in
-       temperature and the covariance of its block samples.
+       temperature and the covariance of its block samples. 10,000 parts
+       drawn from these records give 88.2 % within 35 ppm/C (``make mc`` at
+       commit 8fbe51d).
      - ``make mc``: 200 samples a block bench, 30 trimmed transistor
-       samples swept at 3.0 and 5.5 V, and 10,000 trimmed model samples,
-       with the yield against 35 ppm/C and the two distributions side by
-       side.
+       samples and 10,000 trimmed model parts swept at 3.0 and 5.5 V, with
+       the yield against 35 ppm/C and the two distributions side by side.
    * - DR9
      - A fixed 1.21 to 1.27 V start-up window fails a correct part hot.
      - Medium
