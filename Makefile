@@ -15,9 +15,12 @@ corner_ss := ss_n40C_3v00
 corner_ff := ff_125C_5v50
 corner_sf := sf_n40C_3v00
 
+SIGNOFF_RUN ?= build/signoff/quellcurve
+RUN_COMMIT  ?= $(shell git rev-parse --short HEAD)
+
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
-.PHONY: venv models tables sim target corners mc gds layout extract test
+.PHONY: venv models tables sim target corners mc datasheet gds layout extract test
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -65,6 +68,12 @@ corners: gds
 # Mismatch records at typical, written to doc/mismatch.md
 mc: gds
 	$(PYTHON) scripts/mc.py
+
+# Datasheet benches at the locked corners, generated tables and plots. The
+# characteristics table reads SIGNOFF_RUN, a run of `make test` at RUN_COMMIT.
+datasheet: gds
+	$(PYTHON) scripts/block_area.py
+	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --commit $(RUN_COMMIT)
 
 # ---------------------------------------------------------------------------
 # Layout of the core

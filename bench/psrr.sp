@@ -16,6 +16,7 @@ cload VREF 0 10p
 .control
 save v(VREF)
 ac dec 20 10 10meg
+wrdata psrr.data vdb(VREF)
 meas ac gain_100k_db find vdb(VREF) at=100k
 meas ac gain_dc_db find vdb(VREF) at=10
 let psrr_100k_db = -gain_100k_db

@@ -45,11 +45,10 @@ def read_wrdata(path, columns):
     return table[:, 0], [table[:, 2 * index + 1] for index in range(columns)]
 
 
-def read_operating_point(path, names):
-    """Reads the named values of an operating-point record.
+def read_named_row(path):
+    """Reads a one-row record written with wr_vecnames and wr_singlescale.
 
-    The record is one wrdata row written with wr_vecnames and wr_singlescale,
-    so a header line names every column. Returns a dict of the names asked for.
+    A header line names every column. Returns a dict of every column.
     """
     path = Path(path)
     if not path.is_file():
@@ -63,8 +62,13 @@ def read_operating_point(path, names):
     try:
         values = [float(word) for word in row]
     except ValueError:
-        raise MeasureError(f"{path}: not a number in {' '.join(row)!r}") from None
-    table = dict(zip(header, values))
+        raise MeasureError(f"{path}: not a number in {' '.join(row)[:200]!r}") from None
+    return dict(zip(header, values))
+
+
+def read_operating_point(path, names):
+    """Reads the named values of an operating-point record (one wrdata row with a header)."""
+    table = read_named_row(path)
     missing = [name for name in names if name not in table]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
@@ -146,6 +150,39 @@ def settle_time(time, value, final, tolerance, start=0.0):
 
 
 # ---------------------------------------------------------------------------
+# Line step
+# ---------------------------------------------------------------------------
+
+def _window(time, value, start, stop, what):
+    time, value = _finite_pair(time, value, what)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{what}: time runs backwards")
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise MeasureError(f"{what}: fewer than 2 points from {start * 1e6:.4g} to {stop * 1e6:.4g} us")
+    return value[keep]
+
+
+def settled_level(time, value, start, stop, spread):
+    """Mean of `value` from `start` to `stop`, where it may move by at most `spread` peak to peak."""
+    window = _window(time, value, start, stop, "settled level")
+    moved = float(window.max() - window.min())
+    if moved > spread:
+        raise MeasureError(f"settled level: moves by {moved:.4g} from {start * 1e6:.4g} to {stop * 1e6:.4g} us, "
+                           f"more than {spread:.4g}")
+    return float(window.mean())
+
+
+def peak_deviation(time, value, start, stop, level):
+    """Largest excursions of `value` above and below `level` from `start` to `stop`.
+
+    Returns (up, down), where up is at least 0 and down at most 0.
+    """
+    window = _window(time, value, start, stop, "peak deviation")
+    return max(float(window.max() - level), 0.0), min(float(window.min() - level), 0.0)
+
+
+# ---------------------------------------------------------------------------
 # Start-up state
 # ---------------------------------------------------------------------------
 
@@ -166,6 +203,16 @@ def core_difference_error(dvbe, celsius):
     return dvbe / core_difference_v(celsius) - 1
 
 
+def check_wanted_state(point, what):
+    """Fails unless V(A1) - V(B1) of an operating point (op_dvbe at op_celsius) is near 2 VT ln 8."""
+    error = core_difference_error(point["op_dvbe"], point["op_celsius"])
+    if abs(error) > WANTED_DVBE_TOLERANCE:
+        raise MeasureError(
+            f"{what}: the operating point is not the wanted state, V(A1) - V(B1) is "
+            f"{point['op_dvbe'] * 1e3:.4g} mV against 2 VT ln 8 = {core_difference_v(point['op_celsius']) * 1e3:.4g} mV "
+            f"at {point['op_celsius']:.4g} C ({error:+.2%}, at most {WANTED_DVBE_TOLERANCE:.0%})")
+
+
 def startup_settling(time, vref, point, tolerance, start=0.0):
     """Settling time of VREF onto the operating-point VREF of the same run.
 
@@ -174,12 +221,7 @@ def startup_settling(time, vref, point, tolerance, start=0.0):
     dead core settles onto its own level just as well.
     """
     time, vref = _finite_pair(time, vref, "start-up")
-    error = core_difference_error(point["op_dvbe"], point["op_celsius"])
-    if abs(error) > WANTED_DVBE_TOLERANCE:
-        raise MeasureError(
-            f"start-up: the operating point is not the wanted state, V(A1) - V(B1) is "
-            f"{point['op_dvbe'] * 1e3:.4g} mV against 2 VT ln 8 = {core_difference_v(point['op_celsius']) * 1e3:.4g} mV "
-            f"at {point['op_celsius']:.4g} C ({error:+.2%}, at most {WANTED_DVBE_TOLERANCE:.0%})")
+    check_wanted_state(point, "start-up")
     low, high = FINAL_VREF_RANGE
     if not low <= vref[-1] <= high:
         raise MeasureError(f"start-up: the record ends at VREF = {vref[-1]:.6g} V, outside {low} to {high} V")

@@ -11,13 +11,19 @@ import numpy as np
 
 from qc.measure import (
     MeasureError,
+    check_wanted_state,
     core_difference_error,
+    peak_deviation,
     phase_margin,
+    read_named_row,
     read_operating_point,
     read_wrdata,
     rejection_db,
+    settle_time,
+    settled_level,
     startup_settling,
 )
+from qc.noise import band_power, band_rms, noise_shares, spectral_density
 
 SUPPLY_LOW, SUPPLY_HIGH = 3.0, 5.5
 SETTLE_BAND = 0.01
@@ -74,7 +80,110 @@ def dip():
     print(f"recover_us = {settling('dip.data', start=DIP_RETURN_S)[2] * 1e6:.6g}")
 
 
-FIGURES = {"line": line, "loop": loop, "startup": startup, "startup_pg": startup_pg, "dip": dip}
+# ---------------------------------------------------------------------------
+# Datasheet benches
+# ---------------------------------------------------------------------------
+
+NOISE_CODES = ("1111", "1000")
+NOISE_SPOTS = (("10hz", 10.0), ("1khz", 1e3))
+NOISE_BANDS = (("0p1_10hz", 0.1, 10.0), ("10hz_100khz", 10.0, 1e5))
+NOISE_TOTAL_ERROR = 0.01
+NOISE_NEGATIVE_LIMIT = 1e-3
+
+
+def check_solver(log):
+    """Fails unless the ngspice log shows the Sparse solver, since KLU can't run .noise."""
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such run log")
+    text = log.read_text(errors="replace")
+    if "Using KLU" in text or "Using SPARSE" not in text:
+        raise MeasureError(f"{log}: the Sparse solver was not used")
+
+
+def noise():
+    check_solver(folder() / "run.log")
+    figures = {}
+    for code in NOISE_CODES:
+        point = read_operating_point(folder() / f"operating_{code}.data", OPERATING_POINT + ("op_lower_steps",))
+        check_wanted_state(point, f"noise at code {code}")
+        frequency, (power,) = read_wrdata(folder() / f"noise_{code}.data", 1)
+        total, negative, poly = noise_shares(read_named_row(folder() / f"totals_{code}.data"))
+
+        # ngspice's own integral over the whole record must agree with ours
+        whole = band_power(frequency, power, frequency[0], frequency[-1])
+        if abs(whole / total - 1) > NOISE_TOTAL_ERROR:
+            raise MeasureError(f"noise at code {code}: the spectrum integrates to {whole:.4g} V^2, ngspice gives {total:.4g} V^2")
+        if poly <= 0:
+            raise MeasureError(f"noise at code {code}: the poly resistors make no noise")
+        if code == NOISE_CODES[0] and -negative > NOISE_NEGATIVE_LIMIT:
+            raise MeasureError(f"noise at code {code}: {-negative:.3%} of the total is negative noise, "
+                               f"more than {NOISE_NEGATIVE_LIMIT:.1%}")
+
+        prefix = "" if code == NOISE_CODES[0] else f"code{code}_"
+        for name, at in NOISE_SPOTS:
+            figures[f"{prefix}density_{name}_nv"] = spectral_density(frequency, power, at) * 1e9
+        for name, low, high in NOISE_BANDS:
+            figures[f"{prefix}rms_{name}_uv"] = band_rms(frequency, power, low, high) * 1e6
+        figures[f"{prefix}lower_steps"] = point["op_lower_steps"]
+        figures[f"{prefix}poly_share_pct"] = poly * 100
+        figures[f"{prefix}negative_share_ppm"] = negative * 1e6
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # Code 1111 must stay above code 1000, or it is no bound
+    prefix = f"code{NOISE_CODES[1]}_"
+    for name in [name for name in figures if name.startswith(("density_", "rms_"))]:
+        if figures[name] < figures[prefix + name]:
+            raise MeasureError(f"noise: code {NOISE_CODES[0]} gives {name} = {figures[name]:.4g}, below "
+                               f"{figures[prefix + name]:.4g} at code {NOISE_CODES[1]}, so it bounds nothing")
+
+
+LINE_LOW, LINE_HIGH = 3.0, 3.5
+LINE_EDGES = (("rise", 150e-6, LINE_HIGH), ("fall", 300e-6, LINE_LOW))
+LINE_EDGE_S = 1e-6
+LINE_WINDOW_S = 20e-6
+LINE_SPREAD_V = 0.1e-3
+LINE_SUPPLY_TOLERANCE_V = 5e-3
+LINE_MATCH_V = 0.5e-3
+LINE_SETTLE_BAND = 1e-3
+
+
+def line_step():
+    point = read_operating_point(folder() / "operating.data", OPERATING_POINT)
+    check_wanted_state(point, "line step")
+    time, (vref, supply) = read_wrdata(folder() / "line_step.data", 2)
+    if time[-1] < LINE_EDGES[-1][1] + 2 * LINE_WINDOW_S:
+        raise MeasureError(f"line step: the record ends at {time[-1] * 1e6:.4g} us")
+
+    # The supply record must show the edges where they are expected
+    level = LINE_LOW
+    for name, edge, after in LINE_EDGES:
+        for at, expected in ((edge - LINE_EDGE_S, level), (edge + 2 * LINE_EDGE_S, after)):
+            found = float(np.interp(at, time, supply))
+            if abs(found - expected) > LINE_SUPPLY_TOLERANCE_V:
+                raise MeasureError(f"line step: the supply is {found:.4g} V at {at * 1e6:.4g} us, expected {expected} V")
+        level = after
+
+    # Each edge starts from a settled VREF, and the first from the operating point at 3.0 V
+    ends = [edge for _, edge, _ in LINE_EDGES[1:]] + [time[-1]]
+    for (name, edge, _), end in zip(LINE_EDGES, ends):
+        before = settled_level(time, vref, edge - LINE_WINDOW_S, edge, LINE_SPREAD_V)
+        if name == LINE_EDGES[0][0] and abs(before - point["op_vref"]) > LINE_MATCH_V:
+            raise MeasureError(f"line step: VREF is {before:.6g} V before the first edge, "
+                               f"the operating point at {LINE_LOW} V gives {point['op_vref']:.6g} V")
+        after = settled_level(time, vref, end - LINE_WINDOW_S, end, LINE_SPREAD_V)
+        up, down = peak_deviation(time, vref, edge, end, before)
+        keep = (time >= edge) & (time <= end)
+        settle = settle_time(time[keep], vref[keep], after, LINE_SETTLE_BAND, start=edge)
+        print(f"{name}_up_mv = {up * 1e3:.4g}")
+        print(f"{name}_down_mv = {down * 1e3:.4g}")
+        print(f"{name}_settle_us = {settle * 1e6:.4g}")
+    if abs(after - point["op_vref"]) > LINE_MATCH_V:
+        raise MeasureError(f"line step: VREF ends at {after:.6g} V, the operating point gives {point['op_vref']:.6g} V")
+
+
+FIGURES = {"line": line, "loop": loop, "startup": startup, "startup_pg": startup_pg, "dip": dip,
+           "noise": noise, "line_step": line_step}
 
 
 def main(argv):

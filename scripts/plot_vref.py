@@ -24,6 +24,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--runs", default=str(ROOT / "build/signoff/quellcurve/spec/trim"))
     parser.add_argument("--out", default=str(ROOT / "doc/vref_temperature.png"))
+    parser.add_argument("--title", default="")
     arguments = parser.parse_args()
     # Mismatch samples of the tc_trimmed_mismatch row are left out, so each curve is a corner
     records = sorted(path for path in Path(arguments.runs).glob("*/sweep.data") if "_sample_" not in path.parent.name)
@@ -36,6 +37,8 @@ def main():
         axes.plot(temperatures, vref * 1e3, label=label)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VREF after trim at 27 C (mV)")
+    if arguments.title:
+        axes.set_title(arguments.title, fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6)
     figure.tight_layout()

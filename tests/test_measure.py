@@ -12,11 +12,13 @@ from qc.measure import (
     MeasureError,
     box_tc_ppm,
     core_difference_v,
+    peak_deviation,
     phase_margin,
     read_operating_point,
     read_wrdata,
     rejection_db,
     settle_time,
+    settled_level,
     startup_settling,
 )
 
@@ -128,6 +130,46 @@ def test_settle_time_fails_when_never_settled():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError, match="outside"):
         settle_time(time, np.linspace(0, 1, 11) * 0.5, 1.0, 0.01)
+
+
+# ---------------------------------------------------------------------------
+# Line step
+# ---------------------------------------------------------------------------
+
+def bump(first, second):
+    """1.2 V with a first excursion at 10 us and a second of the other sign at 20 us."""
+    time = np.linspace(0, 40e-6, 4001)
+    value = 1.2 + first * np.exp(-((time - 10e-6) / 1e-6) ** 2) + second * np.exp(-((time - 20e-6) / 1e-6) ** 2)
+    return time, value
+
+
+def test_peak_deviation_known_answer_in_both_orders():
+    time, value = bump(0.13, -0.02)
+    up, down = peak_deviation(time, value, 5e-6, 40e-6, 1.2)
+    assert up == pytest.approx(0.13, rel=1e-6)
+    assert down == pytest.approx(-0.02, rel=1e-3)
+    time, value = bump(-0.13, 0.02)
+    up, down = peak_deviation(time, value, 5e-6, 40e-6, 1.2)
+    assert up == pytest.approx(0.02, rel=1e-3)
+    assert down == pytest.approx(-0.13, rel=1e-6)
+
+
+def test_peak_deviation_keeps_its_window_and_signs():
+    time, value = bump(0.13, -0.02)
+    # only the second excursion lies after 15 us
+    assert peak_deviation(time, value, 15e-6, 40e-6, 1.2) == pytest.approx((0.0, -0.02), abs=1e-6)
+    with pytest.raises(MeasureError, match="fewer than 2 points"):
+        peak_deviation(time, value, 50e-6, 60e-6, 1.2)
+
+
+def test_settled_level_of_a_flat_and_a_moving_window():
+    time, value = bump(0.13, -0.02)
+    assert settled_level(time, value, 30e-6, 40e-6, 1e-4) == pytest.approx(1.2, abs=1e-9)
+    with pytest.raises(MeasureError, match="moves by"):
+        settled_level(time, value, 5e-6, 40e-6, 1e-4)
+    value[3500] = math.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        settled_level(time, value, 30e-6, 40e-6, 1e-4)
 
 
 # ---------------------------------------------------------------------------
@@ -267,3 +309,46 @@ def test_phase_margin_rejects_positive_feedback_and_short_records():
     loop = two_pole(frequency, 1e4, 100.0, 1e9)[:100]
     with pytest.raises(MeasureError, match="never falls below 1"):
         phase_margin(frequency[:100], loop.real, loop.imag)
+
+
+# ---------------------------------------------------------------------------
+# Line-step post
+# ---------------------------------------------------------------------------
+
+def line_step_run(folder, level=WANTED["op_vref"], rise_at=150e-6):
+    time = np.linspace(0, 450e-6, 45001)
+    supply = np.interp(time, [0, 20e-6, rise_at, rise_at + 1e-6, 300e-6, 301e-6, 450e-6], [0, 3.0, 3.0, 3.5, 3.5, 3.0, 3.0])
+    vref = np.full(len(time), level)
+    vref[time < 60e-6] = level * time[time < 60e-6] / 60e-6
+    after = time - 150e-6
+    vref += np.where(after > 0, 0.13 * after / 1e-6 * np.exp(1 - after / 1e-6), 0)
+    after = time - 300e-6
+    vref -= np.where(after > 0, 0.17 * after / 1e-6 * np.exp(1 - after / 1e-6), 0)
+    (folder / "line_step.data").write_text("".join(f" {t:.9e} {v:.9e} {t:.9e} {s:.9e}\n" for t, v, s in zip(time, vref, supply)))
+    (folder / "operating.data").write_text((CASES / "operating_wanted.data").read_text())
+
+
+def test_line_step_post_prints_each_edge(tmp_path, monkeypatch, capsys):
+    line_step_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.line_step()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["rise_up_mv"]) == pytest.approx(130, abs=0.01)
+    assert float(figures["rise_down_mv"]) == pytest.approx(0, abs=1e-6)
+    assert float(figures["fall_up_mv"]) == pytest.approx(0, abs=1e-6)
+    assert float(figures["fall_down_mv"]) == pytest.approx(-170, abs=0.01)
+    # t e^(1 - t) falls to 1.226 mV / 130 mV near 7.6 us after the edge
+    assert 7 < float(figures["rise_settle_us"]) < 8
+
+
+def test_line_step_post_fails_before_start_up_or_with_moved_edges(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    line_step_run(tmp_path, level=0.98 * WANTED["op_vref"])
+    with pytest.raises(MeasureError, match="before the first edge"):
+        post.line_step()
+    line_step_run(tmp_path, rise_at=140e-6)
+    with pytest.raises(MeasureError, match="the supply is"):
+        post.line_step()
+    (tmp_path / "operating.data").write_text((CASES / "operating_dead.data").read_text())
+    with pytest.raises(MeasureError, match="not the wanted state"):
+        post.line_step()

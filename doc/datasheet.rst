@@ -1,0 +1,307 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst: quellcurve 1.24 V bandgap reference datasheet
+   ---------------------------------------------------------------------------
+
+=====================================
+quellcurve 1.24 V bandgap reference
+=====================================
+
+1. Description
+==============
+
+quellcurve is a 1.24 V bandgap reference hard block for SKY130. It is built
+from g5v0d10v5 transistors, sky130_fd_pr__pnp_05v5_W3p40L3p40 substrate PNPs,
+res_high_po resistors and cap_mim_m3_1 capacitors. It runs from one supply of
+3.0 to 5.5 V over -40 to 125 C, drives 10 pF, and is trimmed once at 27 C by a
+4-bit ladder whose bits are pins.
+
+The core stacks two PNP levels in each branch at a 1:8 emitter ratio, so the
+voltage across R0 is 2 VT ln 8 (107.5 mV at 27 C) and the op-amp offset
+reaches VREF with a gain of R1/R0, about half that of a single-level core.
+Replica PNPs at the stacks' current densities measure the base currents, and
+cascoded mirrors return each one at the emitter of its own device, below any
+resistor, so that the low PNP beta does not bend the PTAT term. A unity-gain
+buffer drives VREF.
+
+The blocks are one subcircuit each in ``cells/``, wired by the top cell
+``quellcurve`` as drawn below.
+
+::
+
+    VDD ──┬──────────────┬──────────────────────────────┬───────────────┐
+      qc_startup ──PG──► qc_mirrors: cascode PMOS sources on PG, replica
+      (bias cell,          base-current sinks and cascoded returns
+       current-sensing       │ A0 A1 B0 VB ▲ B1 REF S0 RA RB BA BB
+       start-up, lifts       ▼             │
+       A1 until release)
+       │IBO  │IBB        qc_array: stack A (2+2 units), stack B (16+16),
+       ▼     │           R0 (VB to B1), R1 (REF to S4), segments S4..S0,
+    qc_opamp │           output PNP at S0, replicas
+    INP=VB, INM=A1,            S0..S4 ◄── qc_trim ◄── TRIM0..TRIM3
+    OUT=PG   │
+             └─────► qc_buffer (unity gain) ◄── REF ──► VREF (10 pF)
+
+The function of each block is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Function
+   * - qc_startup
+     - Bias cell of both amplifiers, and a current-injection start-up of the
+       core that turns itself off once the core runs
+   * - qc_opamp
+     - Two-stage Miller op-amp with an NMOS input pair, which holds the stack
+       tops VB and A1 equal through PG
+   * - qc_mirrors
+     - Cascoded PMOS sources on PG, the base-current replica sinks and their
+       returns
+   * - qc_array
+     - PNP stacks, output PNP, replicas, R0, R1 and the trim segments; drawn,
+       and simulated from its extracted layout
+   * - qc_trim
+     - Pin inverters, weak pull-downs and the four segment switches
+   * - qc_buffer
+     - Two-stage unity-gain buffer driving VREF
+
+2. Pins
+=======
+
+The top cell's pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 3.0 to 5.5 V
+   * - VSS
+     - supply
+     - Ground, the only substrate tie
+   * - TRIM0 to TRIM3
+     - input
+     - Trim code, TRIM3 the most significant. CMOS levels referred to VDD, and
+       a floating pin reads 0.
+   * - VREF
+     - output
+     - 1.24 V nominal, for a load of up to 10 pF
+
+3. Operating conditions
+=======================
+
+quellcurve is specified and simulated over the conditions below. No absolute
+maximum ratings were simulated, so none are given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Unit
+   * - Supply VDD
+     - 3.0 to 5.5
+     - V
+   * - Temperature
+     - -40 to 125
+     - C
+   * - Load on VREF
+     - up to 10
+     - pF
+   * - Trim
+     - once, at 27 C and 3.3 V
+     -
+
+Every simulated figure in this datasheet comes from the four locked corners of
+the specification, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 20 25
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt_027C_3v30
+     - tt
+     - 3.3
+     - 27
+     - typical
+   * - ss_n40C_3v00
+     - ss
+     - 3.0
+     - -40
+     - high
+   * - ff_125C_5v50
+     - ff
+     - 5.5
+     - 125
+     - low
+   * - sf_n40C_3v00
+     - sf
+     - 3.0
+     - -40
+     - typical
+
+4. Electrical characteristics
+=============================
+
+The electrical characteristics are the rows of the sign-off configuration
+``signoff/quellcurve.toml``, which includes the specification's limits. Rows
+still open are listed with their reasons in ``signoff/pending``. Of those with
+a figure, the box TC after trim under mismatch misses its limit, and
+doc/failures/trimmed-tc-mismatch.md holds its attempts and the remedy.
+
+.. include:: datasheet/characteristics.rst
+
+5. Trim
+=======
+
+TRIM3 to TRIM0 form a binary code. A bit at 1 opens its switch and puts its
+segment of R1 in circuit, so VREF rises by about 8 mV a code. Codes 0000 and
+1111 lie 60 mV below and above the middle of the ladder, and code 1000 is the
+untrimmed code. The code is chosen once, at 27 C and 3.3 V, as the one whose
+VREF lies nearest the trim target of 1.2314 V, the VREF of least box TC at tt
+and 3.3 V. It is then held at every supply and temperature.
+
+.. include:: datasheet/trim.rst
+
+6. Typical curves
+=================
+
+The curves below were written by ``make datasheet`` from its own runs at the
+four locked corners, with qc_array from its extracted layout and the other
+blocks from their schematics. The title of each names its bench and the
+commit of the run.
+
+.. figure:: datasheet_vref.png
+
+   VREF after one trim at 27 C and 3.3 V against temperature, at 3.0 and 5.5 V
+   at each corner and at 3.3 V at tt, from the trim bench. The legend gives
+   each curve's box TC.
+
+.. figure:: datasheet_psrr.png
+
+   Supply rejection from 10 Hz to 10 MHz at code 1000, VREF on 10 pF, from
+   the psrr bench.
+
+.. figure:: datasheet_startup.png
+
+   VREF from the start of a 20 us supply ramp at each corner's own supply and
+   temperature, from the startup bench. The dotted line marks the end of the
+   ramp.
+
+7. Noise and line transient
+===========================
+
+7.1 Noise
+---------
+
+The noise of VREF is simulated by a .noise analysis of the whole circuit, with
+the supply as input source, from 0.1 Hz to 100 kHz at 20 points a decade
+(bench/datasheet/noise.sp). The density is read at 10 Hz and 1 kHz, and the
+rms noise is integrated over 0.1 to 10 Hz and 10 Hz to 100 kHz by taking the
+density as a power law between points. The integral over the whole record must
+agree with ngspice's own within 1 %, or the run fails. At tt most of the noise
+is 1/f noise of the kit's substrate PNP model.
+
+The kit's model gives a fully-on nfet_g5v0d10v5 a negative channel thermal
+noise. At code 1000 three trim switches are fully on in R1's path, so a figure
+taken there can read low. The datasheet therefore quotes code 1111, at which
+every switch is open. Code 1111 is an upper bound for code 1000, because its
+seven extra 3.2 kOhm steps in R1 add their own thermal noise and raise the
+PTAT gain of every noise source in the core, while the three closed switches
+of code 1000 amount to well under one step between them. The bench runs both
+codes, and it fails unless every code 1111 figure lies above its code 1000
+figure. The pin inverters of code 1111 are fully-on nfets too, but they drive
+only the gates of open switches.
+
+The noise at each corner is given below.
+
+.. include:: datasheet/noise.rst
+
+The bench also records, for each code, the signed share of every device in
+the integrated noise. The negative part is what the model's negative thermal
+noise takes off the total, and it stays at a few ppm or less. The share of the
+poly resistors shows that they make noise in the run, and the run fails if it
+is zero. ngspice runs .noise with the Sparse solver only (KLU refuses it), so
+the bench selects Sparse and the run fails unless its log shows Sparse.
+
+7.2 Line transient
+------------------
+
+The line-transient bench (bench/datasheet/line_step.sp) ramps the supply to
+3.0 V, lets VREF settle, steps the supply to 3.5 V in 1 us at 150 us and back
+to 3.0 V in 1 us at 300 us, with code 1000, TRIM3 driven from the supply
+through 1 kOhm and VREF on 10 pF. The run fails unless the core is in its
+wanted state at the operating point of 3.0 V, VREF is flat and at that
+operating point before the first edge, and VREF is flat again before each
+following edge and at the end. The deviations at each corner are given below.
+
+.. include:: datasheet/line_step.rst
+
+8. Layout
+=========
+
+The core qc_array is drawn by scripts/layout_array.py and described in
+doc/layout.md. It passes DRC and LVS in ``signoff run signoff/qc_array.toml``,
+and every whole-circuit figure in this datasheet simulates its extracted
+layout. The other blocks are schematics and are not drawn yet.
+
+.. figure:: qc_array_layout.png
+
+   The drawn core qc_array, written by ``make layout`` from
+   build/gds/qc_array.gds.
+
+The area of the whole block is an estimate from its device areas, written by
+scripts/block_area.py.
+
+.. include:: datasheet/area.rst
+
+9. Behavioural model
+====================
+
+The Verilog-A model of VREF and its agreement with the extracted VREF against
+temperature are described here.
+
+10. Planted faults
+==================
+
+``signoff run`` applies each planted fault below to a copy of the project and
+requires the named row to fail. The third planted circuit fault, which must
+move a figure of the model, comes with the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 30 20
+
+   * - Patch
+     - Configuration
+     - Slip
+     - Row that catches it
+   * - tests/faults/stack_b_return_one_copy.patch
+     - signoff/quellcurve.toml
+     - The stack-B base-current return keeps one copy at B1 where it needs
+       eight, so the upper stack-B PNP loses its compensation.
+     - ``dvbe_error``
+   * - tests/faults/r0_head_in_r1_chain.patch
+     - signoff/qc_array.toml
+     - Two of R1's joins in the drawn core run across R0's heads and tie two
+       R0 strips into R1's chain.
+     - ``array_ratio``
+
+11. Digital logic
+=================
+
+quellcurve has no digital logic. The trim bits are static pins that set the
+segment switches through inverters in qc_trim, so no logic bench, Icarus test
+or OpenROAD flow applies.

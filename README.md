@@ -127,7 +127,12 @@ make layout                     # build/gds/qc_array.gds and doc/qc_array_layout
 make extract                    # build/extracted/qc_array.spice, through signoff extract
 make corners                    # every row at the locked corners and the crossings, doc/corners.md
 make mc                         # transistor-level mismatch records, doc/mismatch.md
+make datasheet                  # datasheet benches and plots, tables of doc/datasheet.rst
 ```
+
+`make datasheet` reads its characteristics table from the spec records of
+`make test` (build/signoff/quellcurve), so `make test` must run first, or
+SIGNOFF_RUN and RUN_COMMIT must name the folder and commit of another run.
 
 `make corners` took 20 minutes on 4 cores and `make mc` 22 minutes of
 simulation on 4 cores.
