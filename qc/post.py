@@ -138,8 +138,8 @@ def noise():
                                f"{figures[prefix + name]:.4g} at code {NOISE_CODES[1]}, so it bounds nothing")
 
 
-LINE_LOW, LINE_HIGH = 3.0, 3.5
-LINE_EDGES = (("rise", 150e-6, LINE_HIGH), ("fall", 300e-6, LINE_LOW))
+LINE_STEP_V = 0.5
+LINE_EDGES = (("rise", 150e-6, LINE_STEP_V), ("fall", 300e-6, 0.0))
 LINE_EDGE_S = 1e-6
 LINE_WINDOW_S = 20e-6
 LINE_SPREAD_V = 0.1e-3
@@ -148,7 +148,15 @@ LINE_MATCH_V = 0.5e-3
 LINE_SETTLE_BAND = 1e-3
 
 
+def run_supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("the supply of the run, SIGNOFF_VDD, is not set") from None
+
+
 def line_step():
+    low = run_supply()
     point = read_operating_point(folder() / "operating.data", OPERATING_POINT)
     check_wanted_state(point, "line step")
     time, (vref, supply) = read_wrdata(folder() / "line_step.data", 2)
@@ -156,8 +164,9 @@ def line_step():
         raise MeasureError(f"line step: the record ends at {time[-1] * 1e6:.4g} us")
 
     # The supply record must show the edges where they are expected
-    level = LINE_LOW
-    for name, edge, after in LINE_EDGES:
+    level = low
+    for name, edge, above in LINE_EDGES:
+        after = low + above
         for at, expected in ((edge - LINE_EDGE_S, level), (edge + 2 * LINE_EDGE_S, after)):
             found = float(np.interp(at, time, supply))
             if abs(found - expected) > LINE_SUPPLY_TOLERANCE_V:
@@ -170,7 +179,7 @@ def line_step():
         before = settled_level(time, vref, edge - LINE_WINDOW_S, edge, LINE_SPREAD_V)
         if name == LINE_EDGES[0][0] and abs(before - point["op_vref"]) > LINE_MATCH_V:
             raise MeasureError(f"line step: VREF is {before:.6g} V before the first edge, "
-                               f"the operating point at {LINE_LOW} V gives {point['op_vref']:.6g} V")
+                               f"the operating point at {low:g} V gives {point['op_vref']:.6g} V")
         after = settled_level(time, vref, end - LINE_WINDOW_S, end, LINE_SPREAD_V)
         up, down = peak_deviation(time, vref, edge, end, before)
         keep = (time >= edge) & (time <= end)
@@ -178,6 +187,7 @@ def line_step():
         print(f"{name}_up_mv = {up * 1e3:.4g}")
         print(f"{name}_down_mv = {down * 1e3:.4g}")
         print(f"{name}_settle_us = {settle * 1e6:.4g}")
+    print(f"supply_low_v = {low:.4g}")
     if abs(after - point["op_vref"]) > LINE_MATCH_V:
         raise MeasureError(f"line step: VREF ends at {after:.6g} V, the operating point gives {point['op_vref']:.6g} V")
 

@@ -87,7 +87,8 @@ def simulate(name, benches, corners, extra=()):
 def run_all(corners):
     OUT.mkdir(parents=True, exist_ok=True)
     names = [corner["name"] for corner in corners]
-    simulate("benches", ["noise", "line_step", "psrr"], names)
+    simulate("benches", ["noise", "psrr"], names)
+    simulate("line_step", ["line_step"], names, ["--at", f"vdd={LINE_FROM_V}"])
     simulate("trim", ["trim"], names, ["--samples", "0"])
     # One start-up curve a corner, at the corner's own temperature
     for corner in corners:
@@ -130,6 +131,7 @@ def figures(folder, log, names):
 NOISE_FIGURES = ("density_10hz_nv", "density_1khz_nv", "rms_0p1_10hz_uv", "rms_10hz_100khz_uv")
 NOISE_SHARES = ("lower_steps", "negative_share_ppm", "poly_share_pct")
 LINE_FIGURES = ("rise_up_mv", "rise_down_mv", "rise_settle_us", "fall_up_mv", "fall_down_mv", "fall_settle_us")
+LINE_FROM_V = 3.0
 
 
 # ---------------------------------------------------------------------------
@@ -175,12 +177,16 @@ def noise_table(corners, run):
 
 
 def line_step_table(corners, run):
-    records = {corner["name"]: figures(run_folder("benches", "line_step", corner["name"]), "post.log", LINE_FIGURES)
+    records = {corner["name"]: figures(run_folder("line_step", "line_step", corner["name"]), "post.log",
+                                       LINE_FIGURES + ("supply_low_v",))
                for corner in corners}
+    for name, record in records.items():
+        if record["supply_low_v"] != LINE_FROM_V:
+            raise DatasheetError(f"line_step at {name} stepped from {record['supply_low_v']:g} V, not {LINE_FROM_V:g} V")
     lines = banner(f"`signoff sim {CONFIG} line_step` at commit {run}") + [
         f"The deviations of VREF below come from bench/datasheet/line_step.sp at commit {run}, with qc_array "
-        "from its extracted layout and the other blocks from their schematics. The supply steps from 3.0 to "
-        "3.5 V in 1 us and back in 1 us at every corner, so the corner sets process and temperature. Each "
+        f"from its extracted layout and the other blocks from their schematics. The supply steps from {LINE_FROM_V:g} to "
+        f"{LINE_FROM_V + 0.5:g} V in 1 us and back in 1 us at every corner, so the corner sets process and temperature. Each "
         "deviation is taken from the settled VREF before its edge, and settling is to 0.1 % of the new level.",
         "",
     ]

@@ -331,6 +331,7 @@ def line_step_run(folder, level=WANTED["op_vref"], rise_at=150e-6):
 def test_line_step_post_prints_each_edge(tmp_path, monkeypatch, capsys):
     line_step_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
     post.line_step()
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["rise_up_mv"]) == pytest.approx(130, abs=0.01)
@@ -343,6 +344,7 @@ def test_line_step_post_prints_each_edge(tmp_path, monkeypatch, capsys):
 
 def test_line_step_post_fails_before_start_up_or_with_moved_edges(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
     line_step_run(tmp_path, level=0.98 * WANTED["op_vref"])
     with pytest.raises(MeasureError, match="before the first edge"):
         post.line_step()
@@ -351,4 +353,9 @@ def test_line_step_post_fails_before_start_up_or_with_moved_edges(tmp_path, monk
         post.line_step()
     (tmp_path / "operating.data").write_text((CASES / "operating_dead.data").read_text())
     with pytest.raises(MeasureError, match="not the wanted state"):
+        post.line_step()
+    # run at another supply than the record's
+    line_step_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    with pytest.raises(MeasureError, match="the supply is 3 V"):
         post.line_step()

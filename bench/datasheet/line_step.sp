@@ -2,11 +2,12 @@
 .include cells/quellcurve.spice
 
 * supply and pins
-* The supply steps between 3.0 and 3.5 V at every corner, so the corner sets
-* process and temperature only. The DC value is the final supply, for the
-* operating point after the run. qc.post line_step reads the edges at 150 and
-* 300 us from the supply record.
-vsup  sup   0 dc 3.0 pwl(0 0 20u 3.0 150u 3.0 151u 3.5 300u 3.5 301u 3.0)
+* The supply steps from {vdd} to 0.5 V above it and back. make datasheet runs
+* the bench at vdd = 3.0 at every corner, so the corner sets process and
+* temperature. The DC value is the final supply, for the operating point
+* after the run. qc.post line_step reads the edges at 150 and 300 us from the
+* supply record.
+vsup  sup   0 dc {vdd} pwl(0 0 20u {vdd} 150u {vdd} 151u {vdd + 0.5} 300u {vdd + 0.5} 301u {vdd})
 rsup  sup   VDD 2
 vtlo  tlo   0 0
 rt0   tlo   T0 1k
@@ -20,8 +21,8 @@ cload VREF 0 10p
 * run temperature for the record
 btemp celsius 0 v=temper
 
-* wanted state for the operating point at 3.0 V
-.nodeset v(xdut.PG)=1.6
+* wanted state for the operating point
+.nodeset v(xdut.PG)={vdd - 1.4}
 
 .control
 set num_threads=1
