@@ -185,9 +185,9 @@ commit of the run.
 
 .. figure:: datasheet_vref.png
 
-   VREF after one trim at 27 C and 3.3 V against temperature, at 3.0 and 5.5 V
-   at each corner and at 3.3 V at tt, from the trim bench. The legend gives
-   each curve's box TC.
+   VREF after one trim at 27 C and 3.3 V against temperature, swept at 3.0 and
+   5.5 V at each corner, from the trim bench. The legend gives each curve's
+   box TC.
 
 .. figure:: datasheet_psrr.png
 
@@ -229,9 +229,10 @@ The noise at each corner is given below.
 
 .. include:: datasheet/noise.rst
 
-The bench also records, for each code, the signed share of every device in
-the integrated noise. The negative part is what the model's negative thermal
-noise takes off the total, and it stays at a few ppm or less. The share of the
+The second table gives, for each code, what the bench reads from every
+device's signed share of the noise integrated from 0.1 Hz to 100 kHz. The
+negative part is what the model's negative thermal noise takes off the total.
+At code 1111 the run fails if it passes 0.1 % of the total. The share of the
 poly resistors shows that they make noise in the run, and the run fails if it
 is zero. ngspice runs .noise with the Sparse solver only (KLU refuses it), so
 the bench selects Sparse and the run fails unless its log shows Sparse.
@@ -240,12 +241,13 @@ the bench selects Sparse and the run fails unless its log shows Sparse.
 ------------------
 
 The line-transient bench (bench/datasheet/line_step.sp) ramps the supply to
-3.0 V, lets VREF settle, steps the supply to 3.5 V in 1 us at 150 us and back
-to 3.0 V in 1 us at 300 us, with code 1000, TRIM3 driven from the supply
-through 1 kOhm and VREF on 10 pF. The run fails unless the core is in its
-wanted state at the operating point of 3.0 V, VREF is flat and at that
-operating point before the first edge, and VREF is flat again before each
-following edge and at the end. The deviations at each corner are given below.
+3.0 V in 20 us, lets VREF settle, steps the supply to 3.5 V in 1 us at 150 us
+and back to 3.0 V in 1 us at 300 us. The code is 1000, with TRIM3 driven from
+the supply through 1 kOhm, and VREF is loaded with 10 pF. The run fails unless
+the core is in its wanted state at the operating point of 3.0 V, VREF is flat
+and at that operating point before the first edge, and VREF is flat again
+before the second edge and at the end. The deviations at each corner are
+given below.
 
 .. include:: datasheet/line_step.rst
 

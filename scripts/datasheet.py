@@ -89,7 +89,7 @@ def run_all(corners):
     names = [corner["name"] for corner in corners]
     simulate("benches", ["noise", "psrr"], names)
     simulate("line_step", ["line_step"], names, ["--at", f"vdd={LINE_FROM_V}"])
-    simulate("trim", ["trim"], names, ["--samples", "0"])
+    simulate("trim", ["trim"], names, ["--samples", "0", "--at", "vdd=3.0,5.5"])
     # One start-up curve a corner, at the corner's own temperature
     for corner in corners:
         simulate(f"startup_{corner['name']}", ["startup"], [corner["name"]], ["--at", f"temp={corner['temp']}"])
@@ -185,8 +185,8 @@ def line_step_table(corners, run):
             raise DatasheetError(f"line_step at {name} stepped from {record['supply_low_v']:g} V, not {LINE_FROM_V:g} V")
     lines = banner(f"`signoff sim {CONFIG} line_step` at commit {run}") + [
         f"The deviations of VREF below come from bench/datasheet/line_step.sp at commit {run}, with qc_array "
-        f"from its extracted layout and the other blocks from their schematics. The supply steps from {LINE_FROM_V:g} to "
-        f"{LINE_FROM_V + 0.5:g} V in 1 us and back in 1 us at every corner, so the corner sets process and temperature. Each "
+        f"from its extracted layout and the other blocks from their schematics. The supply steps from {LINE_FROM_V:.1f} to "
+        f"{LINE_FROM_V + 0.5:.1f} V in 1 us and back in 1 us at every corner, so the corner sets process and temperature. Each "
         "deviation is taken from the settled VREF before its edge, and settling is to 0.1 % of the new level.",
         "",
     ]
@@ -198,7 +198,8 @@ def line_step_table(corners, run):
 
 def trim_table(corners, run):
     typical = next(corner for corner in corners if corner["process"] == "tt")
-    record = figures(run_folder("trim", "trim", typical["name"]), "command.log",
+    # Every trim run chooses its code at 27 C and 3.3 V, whatever supply it sweeps at
+    record = figures(run_folder("trim", "trim", f"{typical['name']}_vdd_3.0"), "command.log",
                      [f"vref_code_{code:04b}" for code in range(16)] + ["code"])
     lines = banner(f"`signoff sim {CONFIG} trim` at commit {run}") + [
         f"VREF of every code below was simulated by the trim bench (scripts/trim_search.py) at {typical['name']}, "
@@ -209,7 +210,7 @@ def trim_table(corners, run):
     rows = []
     for code in range(16):
         vref = record[f"vref_code_{code:04b}"]
-        step = "" if code == 0 else number((vref - record[f"vref_code_{code - 1:04b}"]) * 1e3)
+        step = "none" if code == 0 else number((vref - record[f"vref_code_{code - 1:04b}"]) * 1e3)
         rows.append([f"{code:04b}", f"{vref:.4f}", step, number((vref - record["vref_code_1000"]) * 1e3)])
     lines += list_table(["Code", "VREF (V)", "Step from the code below (mV)", "From code 1000 (mV)"], rows,
                         [15, 20, 30, 25])
