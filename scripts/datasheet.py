@@ -314,6 +314,11 @@ def source(row, netlist, drawn):
 
 def characteristics(run_folder_path, run):
     corners, rows = configuration(SPEC_CONFIG)
+    record = Path(run_folder_path) / "spec" / "values.csv"
+    if not record.is_file():
+        raise DatasheetError(f"{record}: no such record. The characteristics table reads the spec records of "
+                             f"`signoff run {SPEC_CONFIG}`, so run make test first, or name another run with "
+                             "SIGNOFF_RUN and RUN_COMMIT")
     values = read_values(Path(run_folder_path))
     names = {row["name"] for row in rows}
     stray = sorted(set(values) - names)

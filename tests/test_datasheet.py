@@ -73,9 +73,11 @@ def every_row(skip=()):
                             for row in rows if row["name"] not in skip)
 
 
-def test_missing_run_fails(tmp_path):
-    with pytest.raises(ReportError, match="no such record"):
+def test_missing_or_garbled_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no such record.*run make test first"):
         characteristics(tmp_path, "abc1234")
+    with pytest.raises(ReportError, match="no number"):
+        characteristics(run_folder(tmp_path, HEADER + "startup,tt_027C_3v30,abc,us,schematic\n"), "abc1234")
 
 
 def test_pending_row_without_a_figure_is_marked():
