@@ -134,8 +134,8 @@ make datasheet                  # datasheet benches and plots, tables of doc/dat
 `make test` (build/signoff/quellcurve), so `make test` must run first, or
 SIGNOFF_RUN and RUN_COMMIT must name the folder and commit of another run.
 
-`make corners` took 20 minutes on 4 cores and `make mc` 22 minutes of
-simulation on 4 cores.
+`make corners` took 20 minutes on 4 cores, `make mc` 22 minutes of
+simulation on 4 cores and `make datasheet` 3 minutes on 3 cores.
 
 `make sim` accepts the corners tt, ss, ff and sf, at a temperature from -40 to
 125 C. `make tables` writes the gm/ID tables of both transistors to
