@@ -139,6 +139,7 @@ def noise():
 
 
 LINE_STEP_V = 0.5
+LINE_TOP_V = 5.5
 LINE_EDGES = (("rise", 150e-6, LINE_STEP_V), ("fall", 300e-6, 0.0))
 LINE_EDGE_S = 1e-6
 LINE_WINDOW_S = 20e-6
@@ -156,7 +157,7 @@ def run_supply():
 
 
 def line_step():
-    low = run_supply()
+    low = min(run_supply(), LINE_TOP_V - LINE_STEP_V)
     point = read_operating_point(folder() / "operating.data", OPERATING_POINT)
     check_wanted_state(point, "line step")
     time, (vref, supply) = read_wrdata(folder() / "line_step.data", 2)

@@ -315,9 +315,10 @@ def test_phase_margin_rejects_positive_feedback_and_short_records():
 # Line-step post
 # ---------------------------------------------------------------------------
 
-def line_step_run(folder, level=WANTED["op_vref"], rise_at=150e-6):
+def line_step_run(folder, level=WANTED["op_vref"], rise_at=150e-6, low=3.0):
     time = np.linspace(0, 450e-6, 45001)
-    supply = np.interp(time, [0, 20e-6, rise_at, rise_at + 1e-6, 300e-6, 301e-6, 450e-6], [0, 3.0, 3.0, 3.5, 3.5, 3.0, 3.0])
+    high = low + 0.5
+    supply = np.interp(time, [0, 20e-6, rise_at, rise_at + 1e-6, 300e-6, 301e-6, 450e-6], [0, low, low, high, high, low, low])
     vref = np.full(len(time), level)
     vref[time < 60e-6] = level * time[time < 60e-6] / 60e-6
     after = time - 150e-6
@@ -340,6 +341,17 @@ def test_line_step_post_prints_each_edge(tmp_path, monkeypatch, capsys):
     assert float(figures["fall_down_mv"]) == pytest.approx(-170, abs=0.01)
     # t e^(1 - t) falls to 1.226 mV / 130 mV near 7.6 us after the edge
     assert 7 < float(figures["rise_settle_us"]) < 8
+    assert float(figures["supply_low_v"]) == 3.0
+
+
+def test_line_step_post_steps_from_5v_at_the_top_of_the_range(tmp_path, monkeypatch, capsys):
+    line_step_run(tmp_path, low=5.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "5.5")
+    post.line_step()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["supply_low_v"]) == 5.0
+    assert float(figures["rise_up_mv"]) == pytest.approx(130, abs=0.01)
 
 
 def test_line_step_post_fails_before_start_up_or_with_moved_edges(tmp_path, monkeypatch):

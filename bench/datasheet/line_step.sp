@@ -1,13 +1,14 @@
-* line_step.sp: VREF for supply steps from 3.0 to 3.5 V and back
+* line_step.sp: VREF for a 0.5 V supply step up and back
 .include cells/quellcurve.spice
 
 * supply and pins
-* The supply steps from {vdd} to 0.5 V above it and back. make datasheet runs
-* the bench at vdd = 3.0 at every corner, so the corner sets process and
-* temperature. The DC value is the final supply, for the operating point
-* after the run. qc.post line_step reads the edges at 150 and 300 us from the
-* supply record.
-vsup  sup   0 dc {vdd} pwl(0 0 20u {vdd} 150u {vdd} 151u {vdd + 0.5} 300u {vdd + 0.5} 301u {vdd})
+* The supply steps from {vdd} to 0.5 V above it and back, from 5.0 V at the
+* most so that it stays within 5.5 V. make datasheet runs the bench at vdd =
+* 3.0 at every corner, so the corner sets process and temperature. The DC
+* value is the final supply, for the operating point after the run.
+* qc.post line_step reads the edges at 150 and 300 us from the supply record.
+.param low = {min(vdd, 5.0)}
+vsup  sup   0 dc {low} pwl(0 0 20u {low} 150u {low} 151u {low + 0.5} 300u {low + 0.5} 301u {low})
 rsup  sup   VDD 2
 vtlo  tlo   0 0
 rt0   tlo   T0 1k
@@ -22,7 +23,7 @@ cload VREF 0 10p
 btemp celsius 0 v=temper
 
 * wanted state for the operating point
-.nodeset v(xdut.PG)={vdd - 1.4}
+.nodeset v(xdut.PG)={low - 1.4}
 
 .control
 set num_threads=1

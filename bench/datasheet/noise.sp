@@ -25,15 +25,13 @@ btemp celsius 0 v=temper
 * wanted state for the operating point
 .nodeset v(xdut.PG)={vdd - 1.4}
 
-* The kit's model gives a fully-on nfet_g5v0d10v5 negative channel thermal
-* noise, and closed trim switches sit in R1's path. Code 1111 opens every
-* switch, so it is the figure of the datasheet. It bounds code 1000 from above
-* because it adds seven 3.2 kOhm steps to R1 and raises the PTAT gain, while
-* the three switches that code 1000 closes hold well under one step between
-* them (op_lower_steps). Code 1000 is run as well, to show what the switches
-* do. Both write every device's share of the integrated noise (sqrnoise, so
-* in V^2 and signed), from which the post script takes the negative share
-* and the share of the poly resistors.
+* The kit's model gives a fully-on nfet_g5v0d10v5 negative thermal noise, and
+* code 1000 closes three trim switches in R1's path. Code 1111 opens them all,
+* adds seven 3.2 kOhm steps to R1 and raises the PTAT gain, so its figure
+* bounds code 1000 from above. op_lower_steps shows that the closed switches
+* hold well under one step. Both codes write every device's signed share of
+* the integrated noise (sqrnoise, V^2), from which qc.post noise takes the
+* negative share and the poly resistors' share.
 
 .control
 set num_threads=1

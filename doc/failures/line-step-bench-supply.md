@@ -14,8 +14,8 @@ because a corner's supply would then be silently ignored.
 
 ## Fix
 
-The deck steps from {vdd} to 0.5 V above it and back, with its operating
-point at {vdd}, and qc.post line_step reads the supply levels from
-SIGNOFF_VDD. scripts/datasheet.py runs the bench with `--at vdd=3.0` at every
+The deck steps from {vdd} to 0.5 V above it and back (from 5.0 V at the
+most, to stay within 5.5 V), with its operating point at the lower level, and
+qc.post line_step takes the same levels from SIGNOFF_VDD. scripts/datasheet.py runs the bench with `--at vdd=3.0` at every
 corner, so the datasheet's step is still 3.0 to 3.5 V, and it fails unless
 each record says that it started from 3.0 V.
