@@ -31,7 +31,9 @@ TABLES = ROOT / "doc/datasheet"
 PLOTS = ROOT / "doc"
 CORES = 3
 INPUTS = ("bench", "cells", "datasheet", "qc", "scripts", "signoff")
-FAILED = ("SIGNOFF ERROR", "runs failed", "not measured", "gave no value", "exited with", "no line 'name = number'")
+# signoff sim names a failed run with its log ("; see ..."), and exits 1 for it as for a missed row
+FAILED = ("SIGNOFF ERROR", "runs failed", "not measured", "gave no value", "exited with", "ngspice:", "; see ",
+          "no line 'name = number'")
 SOFTWARE = {"Software": "scripts/datasheet.py"}
 
 
