@@ -213,9 +213,9 @@ rms noise is integrated over 0.1 to 10 Hz and 10 Hz to 100 kHz by taking the
 density as a power law between points. The integral over the whole record must
 agree with ngspice's own within 1 %, or the run fails.
 
-Most of the noise is 1/f noise of the kit's substrate PNP model in the
-base-current replicas. In the noise records of ``make datasheet`` at commit
-4ca0864 (code 1111), the stack-B replica QRB, whose base current B1 receives
+The largest part of the noise is 1/f noise of the kit's substrate PNP model in
+the base-current replicas. In the noise records of ``make datasheet`` at commit
+4e4b708 (code 1111), the stack-B replica QRB, whose base current B1 receives
 eight times through the mirrors, gives 37 to 60 % of the noise power from
 0.1 Hz to 100 kHz at the four corners, and the stack-A replica QRA 11 to 16 %.
 
