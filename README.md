@@ -137,13 +137,19 @@ make extract                    # build/extracted/qc_array.spice, through signof
 make corners                    # every row at the locked corners and the crossings, doc/corners.md
 make model                      # model fitted at tt, build/model/quellcurve_parameters.spice
 make mc                         # mismatch records and 10,000 model parts, doc/mismatch.md
+make datasheet                  # datasheet benches and plots, tables of doc/datasheet.rst
 ```
 
-`make corners` took 20 minutes on 4 cores and `make mc` 22 minutes of
-transistor simulation on 4 cores. `make model` takes about 1.5 minutes, and
-the model parts of `make mc` 1.4 minutes on 2 cores. `python scripts/mc.py
---model` runs the model parts alone on the transistor records in build/mc,
-and `--report` rewrites doc/mismatch.md from the records without simulating.
+`make datasheet` reads its characteristics table from the spec records of
+`make test` (build/signoff/quellcurve), so `make test` must run first, or
+SIGNOFF_RUN and RUN_COMMIT must name the folder and commit of another run.
+
+`make corners` took 20 minutes on 4 cores, `make mc` 22 minutes of
+transistor simulation on 4 cores and `make datasheet` 3 minutes on 3 cores.
+`make model` takes about 1.5 minutes, and the model parts of `make mc` 1.4
+minutes on 2 cores. `python scripts/mc.py --model` runs the model parts alone
+on the transistor records in build/mc, and `--report` rewrites
+doc/mismatch.md from the records without simulating.
 
 `make sim` accepts the corners tt, ss, ff and sf, at a temperature from -40 to
 125 C. `make tables` writes the gm/ID tables of both transistors to
