@@ -78,7 +78,7 @@ model: gds
 	@dirty=$$(git status --porcelain --untracked-files=no); \
 	  echo "signoff sim signoff/quellcurve.toml model --corner $(corner_tt) at commit $$(git rev-parse --short HEAD)$${dirty:+ with uncommitted changes}" \
 	  > build/model/run.txt
-	$(PYTHON) scripts/plot_model.py build/model/comparison.data --run "commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) scripts/model_report.py
 
 # Mismatch records at typical and the model parts drawn from them, written to doc/mismatch.md
 mc: model
