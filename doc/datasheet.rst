@@ -277,15 +277,111 @@ scripts/block_area.py.
 9. Behavioural model
 ====================
 
-The Verilog-A model of VREF and its agreement with the extracted VREF against
-temperature are described here.
+9.1 Equations
+-------------
+
+model/quellcurve.va is a Verilog-A model of VREF against temperature, supply
+and trim code, compiled by OpenVAF for ngspice. It has the pins of the top
+cell, is static and continuous in time, and reads the TRIM pins against half
+the supply. It computes
+
+  VREF = VBE + k (R1/R0) (2 dVBE + Vos) + Vbuf + s (VDD - 3.3 V)
+
+with the terms below, where dT is the temperature less 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Term
+     - Form
+     - Fitted from
+   * - Output VBE
+     - VG - (VG - VBE0) T/T0 - eta VT ln(T/T0)
+     - V(S0), the output PNP in the extracted array at the core's own current
+   * - Core difference 2 dVBE
+     - 2 VT ln 8 (1 + e0 + e1 dT + e2 dT^2 + e3 dT^3)
+     - V(A1) - V(B1) of the same run
+   * - Current ratio k
+     - k0 + k1 dT
+     - the output-branch current against the R0 current, same run
+   * - R1/R0
+     - R1 above S4 and one trim step against R0, tabulated every 15 C from
+       -40 C, linear between points, and each segment either in R1 or in
+       parallel with its closed switch
+     - the extracted array's resistors in the same run, at codes 1000 and 1111
+   * - Closed switch
+     - 1/Ron = beta (T/T0)^-n (VDD - Vth - a dT), against R0 = R0(27 C)
+       (1 + tc1 dT + tc2 dT^2)
+     - a qc_trim run with every switch closed at 3.0, 3.3 and 5.5 V
+   * - Vos and Vbuf
+     - systematic offsets of the op-amp and the buffer, each a value at 27 C
+       and a slope
+     - qc_opamp and qc_buffer runs at the core's common mode, PG and REF
+   * - Supply slope s
+     - signed, in V/V
+     - the core at code 1111 (no switch closed) and both offsets at 3.0, 3.3
+       and 5.5 V
+
+The plan's linear core difference left 0.45 mV at VREF, so the polynomial is
+cubic (doc/failures/model-core-difference-form.md).
+
+9.2 Fit and agreement
+---------------------
+
+The model bench (scripts/model_bench.py, bench ``model`` of
+``signoff/quellcurve.toml``) runs the blocks at the corner from the netlists
+that signoff supplies, qc_array from its extracted layout. In the core run
+qc_mirrors, qc_array and qc_trim work together, and a bounded testbench
+source holds VB on A1 through PG in place of the op-amp, whose offset comes
+from its own run. The bench fits the terms with numpy and scipy, compiles the
+model, and compares its VREF at code 1000 and 3.3 V from -40 to 125 C with
+that of the whole circuit, every block as transistors. The model is never
+fitted to that curve. The bench prints the largest error (row
+``model_agreement``, 1.5 mV at tt), the model's VREF before trim (project row
+``model_vref``, the limits of the VREF row), and its VREF at 3.0 and 5.5 V
+beside the whole circuit's.
+
+.. include:: datasheet/model.rst
+
+.. figure:: model_agreement.png
+
+   VREF of the whole circuit with the extracted core and of the model at tt,
+   3.3 V and code 1000, and their difference, from the run named in the
+   title (``make model``).
+
+9.3 Trimmed drift under mismatch
+--------------------------------
+
+``make mc`` draws 10,000 parts of the model from the transistor-level block
+mismatch records of doc/mismatch.md: the op-amp and buffer offsets and the
+PNP array error as additive terms, and the source errors as a relative error
+of the PTAT gain, each with its own slope in temperature. Each part is
+trimmed by the project's trim routine at 27 C and 3.3 V and swept at 3.0 and
+5.5 V. At commit 8fbe51d, 88.2 % of the parts hold 35 ppm/C at the worse of
+the two supplies, with a mean of 28.3, a sigma of 4.43 and a 99.9th
+percentile of 46.3 ppm/C. The 30 transistor samples of the same records give
+29.4 and 5.35 ppm/C and 24 of 30 within the limit. The model's spread is
+narrower by 1.3 standard errors of the transistor figure, because the block
+benches leave out the base-current replicas and returns and the amplifier
+bias, so the model's yield is on the optimistic side and the transistor row
+``tc_trimmed_mismatch`` stays the figure of record
+(doc/failures/model-statistics-spread.md).
+
+.. figure:: tc_histogram.png
+
+   Box TC after one trim at 27 C, worse of 3.0 and 5.5 V, of 10,000 model
+   parts and 30 transistor samples (``make mc``, doc/mismatch.md section 6).
 
 10. Planted faults
 ==================
 
 ``signoff run`` applies each planted fault below to a copy of the project and
-requires the named row to fail. The third planted circuit fault, which must
-move a figure of the model, comes with the model.
+requires the named row to fail. The output-source fault moves figures of the
+model. In the fault run of ``signoff run signoff/quellcurve.toml --only
+faults`` at commit 876510a, its fitted current ratio k0 rose to 1.126 and its
+VREF to 1.303 V, while the model still followed the faulty circuit within
+0.05 mV.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +401,12 @@ move a figure of the model, comes with the model.
      - Two of R1's joins in the drawn core run across R0's heads and tie two
        R0 strips into R1's chain.
      - ``array_ratio``
+   * - tests/faults/output_source_short.patch
+     - signoff/quellcurve.toml
+     - The output-branch source pair is entered at l=16 against the R0
+       source's l=18, so the output branch carries about an eighth more
+       current.
+     - ``model_vref``
 
 11. Digital logic
 =================

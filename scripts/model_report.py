@@ -23,45 +23,45 @@ from qc.mc import read_figures  # noqa: E402
 from qc.measure import MeasureError  # noqa: E402
 
 # ---------------------------------------------------------------------------
-# Table rows: figure, description, scale, unit, digits
+# Table rows: figure, description, scale, unit, format
 # ---------------------------------------------------------------------------
 
 AGREEMENT = [
-    ("max_error_mv", "Largest error of the model's VREF, -40 to 125 C, code 1000, 3.3 V", 1, "mV", 4),
-    ("mean_error_mv", "Mean error over the same sweep", 1, "mV", 4),
-    ("vref_v", "Model VREF at 27 C, 3.3 V, code 1000", 1, "V", 6),
-    ("circuit_vref_v", "Whole circuit VREF at 27 C, 3.3 V, code 1000", 1, "V", 6),
-    ("vref_3v0_v", "Model VREF at 27 C, 3.0 V", 1, "V", 6),
-    ("circuit_vref_3v0_v", "Whole circuit VREF at 27 C, 3.0 V", 1, "V", 6),
-    ("vref_5v5_v", "Model VREF at 27 C, 5.5 V", 1, "V", 6),
-    ("circuit_vref_5v5_v", "Whole circuit VREF at 27 C, 5.5 V", 1, "V", 6),
-    ("tc_trimmed_ppm", "Model box TC after trim, worse of 3.0 and 5.5 V", 1, "ppm/C", 2),
+    ("max_error_mv", "Largest error of the model's VREF, -40 to 125 C, code 1000, 3.3 V", 1, "mV", ".4f"),
+    ("mean_error_mv", "Mean error over the same sweep", 1, "mV", ".4f"),
+    ("vref_v", "Model VREF at 27 C, 3.3 V, code 1000", 1, "V", ".6f"),
+    ("circuit_vref_v", "Whole circuit VREF at 27 C, 3.3 V, code 1000", 1, "V", ".6f"),
+    ("vref_3v0_v", "Model VREF at 27 C, 3.0 V", 1, "V", ".6f"),
+    ("circuit_vref_3v0_v", "Whole circuit VREF at 27 C, 3.0 V", 1, "V", ".6f"),
+    ("vref_5v5_v", "Model VREF at 27 C, 5.5 V", 1, "V", ".6f"),
+    ("circuit_vref_5v5_v", "Whole circuit VREF at 27 C, 5.5 V", 1, "V", ".6f"),
+    ("tc_trimmed_ppm", "Model box TC after trim, worse of 3.0 and 5.5 V", 1, "ppm/C", ".2f"),
 ]
 
 PARAMETERS = [
-    ("vg", "VG of the output VBE", 1, "V", 5),
-    ("vbe0", "Output VBE at 27 C", 1, "V", 5),
-    ("eta", "eta of the output VBE", 1, "", 4),
-    ("e0", "Core difference error at 27 C", 100, "%", 4),
-    ("e1", "Its first-order coefficient", 1e6, "ppm/C", 3),
-    ("e2", "Its second-order coefficient", 1e6, "ppm/C2", 4),
-    ("e3", "Its third-order coefficient", 1e9, "ppb/C3", 3),
-    ("k0", "Output current against R0 current at 27 C", 1, "", 6),
-    ("k1", "Its slope", 1e6, "ppm/C", 3),
-    ("core_offset", "Systematic op-amp offset at 27 C", 1e6, "uV", 2),
-    ("core_offset_slope", "Its slope", 1e9, "nV/C", 2),
-    ("buffer_offset", "Systematic buffer offset at 27 C", 1e6, "uV", 2),
-    ("buffer_offset_slope", "Its slope", 1e9, "nV/C", 2),
-    ("fixed_0", "R1 above S4 against R0 at -40 C", 1, "", 6),
-    ("fixed_11", "R1 above S4 against R0 at 125 C", 1, "", 6),
-    ("step_0", "One trim step against R0 at -40 C", 1, "", 6),
-    ("step_11", "One trim step against R0 at 125 C", 1, "", 6),
-    ("r0", "R0 at 27 C", 1e-3, "kOhm", 3),
-    ("r0_tc1", "R0 first-order coefficient", 1e6, "ppm/C", 1),
-    ("switch_beta", "Closed switch, beta", 1e3, "mS/V", 4),
-    ("switch_exponent", "Closed switch, temperature exponent", 1, "", 3),
-    ("switch_threshold", "Closed switch, threshold at 27 C", 1, "V", 3),
-    ("supply_slope", "Signed supply slope of VREF", 1e6, "uV/V", 2),
+    ("vg", "VG of the output VBE", 1, "V", ".5g"),
+    ("vbe0", "Output VBE at 27 C", 1, "V", ".5g"),
+    ("eta", "eta of the output VBE", 1, "", ".4g"),
+    ("e0", "Core difference error at 27 C", 100, "%", ".4g"),
+    ("e1", "Its first-order coefficient", 1e6, "ppm/C", ".3g"),
+    ("e2", "Its second-order coefficient", 1e6, "ppm/C2", ".4g"),
+    ("e3", "Its third-order coefficient", 1e9, "ppb/C3", ".3g"),
+    ("k0", "Output current against R0 current at 27 C", 1, "", ".6g"),
+    ("k1", "Its slope", 1e6, "ppm/C", ".3g"),
+    ("core_offset", "Systematic op-amp offset at 27 C", 1e6, "uV", ".2g"),
+    ("core_offset_slope", "Its slope", 1e9, "nV/C", ".2g"),
+    ("buffer_offset", "Systematic buffer offset at 27 C", 1e6, "uV", ".2g"),
+    ("buffer_offset_slope", "Its slope", 1e9, "nV/C", ".2g"),
+    ("fixed_0", "R1 above S4 against R0 at -40 C", 1, "", ".6g"),
+    ("fixed_11", "R1 above S4 against R0 at 125 C", 1, "", ".6g"),
+    ("step_0", "One trim step against R0 at -40 C", 1, "", ".6g"),
+    ("step_11", "One trim step against R0 at 125 C", 1, "", ".6g"),
+    ("r0", "R0 at 27 C", 1e-3, "kOhm", ".3g"),
+    ("r0_tc1", "R0 first-order coefficient", 1e6, "ppm/C", ".1g"),
+    ("switch_beta", "Closed switch, beta", 1e3, "mS/V", ".4g"),
+    ("switch_exponent", "Closed switch, temperature exponent", 1, "", ".3g"),
+    ("switch_threshold", "Closed switch, threshold at 27 C", 1, "V", ".3g"),
+    ("supply_slope", "Signed supply slope of VREF", 1e6, "uV/V", ".2g"),
 ]
 
 RESIDUALS = [
@@ -75,10 +75,10 @@ RESIDUALS = [
 
 def rows(entries, figures, run_log):
     lines = []
-    for name, description, scale, unit, digits in entries:
+    for name, description, scale, unit, form in entries:
         if name not in figures:
             raise MeasureError(f"{run_log}: no figure {name}")
-        lines += [f"   * - ``{name}``", f"     - {description}", f"     - {figures[name] * scale:.{digits}g}",
+        lines += [f"   * - ``{name}``", f"     - {description}", f"     - {figures[name] * scale:{form}}",
                   f"     - {unit}"]
     return lines
 
