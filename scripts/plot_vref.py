@@ -23,7 +23,7 @@ from qc.measure import box_tc_ppm, read_wrdata  # noqa: E402
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--runs", default=str(ROOT / "build/signoff/quellcurve/spec/trim"))
-    parser.add_argument("--out", default=str(ROOT / "doc/vref_temperature.png"))
+    parser.add_argument("--out", default=str(ROOT / "doc/datasheet_vref.png"))
     parser.add_argument("--title", default="")
     arguments = parser.parse_args()
     # Mismatch samples of the tc_trimmed_mismatch row are left out, so each curve is a corner

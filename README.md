@@ -66,9 +66,9 @@ schematics.
 | Whole circuit, every corner | 1.21 to 1.27 | 1.2246 | V | sf | met |
 | Model against extracted VREF(T) | at most 1.5 | | mV | | not built |
 
-The figure doc/vref_temperature.png shows VREF after trim against temperature
+The figure doc/datasheet_vref.png shows VREF after trim against temperature
 at each corner and supply of the tc_trimmed row. It was written by
-scripts/plot_vref.py from the trim bench's records of the same run.
+scripts/plot_vref.py from the trim bench's records of `make datasheet`.
 
 The project's own rows from the design review (doc/design_review.rst) come
 from the same run, and all are met but one. With PG held at 0 V or at VDD
