@@ -111,7 +111,7 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
 2. Cases found in simulation
 ============================
 
-Simulation showed four more cases, which are kept as rows.
+Simulation showed six more cases, which are kept as rows or records.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +146,21 @@ Simulation showed four more cases, which are kept as rows.
      - The upper stack-A source is the same series pair as the R0 source,
        and the lower stack sources match each other.
      - ``dvbe_error`` at tt and ``dvbe_error_corners``.
+   * - The plan's linear core-difference term of the model left 0.45 mV at
+       VREF, a third of the agreement budget, because 2dVBE bends upwards
+       when hot.
+     - Medium
+     - A cubic in T - T0 (0.02 mV left).
+     - Row ``model_agreement``; bench ``model`` prints every fit residual.
+   * - The model's trimmed-TC spread under mismatch is narrower than the
+       transistor samples' (4.43 against 5.35 ppm/C), because no block bench
+       holds the base-current replicas and returns or the amplifier bias.
+     - Medium
+     - Not fixed. The drawn gain error and op-amp offset now move the
+       output VBE too. A block bench of the replicas and returns is the
+       next term (doc/failures/model-statistics-spread.md).
+     - ``make mc``, section 6 of doc/mismatch.md, which sets the two
+       distributions side by side.
 
 3. Second review
 ================
