@@ -378,10 +378,9 @@ bias, so the model's yield is on the optimistic side and the transistor row
 
 ``signoff run`` applies each planted fault below to a copy of the project and
 requires the named row to fail. The output-source fault moves figures of the
-model. In the fault run of ``signoff run signoff/quellcurve.toml --only
-faults`` at commit 876510a, its fitted current ratio k0 rose to 1.126 and its
-VREF to 1.303 V, while the model still followed the faulty circuit within
-0.05 mV.
+model. In the fault run of ``signoff run signoff/quellcurve.toml`` in CI at
+commit db5f2f4, its fitted current ratio k0 rose to 1.126 and its VREF to
+1.303 V, while the model still followed the faulty circuit within 0.05 mV.
 
 .. list-table::
    :header-rows: 1

@@ -44,10 +44,11 @@ The blocks below are one subcircuit each in `cells/`, wired by the top cell
 ## 2. Results
 
 The table below is spec/table.md of `signoff run signoff/quellcurve.toml`, run
-by `make test` in a clean clone at commit 42074c8 (`bash .ci/run` with
-CI=true and an empty HOME). qc_array is its extracted layout in every run.
-signoff says "on the schematic" because the other blocks are still
-schematics.
+by `make test` in a clean clone at commit db5f2f4 (`bash .ci/run` with
+CI=true and an empty HOME, 7.5 minutes on 8 cores). qc_array is its extracted
+layout in every run. signoff says "on the schematic" because the other blocks
+are still schematics. The model rows compare the Verilog-A model with the
+whole circuit of the same run.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -64,7 +65,13 @@ schematics.
 | Settling to 1 % from a 20 us ramp | at most 100 | 47.0 | us | ss, -40 C | met |
 | Whole circuit, typical | 1.21 to 1.27 | 1.2316 | V | tt | met |
 | Whole circuit, every corner | 1.21 to 1.27 | 1.2246 | V | sf | met |
-| Model against extracted VREF(T) | at most 1.5 | | mV | | not built |
+| Model against extracted VREF(T) | at most 1.5 | 0.0393 | mV | tt | met |
+| Model VREF at 27 C, 3.3 V before trim (project row) | 1.21 to 1.27 | 1.2316 | V | tt | met |
+
+All three planted faults were caught in the same run: the stack-B return
+fault by dvbe_error, the output-source fault by model_vref (the model's VREF
+rose to 1.303 V), and in signoff/qc_array.toml the layout fault by
+array_ratio.
 
 The figure doc/datasheet_vref.png shows VREF after trim against temperature
 at each corner and supply of the tc_trimmed row. It was written by
@@ -84,7 +91,8 @@ after the trim, and the op-amp offset, the PNP array and the output-branch
 source leave more tilt than device area can remove. The three attempts and
 the remedy (op-amp chopping and a curvature correction) are in
 doc/failures/trimmed-tc-mismatch.md, and doc/mismatch.md holds the
-transistor-level records of `make mc` at the same commit.
+transistor-level records of `make mc` at commit 42074c8, whose circuit is
+that of db5f2f4.
 
 `make mc` also trims 10,000 parts of the behavioural model, each drawn from
 those records with its own op-amp and buffer offsets, PTAT gain error and
@@ -99,8 +107,20 @@ doc/tc_histogram.png shows both distributions from the same runs.
 of the supply, temperature and passive ranges (doc/corners.md, commit
 8b2e241, whose circuit is that of 42074c8). Every built row is met there too,
 and the worst core loop margin is 51.4 degrees at ss, -40 C with low
-passives. Every row not met, and every part not built yet, is listed with
-its reason in signoff/pending.
+passives. Every row not met is listed with its reason in signoff/pending.
+
+The behavioural model model/quellcurve.va (Verilog-A, compiled by OpenVAF)
+gives VREF against temperature, supply and trim code. The model bench
+(scripts/model_bench.py) fits it from block runs of the extracted core and
+its sources, the op-amp, the buffer and the trim switches at the corner, and
+never from the whole circuit's VREF, with which it is then compared. The
+datasheet, doc/datasheet.rst, gives every row with its source and run, the
+typical curves, the noise and line transient, the layout and area, the model
+and the planted faults.
+
+quellcurve has no digital logic. The trim bits are static pins that set the
+segment switches through inverters, so no logic bench, Icarus test or
+OpenROAD flow applies.
 
 ## 3. Pins
 
