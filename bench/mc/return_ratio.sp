@@ -1,0 +1,176 @@
+* return_ratio.sp: qc_mirrors base-current returns against the core current
+* ---------------------------------------------------------------------------
+* return_ratio.sp: qc_mirrors base-current returns against the core current
+* ---------------------------------------------------------------------------
+.include cells/qc_mirrors.spice
+
+* supply
+vdd     VDD   0     {vdd}
+
+* source outputs held at the core's voltages
+* The voltages and the replica base currents below were read from one
+* operating point of the whole circuit at tt, 3.3 V and code 1000, at -40, 27
+* and 125 C, with ammeters between the BA and BB pins of qc_array and
+* qc_mirrors. BA and BB find their own level on the sink diodes, and RA holds
+* the gate of each sink cascode.
+va0     A0    0     0.69
+va1     A1    0     1.38
+vb0     B0    0     0.63
+vvb     VB    0     1.38
+vb1     B1    0     1.27
+vref    REF   0     1.23
+vs0     S0    0     0.69
+vra     RA    0     1.68
+vrb     RB    0     1.47
+xdut    VDD   0     PG    A0    A1    VB    B0    B1    REF   S0    RA    RB    BA    BB    qc_mirrors
+
+* replica base currents
+* QRA gives 234.2, 185.9 and 138.0 nA and QRB 36.59, 26.90 and 18.44 nA at
+* -40, 27 and 125 C, 12.1, 7.4 and 4.2 % of I for stack A and, times 8 at B1,
+* 15.1, 8.6 and 4.4 % for stack B.
+iba     0     BA    0
+ibb     0     BB    0
+
+* PG reference
+* A diode-connected copy of the R0 source takes the core's PTAT current, 2.5 uA
+* at 27 C, as in the source ratio bench.
+iset    PG    0     2.5u
+xpd1    npd   PG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xpd2    PG    PG    npd   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
+
+* Each return is the held node's current with the base currents fed, less
+* that with them off, over the set PTAT current. The set current is used in
+* place of the R0 source's own, whose mismatch the source ratio bench holds.
+.control
+save i(va1) i(vb1) i(vs0)
+
+* -40 C, returns off
+option temp=-40
+alter va0  dc = 0.81
+alter va1  dc = 1.61
+alter vb0  dc = 0.76
+alter vvb  dc = 1.61
+alter vb1  dc = 1.53
+alter vs0  dc = 0.81
+alter vra  dc = 1.87
+alter vrb  dc = 1.70
+alter iset dc = 1.9420u
+alter iba  dc = 0
+alter ibb  dc = 0
+op
+let value = i(va1)
+set a1_off = "$&value"
+let value = i(vb1)
+set b1_off = "$&value"
+let value = i(vs0)
+set s0_off = "$&value"
+
+* -40 C, returns on
+alter iba  dc = 234.2n
+alter ibb  dc = 36.59n
+op
+let value = 100*(i(va1) - ($a1_off))/1.9420e-6
+set ret_a1_m40 = "$&value"
+let value = 100*(i(vb1) - ($b1_off))/1.9420e-6
+set ret_b1_m40 = "$&value"
+let value = 100*(i(vs0) - ($s0_off))/1.9420e-6
+set ret_s0_m40 = "$&value"
+let miss = abs((i(va1) - ($a1_off))/234.2e-9 - 1)
+let miss = max(miss, abs((i(vs0) - ($s0_off))/234.2e-9 - 1))
+let miss = max(miss, abs((i(vb1) - ($b1_off))/292.7e-9 - 1))
+if miss > 0.1
+  set state = "a return is more than 10 % off its base current at -40 C"
+end
+
+* 27 C, returns off
+option temp=27
+alter va0  dc = 0.69
+alter va1  dc = 1.38
+alter vb0  dc = 0.63
+alter vvb  dc = 1.38
+alter vb1  dc = 1.27
+alter vs0  dc = 0.69
+alter vra  dc = 1.68
+alter vrb  dc = 1.47
+alter iset dc = 2.5u
+alter iba  dc = 0
+alter ibb  dc = 0
+op
+let value = i(va1)
+set a1_off = "$&value"
+let value = i(vb1)
+set b1_off = "$&value"
+let value = i(vs0)
+set s0_off = "$&value"
+
+* 27 C, returns on
+alter iba  dc = 185.9n
+alter ibb  dc = 26.90n
+op
+let value = 100*(i(va1) - ($a1_off))/2.5e-6
+set ret_a1_27 = "$&value"
+let value = 100*(i(vb1) - ($b1_off))/2.5e-6
+set ret_b1_27 = "$&value"
+let value = 100*(i(vs0) - ($s0_off))/2.5e-6
+set ret_s0_27 = "$&value"
+let miss = abs((i(va1) - ($a1_off))/185.9e-9 - 1)
+let miss = max(miss, abs((i(vs0) - ($s0_off))/185.9e-9 - 1))
+let miss = max(miss, abs((i(vb1) - ($b1_off))/215.2e-9 - 1))
+if miss > 0.1
+  set state = "a return is more than 10 % off its base current at 27 C"
+end
+
+* 125 C, returns off
+option temp=125
+alter va0  dc = 0.50
+alter va1  dc = 1.00
+alter vb0  dc = 0.43
+alter vvb  dc = 1.00
+alter vb1  dc = 0.86
+alter vs0  dc = 0.50
+alter vra  dc = 1.37
+alter vrb  dc = 1.11
+alter iset dc = 3.3163u
+alter iba  dc = 0
+alter ibb  dc = 0
+op
+let value = i(va1)
+set a1_off = "$&value"
+let value = i(vb1)
+set b1_off = "$&value"
+let value = i(vs0)
+set s0_off = "$&value"
+
+* 125 C, returns on
+alter iba  dc = 138.0n
+alter ibb  dc = 18.44n
+op
+let value = 100*(i(va1) - ($a1_off))/3.3163e-6
+set ret_a1_125 = "$&value"
+let value = 100*(i(vb1) - ($b1_off))/3.3163e-6
+set ret_b1_125 = "$&value"
+let value = 100*(i(vs0) - ($s0_off))/3.3163e-6
+set ret_s0_125 = "$&value"
+let miss = abs((i(va1) - ($a1_off))/138.0e-9 - 1)
+let miss = max(miss, abs((i(vs0) - ($s0_off))/138.0e-9 - 1))
+let miss = max(miss, abs((i(vb1) - ($b1_off))/147.5e-9 - 1))
+if miss > 0.1
+  set state = "a return is more than 10 % off its base current at 125 C"
+end
+
+* A return far from its fed current voids the sample by its missing figures.
+if $?state
+  echo "Error: $state"
+else
+  echo "ret_a1_m40_pct = $ret_a1_m40"
+  echo "ret_a1_27_pct = $ret_a1_27"
+  echo "ret_a1_125_pct = $ret_a1_125"
+  echo "ret_b1_m40_pct = $ret_b1_m40"
+  echo "ret_b1_27_pct = $ret_b1_27"
+  echo "ret_b1_125_pct = $ret_b1_125"
+  echo "ret_s0_m40_pct = $ret_s0_m40"
+  echo "ret_s0_27_pct = $ret_s0_27"
+  echo "ret_s0_125_pct = $ret_s0_125"
+end
+.endc
+.end
