@@ -78,8 +78,8 @@ set ret_s0_m40 = "$&value"
 let miss = abs((i(va1) - ($a1_off))/234.2e-9 - 1)
 let miss = max(miss, abs((i(vs0) - ($s0_off))/234.2e-9 - 1))
 let miss = max(miss, abs((i(vb1) - ($b1_off))/292.7e-9 - 1))
-if miss > 0.1
-  set state = "a return is more than 10 % off its base current at -40 C"
+if miss > 0.3
+  set state = "a return is more than 30 % off its base current at -40 C"
 end
 
 * 27 C, returns off
@@ -116,8 +116,8 @@ set ret_s0_27 = "$&value"
 let miss = abs((i(va1) - ($a1_off))/185.9e-9 - 1)
 let miss = max(miss, abs((i(vs0) - ($s0_off))/185.9e-9 - 1))
 let miss = max(miss, abs((i(vb1) - ($b1_off))/215.2e-9 - 1))
-if miss > 0.1
-  set state = "a return is more than 10 % off its base current at 27 C"
+if miss > 0.3
+  set state = "a return is more than 30 % off its base current at 27 C"
 end
 
 * 125 C, returns off
@@ -154,11 +154,13 @@ set ret_s0_125 = "$&value"
 let miss = abs((i(va1) - ($a1_off))/138.0e-9 - 1)
 let miss = max(miss, abs((i(vs0) - ($s0_off))/138.0e-9 - 1))
 let miss = max(miss, abs((i(vb1) - ($b1_off))/147.5e-9 - 1))
-if miss > 0.1
-  set state = "a return is more than 10 % off its base current at 125 C"
+if miss > 0.3
+  set state = "a return is more than 30 % off its base current at 125 C"
 end
 
-* A return far from its fed current voids the sample by its missing figures.
+* A return more than 30 % off its fed current, about six sigma of the stack-B
+* return at -40 C, means a mirror out of its wanted state. Its sample is then
+* voided by the missing figures.
 if $?state
   echo "Error: $state"
 else
