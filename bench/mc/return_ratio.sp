@@ -75,6 +75,10 @@ let value = 100*(i(vb1) - ($b1_off))/1.9420e-6
 set ret_b1_m40 = "$&value"
 let value = 100*(i(vs0) - ($s0_off))/1.9420e-6
 set ret_s0_m40 = "$&value"
+let value = 100*234.2e-9/1.9420e-6
+set fed_a_m40 = "$&value"
+let value = 100*292.7e-9/1.9420e-6
+set fed_b_m40 = "$&value"
 let miss = abs((i(va1) - ($a1_off))/234.2e-9 - 1)
 let miss = max(miss, abs((i(vs0) - ($s0_off))/234.2e-9 - 1))
 let miss = max(miss, abs((i(vb1) - ($b1_off))/292.7e-9 - 1))
@@ -113,6 +117,10 @@ let value = 100*(i(vb1) - ($b1_off))/2.5e-6
 set ret_b1_27 = "$&value"
 let value = 100*(i(vs0) - ($s0_off))/2.5e-6
 set ret_s0_27 = "$&value"
+let value = 100*185.9e-9/2.5e-6
+set fed_a_27 = "$&value"
+let value = 100*215.2e-9/2.5e-6
+set fed_b_27 = "$&value"
 let miss = abs((i(va1) - ($a1_off))/185.9e-9 - 1)
 let miss = max(miss, abs((i(vs0) - ($s0_off))/185.9e-9 - 1))
 let miss = max(miss, abs((i(vb1) - ($b1_off))/215.2e-9 - 1))
@@ -151,6 +159,10 @@ let value = 100*(i(vb1) - ($b1_off))/3.3163e-6
 set ret_b1_125 = "$&value"
 let value = 100*(i(vs0) - ($s0_off))/3.3163e-6
 set ret_s0_125 = "$&value"
+let value = 100*138.0e-9/3.3163e-6
+set fed_a_125 = "$&value"
+let value = 100*147.5e-9/3.3163e-6
+set fed_b_125 = "$&value"
 let miss = abs((i(va1) - ($a1_off))/138.0e-9 - 1)
 let miss = max(miss, abs((i(vs0) - ($s0_off))/138.0e-9 - 1))
 let miss = max(miss, abs((i(vb1) - ($b1_off))/147.5e-9 - 1))
@@ -173,6 +185,12 @@ else
   echo "ret_s0_m40_pct = $ret_s0_m40"
   echo "ret_s0_27_pct = $ret_s0_27"
   echo "ret_s0_125_pct = $ret_s0_125"
+  echo "fed_a_m40_pct = $fed_a_m40"
+  echo "fed_a_27_pct = $fed_a_27"
+  echo "fed_a_125_pct = $fed_a_125"
+  echo "fed_b_m40_pct = $fed_b_m40"
+  echo "fed_b_27_pct = $fed_b_27"
+  echo "fed_b_125_pct = $fed_b_125"
 end
 .endc
 .end
