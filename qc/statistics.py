@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from qc.measure import MeasureError
-from qc.mc import TRIM_TEMP
+from qc.measure import BOLTZMANN_OVER_CHARGE, MeasureError
+from qc.mc import KELVIN, TRIM_TEMP
 from qc.ngspice import VREF_RANGE
 from qc.trim import CODES, TRIM_VDD, search_and_hold
 
@@ -19,12 +19,18 @@ LN8 = math.log(8.0)
 TEMPERATURES = np.array([-40.0, 27.0, 125.0])
 POINTS = ("m40", "27", "125")
 
-# Order of the draws, fixed so that a seed gives the same parts
+# Order of the draws, fixed so that a seed gives the same parts. The returns
+# are drawn last, so the other terms keep the draws they had without them.
 SOURCES = ("core_offset", "buffer_offset", "gain", "array")
+RETURN_TERMS = ("gain", "array")
 
 
 def draw_names(source):
     return f"draw_{source}", f"draw_{source}_slope"
+
+
+def return_draw_names():
+    return [name for term in RETURN_TERMS for name in draw_names(f"return_{term}")]
 
 
 # ---------------------------------------------------------------------------
@@ -67,6 +73,27 @@ def mismatch_terms(opamp, buffer, ratios, array):
     return {source: values - values.mean(axis=0) for source, values in terms.items()}
 
 
+def return_terms(returns):
+    """The base-current returns' errors in the model's units at -40, 27 and 125 C, less their mean.
+
+    returns is a table of read_samples holding each returned current over I
+    in %. A larger return at A1 raises V(A1) and one at B1 raises V(B1), each
+    by VT times its error over I, so the two move the PTAT gain by
+    (a1 - b1) / (2 ln 8). QO carries I and its own return, so an error at S0
+    moves the output VBE by VT times the error over that emitter current,
+    I (1 + s0) with s0 the mean share returned. It adds at VREF as the array
+    term does.
+    """
+    a1 = _by_temperature(returns, "ret_a1", "pct", "return_ratio") / 100
+    b1 = _by_temperature(returns, "ret_b1", "pct", "return_ratio") / 100
+    s0 = _by_temperature(returns, "ret_s0", "pct", "return_ratio") / 100
+    if len({len(a1), len(b1), len(s0)}) != 1:
+        raise MeasureError("return_ratio: the returns differ in sample count")
+    vt = BOLTZMANN_OVER_CHARGE * (TEMPERATURES + KELVIN)
+    terms = {"gain": (a1 - b1) / (2 * LN8), "array": vt * s0 / (1 + s0.mean(axis=0))}
+    return {term: values - values.mean(axis=0) for term, values in terms.items()}
+
+
 # ---------------------------------------------------------------------------
 # Lines in temperature
 # ---------------------------------------------------------------------------
@@ -83,6 +110,18 @@ def temperature_lines(values, temperatures=TEMPERATURES, at=TRIM_TEMP):
     return coefficients[0], coefficients[1], residual
 
 
+def _line_figures(values):
+    value, slope, residual = temperature_lines(values)
+    covariance = np.cov(np.vstack([value, slope]), ddof=1)
+    total = math.sqrt(float(np.mean(np.asarray(values) ** 2)))
+    left = math.sqrt(float(np.mean(residual ** 2)))
+    figures = {"samples": len(value), "covariance": covariance,
+               "sigma": math.sqrt(covariance[0, 0]), "slope_sigma": math.sqrt(covariance[1, 1]),
+               "correlation": covariance[0, 1] / math.sqrt(covariance[0, 0] * covariance[1, 1]),
+               "left_rms": left, "left_share": left / total if total > 0 else 0.0}
+    return figures, value, slope
+
+
 def term_statistics(terms):
     """Covariance of value and slope of every source, and how much a line leaves out.
 
@@ -93,14 +132,26 @@ def term_statistics(terms):
     for source in SOURCES:
         if source not in terms:
             raise MeasureError(f"draws: no mismatch term {source}")
-        value, slope, residual = temperature_lines(terms[source])
-        covariance = np.cov(np.vstack([value, slope]), ddof=1)
-        total = math.sqrt(float(np.mean(np.asarray(terms[source]) ** 2)))
-        left = math.sqrt(float(np.mean(residual ** 2)))
-        result[source] = {"samples": len(value), "covariance": covariance,
-                          "sigma": math.sqrt(covariance[0, 0]), "slope_sigma": math.sqrt(covariance[1, 1]),
-                          "correlation": covariance[0, 1] / math.sqrt(covariance[0, 0] * covariance[1, 1]),
-                          "left_rms": left, "left_share": left / total if total > 0 else 0.0}
+        result[source], _, _ = _line_figures(terms[source])
+    return result
+
+
+def return_statistics(terms):
+    """The figures of term_statistics for each return term, and their joint 4 x 4 covariance.
+
+    The gain and array parts share the stack-A sink, so they are drawn
+    together. The covariance is ordered as return_draw_names().
+    """
+    result, rows = {}, []
+    for term in RETURN_TERMS:
+        if term not in terms:
+            raise MeasureError(f"draws: no return term {term}")
+        result[term], value, slope = _line_figures(terms[term])
+        rows += [value, slope]
+    covariance = np.cov(np.vstack(rows), ddof=1)
+    scale = math.sqrt(covariance[0, 0] * covariance[2, 2])
+    result["covariance"] = covariance
+    result["correlation"] = covariance[0, 2] / scale if scale > 0 else 0.0
     return result
 
 
@@ -108,28 +159,55 @@ def term_statistics(terms):
 # Draws
 # ---------------------------------------------------------------------------
 
-def draw_parts(covariances, count, seed):
-    """count parts, each source drawn from its own 2 x 2 covariance, the sources independent.
+def _checked_covariance(covariances, source, size):
+    if source not in covariances:
+        raise MeasureError(f"draws: no covariance of {source}")
+    covariance = np.asarray(covariances[source], dtype=float)
+    if covariance.shape != (size, size) or not np.all(np.isfinite(covariance)):
+        raise MeasureError(f"draws: the covariance of {source} is not a finite {size} x {size} matrix")
+    if not np.allclose(covariance, covariance.T) or np.min(np.linalg.eigvalsh(covariance)) < \
+            -1e-12 * np.max(np.abs(covariance)):
+        raise MeasureError(f"draws: the covariance of {source} is not symmetric positive semidefinite")
+    return covariance
 
-    Returns the instance parameters draw_* by name, one array each.
+
+def draw_parts(covariances, count, seed):
+    """count parts, each source drawn from its own 2 x 2 covariance and the returns from their 4 x 4.
+
+    The sources and the returns are independent of each other. Returns every
+    draw by name, one array each, the returns under return_draw_names().
     """
     if count < 2:
         raise MeasureError(f"draws: {count} parts, at least 2 needed")
     generator = np.random.default_rng(seed)
     draws = {}
     for source in SOURCES:
-        if source not in covariances:
-            raise MeasureError(f"draws: no covariance of {source}")
-        covariance = np.asarray(covariances[source], dtype=float)
-        if covariance.shape != (2, 2) or not np.all(np.isfinite(covariance)):
-            raise MeasureError(f"draws: the covariance of {source} is not a finite 2 x 2 matrix")
-        if not np.allclose(covariance, covariance.T) or np.min(np.linalg.eigvalsh(covariance)) < \
-                -1e-12 * np.max(np.abs(covariance)):
-            raise MeasureError(f"draws: the covariance of {source} is not symmetric positive semidefinite")
+        covariance = _checked_covariance(covariances, source, 2)
         pairs = generator.multivariate_normal(np.zeros(2), covariance, size=count)
         value, slope = draw_names(source)
         draws[value], draws[slope] = pairs[:, 0], pairs[:, 1]
+
+    covariance = _checked_covariance(covariances, "returns", 2 * len(RETURN_TERMS))
+    rows = generator.multivariate_normal(np.zeros(len(covariance)), covariance, size=count)
+    for index, name in enumerate(return_draw_names()):
+        draws[name] = rows[:, index]
     return draws
+
+
+def instance_parameters(draws):
+    """The model's draw_* instance parameters, each source's draw plus the returns' share of it."""
+    parameters = {}
+    for source in SOURCES:
+        for name in draw_names(source):
+            if name not in draws:
+                raise MeasureError(f"draws: no {name}")
+            parameters[name] = np.asarray(draws[name], dtype=float)
+    for term in RETURN_TERMS:
+        for name, share in zip(draw_names(term), draw_names(f"return_{term}")):
+            if share not in draws:
+                raise MeasureError(f"draws: no {share}")
+            parameters[name] = parameters[name] + draws[share]
+    return parameters
 
 
 # ---------------------------------------------------------------------------

@@ -16,6 +16,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -103,6 +104,9 @@ def records():
     names = [f"{stem}_{point}_pct" for stem in ("ref", "a0", "a1", "b0") for point in POINTS]
     result["ratios"] = samples("source_ratio", names)
     result["array"] = samples("array_error", [f"core_{point}_v" for point in POINTS])
+    names = [f"{stem}_{point}_pct" for stem in ("ret_a1", "ret_b1", "ret_s0", "fed_a", "fed_b") for point in POINTS]
+    result["returns"] = samples("return_ratio", names)
+    returns = statistics.return_terms(result["returns"][1])
 
     # Errors at VREF and what the trim leaves of them
     vt = BOLTZMANN_OVER_CHARGE * (TEMPERATURES + KELVIN)
@@ -118,6 +122,8 @@ def records():
         "qc_buffer offset": by_temperature(buffer, "offset", "mv"),
         "Stack sources A0, A1 and B0 against the R0 source": 1e3 * gain * vt * (
             by_temperature(ratios, "a0", "pct") + by_temperature(ratios, "a1", "pct") - by_temperature(ratios, "b0", "pct")) / 100,
+        "Base-current returns at A1 and B1": 1e3 * returns["gain"] * (r1_drop * ptat + vt),
+        "Base-current return at S0": 1e3 * returns["array"],
     }
     result["errors"] = {name: (float(error[:, 1].std(ddof=1)), float(tilt_span(TEMPERATURES, error).std(ddof=1)))
                         for name, error in errors.items()}
@@ -126,6 +132,7 @@ def records():
     # Mismatch terms of the model
     terms = statistics.mismatch_terms(opamp, buffer, ratios, result["array"][1])
     result["terms"] = statistics.term_statistics(terms)
+    result["return_terms"] = statistics.return_statistics(returns)
     return result
 
 
@@ -162,12 +169,13 @@ SWEEP_SUPPLIES = (3.0, 5.5)
 # supply slope and the bow between those points, and a lost code is caught.
 HELD_TOLERANCE = 4e-3
 
-DRAWS = [name for source in statistics.SOURCES for name in statistics.draw_names(source)]
+PARAMETERS = [name for source in statistics.SOURCES for name in statistics.draw_names(source)]
+DRAWS = PARAMETERS + statistics.return_draw_names()
 RESULTS = ["code", "vref_trimmed_v", "vref_untrimmed_v"] + [f"tc_{vdd:.1f}_ppm".replace(".", "v", 1) for vdd in SWEEP_SUPPLIES]
 COLUMNS = ["part"] + DRAWS + RESULTS
 
 
-def parts_deck(card, osdi, draws, parts):
+def parts_deck(card, osdi, parameters, parts):
     """The model parts of one deck, each with its draws, its VREF and its own trim pin sources.
 
     A part's pin is its own source in series with the shared code source of
@@ -180,7 +188,7 @@ def parts_deck(card, osdi, draws, parts):
     lines += [f"vcode{bit} code{bit} 0 dc 0" for bit in range(4)]
     for part in parts:
         lines += [f"vt{bit}_{part} t{bit}_{part} code{bit} dc 0" for bit in range(4)]
-        values = " ".join(f"{name}={draws[name][part]:.9e}" for name in DRAWS)
+        values = " ".join(f"{name}={parameters[name][part]:.9e}" for name in PARAMETERS)
         lines.append(f"nref_{part} VDD 0 t0_{part} t1_{part} t2_{part} t3_{part} vref_{part} {MODEL_NAME} {values}")
     lines += [".control", f"pre_osdi {osdi}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -188,12 +196,12 @@ def parts_deck(card, osdi, draws, parts):
 
 def run_deck(job):
     """Trims the parts of one deck at 27 C and 3.3 V, then sweeps each with its code held."""
-    index, parts, draws, card, osdi = job
+    index, parts, parameters, card, osdi = job
     folder = MODEL / f"deck_{index:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     os.environ.update(run_folder(folder))
     deck = folder / "parts.sp"
-    deck.write_text(parts_deck(card, osdi, draws, parts))
+    deck.write_text(parts_deck(card, osdi, parameters, parts))
     names = [f"vref_{part}" for part in parts]
     name = f"mc model deck {index}"
     table = np.empty((len(parts), CODES))
@@ -253,8 +261,10 @@ def run_model(result, cores):
     osdi = compile_osdi(MODEL_SOURCE, MODEL, "mc model")
 
     covariances = {source: figures["covariance"] for source, figures in result["terms"].items()}
+    covariances["returns"] = result["return_terms"]["covariance"]
     draws = statistics.draw_parts(covariances, PARTS, SEED)
-    jobs = [(index, list(range(first, min(first + PARTS_PER_DECK, PARTS))), draws, card, osdi)
+    parameters = statistics.instance_parameters(draws)
+    jobs = [(index, list(range(first, min(first + PARTS_PER_DECK, PARTS))), parameters, card, osdi)
             for index, first in enumerate(range(0, PARTS, PARTS_PER_DECK))]
     with multiprocessing.Pool(max(1, min(cores, len(jobs)))) as pool:
         decks = pool.map(run_deck, jobs)
@@ -361,10 +371,13 @@ def document(result, model, minutes):
         lines.append(f"| {name} | {' | '.join(cells)} |")
     lines.append("")
 
-    lines += ["## 5. Error left after the trim", "",
+    lines += return_section(result)
+
+    lines += ["## 6. Error left after the trim", "",
               "Each block error above was taken to VREF (the op-amp offset times R1/R0 of "
               f"{result['gain']:.2f}, a source ratio error times the R1 drop of {result['r1_drop'] * 1e3:.0f} mV at "
-              "27 C scaled with absolute temperature plus VT, the stack ratios times R1/R0 VT). The 27 C trim removes "
+              "27 C scaled with absolute temperature plus VT, the stack ratios times R1/R0 VT, the returns as in "
+              "section 7). The 27 C trim removes "
               "the part proportional to absolute temperature, and the rest stays as a tilt. The table below gives, "
               "for each source, the sigma of its error at 27 C and the sigma of what is left at 125 C minus what is "
               "left at -40 C, in the order of the latter. The array entry is V(S0) + (R1/R0) (V(A1) - V(B1)) of qc_array "
@@ -378,6 +391,54 @@ def document(result, model, minutes):
     return "\n".join(lines)
 
 
+RETURNS = (("ret_a1", "fed_a", "A1 (stack A)"), ("ret_b1", "fed_b", "B1 (stack B, 8 copies)"),
+           ("ret_s0", "fed_a", "S0 (stack A)"))
+
+
+def return_rows():
+    """Budget of each row of the mismatch configuration on the return bench, by figure."""
+    data = tomllib.loads((ROOT / CONFIG).read_text())
+    rows = {row["figure"].split(".", 1)[1]: row for row in data.get("spec", [])
+            if row.get("figure", "").startswith("return_ratio.")}
+    if not rows:
+        raise MeasureError(f"{CONFIG}: no row on the return_ratio bench")
+    return rows
+
+
+def return_section(result):
+    seeds, table = result["returns"]
+    lines = ["## 5. Base-current returns", "",
+             "The qc_mirrors sources were held at the core's node voltages as in section 4, and the replica base "
+             "currents were fed into BA and BB from ideal sources of the size that the whole circuit gives at tt and "
+             "3.3 V (bench/mc/return_ratio.sp). Each return is the held node's current with the base currents fed, "
+             "less that with them off, over the core current I, so a return that delivers exactly its fed current "
+             "reads the fed share. The table below gives the mean and sigma of each return over "
+             f"{len(seeds)} samples, with the fed share in parentheses.", "",
+             "| Return at | -40 C | 27 C | 125 C |",
+             "|---|---|---|---|"]
+    for stem, fed, name in RETURNS:
+        cells = []
+        for point in POINTS:
+            values = table[f"{stem}_{point}_pct"]
+            cells.append(f"{values.mean():.2f} ± {values.std(ddof=1):.3f} % ({table[f'{fed}_{point}_pct'].mean():.2f} %)")
+        lines.append(f"| {name} | {' | '.join(cells)} |")
+    lines += ["", "Each entry is a share of I.", ""]
+
+    rows = return_rows()
+    verdicts = []
+    for figure, row in sorted(rows.items()):
+        if figure not in table:
+            raise MeasureError(f"return_ratio: the row {row['name']} holds {figure}, which the records lack")
+        sigma = float(table[figure].std(ddof=1))
+        verdicts.append((row["name"], sigma, float(row["max"]), sigma <= float(row["max"])))
+    limits = sorted({limit for _, _, limit, _ in verdicts})
+    missed = [f"{name} at {sigma:.3f} %" for name, sigma, _, met in verdicts if not met]
+    lines += [f"The rows {', '.join(name for name, *_ in verdicts)} hold the sigma at 27 C within "
+              f"{' and '.join(f'{limit:g}' for limit in limits)} % of I, the architecture's limit for replica and "
+              "mirror errors. " + (f"Missed: {', '.join(missed)}." if missed else "Every row is met."), ""]
+    return lines
+
+
 # ---------------------------------------------------------------------------
 # Model section and histogram
 # ---------------------------------------------------------------------------
@@ -388,6 +449,10 @@ TERMS = {
     "buffer_offset": ("qc_buffer offset", 1e3, "mV", 1e6, "uV/C"),
     "gain": ("PTAT gain, output-branch and stack sources", 1e2, "%", 1e6, "ppm/C"),
     "array": ("PNP array and R1/R0 (qc_array)", 1e3, "mV", 1e6, "uV/C"),
+}
+RETURN_NAMES = {
+    "gain": "Returns at A1 and B1, PTAT gain",
+    "array": "Return at S0, output VBE",
 }
 
 
@@ -418,7 +483,8 @@ def supply_label(key):
 def model_section(result, model):
     run, parts, typical_tc = model
     decks = -(-run["parts"] // run["parts_per_deck"])
-    lines = ["## 6. Box TC after trim, model", "",
+    returns = result["return_terms"]
+    lines = ["## 7. Box TC after trim, model", "",
              f"{run['parts']:,} parts of the behavioural model (model/quellcurve.va, compiled by OpenVAF) were run on "
              f"the parameter card of `make model` ({run['card_run']}), on which the part without mismatch trims to "
              f"{typical_tc:.1f} ppm/C at the worse of 3.0 and 5.5 V. Each part carries its own draw of the mismatch terms below as instance "
@@ -426,16 +492,22 @@ def model_section(result, model):
              "code, held at that code and swept from -40 to 125 C in 5 C steps at 3.0 and at 5.5 V. The run was "
              f"`python scripts/mc.py --model` at commit {run['commit']}, in {decks} decks of {run['parts_per_deck']:,} "
              f"parts on {run['processes']} ngspice processes of one thread each, and took {run['seconds']:.0f} s.", "",
-             "Each term was taken from the per-sample records of sections 3 to 5 at -40, 27 and 125 C, less its mean "
+             "Each term was taken from the per-sample records of sections 3 to 6 at -40, 27 and 125 C, less its mean "
              "over the samples, because the systematic part is already in the fitted model. The op-amp offset is "
              "INP minus INM and the buffer offset OUT minus INP. The gain term is the output-branch source's ratio "
              "error plus the stack sources' (A0 + A1 - B0) / (2 ln 8), since a higher A0 or A1 source raises V(A1) "
-             "and a higher B0 source raises V(B1), each by VT times its relative error. Each sample's term was "
+             "and a higher B0 source raises V(B1), each by VT times its relative error. The returns add to two of "
+             "the terms in the same way. Their errors at A1 and B1, over I, give the gain error (A1 - B1) / (2 ln 8). "
+             "Their error at S0 moves the output VBE by VT times the error over the emitter current of QO, which is "
+             "I plus its own return, and adds at VREF as the array term does. Each sample's term was "
              "reduced to its value at 27 C and its slope by a least-squares line, and the parts were drawn from a "
-             "normal distribution with each term's own 2 x 2 covariance of value and slope, the four terms "
-             f"independent, from seed {run['seed']} of numpy's default generator. The block benches drew their own "
-             "circuits, so one seed in two benches is not one part. The table below gives the terms, the sigmas "
-             "drawn, and the RMS of what the straight line leaves out, also as a share of the term's RMS.", "",
+             "normal distribution with each term's own 2 x 2 covariance of value and slope. The gain and S0 parts "
+             "of the returns share the stack-A sink, so they were drawn together from their 4 x 4 covariance "
+             f"(values at 27 C correlated by {returns['correlation']:+.2f}) and added to draw_gain and draw_array. "
+             f"The four block terms and the returns are independent, drawn from seed {run['seed']} of numpy's default "
+             "generator. The block benches drew their own circuits, so one seed in two benches is not one part. The "
+             "table below gives the terms, the sigmas drawn, and the RMS of what the straight line leaves out, also "
+             "as a share of the term's RMS.", "",
              "| Term | Instance parameters | Samples | Sigma at 27 C | Sigma of slope | Correlation | "
              "Drawn at 27 C | Drawn slope | Left by the line |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -448,6 +520,17 @@ def model_section(result, model):
         lines.append(f"| {name} | {value_name}, {slope_name} | {figures['samples']} | "
                      f"{figures['sigma'] * scale:.3f} {unit} | {figures['slope_sigma'] * slope_scale:.3f} {slope_unit} | "
                      f"{figures['correlation']:+.2f} | {drawn:.3f} {unit} | {drawn_slope:.3f} {slope_unit} | "
+                     f"{figures['left_rms'] * scale:.4f} {unit} ({figures['left_share'] * 100:.1f} %) |")
+    for term in statistics.RETURN_TERMS:
+        figures = returns[term]
+        _, scale, unit, slope_scale, slope_unit = TERMS[term]
+        value_name, slope_name = statistics.draw_names(f"return_{term}")
+        drawn = parts[value_name].std(ddof=1) * scale
+        drawn_slope = parts[slope_name].std(ddof=1) * slope_scale
+        lines.append(f"| {RETURN_NAMES[term]} | added to {', '.join(statistics.draw_names(term))} | "
+                     f"{figures['samples']} | {figures['sigma'] * scale:.3f} {unit} | "
+                     f"{figures['slope_sigma'] * slope_scale:.3f} {slope_unit} | {figures['correlation']:+.2f} | "
+                     f"{drawn:.3f} {unit} | {drawn_slope:.3f} {slope_unit} | "
                      f"{figures['left_rms'] * scale:.4f} {unit} ({figures['left_share'] * 100:.1f} %) |")
     lines.append("")
 
@@ -527,13 +610,12 @@ def agreement_text(comparison, model_vref, transistor_vref):
                      if max(abs(vref_off), abs(sigma_off)) < 2 else "A")
                   + " source of about "
                   f"{missing * 1e3:.1f} mV sigma at VREF (the quadrature difference before trim) lies in the whole "
-                  "circuit and in no block bench. The block benches leave out the base-current replicas and returns "
-                  "(the source ratio bench holds every return off and the array bench every replica idle), the "
-                  "start-up and the bias currents of the amplifiers (ideal 1 uA sources in their benches). The "
-                  "array term also takes the stack PNPs at ideal currents, so the change of output current that "
-                  "their 2 dVBE error causes is missing, about 5 % of that part. A source of this kind adds to the "
-                  "trimmed-TC spread as the buffer offset does, so the model's 99.9th percentile and yield err on "
-                  "the optimistic side.", ""]
+                  "circuit and in no block bench. The block benches leave out the start-up, the bias currents of the "
+                  "amplifiers (ideal 1 uA sources in their benches) and the replica PNPs' own mismatch (the return "
+                  "bench feeds the nominal base currents). The array term also takes the stack PNPs at ideal "
+                  "currents, so the change of output current that their 2 dVBE error causes is missing, about 5 % of "
+                  "that part. A source of this kind adds to the trimmed-TC spread as the buffer offset does, so the "
+                  "model's 99.9th percentile and yield err on the optimistic side.", ""]
     else:
         lines += [f"Before trim the model's VREF sigma is {model_sigma * 1e3:.2f} against {transistor_sigma * 1e3:.2f} "
                   f"mV over {transistor_vref['n']} transistor samples, {vref_off:+.1f} standard errors.", ""]

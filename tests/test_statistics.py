@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from qc import statistics
-from qc.measure import MeasureError
+from qc.mc import KELVIN
+from qc.measure import BOLTZMANN_OVER_CHARGE, MeasureError
 from qc.trim import CODES, TARGET_V
 
 POINTS = statistics.POINTS
@@ -38,6 +39,15 @@ def array(rows):
 
 ZEROS = np.zeros((3, 3))
 SPREAD = np.array([[1.0] * 3, [0.0] * 3, [-1.0] * 3])
+
+
+def returns(share=0.0, **nodes):
+    count = len(next(iter(nodes.values()))) if nodes else 3
+    table = {}
+    for node in ("a1", "b1", "s0"):
+        rows = share + np.asarray(nodes.get(node, np.zeros((count, 3))), dtype=float)
+        table.update({f"ret_{node}_{point}_pct": rows[:, index] for index, point in enumerate(POINTS)})
+    return table
 
 
 def terms(**changes):
@@ -100,6 +110,66 @@ def test_missing_or_garbled_records_fail():
 
 
 # ---------------------------------------------------------------------------
+# Base-current returns
+# ---------------------------------------------------------------------------
+
+VT = BOLTZMANN_OVER_CHARGE * (statistics.TEMPERATURES + KELVIN)
+
+
+def test_return_errors_have_their_sign_and_size():
+    stack = 0.01 / (2 * math.log(8))
+    result = statistics.return_terms(returns(a1=SPREAD))
+    assert result["gain"][0] == pytest.approx([stack] * 3)
+    assert result["array"] == pytest.approx(np.zeros((3, 3)), abs=1e-15)
+    result = statistics.return_terms(returns(b1=SPREAD))
+    assert result["gain"][0] == pytest.approx([-stack] * 3)
+    result = statistics.return_terms(returns(s0=SPREAD))
+    assert result["gain"] == pytest.approx(np.zeros((3, 3)), abs=1e-15)
+    assert result["array"][0] == pytest.approx(0.01 * VT)
+    assert result["array"][2] == pytest.approx(-0.01 * VT)
+
+
+def test_return_error_at_s0_is_taken_over_the_emitter_current_of_qo():
+    # 7.4 % of I returned at S0, one sample 1 % of I above it: QO carries 1.074 I
+    result = statistics.return_terms(returns(share=7.4, s0=SPREAD))
+    assert result["array"][0] == pytest.approx(0.01 * VT / 1.074)
+    assert result["array"][0][1] == pytest.approx(0.2408e-3, rel=1e-3)
+
+
+def test_returns_draw_their_gain_and_array_parts_together():
+    celsius = statistics.TEMPERATURES
+    samples = np.array([1.0, -1.0, 0.5, -0.5])
+    sloped = np.outer(samples, 1.0 + 0.005 * (celsius - 27.0))
+    level = np.outer(samples, np.ones(3))
+    figures = statistics.return_statistics(statistics.return_terms(returns(a1=sloped, s0=level)))
+    assert figures["covariance"].shape == (4, 4)
+    assert figures["correlation"] == pytest.approx(1.0)
+    assert figures["gain"]["sigma"] == pytest.approx(np.std(samples, ddof=1) / 100 / (2 * math.log(8)))
+    assert figures["gain"]["left_share"] == pytest.approx(0, abs=1e-9)
+    assert figures["array"]["sigma"] == pytest.approx(np.std(samples, ddof=1) / 100 * VT[1])
+    assert figures["array"]["slope_sigma"] == pytest.approx(np.std(samples, ddof=1) / 100 * BOLTZMANN_OVER_CHARGE)
+
+
+def test_missing_or_garbled_return_records_fail():
+    broken = returns()
+    del broken["ret_b1_125_pct"]
+    with pytest.raises(MeasureError, match="no figure ret_b1_125_pct"):
+        statistics.return_terms(broken)
+    garbled = returns()
+    garbled["ret_s0_m40_pct"] = np.array([0.0, np.inf, 0.0])
+    with pytest.raises(MeasureError, match="not finite"):
+        statistics.return_terms(garbled)
+    short = returns()
+    short["ret_a1_27_pct"] = np.zeros(2)
+    with pytest.raises(MeasureError, match="sample count"):
+        statistics.return_terms(short)
+    with pytest.raises(MeasureError, match="return_ratio"):
+        statistics.return_terms({})
+    with pytest.raises(MeasureError, match="no return term array"):
+        statistics.return_statistics({"gain": SPREAD})
+
+
+# ---------------------------------------------------------------------------
 # Draws
 # ---------------------------------------------------------------------------
 
@@ -108,12 +178,16 @@ COVARIANCES = {
     "buffer_offset": np.array([[0.72e-3 ** 2, 0.0], [0.0, 0.67e-6 ** 2]]),
     "gain": np.array([[3.5e-3 ** 2, -0.99 * 3.5e-3 * 10.7e-6], [-0.99 * 3.5e-3 * 10.7e-6, 10.7e-6 ** 2]]),
     "array": np.array([[0.83e-3 ** 2, 0.53 * 0.83e-3 * 5.7e-6], [0.53 * 0.83e-3 * 5.7e-6, 5.7e-6 ** 2]]),
+    "returns": np.diag([1e-3, 5e-6, 0.05e-3, 0.5e-6]) @ np.array([
+        [1.0, -0.9, 0.4, 0.0], [-0.9, 1.0, -0.3, 0.0], [0.4, -0.3, 1.0, 0.5], [0.0, 0.0, 0.5, 1.0]])
+        @ np.diag([1e-3, 5e-6, 0.05e-3, 0.5e-6]),
 }
 
 
 def test_covariance_recovered_from_many_draws():
     draws = statistics.draw_parts(COVARIANCES, 200000, seed=7)
-    for source, covariance in COVARIANCES.items():
+    for source in statistics.SOURCES:
+        covariance = COVARIANCES[source]
         value, slope = statistics.draw_names(source)
         found = np.cov(np.vstack([draws[value], draws[slope]]))
         assert found[0, 0] == pytest.approx(covariance[0, 0], rel=0.02)
@@ -121,6 +195,30 @@ def test_covariance_recovered_from_many_draws():
         correlation = found[0, 1] / math.sqrt(found[0, 0] * found[1, 1])
         assert correlation == pytest.approx(covariance[0, 1] / math.sqrt(covariance[0, 0] * covariance[1, 1]), abs=0.01)
     assert abs(np.corrcoef(draws["draw_core_offset"], draws["draw_gain"])[0, 1]) < 0.01
+    found = np.cov(np.vstack([draws[name] for name in statistics.return_draw_names()]))
+    assert np.allclose(found, COVARIANCES["returns"], rtol=0.05, atol=0.02 * np.sqrt(np.outer(
+        np.diag(COVARIANCES["returns"]), np.diag(COVARIANCES["returns"]))))
+    assert abs(np.corrcoef(draws["draw_gain"], draws["draw_return_gain"])[0, 1]) < 0.01
+
+
+def test_returns_leave_the_other_draws_of_a_seed_alone():
+    first = statistics.draw_parts(COVARIANCES, 100, seed=1)
+    quiet = statistics.draw_parts({**COVARIANCES, "returns": np.zeros((4, 4))}, 100, seed=1)
+    for source in statistics.SOURCES:
+        assert all(np.array_equal(first[name], quiet[name]) for name in statistics.draw_names(source))
+    assert not np.any(quiet["draw_return_array"])
+
+
+def test_instance_parameters_add_the_returns_to_gain_and_array():
+    draws = statistics.draw_parts(COVARIANCES, 100, seed=3)
+    parameters = statistics.instance_parameters(draws)
+    assert sorted(parameters) == sorted(name for source in statistics.SOURCES for name in statistics.draw_names(source))
+    assert np.array_equal(parameters["draw_gain"], draws["draw_gain"] + draws["draw_return_gain"])
+    assert np.array_equal(parameters["draw_array_slope"], draws["draw_array_slope"] + draws["draw_return_array_slope"])
+    assert np.array_equal(parameters["draw_core_offset"], draws["draw_core_offset"])
+    del draws["draw_return_gain_slope"]
+    with pytest.raises(MeasureError, match="draw_return_gain_slope"):
+        statistics.instance_parameters(draws)
 
 
 def test_draws_repeat_with_their_seed():
@@ -140,6 +238,12 @@ def test_draws_refuse_a_bad_covariance():
     del missing["buffer_offset"]
     with pytest.raises(MeasureError, match="buffer_offset"):
         statistics.draw_parts(missing, 10, seed=1)
+    missing = dict(COVARIANCES)
+    del missing["returns"]
+    with pytest.raises(MeasureError, match="returns"):
+        statistics.draw_parts(missing, 10, seed=1)
+    with pytest.raises(MeasureError, match="4 x 4"):
+        statistics.draw_parts({**COVARIANCES, "returns": np.eye(2)}, 10, seed=1)
 
 
 # ---------------------------------------------------------------------------
