@@ -356,22 +356,23 @@ beside the whole circuit's.
 ``make mc`` draws 10,000 parts of the model from the transistor-level block
 mismatch records of doc/mismatch.md: the op-amp and buffer offsets and the
 PNP array error as additive terms, and the source errors as a relative error
-of the PTAT gain, each with its own slope in temperature. Each part is
-trimmed by the project's trim routine at 27 C and 3.3 V and swept at 3.0 and
-5.5 V. At commit 8fbe51d, 88.2 % of the parts hold 35 ppm/C at the worse of
-the two supplies, with a mean of 28.3, a sigma of 4.43 and a 99.9th
-percentile of 46.3 ppm/C. The 30 transistor samples of the same records give
-29.4 and 5.35 ppm/C and 24 of 30 within the limit. The model's spread is
-narrower by 1.3 standard errors of the transistor figure, because the block
-benches leave out the base-current replicas and returns and the amplifier
-bias, so the model's yield is on the optimistic side and the transistor row
+of the PTAT gain, each with its own slope in temperature. The base-current
+return errors add to the gain and array terms. Each part is trimmed by the
+project's trim routine at 27 C and 3.3 V and swept at 3.0 and 5.5 V. At
+commit 4c0b3e8, 86.2 % of the parts hold 35 ppm/C at the worse of the two
+supplies, with a mean of 28.8, a sigma of 4.79 and a 99.9th percentile of
+47.9 ppm/C. The 30 transistor samples of the same records give 29.4 and
+5.35 ppm/C and 24 of 30 within the limit. The model's spread is narrower by
+0.8 standard errors of the transistor figure. The block benches still leave
+out the start-up, the amplifier bias and the replica PNPs' own mismatch, so
+the model's yield may be on the optimistic side, and the transistor row
 ``tc_trimmed_mismatch`` stays the figure of record
-(doc/failures/model-statistics-spread.md).
+(Model statistics narrower than the transistor samples).
 
 .. figure:: tc_histogram.png
 
    Box TC after one trim at 27 C, worse of 3.0 and 5.5 V, of 10,000 model
-   parts and 30 transistor samples (``make mc``, doc/mismatch.md section 6).
+   parts and 30 transistor samples (``make mc``, quellcurve mismatch records, section 7).
 
 10. Planted faults
 ==================

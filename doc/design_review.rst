@@ -111,7 +111,7 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
 2. Cases found in simulation
 ============================
 
-Simulation showed six more cases, which are kept as rows or records.
+Simulation showed seven more cases, which are kept as rows or records.
 
 .. list-table::
    :header-rows: 1
@@ -153,14 +153,26 @@ Simulation showed six more cases, which are kept as rows or records.
      - A cubic in T - T0 (0.02 mV left).
      - Row ``model_agreement``; bench ``model`` prints every fit residual.
    * - The model's trimmed-TC spread under mismatch is narrower than the
-       transistor samples' (4.43 against 5.35 ppm/C), because no block bench
-       holds the base-current replicas and returns or the amplifier bias.
+       transistor samples' (4.79 against 5.35 ppm/C at commit 4c0b3e8),
+       because no block bench holds the amplifier bias, the start-up or the
+       replica PNPs' own mismatch.
      - Medium
-     - Not fixed. The drawn gain error and op-amp offset now move the
-       output VBE too. A block bench of the replicas and returns is the
-       next term (doc/failures/model-statistics-spread.md).
-     - ``make mc``, section 6 of doc/mismatch.md, which sets the two
-       distributions side by side.
+     - Partly fixed. The drawn gain error and op-amp offset move the output
+       VBE too, and the return bench adds the base-current return errors to
+       the gain and array terms (4.43 ppm/C before it). The difference is
+       now 0.8 standard errors of the transistor figure (Model statistics
+       narrower than the transistor samples).
+     - ``make mc``, section 7 of the quellcurve mismatch records, which sets
+       the two distributions side by side.
+   * - The stack-B base-current return at B1 has a mismatch sigma of
+       0.364 % of I at 27 C against the 0.25 % allowed for replica and
+       mirror errors, because its sink pair and PMOS diode run deep in weak
+       inversion at 27 nA.
+     - Medium
+     - Not fixed. Four times the gate area of the sink pair, the diode and
+       its copies gave 0.225 % in a scratch run (Stack-B base-current return
+       above its mismatch budget).
+     - Record row ``mc_return_b1`` of ``make mc``.
 
 3. Second review
 ================
@@ -234,9 +246,10 @@ gives each finding with the run that covers it.
        sample and rank the tilt that the trim leaves (doc/mismatch.md). The
        model takes the op-amp, buffer and array errors as additive terms and
        the source errors as a PTAT gain error, each with its own slope in
-       temperature and the covariance of its block samples. 10,000 parts
-       drawn from these records give 88.2 % within 35 ppm/C (``make mc`` at
-       commit 8fbe51d).
+       temperature and the covariance of its block samples, and adds the
+       base-current return errors to the gain and array terms. 10,000 parts
+       drawn from these records give 86.2 % within 35 ppm/C (``make mc`` at
+       commit 4c0b3e8).
      - ``make mc``: 200 samples a block bench, 30 trimmed transistor
        samples and 10,000 trimmed model parts swept at 3.0 and 5.5 V, with
        the yield against 35 ppm/C and the two distributions side by side.

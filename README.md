@@ -84,15 +84,20 @@ after the trim, and the op-amp offset, the PNP array and the output-branch
 source leave more tilt than device area can remove. The three attempts and
 the remedy (op-amp chopping and a curvature correction) are in
 doc/failures/trimmed-tc-mismatch.md, and doc/mismatch.md holds the
-transistor-level records of `make mc` at the same commit.
+transistor-level records of `make mc` at the same commit, with those of the
+base-current return bench at commit fb08dd2. That bench misses its record
+row for the stack-B return, with a sigma of 0.364 % of I against 0.25 % at
+27 C (the note "Stack-B base-current return above its mismatch budget").
 
 `make mc` also trims 10,000 parts of the behavioural model, each drawn from
 those records with its own op-amp and buffer offsets, PTAT gain error and
-array error, each with a temperature slope. At commit 8fbe51d, 88.2 % of
-them hold 35 ppm/C at the worse of 3.0 and 5.5 V (mean 28.3, sigma 4.43 and
-99.9th percentile 46.3 ppm/C), against 24 of the 30 transistor samples. The
-model is somewhat narrower than the transistors before and after trim, and
-section 6 of the mismatch records gives the comparison. The figure
+array error, each with a temperature slope, and with the base-current return
+errors added to the last two. At commit 4c0b3e8, 86.2 % of them hold
+35 ppm/C at the worse of 3.0 and 5.5 V (mean 28.8, sigma 4.79 and 99.9th
+percentile 47.9 ppm/C), against 24 of the 30 transistor samples. The model
+is still slightly narrower than the transistors before and after trim, within
+one standard error, and section 7 of the mismatch records gives the
+comparison. The figure
 doc/tc_histogram.png shows both distributions from the same runs.
 
 `make corners` ran every row at the four locked corners and at six crossings
@@ -144,10 +149,10 @@ make datasheet                  # datasheet benches and plots, tables of doc/dat
 `make test` (build/signoff/quellcurve), so `make test` must run first, or
 SIGNOFF_RUN and RUN_COMMIT must name the folder and commit of another run.
 
-`make corners` took 20 minutes on 4 cores, `make mc` 22 minutes of
+`make corners` took 20 minutes on 4 cores, `make mc` 23 minutes of
 transistor simulation on 4 cores and `make datasheet` 3 minutes on 3 cores.
-`make model` takes about 1.5 minutes, and the model parts of `make mc` 1.4
-minutes on 2 cores. `python scripts/mc.py --model` runs the model parts alone
+`make model` takes about 1.5 minutes, and the model parts of `make mc` 40 s
+on 4 cores. `python scripts/mc.py --model` runs the model parts alone
 on the transistor records in build/mc, and `--report` rewrites
 doc/mismatch.md from the records without simulating.
 

@@ -2,7 +2,7 @@
 
 # quellcurve mismatch records
 
-These are the transistor-level mismatch statistics of quellcurve at the typical corner (tt, 27 C, 3.3 V unless stated), and the trimmed drift of 10,000 parts of the behavioural model drawn from them. Every transistor sample is one fixed seed of the kit's mismatch models, drawn by `signoff sim` from seed 1 upwards, one ngspice thread a run. The run was `signoff sim mc/quellcurve_mc.toml BENCH --corner tt_027C_3v30 -j 4` for each bench of vref_op, trim, opamp_offset, buffer_offset, source_ratio, array_error at commit 42074c8, and took 22.4 minutes.
+These are the transistor-level mismatch statistics of quellcurve at the typical corner (tt, 27 C, 3.3 V unless stated), and the trimmed drift of 10,000 parts of the behavioural model drawn from them. Every transistor sample is one fixed seed of the kit's mismatch models, drawn by `signoff sim` from seed 1 upwards, one ngspice thread a run. The run was `signoff sim mc/quellcurve_mc.toml BENCH --corner tt_027C_3v30 -j 4` for each bench of vref_op, trim, opamp_offset, buffer_offset, source_ratio, array_error at commit 42074c8 and return_ratio at commit fb08dd2, and took 22.8 minutes.
 
 ## 1. VREF before trim
 
@@ -46,23 +46,39 @@ The qc_mirrors sources were held at the core's node voltages with every base-cur
 | Stack A, upper (A1) | 0.345 % | 0.266 % | 0.200 % |
 | Stack B, lower (B0) | 0.527 % | 0.407 % | 0.305 % |
 
-## 5. Error left after the trim
+## 5. Base-current returns
 
-Each block error above was taken to VREF (the op-amp offset times R1/R0 of 5.02, a source ratio error times the R1 drop of 544 mV at 27 C scaled with absolute temperature plus VT, the stack ratios times R1/R0 VT). The 27 C trim removes the part proportional to absolute temperature, and the rest stays as a tilt. The table below gives, for each source, the sigma of its error at 27 C and the sigma of what is left at 125 C minus what is left at -40 C, in the order of the latter. The array entry is V(S0) + (R1/R0) (V(A1) - V(B1)) of qc_array fed by ideal PTAT currents (bench/mc/array_error.sp), less its mean over the samples.
+The qc_mirrors sources were held at the core's node voltages as in section 4, and the replica base currents were fed into BA and BB from ideal sources of the size that the whole circuit gives at tt and 3.3 V (bench/mc/return_ratio.sp). Each return is the held node's current with the base currents fed, less that with them off, over the core current I, so a return that delivers exactly its fed current reads the fed share. The table below gives the mean and sigma of each return over 200 samples, with the fed share in parentheses.
+
+| Return at | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| A1 (stack A) | 12.03 ± 0.283 % (12.06 %) | 7.41 ± 0.163 % (7.44 %) | 4.14 ± 0.087 % (4.16 %) |
+| B1 (stack B, 8 copies) | 15.07 ± 0.714 % (15.07 %) | 8.60 ± 0.364 % (8.61 %) | 4.45 ± 0.162 % (4.45 %) |
+| S0 (stack A) | 12.03 ± 0.308 % (12.06 %) | 7.41 ± 0.179 % (7.44 %) | 4.14 ± 0.096 % (4.16 %) |
+
+Each entry is a share of I.
+
+The rows mc_return_a1, mc_return_b1, mc_return_s0 hold the sigma of each return at 27 C within 0.25 % of I, the architecture's limit for replica and mirror errors. Row mc_return_b1 misses it, at 0.364 %.
+
+## 6. Error left after the trim
+
+Each block error above was taken to VREF (the op-amp offset times R1/R0 of 5.02, a source ratio error times the R1 drop of 544 mV at 27 C scaled with absolute temperature plus VT, the stack ratios times R1/R0 VT, the returns as in section 7). The 27 C trim removes the part proportional to absolute temperature, and the rest stays as a tilt. The table below gives, for each source, the sigma of its error at 27 C and the sigma of what is left at 125 C minus what is left at -40 C, in the order of the latter. The array entry is V(S0) + (R1/R0) (V(A1) - V(B1)) of qc_array fed by ideal PTAT currents (bench/mc/array_error.sp), less its mean over the samples.
 
 | Source | Sigma at 27 C | Sigma of the tilt left |
 |---|---|---|
 | qc_opamp offset times R1/R0 | 2.44 mV | 1.18 mV |
 | Output-branch source against the R0 source | 1.53 mV | 0.85 mV |
 | PNP array and R1/R0 (qc_array) | 0.83 mV | 0.81 mV |
+| Base-current returns at A1 and B1 | 0.56 mV | 0.81 mV |
 | Stack sources A0, A1 and B0 against the R0 source | 0.75 mV | 0.42 mV |
 | qc_buffer offset | 0.72 mV | 0.33 mV |
+| Base-current return at S0 | 0.04 mV | 0.05 mV |
 
-## 6. Box TC after trim, model
+## 7. Box TC after trim, model
 
-10,000 parts of the behavioural model (model/quellcurve.va, compiled by OpenVAF) were run on the parameter card of `make model` (signoff sim signoff/quellcurve.toml model --corner tt_027C_3v30 at commit 8fbe51d), on which the part without mismatch trims to 24.3 ppm/C at the worse of 3.0 and 5.5 V. Each part carries its own draw of the mismatch terms below as instance parameters. Every part was trimmed by the project's trim routine at 27 C and 3.3 V on its VREF at each code, held at that code and swept from -40 to 125 C in 5 C steps at 3.0 and at 5.5 V. The run was `python scripts/mc.py --model` at commit 8fbe51d, in 10 decks of 1,000 parts on 2 ngspice processes of one thread each, and took 82 s.
+10,000 parts of the behavioural model (model/quellcurve.va, compiled by OpenVAF) were run on the parameter card of `make model` (signoff sim signoff/quellcurve.toml model --corner tt_027C_3v30 at commit 03b880c), on which the part without mismatch trims to 24.3 ppm/C at the worse of 3.0 and 5.5 V. Each part carries its own draw of the mismatch terms below as instance parameters. Every part was trimmed by the project's trim routine at 27 C and 3.3 V on its VREF at each code, held at that code and swept from -40 to 125 C in 5 C steps at 3.0 and at 5.5 V. The run was `python scripts/mc.py --model` at commit 4c0b3e8, in 10 decks of 1,000 parts on 4 ngspice processes of one thread each, and took 38 s.
 
-Each term was taken from the per-sample records of sections 3 to 5 at -40, 27 and 125 C, less its mean over the samples, because the systematic part is already in the fitted model. The op-amp offset is INP minus INM and the buffer offset OUT minus INP. The gain term is the output-branch source's ratio error plus the stack sources' (A0 + A1 - B0) / (2 ln 8), since a higher A0 or A1 source raises V(A1) and a higher B0 source raises V(B1), each by VT times its relative error. Each sample's term was reduced to its value at 27 C and its slope by a least-squares line, and the parts were drawn from a normal distribution with each term's own 2 x 2 covariance of value and slope, the four terms independent, from seed 1 of numpy's default generator. The block benches drew their own circuits, so one seed in two benches is not one part. The table below gives the terms, the sigmas drawn, and the RMS of what the straight line leaves out, also as a share of the term's RMS.
+Each term was taken from the per-sample records of sections 3 to 6 at -40, 27 and 125 C, less its mean over the samples, because the systematic part is already in the fitted model. The op-amp offset is INP minus INM and the buffer offset OUT minus INP. The gain term is the output-branch source's ratio error plus the stack sources' (A0 + A1 - B0) / (2 ln 8), since a higher A0 or A1 source raises V(A1) and a higher B0 source raises V(B1), each by VT times its relative error. The returns add to two of the terms in the same way. Their errors at A1 and B1, over I, give the gain error (A1 - B1) / (2 ln 8). Their error at S0 moves the output VBE by VT times the error over the emitter current of QO, which is I plus its own return, and adds at VREF as the array term does. Each sample's term was reduced to its value at 27 C and its slope by a least-squares line, and the parts were drawn from a normal distribution with each term's own 2 x 2 covariance of value and slope. The gain and S0 parts of the returns share the stack-A sink, so they were drawn together from their 4 x 4 covariance (values at 27 C correlated by +0.42) and added to draw_gain and draw_array. The four block terms and the returns are independent, drawn from seed 1 of numpy's default generator. The block benches drew their own circuits, so one seed in two benches is not one part. The table below gives the terms, the sigmas drawn, and the RMS of what the straight line leaves out, also as a share of the term's RMS.
 
 | Term | Instance parameters | Samples | Sigma at 27 C | Sigma of slope | Correlation | Drawn at 27 C | Drawn slope | Left by the line |
 |---|---|---|---|---|---|---|---|---|
@@ -70,14 +86,16 @@ Each term was taken from the per-sample records of sections 3 to 5 at -40, 27 an
 | qc_buffer offset | draw_buffer_offset, draw_buffer_offset_slope | 200 | 0.720 mV | 0.674 uV/C | +0.72 | 0.711 mV | 0.670 uV/C | 0.0024 mV (0.3 %) |
 | PTAT gain, output-branch and stack sources | draw_gain, draw_gain_slope | 200 | 0.346 % | 10.677 ppm/C | -1.00 | 0.346 % | 10.674 ppm/C | 0.0113 % (3.3 %) |
 | PNP array and R1/R0 (qc_array) | draw_array, draw_array_slope | 200 | 0.831 mV | 5.738 uV/C | +0.53 | 0.831 mV | 5.810 uV/C | 0.0242 mV (2.6 %) |
+| Returns at A1 and B1, PTAT gain | added to draw_gain, draw_gain_slope | 200 | 0.120 % | 8.542 ppm/C | -1.00 | 0.120 % | 8.573 ppm/C | 0.0154 % (12.2 %) |
+| Return at S0, output VBE | added to draw_array, draw_array_slope | 200 | 0.045 mV | 0.143 uV/C | -0.99 | 0.045 mV | 0.142 uV/C | 0.0012 mV (2.8 %) |
 
 The table below gives the trimmed box TC of the model parts and its yield against 35 ppm/C. The last row takes the worse of the two sweeps of each part.
 
 | Sweep supply | Parts | Mean | Sigma | 99.9th percentile | Highest | Yield | Codes |
 |---|---|---|---|---|---|---|---|
-| 3.0 V | 10,000 | 28.1 | 4.46 | 46.0 | 51.3 | 88.5 % | 6 to 10 |
-| 5.5 V | 10,000 | 28.1 | 4.48 | 46.3 | 51.8 | 88.5 % | 6 to 10 |
-| Worse of the two | 10,000 | 28.3 | 4.43 | 46.3 | 51.8 | 88.2 % | 6 to 10 |
+| 3.0 V | 10,000 | 28.6 | 4.81 | 47.6 | 53.5 | 86.5 % | 6 to 10 |
+| 5.5 V | 10,000 | 28.6 | 4.83 | 47.9 | 54.0 | 86.7 % | 6 to 10 |
+| Worse of the two | 10,000 | 28.8 | 4.79 | 47.9 | 54.0 | 86.2 % | 6 to 10 |
 
 The TC figures are in ppm/C.
 
@@ -86,20 +104,20 @@ The table below holds VREF at code 1000, 27 C and 3.3 V before trim, the model p
 | Source | Samples | Mean | Sigma |
 |---|---|---|---|
 | Transistors (section 1) | 200 | 1.2319 V | 3.60 mV |
-| Model | 10,000 | 1.2317 V | 3.40 mV |
+| Model | 10,000 | 1.2317 V | 3.47 mV |
 
 The table below holds the model against the transistor samples of section 2, whose seeds are the same parts at both supplies. The standard error of the transistor mean is its sigma over the square root of the sample count, and that of its sigma is the sigma over the square root of twice one less than the count.
 
 | Sweep supply | Transistor samples | Transistor mean | Transistor sigma | Model mean | Model sigma | Mean difference | Sigma difference |
 |---|---|---|---|---|---|---|---|
-| 3.0 V | 30 | 29.0 | 5.33 | 28.1 | 4.46 | -0.9 (-0.9 SE) | -0.87 (-1.2 SE) |
-| 5.5 V | 30 | 29.0 | 5.41 | 28.1 | 4.48 | -0.9 (-0.9 SE) | -0.93 (-1.3 SE) |
-| Worse of the two | 30 | 29.4 | 5.35 | 28.3 | 4.43 | -1.1 (-1.1 SE) | -0.92 (-1.3 SE) |
+| 3.0 V | 30 | 29.0 | 5.33 | 28.6 | 4.81 | -0.4 (-0.4 SE) | -0.53 (-0.7 SE) |
+| 5.5 V | 30 | 29.0 | 5.41 | 28.6 | 4.83 | -0.4 (-0.4 SE) | -0.57 (-0.8 SE) |
+| Worse of the two | 30 | 29.4 | 5.35 | 28.8 | 4.79 | -0.6 (-0.6 SE) | -0.56 (-0.8 SE) |
 
 SE is the standard error of the transistor figure.
 
-Taking the worse sweep of each part, the model's mean is 28.3 ppm/C against 29.4 ppm/C and its sigma 4.43 against 5.35 ppm/C, -1.1 and -1.3 standard errors of the transistor figures. A two-sample Kolmogorov-Smirnov test of the 30 transistor samples against the model parts gives p = 0.57, so the samples do not tell the two distributions apart at the 5 % level.
+Taking the worse sweep of each part, the model's mean is 28.8 ppm/C against 29.4 ppm/C and its sigma 4.79 against 5.35 ppm/C, -0.6 and -0.8 standard errors of the transistor figures. A two-sample Kolmogorov-Smirnov test of the 30 transistor samples against the model parts gives p = 0.74, so the samples do not tell the two distributions apart at the 5 % level.
 
-The model is narrower than the transistors both after trim and before it (VREF sigma 3.40 against 3.60 mV over 200 samples, -1.1 standard errors). Neither difference reaches two standard errors, but both point the same way. If they are real, a source of about 1.2 mV sigma at VREF (the quadrature difference before trim) lies in the whole circuit and in no block bench. The block benches leave out the base-current replicas and returns (the source ratio bench holds every return off and the array bench every replica idle), the start-up and the bias currents of the amplifiers (ideal 1 uA sources in their benches). The array term also takes the stack PNPs at ideal currents, so the change of output current that their 2 dVBE error causes is missing, about 5 % of that part. A source of this kind adds to the trimmed-TC spread as the buffer offset does, so the model's 99.9th percentile and yield err on the optimistic side.
+The model is narrower than the transistors both after trim and before it (VREF sigma 3.47 against 3.60 mV over 200 samples, -0.7 standard errors). Neither difference reaches two standard errors, but both point the same way. If they are real, a source of about 0.9 mV sigma at VREF (the quadrature difference before trim) lies in the whole circuit and in no block bench. The block benches leave out the start-up, the bias currents of the amplifiers (ideal 1 uA sources in their benches) and the replica PNPs' own mismatch (the return bench feeds the nominal base currents). The array term also takes the stack PNPs at ideal currents, so the change of output current that their 2 dVBE error causes is missing, about 5 % of that part. A source of this kind adds to the trimmed-TC spread as the buffer offset does, so the model's 99.9th percentile and yield err on the optimistic side.
 
 The figure doc/tc_histogram.png shows the worse of the two sweeps of every model part, with the transistor samples overlaid, from the runs named above.

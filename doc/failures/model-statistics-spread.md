@@ -34,9 +34,33 @@ two standard errors of the transistor figures but both low. The quadrature
 difference before trim, about 1.2 mV at VREF, is the size of the source
 still missing if the difference is real.
 
+The second part is answered in part by the return bench
+(bench/mc/return_ratio.sp), which holds qc_mirrors at the core's voltages and
+feeds the replica base currents of the whole circuit into BA and BB. Its
+errors at A1 and B1 add (A1 - B1) / (2 ln 8) to the drawn gain error, and its
+error at S0 adds VT times the error over the emitter current of QO to the
+array term. The two parts are drawn together, because they share the
+stack-A sink. model/quellcurve.va is unchanged.
+
 ## Status
 
-Open. A block bench of the base-current replicas and returns at -40, 27 and
-125 C, drawn as a fifth term of the model, is the next step. Until then the
-model's 99.9th percentile and yield err on the optimistic side, and the
-transistor samples remain the figure of record.
+Narrowed, not closed. The table below holds the model run of `make mc` at
+commit 4c0b3e8 (10,000 parts, seed 1) beside the run at commit 8fbe51d and
+the transistor samples, at the worse of 3.0 and 5.5 V after trim.
+
+| Figure | Transistors | Model at 8fbe51d | Model at 4c0b3e8 |
+|---|---|---|---|
+| Box TC mean | 29.4 ppm/C | 28.3 ppm/C | 28.8 ppm/C |
+| Box TC sigma | 5.35 ppm/C | 4.43 ppm/C | 4.79 ppm/C |
+| Box TC 99.9th percentile | not resolved by 30 samples | 46.3 ppm/C | 47.9 ppm/C |
+| Yield against 35 ppm/C | 24 of 30 | 88.2 % | 86.2 % |
+| VREF sigma before trim | 3.60 mV | 3.40 mV | 3.47 mV |
+
+The sigma after trim is now 0.8 standard errors of the transistor figure
+below it (1.3 before) and the VREF sigma 0.7 (1.1 before). The quadrature
+difference before trim fell from about 1.2 to 0.9 mV. The start-up, the
+amplifier bias currents and the replica PNPs' own mismatch are still in no
+block bench. The remaining difference cannot be told from sampling noise
+with 30 trimmed transistor samples, but it points the same way as before,
+so the model's 99.9th percentile and yield may still err on the optimistic
+side, and the transistor samples remain the figure of record.

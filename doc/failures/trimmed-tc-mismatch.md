@@ -116,10 +116,10 @@ draws its mismatch in another order than the schematic, so its 30 samples
 are other parts than those of the attempts above, and the difference from
 attempt 3 is within the spread of 30 samples.
 
-The model run of `make mc` at commit 8fbe51d (quellcurve mismatch records,
-section 6) trimmed 10,000 parts drawn from the block records in the same
-way. Taking the worse of 3.0 and 5.5 V, 88.2 % of them hold 35 ppm/C, the
-mean is 28.3, the sigma 4.43 and the 99.9th percentile 46.3 ppm/C. The model
-is somewhat narrower than the transistors (see the note "Model statistics
-narrower than the transistor samples"), so these figures are a bound from
-the optimistic side.
+The model run of `make mc` at commit 4c0b3e8 (quellcurve mismatch records,
+section 7) trimmed 10,000 parts drawn from the block records in the same
+way, the base-current returns included. Taking the worse of 3.0 and 5.5 V,
+86.2 % of them hold 35 ppm/C, the mean is 28.8, the sigma 4.79 and the 99.9th
+percentile 47.9 ppm/C. The model is still slightly narrower than the
+transistors (see the note "Model statistics narrower than the transistor
+samples"), so these figures may be a bound from the optimistic side.

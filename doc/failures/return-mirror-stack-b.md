@@ -1,0 +1,37 @@
+# Stack-B base-current return above its mismatch budget
+
+## Failure
+
+The return bench of `make mc` (`signoff sim mc/quellcurve_mc.toml
+return_ratio --corner tt_027C_3v30 -j 4` at commit fb08dd2, 200 samples)
+misses row mc_return_b1. The B1 return has a sigma of 0.364 % of I at 27 C
+against 0.25 %, the architecture's limit for replica and mirror errors. It is
+0.714 % at -40 C and 0.162 % at 125 C. The stack-A returns meet the row, with
+0.163 % at A1 and 0.179 % at S0.
+
+## Cause
+
+B1 takes 8 copies of the QRB base current, 26.9 nA at 27 C, which makes it the
+largest return (8.6 % of I). The sink pair xnb_d and xnb_m (w=2 l=20) and the
+PMOS diode xpb_d run deep in weak inversion at that current, where the
+relative current error is the threshold mismatch over n VT. The 8 copies
+average only their own mismatch, not that of the diode or the sink pair.
+
+Scratch variants of qc_mirrors, run in the same bench with the same seeds,
+separated the two halves. Four times the gate area (w=8 l=20) of the sink pair alone gave
+0.288 %, of the PMOS diode and its nine copies alone 0.313 %, and of both
+0.225 %.
+
+## Fix
+
+Draw xnb_d, xnb_m, xpb_d, xpb_b1 to xpb_b8 and xpb_rb at w=8 l=20, which
+meets 0.25 % with little margin. This changes qc_mirrors, so every
+whole-circuit record (vref_op, trim, the locked corners and the model card)
+must be run again after it, and is not part of this change.
+
+## Status
+
+Open. The model statistics of `make mc` at commit 4c0b3e8 carry the return
+errors as measured, with the B1 return at 0.364 %. Together with the A1
+return it leaves a tilt of 0.81 mV sigma at VREF after trim, as much as the
+PNP array (quellcurve mismatch records, section 6).
