@@ -24,14 +24,10 @@ separated the two halves. Four times the gate area (w=8 l=20) of the sink pair a
 
 ## Fix
 
-Draw xnb_d, xnb_m, xpb_d, xpb_b1 to xpb_b8 and xpb_rb at w=8 l=20, which
-meets 0.25 % with little margin. This changes qc_mirrors, so every
-whole-circuit record (vref_op, trim, the locked corners and the model card)
-must be run again after it, and is not part of this change.
-
-## Status
-
-Open. The model statistics of `make mc` at commit 4c0b3e8 carry the return
-errors as measured, with the B1 return at 0.364 %. Together with the A1
-return it leaves a tilt of 0.81 mV sigma at VREF after trim, as much as the
-PNP array (quellcurve mismatch records, section 6).
+xnb_d, xnb_m, xpb_d, xpb_b1 to xpb_b8 and xpb_rb are drawn at w=8 l=20
+(commit a40f849). The return bench then gives 0.225 % of I at 27 C for B1 (0.472 %
+at -40 C, 0.094 % at 125 C), and A1 and S0 keep 0.163 % and 0.179 %
+(`signoff sim mc/quellcurve_mc.toml return_ratio --corner tt_027C_3v30 -j 8`,
+200 samples, at commit a40f849). The change reaches every whole-circuit record,
+so CI, `make mc`, `make corners`, `make model` and `make datasheet` were run
+again on the changed circuit.
