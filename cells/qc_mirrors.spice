@@ -83,30 +83,28 @@ xpa_rc RA   PC   spa_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 
 * Stack B base-current return
 * ---------------------------------------------------------------------------
 * QRB runs at I/8, so B1 takes 8 copies of its base current and RB one.
-* The sink pair, diode and copies have four times the stack-A gate area,
-* because their 27 nA puts them deep in weak inversion and B1 gets 8 copies.
-xnb_d  BB   BB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 4x area: B1 takes 8 copies, 0.25 % of I
-xnb_m  nnb  BB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnb_d  BB   BB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ weak inversion, long L for matching
+xnb_m  nnb  BB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xnb_c  npb  RB   nnb  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6    $ cascode, VGS near one VEB
-xpb_d  spb_d npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpb_d  spb_d npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpb_dc npb  PC   spb_d VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b1  spb_1 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 8 unit copies make the 1:8
+xpb_b1  spb_1 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ 8 unit copies make the 1:8
 xpb_c1  B1   PC   spb_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b2  spb_2 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpb_b2  spb_2 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpb_c2  B1   PC   spb_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b3  spb_3 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpb_b3  spb_3 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpb_c3  B1   PC   spb_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b4  spb_4 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpb_b4  spb_4 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpb_c4  B1   PC   spb_4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b5  spb_5 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpb_b5  spb_5 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpb_c5  B1   PC   spb_5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b6  spb_6 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpb_b6  spb_6 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpb_c6  B1   PC   spb_6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b7  spb_7 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpb_b7  spb_7 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpb_c7  B1   PC   spb_7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b8  spb_8 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpb_b8  spb_8 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpb_c8  B1   PC   spb_8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_rb spb_9 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpb_rb spb_9 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpb_rc RB   PC   spb_9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * ---------------------------------------------------------------------------
