@@ -22,12 +22,25 @@ separated the two halves. Four times the gate area (w=8 l=20) of the sink pair a
 0.288 %, of the PMOS diode and its nine copies alone 0.313 %, and of both
 0.225 %.
 
-## Fix
+## Attempt
 
-xnb_d, xnb_m, xpb_d, xpb_b1 to xpb_b8 and xpb_rb are drawn at w=8 l=20
-(commit a40f849). The return bench then gives 0.225 % of I at 27 C for B1 (0.472 %
-at -40 C, 0.094 % at 125 C), and A1 and S0 keep 0.163 % and 0.179 %
+xnb_d, xnb_m, xpb_d, xpb_b1 to xpb_b8 and xpb_rb were drawn at w=8 l=20
+(commit a40f849). The return bench then gave 0.225 % of I at 27 C for B1
+(0.472 % at -40 C, 0.094 % at 125 C), with A1 and S0 at 0.163 % and 0.179 %
 (`signoff sim mc/quellcurve_mc.toml return_ratio --corner tt_027C_3v30 -j 8`,
-200 samples, at commit a40f849). The change reaches every whole-circuit record,
-so CI, `make mc`, `make corners`, `make model` and `make datasheet` were run
-again on the changed circuit.
+200 samples). CI on that commit failed two locked and project rows at ss,
+-40 C: startup took 112.8 us and startup_pg_held 117.4 us against 100 us
+(47.0 and 51.3 us before). In the startup record VREF stood at 1.2407 V,
+13 mV above its final 1.2275 V, from 30 us to about 115 us. At -40 C the
+stack-B return carries about 20 nA, and with four times the gate capacitance
+on its diode and copies it takes four times as long to settle, while QB1's
+base current is not yet returned. The change was reverted (commit 9d52b60).
+
+## Status
+
+Open, one attempt recorded. Row mc_return_b1 of the mismatch records stays
+missed at 0.364 % of I and is listed in signoff/pending. Gate area alone
+trades the return's matching against its settling cold, so the next attempt
+should raise the current density of the return instead, for example by
+running the stack-B replica at a larger share of I with fewer copies at B1.
+The model statistics carry the return errors as measured.
