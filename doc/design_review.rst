@@ -170,9 +170,11 @@ Simulation showed seven more cases, which are kept as rows or records.
        inversion at 27 nA.
      - Medium
      - Not fixed. Four times the gate area of the sink pair, the diode and
-       its copies gave 0.225 % in a scratch run (Stack-B base-current return
-       above its mismatch budget).
-     - Record row ``mc_return_b1`` of ``make mc``.
+       its copies gave 0.225 %, but slowed the return cold, so start-up at
+       ss, -40 C took 112.8 us, and it was reverted (Stack-B base-current
+       return above its mismatch budget).
+     - Record row ``mc_return_b1`` of ``make mc``, listed in
+       signoff/pending; ``startup`` at every corner.
 
 3. Second review
 ================
