@@ -158,8 +158,9 @@ the specification, listed below.
 The electrical characteristics are the rows of the sign-off configuration
 ``signoff/quellcurve.toml``, which includes the specification's limits. Rows
 still open are listed with their reasons in ``signoff/pending``. Of those with
-a figure, the box TC after trim under mismatch misses its limit, and
-doc/failures/trimmed-tc-mismatch.md holds its attempts and the remedy.
+a figure, the box TC after trim under mismatch misses its limit, and the
+failure note "Trimmed drift under mismatch misses 35 ppm/C at mean plus three
+sigma" holds its attempts and the remedy.
 
 .. include:: datasheet/characteristics.rst
 
@@ -259,8 +260,8 @@ given below.
 8. Layout
 =========
 
-The core qc_array is drawn by scripts/layout_array.py and described in
-doc/layout.md. It passes DRC and LVS in ``signoff run signoff/qc_array.toml``,
+The core qc_array is drawn by scripts/layout_array.py and described in the
+document "qc_array layout". It passes DRC and LVS in ``signoff run signoff/qc_array.toml``,
 and every whole-circuit figure in this datasheet simulates its extracted
 layout. The other blocks are schematics and are not drawn yet.
 
@@ -324,7 +325,8 @@ with the terms below, where dT is the temperature less 27 C.
        and 5.5 V
 
 The plan's linear core difference left 0.45 mV at VREF, so the polynomial is
-cubic (doc/failures/model-core-difference-form.md).
+cubic (failure note "Linear core-difference term left a third of the model's
+budget").
 
 9.2 Fit and agreement
 ---------------------
@@ -354,7 +356,7 @@ beside the whole circuit's.
 --------------------------------
 
 ``make mc`` draws 10,000 parts of the model from the transistor-level block
-mismatch records of doc/mismatch.md: the op-amp and buffer offsets and the
+mismatch records ("quellcurve mismatch records"): the op-amp and buffer offsets and the
 PNP array error as additive terms, and the source errors as a relative error
 of the PTAT gain, each with its own slope in temperature. The base-current
 return errors add to the gain and array terms. Each part is trimmed by the
