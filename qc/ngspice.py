@@ -96,12 +96,13 @@ def signoff_environment(name, script):
     return value
 
 
-def top_deck(title, header, netlist, vdd):
-    """The whole circuit at code 1000, its pins on sources that alter can move."""
+def pin_deck(title, includes, device, vdd):
+    """A deck of one device on the top cell's pins at code 1000, its supply and pins on sources that alter can move.
+
+    The device line connects VDD 0 T0 T1 T2 T3 VREF, and VREF carries 10 pF.
+    """
     return f"""* {title}
-.include {header}
-.include {netlist}
-.include {ROOT / 'cells/quellcurve.spice'}
+{includes}
 vsup  sup 0 dc {vdd}
 rsup  sup VDD 2
 vt0   t0  0 dc 0
@@ -112,10 +113,16 @@ rt0   t0  T0 1k
 rt1   t1  T1 1k
 rt2   t2  T2 1k
 rt3   t3  T3 1k
-xdut  VDD 0 T0 T1 T2 T3 VREF quellcurve
+{device}
 cload VREF 0 10p
 .end
 """
+
+
+def top_deck(title, header, netlist, vdd):
+    """The whole circuit at code 1000."""
+    includes = f".include {header}\n.include {netlist}\n.include {ROOT / 'cells/quellcurve.spice'}"
+    return pin_deck(title, includes, "xdut  VDD 0 T0 T1 T2 T3 VREF quellcurve", vdd)
 
 
 # ---------------------------------------------------------------------------

@@ -23,8 +23,9 @@ sys.path.insert(0, str(ROOT))
 
 from qc import model  # noqa: E402
 from qc.measure import MeasureError, box_tc_ppm  # noqa: E402
-from qc.ngspice import Core, Session, SimulationError, compile_osdi, run_folder, signoff_environment, top_deck  # noqa: E402
-from qc.trim import TRIM_VDD, pin_levels, search_and_hold  # noqa: E402
+from qc.ngspice import (Core, Session, SimulationError, compile_osdi, pin_deck, run_folder,  # noqa: E402
+                        signoff_environment, top_deck)
+from qc.trim import TRIM_VDD, search_and_hold  # noqa: E402
 
 NAME = "model_bench"
 SUPPLIES = (3.0, 3.3, 5.5)
@@ -50,11 +51,6 @@ def sweep_command(record, vectors):
 def temperature_table(celsius, values):
     """A pwl of temperature, for B sources that follow the core run."""
     return "pwl(temper, " + ", ".join(f"{t:g}, {v:.10g}" for t, v in zip(celsius, values)) + ")"
-
-
-def set_pins(session, code, vdd):
-    levels = pin_levels(code, vdd)
-    session.command("\n".join(f"alter vt{bit} dc = {level}" for bit, level in enumerate(levels)))
 
 
 def include_lines(header, netlist):
@@ -96,16 +92,16 @@ def run_core(folder, includes):
     deck = folder / "core.sp"
     deck.write_text(core_deck(includes))
     with Session(deck, folder / "core.log", NAME) as session:
+        core = Core(session)
         sweeps = {}
         for code in (UNTRIMMED, OPEN):
-            set_pins(session, code, TRIM_VDD)
+            core.set_code(code)
             session.command(sweep_command(folder / f"core_{code:04b}.data", CORE_VECTORS))
             sweeps[code] = model.read_sweep(folder / f"core_{code:04b}.data", len(CORE_VECTORS))
         session.command(f"option temp={TRIM_TEMP}")
         supply = []
         for vdd in SUPPLIES:
-            session.command(f"alter vsup dc = {vdd}")
-            set_pins(session, OPEN, vdd)
+            core.set_supply(vdd)
             session.command(f"op\nwrdata {folder / 'core_point.data'} v(REF)")
             supply.append(model.read_point(folder / "core_point.data"))
     return sweeps, np.array(supply)
@@ -185,7 +181,7 @@ def run_supply_sweeps(folder, name, deck_text, vectors):
 # ---------------------------------------------------------------------------
 
 def run_on_pins(folder, name, deck_text):
-    """VREF against temperature at 3.3 V, VREF at 27 C at every supply, and the trimmed box TC."""
+    """VREF against temperature at 3.3 V and code 1000, and VREF at 27 C at every supply."""
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     with Session(deck, folder / f"{name}.log", NAME) as session:
@@ -203,25 +199,9 @@ def run_on_pins(folder, name, deck_text):
 
 
 def model_deck(card, osdi):
-    return f"""* quellcurve behavioural model
-.include {card}
-vsup  sup 0 dc {TRIM_VDD}
-rsup  sup VDD 2
-vt0   t0  0 dc 0
-vt1   t1  0 dc 0
-vt2   t2  0 dc 0
-vt3   t3  0 dc {TRIM_VDD}
-rt0   t0  T0 1k
-rt1   t1  T1 1k
-rt2   t2  T2 1k
-rt3   t3  T3 1k
-nref  VDD 0 T0 T1 T2 T3 VREF {model.MODEL_NAME}
-cload VREF 0 10p
-.control
-pre_osdi {osdi}
-.endc
-.end
-"""
+    includes = f".include {card}\n.control\npre_osdi {osdi}\n.endc"
+    return pin_deck("quellcurve behavioural model", includes, f"nref  VDD 0 T0 T1 T2 T3 VREF {model.MODEL_NAME}",
+                    TRIM_VDD)
 
 
 def model_trimmed_tc(folder, card, osdi):
