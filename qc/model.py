@@ -44,6 +44,12 @@ def _checked(celsius, values, what, least=LEAST_POINTS):
 # Records
 # ---------------------------------------------------------------------------
 
+def sweep_command(record, vectors, sweep=SWEEP):
+    """The ngspice commands of a temperature sweep whose vectors go to a wrdata record."""
+    start, stop, step = sweep
+    return f"dc temp {start} {stop} {step}\nwrdata {record} {' '.join(vectors)}"
+
+
 def read_sweep(record, count, sweep=SWEEP):
     """A temperature sweep record of `count` vectors, checked to hold every point of the sweep."""
     celsius, vectors = read_wrdata(record, count)

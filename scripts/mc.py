@@ -27,7 +27,7 @@ sys.path.insert(0, str(ROOT))
 from qc import statistics  # noqa: E402
 from qc.mc import KELVIN, TRIM_TEMP, read_figures, read_samples, summary, tilt_span  # noqa: E402
 from qc.measure import BOLTZMANN_OVER_CHARGE, MeasureError, box_tc_ppm, read_operating_point  # noqa: E402
-from qc.model import MODEL_NAME, SWEEP, read_sweep  # noqa: E402
+from qc.model import MODEL_NAME, read_sweep, sweep_command  # noqa: E402
 from qc.ngspice import Session, SimulationError, compile_osdi, run_folder  # noqa: E402
 from qc.trim import CODES, TRIM_VDD, pin_levels  # noqa: E402
 
@@ -233,8 +233,7 @@ def run_deck(job):
             session.command("\n".join(f"alter vt{bit}_{part} dc = {level}" for part, code in zip(parts, codes)
                                       for bit, level in enumerate(pin_levels(int(code), vdd))))
             record = folder / f"sweep_{vdd:.1f}.data"
-            start, stop, step = SWEEP
-            session.command(f"dc temp {start} {stop} {step}\nwrdata {record} {' '.join(names)}")
+            session.command(sweep_command(record, names))
             celsius, vectors = read_sweep(record, len(names))
             vref = statistics.check_vref_window(np.array(vectors), f"{name}, {vdd} V sweep")
             held = np.array([np.interp(TRIM_TEMP, celsius, row) for row in vref])

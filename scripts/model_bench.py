@@ -43,11 +43,6 @@ PG_BELOW_VDD = 1.4
 BIAS = 1e-6
 
 
-def sweep_command(record, vectors):
-    start, stop, step = model.SWEEP
-    return f"dc temp {start} {stop} {step}\nwrdata {record} {' '.join(vectors)}"
-
-
 def temperature_table(celsius, values):
     """A pwl of temperature, for B sources that follow the core run."""
     return "pwl(temper, " + ", ".join(f"{t:g}, {v:.10g}" for t, v in zip(celsius, values)) + ")"
@@ -96,7 +91,7 @@ def run_core(folder, includes):
         sweeps = {}
         for code in (UNTRIMMED, OPEN):
             core.set_code(code)
-            session.command(sweep_command(folder / f"core_{code:04b}.data", CORE_VECTORS))
+            session.command(model.sweep_command(folder / f"core_{code:04b}.data", CORE_VECTORS))
             sweeps[code] = model.read_sweep(folder / f"core_{code:04b}.data", len(CORE_VECTORS))
         session.command(f"option temp={TRIM_TEMP}")
         supply = []
@@ -171,7 +166,7 @@ def run_supply_sweeps(folder, name, deck_text, vectors):
         for vdd in SUPPLIES:
             session.command(f"alter vsup dc = {vdd}")
             record = folder / f"{name}_{vdd:.1f}.data"
-            session.command(sweep_command(record, vectors))
+            session.command(model.sweep_command(record, vectors))
             results[vdd] = model.read_sweep(record, len(vectors))
     return results
 
@@ -188,7 +183,7 @@ def run_on_pins(folder, name, deck_text):
         core = Core(session)
         core.set_supply(TRIM_VDD)
         core.set_code(UNTRIMMED)
-        session.command(sweep_command(folder / f"{name}_sweep.data", ["v(VREF)"]))
+        session.command(model.sweep_command(folder / f"{name}_sweep.data", ["v(VREF)"]))
         celsius, (vref,) = model.read_sweep(folder / f"{name}_sweep.data", 1)
         session.command(f"option temp={TRIM_TEMP}")
         by_supply = {}
@@ -214,7 +209,7 @@ def model_trimmed_tc(folder, card, osdi):
         for vdd in (SUPPLIES[0], SUPPLIES[-1]):
             chosen, _ = search_and_hold(Core(session), vdd)
             record = folder / f"model_trim_{vdd:.1f}.data"
-            session.command(sweep_command(record, ["v(VREF)"]))
+            session.command(model.sweep_command(record, ["v(VREF)"]))
             celsius, (vref,) = model.read_sweep(record, 1)
             worst = max(worst, box_tc_ppm(celsius, vref))
             session.command(f"option temp={TRIM_TEMP}")

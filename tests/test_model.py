@@ -198,3 +198,8 @@ def test_parameter_card_refuses_a_value_that_is_not_finite():
     assert "+ vg" in card
     with pytest.raises(MeasureError, match="eta"):
         model.parameter_card({"vg": 1.1048, "eta": math.inf})
+
+
+def test_sweep_command_covers_the_sweep_of_the_records():
+    command = model.sweep_command("core.data", ["v(S0)", "v(A1)"])
+    assert command.splitlines() == ["dc temp -40 125 5", "wrdata core.data v(S0) v(A1)"]
