@@ -63,12 +63,27 @@ xqo_2 VSS VSS S0 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * ---------------------------------------------------------------------------
 * Base-current replicas
 * ---------------------------------------------------------------------------
-* QRA runs at the density of stack A and QO, QRB at that of stack B (I/8
-* into 2 units). Their bases feed the sinks in qc_mirrors.
+* QRA runs at the density of stack A and QO, QRB at the full I in 16 units
+* like stack B, each fed from a copy of the R0 source. Their bases feed the
+* sinks in qc_mirrors.
 xqra_1 VSS BA RA sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqra_2 VSS BA RA sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqrb_1 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqrb_2 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_3 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_4 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_5 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_6 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_7 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_8 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_9 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_10 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_11 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_12 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_13 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_14 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_15 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqrb_16 VSS BB RB sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ---------------------------------------------------------------------------
 * R0, 4 R units, 43 kOhm

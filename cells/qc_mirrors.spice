@@ -43,12 +43,15 @@ xmc_ref REF PC ns_ref VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 
 * ---------------------------------------------------------------------------
 * Replica sources
 * ---------------------------------------------------------------------------
-* Only the base current of the replicas is used, so their sources need not
-* match the stacks closely. RB carries I/8 from one eighth of the width.
-xms_ra ns_ra PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ I, gm/ID 5
-xms_rb ns_rb PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=18 ad=0.58 as=0.58 pd=4.6 ps=4.6      $ I/8
-xmc_ra RA PC ns_ra VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
-xmc_rb RB PC ns_rb VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6        $ density of the stack cascodes
+* Each replica copies its stack with the R0 source's own pair, because a
+* narrow or single device of another geometry carries 6 to 24 % more at sf,
+* -40 C, and the returns then over-compensate by a beta-dependent share.
+xms_ra1 ns_ra1 PG VDD    VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ R0 source's pair, I
+xms_ra2 ns_ra  PG ns_ra1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xms_rb1 ns_rb1 PG VDD    VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ R0 source's pair, I into 16 units
+xms_rb2 ns_rb  PG ns_rb1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xmc_ra  RA PC ns_ra VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
+xmc_rb  RB PC ns_rb VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
 
 * ---------------------------------------------------------------------------
 * Cascode bias
@@ -82,30 +85,17 @@ xpa_rc RA   PC   spa_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 
 * ---------------------------------------------------------------------------
 * Stack B base-current return
 * ---------------------------------------------------------------------------
-* QRB runs at I/8, so B1 takes 8 copies of its base current and RB one.
+* QRB carries the full I at stack B's density, so B1 and RB take one copy
+* each, as stack A's return does.
 xnb_d  BB   BB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ weak inversion, long L for matching
 xnb_m  nnb  BB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xnb_c  npb  RB   nnb  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6    $ cascode, VGS near one VEB
 xpb_d  spb_d npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xpb_dc npb  PC   spb_d VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b1  spb_1 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ 8 unit copies make the 1:8
+xpb_b1  spb_1 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ unit copy
 xpb_c1  B1   PC   spb_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b2  spb_2 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_c2  B1   PC   spb_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b3  spb_3 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_c3  B1   PC   spb_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b4  spb_4 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_c4  B1   PC   spb_4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b5  spb_5 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_c5  B1   PC   spb_5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b6  spb_6 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_c6  B1   PC   spb_6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b7  spb_7 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_c7  B1   PC   spb_7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_b8  spb_8 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_c8  B1   PC   spb_8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xpb_rb spb_9 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb_rc RB   PC   spb_9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb_rb spb_2 npb VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xpb_rc RB   PC   spb_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * ---------------------------------------------------------------------------
 * Wire load estimate

@@ -1,0 +1,70 @@
+* replica.sp: replica emitter currents against their stacks over temperature
+.include cells/quellcurve.spice
+
+* supply and pins
+vsup  sup   0 {vdd}
+rsup  sup   VDD 2
+vtlo  tlo   0 0
+rt0   tlo   T0 1k
+rt1   tlo   T1 1k
+rt2   tlo   T2 1k
+rt3   VDD   T3 1k
+
+* top cell wiring with probes at the array's emitter ports
+xstartup VDD 0 PG A1 IBO IBB qc_startup
+xopamp   VDD 0 VB A1 PG IBO qc_opamp
+xmirrors VDD 0 PG A0 A1 VB B0 B1 REF S0 RA RB BA BB qc_mirrors
+xarray   0 A0 A1P B0 B1P VBP REF S0 S1 S2 S3 S4 RAP RBP BA BB qc_array
+xtrim    VDD 0 T0 T1 T2 T3 S0 S1 S2 S3 S4 qc_trim
+xbuffer  VDD 0 REF VREF IBB qc_buffer
+cw_pg  PG  0 100f
+cw_a1  A1  0 60f
+cw_vb  VB  0 60f
+cw_ref REF 0 60f
+cw_ibo IBO 0 30f
+cw_ibb IBB 0 30f
+cw_s0  S0  0 30f
+cw_s1  S1  0 30f
+cw_s2  S2  0 30f
+cw_s3  S3  0 30f
+cw_s4  S4  0 30f
+cw_ra  RA  0 20f
+cw_rb  RB  0 20f
+cw_ba  BA  0 20f
+cw_bb  BB  0 20f
+cload VREF 0 10p
+
+* probes
+* QB1 takes the R0 current through VB and its return through B1.
+va1   A1  A1P 0
+vvb   VB  VBP 0
+vb1   B1  B1P 0
+vra   RA  RAP 0
+vrb   RB  RBP 0
+
+.nodeset v(PG)={vdd - 1.4}
+
+.control
+set num_threads=1
+save i(va1) i(vvb) i(vb1) i(vra) i(vrb) v(A1) v(B1)
+dc temp -40 125 5
+
+* wanted state at every point
+let index = vector(length(v(A1)))
+let kelvin = 233.15 + 5 * index
+let ideal = 2 * 1.380649e-23 * kelvin / 1.602176634e-19 * ln(8)
+let state = vecmax(abs((v(A1) - v(B1)) / ideal - 1))
+if state > 0.03
+  echo "Error: 2dVBE is more than 3 % off 2 VT ln 8 in the sweep, so the core is not in its wanted state"
+else
+  let error_a = abs(i(vra) / i(va1) - 1) * 100
+  let error_b = abs(i(vrb) / (i(vvb) + i(vb1)) - 1) * 100
+  let replica_a_pct = vecmax(error_a)
+  let replica_b_pct = vecmax(error_b)
+  let replica_pct = max(replica_a_pct, replica_b_pct)
+  let stack_a_25_ua = i(va1)[13] * 1e6
+  let stack_b_25_ua = (i(vvb)[13] + i(vb1)[13]) * 1e6
+  print replica_a_pct replica_b_pct replica_pct stack_a_25_ua stack_b_25_ua
+end
+.endc
+.end
