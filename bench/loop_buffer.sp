@@ -13,10 +13,11 @@ rt2   tlo   T2 1k
 rt3   VDD   T3 1k
 
 * top cell wiring, the buffer opened
-xstartup VDD 0 PG A1 IBO IBB qc_startup
+xstartup VDD 0 PG A1 IBO IBB IBC qc_startup
 xopamp   VDD 0 VB A1 PG IBO qc_opamp
 xmirrors VDD 0 PG A0 A1 VB B0 B1 REF S0 RA RB BA BB qc_mirrors
-xarray   0 A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB qc_array
+xarray   0 A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB CF CX CE CR CB qc_array
+xcurv    VDD 0 IBC S0 REF CF CX CE CR CB qc_curvature
 xtrim    VDD 0 T0 T1 T2 T3 S0 S1 S2 S3 S4 qc_trim
 xamp     VDD 0 REF FB VREF IBB qc_buffer_amp
 cw_pg  PG  0 100f
@@ -34,6 +35,12 @@ cw_ra  RA  0 20f
 cw_rb  RB  0 20f
 cw_ba  BA  0 20f
 cw_bb  BB  0 20f
+cw_ibc IBC 0 30f
+cw_cf  CF  0 20f
+cw_cx  CX  0 20f
+cw_ce  CE  0 20f
+cw_cr  CR  0 20f
+cw_cb  CB  0 20f
 cload VREF 0 10p
 
 * probe

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * qc_startup.spice: core start-up and amplifier bias cell
 * ---------------------------------------------------------------------------
-.subckt qc_startup VDD VSS PG A1 IBO IBB
+.subckt qc_startup VDD VSS PG A1 IBO IBB IBC
 
 * ===========================================================================
 * Bias loop
@@ -21,6 +21,7 @@ xmp2  pb  pb  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.
 * amplifier bias outputs
 xmpo  IBO pb  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 3.7, 1 uA into the op-amp IB pin
 xmpb  IBB pb  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 3.7, 1 uA into the buffer IB pin
+xmpk  IBC pb  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 3.7, 1 uA into the curvature amplifiers
 
 * bias loop start-up
 * Only the start-up node is pulled up, and the pull-up gate sits on nb so

@@ -1,0 +1,66 @@
+* curvature_offset.sp: dV loop input offset of qc_curvature at -40, 27 and 125 C
+.include cells/qc_curvature.spice
+
+* supply and bias
+vdd     VDD   0     {vdd}
+ibc     VDD   IBC   1u
+
+* array held at the core's voltages
+* S0, CE and CR are the emitters of QO, QF and its replica, REF the top of
+* R1, read from an operating point of the whole circuit at tt, 3.3 V and code
+* 1000. R_F and Rb are ideal, so only the amplifiers' own errors are left:
+* V(CX) - V(S0) is the dV loop's offset and V(CF) - V(S0) the VBE/R_F loop's.
+vs0     S0    0     0.689
+vce     CE    0     0.674
+vcr     CR    0     1.53
+vref    REF   0     1.17
+rf      CF    0     460k
+rb      CX    CE    150k
+icb     0     CB    60n
+xdut    VDD   0     IBC   S0    REF   CF    CX    CE    CR    CB    qc_curvature
+
+.control
+set num_threads=1
+save v(S0) v(CX) v(CF)
+
+* dV is 2, 15 and 40 mV at -40, 27 and 125 C
+option temp=-40
+alter vs0 dc = 0.815
+alter vce dc = 0.813
+alter vcr dc = 1.66
+alter icb dc = 90n
+op
+let value = 1e3*(v(CX) - v(S0))
+set off_m40 = "$&value"
+let value = 1e3*(v(CF) - v(S0))
+set rf_m40 = "$&value"
+option temp=27
+alter vs0 dc = 0.689
+alter vce dc = 0.674
+alter vcr dc = 1.53
+alter icb dc = 60n
+op
+let value = 1e3*(v(CX) - v(S0))
+set off_27 = "$&value"
+let value = 1e3*(v(CF) - v(S0))
+set rf_27 = "$&value"
+option temp=125
+alter vs0 dc = 0.505
+alter vce dc = 0.465
+alter vcr dc = 1.30
+alter icb dc = 40n
+op
+let value = 1e3*(v(CX) - v(S0))
+set off_125 = "$&value"
+let value = 1e3*(v(CF) - v(S0))
+set rf_125 = "$&value"
+let slope = 1e3*(($off_125) - ($off_m40))/165
+echo "offset_m40_mv = $off_m40"
+echo "offset_27_mv = $off_27"
+echo "offset_125_mv = $off_125"
+echo "slope_uv_per_c = $&slope"
+echo "rf_offset_m40_mv = $rf_m40"
+echo "rf_offset_27_mv = $rf_27"
+echo "rf_offset_125_mv = $rf_125"
+.endc
+.end
