@@ -2,7 +2,7 @@
 
 * core, PNPs held off
 vss   VSS 0 0
-xdut  VSS A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB qc_array
+xdut  VSS A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB CF CX CE CR CB qc_array
 vpnp  pnp 0 0
 ra0   A0  pnp 0.001
 ra1   A1  pnp 0.001
@@ -12,6 +12,11 @@ rrb   RB  pnp 0.001
 rba   BA  pnp 0.001
 rbb   BB  pnp 0.001
 rs0   S0  pnp 0.001
+rcf   CF  pnp 0.001
+rcx   CX  pnp 0.001
+rce   CE  pnp 0.001
+rcr   CR  pnp 0.001
+rcb   CB  pnp 0.001
 
 * design current through R0 and R1
 ir0   0 VB  2.5u
@@ -40,10 +45,7 @@ xk1_11 k1_10 k1_11 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
 xk1_12 k1_11 k1_12 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
 xk1_13 k1_12 k1_13 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
 xk1_14 k1_13 k1_14 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
-xk1_15 k1_14 k1_15 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
-xk1_16 k1_15 k1_16 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
-xk1_17 k1_16 k1_17 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
-xk1_a  k1_17 0     0 sky130_fd_pr__res_high_po w=1.41 l=29.88
+xk1_a  k1_14 0     0 sky130_fd_pr__res_high_po w=1.41 l=30.98
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ xstartup VDD 0 PG A1 IBO IBB IBC qc_startup
 xopamp   VDD 0 VB A1 PGO IBO qc_opamp
 xmirrors VDD 0 PG A0 A1 VB B0 B1 REF S0 RA RB BA BB qc_mirrors
 xarray   0 A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB CF CX CE CR CB qc_array
-xcurv    VDD 0 IBC S0 REF CF CX CE CR CB qc_curvature
+xcurv    VDD 0 IBC S0 REF CF CX CE CR CB FG FG XG XG qc_curvature
 xtrim    VDD 0 T0 T1 T2 T3 S0 S1 S2 S3 S4 qc_trim
 xbuffer  VDD 0 REF VREF IBB qc_buffer
 cw_pg  PG  0 100f

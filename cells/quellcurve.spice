@@ -11,7 +11,7 @@ xstartup VDD VSS PG A1 IBO IBB IBC qc_startup
 xopamp   VDD VSS VB A1 PG IBO qc_opamp
 xmirrors VDD VSS PG A0 A1 VB B0 B1 REF S0 RA RB BA BB qc_mirrors
 xarray   VSS A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB CF CX CE CR CB qc_array
-xcurv    VDD VSS IBC S0 REF CF CX CE CR CB qc_curvature
+xcurv    VDD VSS IBC S0 REF CF CX CE CR CB FG FG XG XG qc_curvature
 xtrim    VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 S0 S1 S2 S3 S4 qc_trim
 xbuffer  VDD VSS REF VREF IBB qc_buffer
 

@@ -7,38 +7,38 @@ ibc     VDD   IBC   1u
 
 * array held at the core's voltages
 * S0, CE and CR are the emitters of QO, QF and its replica, REF the top of
-* R1, read from an operating point of the whole circuit at tt, 3.3 V and code
-* 1000. R_F and Rb are ideal, so only the amplifiers' own errors are left:
+* R1 and CB the replica's base current, read from an operating point of the
+* whole circuit at tt, 3.3 V and code 1000. R_F and Rb are ideal, so only the amplifiers' own errors are left:
 * V(CX) - V(S0) is the dV loop's offset and V(CF) - V(S0) the VBE/R_F loop's.
-vs0     S0    0     0.689
+vs0     S0    0     0.688
 vce     CE    0     0.674
-vcr     CR    0     1.53
-vref    REF   0     1.17
-rf      CF    0     460k
-rb      CX    CE    150k
-icb     0     CB    60n
-xdut    VDD   0     IBC   S0    REF   CF    CX    CE    CR    CB    qc_curvature
+vcr     CR    0     1.600
+vref    REF   0     1.167
+rf      CF    0     452k
+rb      CX    CE    147k
+icb     0     CB    102.6n
+xdut    VDD   0     IBC   S0    REF   CF    CX    CE    CR    CB    FG    FG    XG    XG    qc_curvature
 
 .control
 set num_threads=1
 save v(S0) v(CX) v(CF)
 
-* dV is 2, 15 and 40 mV at -40, 27 and 125 C
+* dV is 3, 14 and 42 mV at -40, 27 and 125 C
 option temp=-40
-alter vs0 dc = 0.815
-alter vce dc = 0.813
-alter vcr dc = 1.66
-alter icb dc = 90n
+alter vs0 dc = 0.807
+alter vce dc = 0.804
+alter vcr dc = 1.849
+alter icb dc = 194.1n
 op
 let value = 1e3*(v(CX) - v(S0))
 set off_m40 = "$&value"
 let value = 1e3*(v(CF) - v(S0))
 set rf_m40 = "$&value"
 option temp=27
-alter vs0 dc = 0.689
+alter vs0 dc = 0.688
 alter vce dc = 0.674
-alter vcr dc = 1.53
-alter icb dc = 60n
+alter vcr dc = 1.600
+alter icb dc = 102.6n
 op
 let value = 1e3*(v(CX) - v(S0))
 set off_27 = "$&value"
@@ -46,9 +46,9 @@ let value = 1e3*(v(CF) - v(S0))
 set rf_27 = "$&value"
 option temp=125
 alter vs0 dc = 0.505
-alter vce dc = 0.465
-alter vcr dc = 1.30
-alter icb dc = 40n
+alter vce dc = 0.463
+alter vcr dc = 1.202
+alter icb dc = 42.2n
 op
 let value = 1e3*(v(CX) - v(S0))
 set off_125 = "$&value"
