@@ -19,6 +19,8 @@ BENCHES = {
     "startup": {"probes": {"xstartup": {"pgs": "pg", "a1s": "a1", "ibos": "ibo"}}, "opened": set(), "added": set()},
     "loop_curvature_f": {"probes": {"xcurv": {"fn": "fg"}}, "opened": set(), "added": set()},
     "loop_curvature_x": {"probes": {"xcurv": {"xn": "xg"}}, "opened": set(), "added": set()},
+    "ratio": {"probes": {"xarray": {"vbp": "vb", "refp": "ref"}, "xcurv": {"refc": "ref"}},
+              "opened": set(), "added": set()},
     "replica": {"probes": {"xarray": {"a1p": "a1", "b1p": "b1", "vbp": "vb", "rap": "ra", "rbp": "rb"}},
                 "opened": set(), "added": set()},
 }

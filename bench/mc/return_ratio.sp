@@ -1,7 +1,4 @@
 * return_ratio.sp: qc_mirrors base-current returns against the core current
-* ---------------------------------------------------------------------------
-* return_ratio.sp: qc_mirrors base-current returns against the core current
-* ---------------------------------------------------------------------------
 .include cells/qc_mirrors.spice
 
 * supply
@@ -14,27 +11,27 @@ vdd     VDD   0     {vdd}
 * qc_mirrors. BA and BB find their own level on the sink diodes, and RA holds
 * the gate of each sink cascode.
 va0     A0    0     0.69
-va1     A1    0     1.38
+va1     A1    0     1.37
 vb0     B0    0     0.63
-vvb     VB    0     1.38
+vvb     VB    0     1.37
 vb1     B1    0     1.27
-vref    REF   0     1.23
+vref    REF   0     1.17
 vs0     S0    0     0.69
-vra     RA    0     1.68
-vrb     RB    0     1.47
+vra     RA    0     1.67
+vrb     RB    0     1.62
 xdut    VDD   0     PG    A0    A1    VB    B0    B1    REF   S0    RA    RB    BA    BB    qc_mirrors
 
 * replica base currents
-* QRA gives 234.2, 185.9 and 138.0 nA and QRB 36.59, 26.90 and 18.44 nA at
-* -40, 27 and 125 C, 12.1, 7.4 and 4.2 % of I for stack A and, times 8 at B1,
-* 15.1, 8.6 and 4.4 % for stack B.
+* QRA gives 221.6, 174.8 and 128.9 nA and QRB 239.9, 187.4 and 134.6 nA at
+* -40, 27 and 125 C, 11.0, 6.9 and 4.1 % of I for stack A and 11.9, 7.4 and
+* 4.2 % for stack B, each returned 1:1.
 iba     0     BA    0
 ibb     0     BB    0
 
 * PG reference
-* A diode-connected copy of the R0 source takes the core's PTAT current, 2.5 uA
-* at 27 C, as in the source ratio bench.
-iset    PG    0     2.5u
+* A diode-connected copy of the R0 source takes the R0 source's current of
+* the same operating points, 2.529 uA at 27 C.
+iset    PG    0     2.529u
 xpd1    npd   PG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xpd2    PG    PG    npd   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
 
@@ -52,9 +49,9 @@ alter vb0  dc = 0.76
 alter vvb  dc = 1.61
 alter vb1  dc = 1.53
 alter vs0  dc = 0.81
-alter vra  dc = 1.87
-alter vrb  dc = 1.70
-alter iset dc = 1.9420u
+alter vra  dc = 1.86
+alter vrb  dc = 1.83
+alter iset dc = 2.017u
 alter iba  dc = 0
 alter ibb  dc = 0
 op
@@ -66,22 +63,22 @@ let value = i(vs0)
 set s0_off = "$&value"
 
 * -40 C, returns on
-alter iba  dc = 234.2n
-alter ibb  dc = 36.59n
+alter iba  dc = 221.6n
+alter ibb  dc = 239.9n
 op
-let value = 100*(i(va1) - ($a1_off))/1.9420e-6
+let value = 100*(i(va1) - ($a1_off))/2.0170e-06
 set ret_a1_m40 = "$&value"
-let value = 100*(i(vb1) - ($b1_off))/1.9420e-6
+let value = 100*(i(vb1) - ($b1_off))/2.0170e-06
 set ret_b1_m40 = "$&value"
-let value = 100*(i(vs0) - ($s0_off))/1.9420e-6
+let value = 100*(i(vs0) - ($s0_off))/2.0170e-06
 set ret_s0_m40 = "$&value"
-let value = 100*234.2e-9/1.9420e-6
+let value = 100*2.2160e-07/2.0170e-06
 set fed_a_m40 = "$&value"
-let value = 100*292.7e-9/1.9420e-6
+let value = 100*2.3990e-07/2.0170e-06
 set fed_b_m40 = "$&value"
-let miss = abs((i(va1) - ($a1_off))/234.2e-9 - 1)
-let miss = max(miss, abs((i(vs0) - ($s0_off))/234.2e-9 - 1))
-let miss = max(miss, abs((i(vb1) - ($b1_off))/292.7e-9 - 1))
+let miss = abs((i(va1) - ($a1_off))/2.2160e-07 - 1)
+let miss = max(miss, abs((i(vs0) - ($s0_off))/2.2160e-07 - 1))
+let miss = max(miss, abs((i(vb1) - ($b1_off))/2.3990e-07 - 1))
 if miss > 0.3
   set state = "a return is more than 30 % off its base current at -40 C"
 end
@@ -89,14 +86,14 @@ end
 * 27 C, returns off
 option temp=27
 alter va0  dc = 0.69
-alter va1  dc = 1.38
+alter va1  dc = 1.37
 alter vb0  dc = 0.63
-alter vvb  dc = 1.38
+alter vvb  dc = 1.37
 alter vb1  dc = 1.27
 alter vs0  dc = 0.69
-alter vra  dc = 1.68
-alter vrb  dc = 1.47
-alter iset dc = 2.5u
+alter vra  dc = 1.67
+alter vrb  dc = 1.62
+alter iset dc = 2.529u
 alter iba  dc = 0
 alter ibb  dc = 0
 op
@@ -108,22 +105,22 @@ let value = i(vs0)
 set s0_off = "$&value"
 
 * 27 C, returns on
-alter iba  dc = 185.9n
-alter ibb  dc = 26.90n
+alter iba  dc = 174.8n
+alter ibb  dc = 187.4n
 op
-let value = 100*(i(va1) - ($a1_off))/2.5e-6
+let value = 100*(i(va1) - ($a1_off))/2.5290e-06
 set ret_a1_27 = "$&value"
-let value = 100*(i(vb1) - ($b1_off))/2.5e-6
+let value = 100*(i(vb1) - ($b1_off))/2.5290e-06
 set ret_b1_27 = "$&value"
-let value = 100*(i(vs0) - ($s0_off))/2.5e-6
+let value = 100*(i(vs0) - ($s0_off))/2.5290e-06
 set ret_s0_27 = "$&value"
-let value = 100*185.9e-9/2.5e-6
+let value = 100*1.7480e-07/2.5290e-06
 set fed_a_27 = "$&value"
-let value = 100*215.2e-9/2.5e-6
+let value = 100*1.8740e-07/2.5290e-06
 set fed_b_27 = "$&value"
-let miss = abs((i(va1) - ($a1_off))/185.9e-9 - 1)
-let miss = max(miss, abs((i(vs0) - ($s0_off))/185.9e-9 - 1))
-let miss = max(miss, abs((i(vb1) - ($b1_off))/215.2e-9 - 1))
+let miss = abs((i(va1) - ($a1_off))/1.7480e-07 - 1)
+let miss = max(miss, abs((i(vs0) - ($s0_off))/1.7480e-07 - 1))
+let miss = max(miss, abs((i(vb1) - ($b1_off))/1.8740e-07 - 1))
 if miss > 0.3
   set state = "a return is more than 30 % off its base current at 27 C"
 end
@@ -136,9 +133,9 @@ alter vb0  dc = 0.43
 alter vvb  dc = 1.00
 alter vb1  dc = 0.86
 alter vs0  dc = 0.50
-alter vra  dc = 1.37
-alter vrb  dc = 1.11
-alter iset dc = 3.3163u
+alter vra  dc = 1.36
+alter vrb  dc = 1.29
+alter iset dc = 3.175u
 alter iba  dc = 0
 alter ibb  dc = 0
 op
@@ -150,28 +147,28 @@ let value = i(vs0)
 set s0_off = "$&value"
 
 * 125 C, returns on
-alter iba  dc = 138.0n
-alter ibb  dc = 18.44n
+alter iba  dc = 128.9n
+alter ibb  dc = 134.6n
 op
-let value = 100*(i(va1) - ($a1_off))/3.3163e-6
+let value = 100*(i(va1) - ($a1_off))/3.1750e-06
 set ret_a1_125 = "$&value"
-let value = 100*(i(vb1) - ($b1_off))/3.3163e-6
+let value = 100*(i(vb1) - ($b1_off))/3.1750e-06
 set ret_b1_125 = "$&value"
-let value = 100*(i(vs0) - ($s0_off))/3.3163e-6
+let value = 100*(i(vs0) - ($s0_off))/3.1750e-06
 set ret_s0_125 = "$&value"
-let value = 100*138.0e-9/3.3163e-6
+let value = 100*1.2890e-07/3.1750e-06
 set fed_a_125 = "$&value"
-let value = 100*147.5e-9/3.3163e-6
+let value = 100*1.3460e-07/3.1750e-06
 set fed_b_125 = "$&value"
-let miss = abs((i(va1) - ($a1_off))/138.0e-9 - 1)
-let miss = max(miss, abs((i(vs0) - ($s0_off))/138.0e-9 - 1))
-let miss = max(miss, abs((i(vb1) - ($b1_off))/147.5e-9 - 1))
+let miss = abs((i(va1) - ($a1_off))/1.2890e-07 - 1)
+let miss = max(miss, abs((i(vs0) - ($s0_off))/1.2890e-07 - 1))
+let miss = max(miss, abs((i(vb1) - ($b1_off))/1.3460e-07 - 1))
 if miss > 0.3
   set state = "a return is more than 30 % off its base current at 125 C"
 end
 
-* A return more than 30 % off its fed current, about six sigma of the stack-B
-* return at -40 C, means a mirror out of its wanted state. Its sample is then
+* A return more than 30 % off its fed current, far beyond the returns'
+* mismatch, means a mirror out of its wanted state. Its sample is then
 * voided by the missing figures.
 if $?state
   echo "Error: $state"

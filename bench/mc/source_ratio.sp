@@ -1,7 +1,4 @@
 * source_ratio.sp: qc_mirrors source currents against the R0 source
-* ---------------------------------------------------------------------------
-* source_ratio.sp: qc_mirrors source currents against the R0 source
-* ---------------------------------------------------------------------------
 .include cells/qc_mirrors.spice
 
 * supply
@@ -31,7 +28,7 @@ xpd1    npd   PG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 a
 xpd2    PG    PG    npd   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
 
 .control
-save i(va0) i(va1) i(vb0) i(vvb) i(vref)
+save i(va0) i(va1) i(vb0) i(vvb) i(vref) i(vra) i(vrb)
 option temp=-40
 alter va0 dc = 0.82
 alter vs0 dc = 0.82
@@ -51,6 +48,10 @@ let value = 100*(i(va1)/i(vvb) - 1)
 set a1_m40 = "$&value"
 let value = 100*(i(vb0)/i(vvb) - 1)
 set b0_m40 = "$&value"
+let value = 100*(i(vra)/i(vvb) - 1)
+set ra_m40 = "$&value"
+let value = 100*(i(vrb)/i(vvb) - 1)
+set rb_m40 = "$&value"
 let value = 1e6*i(vvb)
 set i_m40 = "$&value"
 option temp=27
@@ -72,6 +73,10 @@ let value = 100*(i(va1)/i(vvb) - 1)
 set a1_27 = "$&value"
 let value = 100*(i(vb0)/i(vvb) - 1)
 set b0_27 = "$&value"
+let value = 100*(i(vra)/i(vvb) - 1)
+set ra_27 = "$&value"
+let value = 100*(i(vrb)/i(vvb) - 1)
+set rb_27 = "$&value"
 let value = 1e6*i(vvb)
 set i_27 = "$&value"
 option temp=125
@@ -93,6 +98,10 @@ let value = 100*(i(va1)/i(vvb) - 1)
 set a1_125 = "$&value"
 let value = 100*(i(vb0)/i(vvb) - 1)
 set b0_125 = "$&value"
+let value = 100*(i(vra)/i(vvb) - 1)
+set ra_125 = "$&value"
+let value = 100*(i(vrb)/i(vvb) - 1)
+set rb_125 = "$&value"
 let value = 1e6*i(vvb)
 set i_125 = "$&value"
 echo "i_m40_ua = $i_m40"
@@ -110,5 +119,11 @@ echo "a1_125_pct = $a1_125"
 echo "b0_m40_pct = $b0_m40"
 echo "b0_27_pct = $b0_27"
 echo "b0_125_pct = $b0_125"
+echo "ra_m40_pct = $ra_m40"
+echo "ra_27_pct = $ra_27"
+echo "ra_125_pct = $ra_125"
+echo "rb_m40_pct = $rb_m40"
+echo "rb_27_pct = $rb_27"
+echo "rb_125_pct = $rb_125"
 .endc
 .end
