@@ -1,0 +1,41 @@
+# dV/Rb loop offset above its budget
+
+## Failure
+
+The offset of the dV/Rb loop reaches V(REF) times R1/Rb (about 1.24), as a
+constant that the 27 C trim turns into tilt, and the aim is 0.3 mV sigma at
+the input. With a PMOS pair of w=40 l=20 and an NMOS mirror load of w=4
+l=20 the record row mc_curvature_offset read 1.18 mV (`signoff sim
+mc/quellcurve_mc.toml curvature_offset --corner tt_027C_3v30 --schematic`,
+200 samples, circuit of commit cfa1c57).
+
+## Attempts
+
+Every figure is offset_27_mv's sigma from the same command, on working
+states between commits cfa1c57 and 45b52c4.
+
+| Attempt | Pair each side | Load each side | Sigma | Nominal offset at -40, 27, 125 C |
+|---|---|---|---|---|
+| First | w=40 l=20 | w=4 l=20 | 1.18 mV | 0.41, 0.23, 0.04 mV |
+| 1 | w=40 l=20 | two w=4 l=20 in series | 0.80 mV | |
+| 2 | w=40 l=20 | four w=4 l=20 in series | 0.68 mV | |
+| 3 | two w=40 l=20 | two w=4 l=20 in series | 0.59 mV | |
+| Kept | two w=40 l=20 | four w=8 l=20 in series, second stage w=1 l=10 | 0.43 mV | 0.56, 0.33, -0.15 mV |
+
+The first nominal offsets are from an operating point of the whole circuit at tt, the kept ones from the same bench without mismatch. From attempts 1 and 3, the pair of 800 um2 a side carries about 0.76 mV and
+the two-device load about 0.24 mV, so the kit's 5 V PMOS has about 15 mV um
+of threshold mismatch a device, and 0.3 mV from the pair alone would need
+about 5,000 um2 a side. The doubled pair already puts about 3 pF on CX and
+cost the dV/Rb loop about 18 degrees at ff, 125 C (69.3 to 50.9 degrees with
+a 2 pF first-stage capacitor, 64.8 with the 3 pF kept). A second stage of two w=1 l=20 in series,
+tried to take the nominal offset to zero, pushed the pair into triode at
+125 C (offset -6.7 mV, loop gain below 1) and was dropped.
+
+## Status
+
+Open, three attempts recorded. The row stays missed at 0.43 mV, 0.53 mV
+sigma at V(REF), about 0.3 mV of tilt after the trim against the 1.9 mV of
+the block records. The remedy is a larger signal rather than more area: a
+two-level dV, as the core's stacks are, would halve R1/Rb and the offset's
+weight. The VBE/R_F loop's own offset (4.1 mV sigma, rf_offset_27_mv of the
+same run) moves dV by only VT/VBE of it, about 0.15 mV at V(REF).
