@@ -1,10 +1,11 @@
 * ---------------------------------------------------------------------------
-* qc_array.spice: stacked PNP core, R0, R1 and trim ladder
+* qc_array.spice: stacked PNP core, resistors, trim ladder, correction pair
 * ---------------------------------------------------------------------------
 * Unit PNP is sky130_fd_pr__pnp_05v5_W3p40L3p40, one instance a unit.
 * Precision resistors are res_high_po 1.41 um wide. The R unit (l=45.4,
-* 10.75 kOhm) builds R0 and R1; the step unit (l=12.69, 3.2 kOhm) builds
-* the trim segments, 8 mV each at 2.5 uA.
+* 10.5 kOhm) builds R0, R1, R_F and Rb; the step unit (l=11.87, 2.95 kOhm)
+* builds the trim segments, 7.5 mV each at REF, 8 mV at VREF through the
+* buffer's gain of 17/16.
 
 .subckt qc_array VSS A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB CF CX CE CR CB
 
@@ -110,12 +111,12 @@ xr1_10 r1_9 r1_10 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_11 r1_10 r1_11 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_12 r1_11 r1_12 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_13 r1_12 r1_13 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
-* Sets code 1000 on the trim target, 1.2314 V at tt, 27 C, 3.3 V
+* Sets code 1000 on the least-TC V(REF) at tt, 1.1665 V at 27 C, 3.3 V
 xr1_14 r1_13 r1_14 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_adj r1_14 S4 VSS sky130_fd_pr__res_high_po w=1.41 l=30.98
 
 * ---------------------------------------------------------------------------
-* Trim segments, step units of 3.2 kOhm
+* Trim segments, step units of 2.95 kOhm
 * ---------------------------------------------------------------------------
 * S4 to S3 is 8 steps (TRIM3), S3 to S2 4 (TRIM2), S2 to S1 2 (TRIM1) and
 * S1 to S0 1 (TRIM0).

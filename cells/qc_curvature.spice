@@ -6,10 +6,10 @@
 * ===========================================================================
 * Bias
 * ===========================================================================
-xnb     IBC   IBC   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA from the bias cell
-xnp1    np1   IBC   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, about 0.5 uA
+xnb     IBC   IBC   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 5.8 at the 1 uA from the bias cell
+xnp1    np1   IBC   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, 0.45 uA
 xnp2    pbc   IBC   np1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb     pbc   pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail reference
+xpb     pbc   pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 5, unit of both tails
 
 * ===========================================================================
 * VBE/R_F loop
@@ -19,25 +19,27 @@ xpb     pbc   pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as
 * crossover low. The second stage's drain (FN) and the output bus (FG) are
 * separate ports, joined in the top cell, so that a testbench can open the
 * loop between them.
-xpt1    t1    pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 uA tail
-xp1a    d1    S0    t1    t1    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt1    t1    pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.45 uA tail
+xp1a    d1    S0    t1    t1    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 5, offset 4.1 mV sigma
 xp1b    o1    CF    t1    t1    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1a    d1    d1    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1b    o1    d1    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1o    FN    o1    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second stage
-xc1     o1    VSS   sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ dominant pole
+xn1o    FN    o1    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gm/ID 4.5, keeps the second-stage gain low
+xc1     o1    VSS   sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, crossover 144 to 401 kHz
 
 * output bus, unit w=2 l=5
-xpfd    FG    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, one unit
-xpf1    CF    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four units into R_F
+* Short units keep the bus pole above the crossover. Their ratios enter dV
+* only as VT ln of a constant, which the trim removes.
+xpfd    FG    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, 0.36 uA
+xpf1    CF    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four units, VBE/R_F into R_F, 1.49 uA
 xpf2    CF    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpf3    CF    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpf4    CF    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpe1    CE    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four units into QF
+xpe1    CE    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the same into QF
 xpe2    CE    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpe3    CE    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpe4    CE    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpr1    CR    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four units into its replica
+xpr1    CR    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the same into its replica
 xpr2    CR    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr3    CR    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr4    CR    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,11 +51,13 @@ xpr4    CR    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=
 * and a copy carries the same into REF. The offset reaches VREF times R1/Rb.
 * XN and XG are joined in the top cell, as FN and FG are. Every path of the
 * loop, the one through REF and QO back to S0 too, passes between them.
-xpt2    t2    pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 uA tail
-xp2a1   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpt2    t2    pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.45 uA tail
+xp2a1   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ gm/ID 18, 1,600 um2 a side, 0.43 mV sigma
 xp2a2   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xp2b1   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xp2b2   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Four in series put the load in strong inversion, so its own mismatch
+* counts for less at the input.
 xn2a1   d2    d2    n2a1  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2a2   n2a1  d2    n2a2  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2a3   n2a2  d2    n2a3  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -62,9 +66,9 @@ xn2b1   o2    d2    n2b1  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as
 xn2b2   n2b1  d2    n2b2  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2b3   n2b2  d2    n2b3  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2b4   n2b3  d2    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn2o    XN    o2    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second stage
-xc2     o2    VSS   sky130_fd_pr__cap_mim_m3_1 w=39 l=39  $ dominant pole
-xpxd    XG    XG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode
+xn2o    XN    o2    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gm/ID 11 at 0.1 uA, VGS near the load's
+xc2     o2    VSS   sky130_fd_pr__cap_mim_m3_1 w=39 l=39  $ 3 pF, crossover 8 to 57 kHz
+xpxd    XG    XG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, dV/Rb, 0.1 uA at 27 C
 xpx1    CX    XG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dV/Rb into Rb
 xpx2    REF   XG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the same into REF
 xpx3    nxd   XG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a third copy, taken back out of QF
@@ -74,7 +78,9 @@ xnxm    CE    nxd   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as
 * ===========================================================================
 * QF base-current return
 * ===========================================================================
-xnfd    CB    CB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica base current
+* The replica's base current (0.10 uA at 27 C) is returned 1:1 at QF and at
+* the replica, as stack A's is.
+xnfd    CB    CB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 11
 xnfm    nfr   CB    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfrd   nfr   nfr   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfre   CE    nfr   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 at QF
@@ -83,9 +89,9 @@ xpfrr   CR    nfr   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as
 * wire load estimate
 cwpbc   pbc   VSS 30f
 cwo1    o1    VSS 20f
-cwpf    FG    VSS 40f
+cwfg    FG    VSS 40f
 cwo2    o2    VSS 20f
-cwpx    XG    VSS 30f
+cwxg    XG    VSS 30f
 cwnfr   nfr   VSS 20f
 
 .ends qc_curvature

@@ -30,7 +30,7 @@ from qc.ngspice import Core, Session, SimulationError, run_folder, signoff_envir
 from qc.trim import CODES, TRIM_VDD, search_and_hold  # noqa: E402
 
 # Least-TC V(REF) at tt_027C_3v30, printed by this bench there
-REF_TARGET_V = 1.1662
+REF_TARGET_V = 1.1665
 
 TRIM_TEMP = 27
 SWEEP = (-40, 125, 5)
