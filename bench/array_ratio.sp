@@ -45,7 +45,7 @@ xk1_11 k1_10 k1_11 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
 xk1_12 k1_11 k1_12 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
 xk1_13 k1_12 k1_13 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
 xk1_14 k1_13 k1_14 0 sky130_fd_pr__res_high_po w=1.41 l=45.4
-xk1_a  k1_14 0     0 sky130_fd_pr__res_high_po w=1.41 l=30.98
+xk1_a  k1_14 0     0 sky130_fd_pr__res_high_po w=1.41 l=35.48
 
 .control
 set num_threads=1

@@ -3,9 +3,9 @@
 * ---------------------------------------------------------------------------
 * Unit PNP is sky130_fd_pr__pnp_05v5_W3p40L3p40, one instance a unit.
 * Precision resistors are res_high_po 1.41 um wide. The R unit (l=45.4,
-* 10.5 kOhm) builds R0, R1, R_F and Rb; the step unit (l=11.87, 2.95 kOhm)
-* builds the trim segments, 7.5 mV each at REF, 8 mV at VREF through the
-* buffer's gain of 17/16.
+* 10.5 kOhm) builds R0, R1, R_F and Rb; the step unit (l=11.30, 2.82 kOhm)
+* builds the trim segments, 7.5 mV each at REF with the correction current
+* in R1, so 8 mV at VREF through the buffer's gain of 17/16.
 
 .subckt qc_array VSS A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB CF CX CE CR CB
 
@@ -113,28 +113,28 @@ xr1_12 r1_11 r1_12 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 xr1_13 r1_12 r1_13 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
 * Sets code 1000 on the least-TC V(REF) at tt, 1.1665 V at 27 C, 3.3 V
 xr1_14 r1_13 r1_14 VSS sky130_fd_pr__res_high_po w=1.41 l=45.4
-xr1_adj r1_14 S4 VSS sky130_fd_pr__res_high_po w=1.41 l=30.98
+xr1_adj r1_14 S4 VSS sky130_fd_pr__res_high_po w=1.41 l=35.48
 
 * ---------------------------------------------------------------------------
-* Trim segments, step units of 2.95 kOhm
+* Trim segments, step units of 2.82 kOhm
 * ---------------------------------------------------------------------------
 * S4 to S3 is 8 steps (TRIM3), S3 to S2 4 (TRIM2), S2 to S1 2 (TRIM1) and
 * S1 to S0 1 (TRIM0).
-xs3_1 S4 s3_1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs3_2 s3_1 s3_2 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs3_3 s3_2 s3_3 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs3_4 s3_3 s3_4 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs3_5 s3_4 s3_5 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs3_6 s3_5 s3_6 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs3_7 s3_6 s3_7 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs3_8 s3_7 S3 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs2_1 S3 s2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs2_2 s2_1 s2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs2_3 s2_2 s2_3 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs2_4 s2_3 S2 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs1_1 S2 s1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs1_2 s1_1 S1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
-xs0_1 S1 S0 VSS sky130_fd_pr__res_high_po w=1.41 l=11.87
+xs3_1 S4 s3_1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs3_2 s3_1 s3_2 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs3_3 s3_2 s3_3 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs3_4 s3_3 s3_4 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs3_5 s3_4 s3_5 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs3_6 s3_5 s3_6 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs3_7 s3_6 s3_7 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs3_8 s3_7 S3 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs2_1 S3 s2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs2_2 s2_1 s2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs2_3 s2_2 s2_3 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs2_4 s2_3 S2 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs1_1 S2 s1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs1_2 s1_1 S1 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
+xs0_1 S1 S0 VSS sky130_fd_pr__res_high_po w=1.41 l=11.30
 
 * ---------------------------------------------------------------------------
 * Curvature correction

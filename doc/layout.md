@@ -10,11 +10,11 @@ The figures below are read from the drawn GDS and from `signoff run signoff/qc_a
 
 | Item | Value |
 |---|---|
-| Bounding box | 119.23 x 123.98 um |
-| Area (signoff, qc_array.area_um2) | 14,789 um2, 0.0148 mm2 |
+| Bounding box | 119.23 x 123.41 um |
+| Area (signoff, qc_array.area_um2) | 14,721 um2, 0.0147 mm2 |
 | PNP array with dummy ring | 77.54 x 51.78 um, 12 x 8 cells at 6.44 um |
 | R unit row (R0, R1) | 21 strips at 1.89 um, 45.4 um bodies |
-| Step row | 17 strips at 1.89 um, 11.87 um bodies |
+| Step row | 17 strips at 1.89 um, 11.30 um bodies |
 | Correction row (R_F, Rb) | 59 strips at 1.89 um, 45.4 um bodies |
 | Extracted wiring capacitance (qc_array.wiring_fF) | 718 fF |
 | DRC, KLayout deck and Magic full rules | clean |
@@ -79,10 +79,10 @@ The R unit row holds, from the left, the strips below. R0's four strips sit at u
 | 0 | Dummy | 45.4 um |
 | 1, 2, 4 to 6, 8 to 11, 13 to 15, 17, 18 | R1 units 1 to 14, REF at strip 1 | 45.4 um |
 | 3, 7, 12, 16 | R0, from VB at strip 16 to B1 at strip 3 | 45.4 um |
-| 19 | R1 adjustment strip, S4 at its bottom head | 30.98 um |
+| 19 | R1 adjustment strip, S4 at its bottom head | 35.48 um |
 | 20 | Dummy | 45.4 um |
 
-The step row lies under strips 4 to 20. Its first strip T1, under the adjustment strip, starts at S4, and the chain runs leftwards to T15, whose bottom head is S0. The step strips are 11.87 um long, so that a step is 8 mV at the VREF pin through a buffer gain of 17/16.
+The step row lies under strips 4 to 20. Its first strip T1, under the adjustment strip, starts at S4, and the chain runs leftwards to T15, whose bottom head is S0. The step strips are 11.30 um long, so that a step carries 7.5 mV at REF with the correction current in R1, and 8 mV at the VREF pin through a buffer gain of 17/16.
 
 | Strips | Segment | Steps |
 |---|---|---|
