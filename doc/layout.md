@@ -6,7 +6,7 @@ qc_array is the drawn core of quellcurve: the 60 substrate PNPs of the two stack
 
 ## 1. Size and sign-off
 
-The figures below are read from the drawn GDS and from `signoff run signoff/qc_array.toml` at commit bfc36b2.
+The figures below are read from the drawn GDS and from `signoff run signoff/qc_array.toml` at commit e35a383.
 
 | Item | Value |
 |---|---|
@@ -16,10 +16,10 @@ The figures below are read from the drawn GDS and from `signoff run signoff/qc_a
 | R unit row (R0, R1) | 21 strips at 1.89 um, 45.4 um bodies |
 | Step row | 17 strips at 1.89 um, 11.30 um bodies |
 | Correction row (R_F, Rb) | 59 strips at 1.89 um, 45.4 um bodies |
-| Extracted wiring capacitance (qc_array.wiring_fF) | 718 fF |
+| Extracted wiring capacitance (qc_array.wiring_fF) | 717 fF |
 | DRC, KLayout deck and Magic full rules | clean |
 | LVS, Magic and netgen against cells/qc_array.spice | match |
-| array_ratio row, R1/R0 of the drawn core against the schematic strips, with wire resistance | 0.025 to 0.030 % (max 0.05 %) at tt, ss and ff |
+| array_ratio row, R1/R0 of the drawn core against the schematic strips, with wire resistance | 0.026 to 0.031 % (max 0.05 %) at tt, ss and ff |
 
 The PNP array sits at the lower left, the R unit row to its right with the step row under it, and the correction row above both.
 
@@ -97,7 +97,7 @@ B1 leaves the last R0 strip in a met2 run 1.85 um wide under the bottom VSS rail
 
 ## 5. Wire resistance
 
-The metal in series with R0 and R1 must stay below 0.05 % of each, with equal metal per unit in both. array_ratio is judged on the rc extraction of the drawn core (parasitics = "rc" in signoff/qc_array.toml), which includes the metal between the ports and the strips, and reads 0.025 to 0.030 %. The layout script prints its own figure from its geometry, with the kit's sheet and contact resistances from $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech.
+The metal in series with R0 and R1 must stay below 0.05 % of each, with equal metal per unit in both. array_ratio is judged on the rc extraction of the drawn core (parasitics = "rc" in signoff/qc_array.toml), which includes the metal between the ports and the strips, and reads 0.026 to 0.031 %. The layout script prints its own figure from its geometry, with the kit's sheet and contact resistances from $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech.
 
 | Layer or cut | Value |
 |---|---|
@@ -123,4 +123,4 @@ The drawn block has its own configuration, signoff/qc_array.toml (kind analog, c
 
 signoff/quellcurve.toml gives qc_array its layout with parasitics = "c", so every row of the whole circuit simulates the extracted core with its wiring capacitance. Capacitance cannot move a DC point, so every DC row on that extraction (the trimmed drift, the untrimmed VREF, 2dVBE, the least-TC V(REF)) equals the schematic's. `signoff sim signoff/quellcurve.toml curvature --corner tt_027C_3v30 --samples 0` gives the same figures on the extracted core as with --schematic. The nets r0_1 and r1_1 are labelled with their schematic names, so that a bench can probe them on the extracted core as on the schematic.
 
-The planted fault tests/faults/r0_head_in_r1_chain.patch draws every met1 join at the top of a resistor row at the head pads, straight across the heads of the other chain's strips, which ties two R0 strips into R1's chain and Rb's strips into R_F's. `signoff run signoff/qc_array.toml` rebuilds the layout with `make layout` and catches it in array_ratio (68.2 % against 0.05 % at commit f748c9a). LVS fails on it too.
+The planted fault tests/faults/r0_head_in_r1_chain.patch draws every met1 join at the top of a resistor row at the head pads, straight across the heads of the other chain's strips, which ties two R0 strips into R1's chain and Rb's strips into R_F's. `signoff run signoff/qc_array.toml` rebuilds the layout with `make layout` and catches it in array_ratio (68.7 % against 0.05 % at commit e35a383). LVS fails on it too.
