@@ -5,6 +5,8 @@
 
 import math
 
+import numpy as np
+
 CODES = 16
 
 # VREF of least box TC at tt, 3.3 V, printed by `make target` (scripts/find_target.py)
@@ -65,3 +67,42 @@ def search_and_hold(core, sweep_vdd, trim_vdd=TRIM_VDD, target=TARGET_V):
     core.set_code(chosen)
     core.set_supply(sweep_vdd)
     return chosen, vrefs
+
+
+# ---------------------------------------------------------------------------
+# Least box TC between codes
+# ---------------------------------------------------------------------------
+
+POSITION_STEP = 1e-3
+
+
+def least_tc(temperatures, curves, first_code=0, at=27.0):
+    """Code position, box TC in ppm/C and VREF at `at` of the least box TC between codes.
+
+    curves holds VREF against temperature at consecutive codes from
+    first_code. VREF is linear in the R1 resistance at each temperature and
+    the codes are equal steps of it, so a position between two codes is their
+    linear blend. Returns the position, the box TC and the VREF at `at`.
+    """
+    temperatures = np.asarray(temperatures, dtype=float)
+    curves = np.asarray(curves, dtype=float)
+    if curves.ndim != 2 or curves.shape[0] < 2 or curves.shape[1] != len(temperatures):
+        raise ValueError(f"trim: {curves.shape} VREF curves, expected at least 2 of {len(temperatures)} temperatures")
+    if not 0 <= first_code <= CODES - len(curves):
+        raise ValueError(f"trim: {len(curves)} codes from {first_code} pass code {CODES - 1}")
+    if len(temperatures) < 3 or not np.all(np.diff(temperatures) > 0):
+        raise ValueError("trim: the temperatures must rise, at least 3 of them")
+    if not (np.all(np.isfinite(curves)) and np.all(np.isfinite(temperatures))):
+        raise ValueError("trim: a VREF curve holds a value that is not finite")
+    if not temperatures[0] <= at <= temperatures[-1]:
+        raise ValueError(f"trim: {at} C lies outside the sweep")
+
+    last = len(curves) - 1
+    positions = np.arange(0, last + POSITION_STEP / 2, POSITION_STEP)
+    low = np.minimum(np.floor(positions).astype(int), last - 1)
+    share = (positions - low)[:, None]
+    blends = curves[low] + share * (curves[low + 1] - curves[low])
+    span = temperatures[-1] - temperatures[0]
+    tc = (blends.max(axis=1) - blends.min(axis=1)) / (blends.mean(axis=1) * span) * 1e6
+    best = int(np.argmin(tc))
+    return float(first_code + positions[best]), float(tc[best]), float(np.interp(at, temperatures, blends[best]))

@@ -14,14 +14,13 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize_scalar
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from qc.measure import box_tc_ppm, read_wrdata  # noqa: E402
 from qc.ngspice import run_folder  # noqa: E402
-from qc.trim import CODES, code_bits  # noqa: E402
+from qc.trim import CODES, code_bits, least_tc  # noqa: E402
 
 CELLS = ("qc_startup", "qc_opamp", "qc_mirrors", "qc_array", "qc_trim", "qc_buffer", "quellcurve")
 VDD = 3.3
@@ -57,18 +56,10 @@ def main():
     curves = np.array(curves)
     at_27 = [np.interp(27, temperatures, curve) for curve in curves]
 
-    def curve_at(position):
-        low = min(int(np.floor(position)), CODES - 2)
-        share = position - low
-        return curves[low] + share * (curves[low + 1] - curves[low])
-
-    best = min(range(CODES), key=lambda code: box_tc_ppm(temperatures, curves[code]))
-    search = minimize_scalar(lambda position: box_tc_ppm(temperatures, curve_at(position)),
-                             bounds=(max(best - 1, 0), min(best + 1, CODES - 1)), method="bounded")
-    target = float(np.interp(27, temperatures, curve_at(search.x)))
+    position, least, target = least_tc(temperatures, curves)
     for code in range(CODES):
         print(f"code {code:04b}: VREF(27 C) {at_27[code]:.5f} V, box TC {box_tc_ppm(temperatures, curves[code]):.2f} ppm/C")
-    print(f"least box TC {search.fun:.2f} ppm/C at code position {search.x:.3f}")
+    print(f"least box TC {least:.2f} ppm/C at code position {position:.3f}")
     print(f"target_v = {target:.4f}")
 
 

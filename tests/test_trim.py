@@ -3,9 +3,10 @@
 # ---------------------------------------------------------------------------
 import math
 
+import numpy as np
 import pytest
 
-from qc.trim import CODES, TARGET_V, TRIM_VDD, code_bits, nearest_code, pin_levels, search_and_hold
+from qc.trim import CODES, TARGET_V, TRIM_VDD, code_bits, least_tc, nearest_code, pin_levels, search_and_hold
 
 
 def ladder(centre=1.2312, step=0.008):
@@ -159,3 +160,63 @@ def test_bench_moves_the_pins_with_the_supply():
     last = core.session.commands[-1].splitlines()
     assert core.session.commands[-2] == "alter vsup dc = 5.5"
     assert last == ["alter vt0 dc = 5.5", "alter vt1 dc = 0.0", "alter vt2 dc = 0.0", "alter vt3 dc = 5.5"]
+
+
+# ---------------------------------------------------------------------------
+# Least box TC between codes
+# ---------------------------------------------------------------------------
+
+TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
+CENTRE_C = 42.5
+
+
+def bowed_ladder(best=7.3, tilt=20e-6, bow=2e-3, step=8e-3):
+    """Curves whose tilt vanishes at code position `best`, on a bow symmetric about the range's centre."""
+    half = (TEMPERATURES[-1] - TEMPERATURES[0]) / 2
+    shape = 1.2 - bow * ((TEMPERATURES - CENTRE_C) / half) ** 2
+    return np.array([shape + step * (code - 8) + tilt * (code - best) * (TEMPERATURES - CENTRE_C)
+                     for code in range(CODES)])
+
+
+def test_least_tc_finds_the_position_without_tilt():
+    curves = bowed_ladder()
+    position, tc, vref = least_tc(TEMPERATURES, curves)
+    assert position == pytest.approx(7.3, abs=2e-3)
+    expected = np.interp(27, TEMPERATURES, curves[7] + 0.3 * (curves[8] - curves[7]))
+    assert vref == pytest.approx(expected, abs=1e-6)
+    # The bow alone remains: 2 mV over 165 C
+    assert tc == pytest.approx(2e-3 / (np.mean(curves[7] + 0.3 * (curves[8] - curves[7])) * 165) * 1e6, rel=1e-3)
+
+
+def test_least_tc_on_a_span_of_codes():
+    curves = bowed_ladder(best=6.6)
+    position, _, vref = least_tc(TEMPERATURES, curves[5:9], first_code=5)
+    assert position == pytest.approx(6.6, abs=2e-3)
+    assert vref == pytest.approx(least_tc(TEMPERATURES, curves)[2], abs=1e-6)
+
+
+def test_least_tc_in_both_orders():
+    curves = bowed_ladder(best=4.2)
+    assert least_tc(TEMPERATURES, curves)[0] == pytest.approx(4.2, abs=2e-3)
+    assert least_tc(TEMPERATURES, curves[::-1])[0] == pytest.approx(15 - 4.2, abs=2e-3)
+
+
+def test_least_tc_stops_at_the_end_of_the_span():
+    position, _, _ = least_tc(TEMPERATURES, bowed_ladder(best=11.5)[7:10], first_code=7)
+    assert position == pytest.approx(9.0)
+
+
+def test_least_tc_rejects_bad_input():
+    curves = bowed_ladder()
+    with pytest.raises(ValueError, match="at least 2"):
+        least_tc(TEMPERATURES, curves[:1])
+    with pytest.raises(ValueError, match="pass code 15"):
+        least_tc(TEMPERATURES, curves[:4], first_code=13)
+    with pytest.raises(ValueError, match="temperatures must rise"):
+        least_tc(TEMPERATURES[::-1], curves)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        least_tc(TEMPERATURES, curves, at=150)
+    garbled = curves.copy()
+    garbled[3, 5] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        least_tc(TEMPERATURES, garbled)
