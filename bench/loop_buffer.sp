@@ -1,7 +1,10 @@
-* loop_buffer.sp: buffer loop gain into 10 pF by Tian's method
-* The whole circuit runs, with the buffer's amplifier wired as in the
-* qc_buffer cell and the probe placed in its feedback from OUT to INN.
+* loop_buffer.sp: buffer loop gain by Tian's method, with a DC load
+* The whole circuit runs, with the buffer's amplifier and divider wired as in
+* the qc_buffer cell and the probe placed between OUT and the divider top.
+* iload is drawn out of VREF when positive and pushed into it when negative.
 .include cells/quellcurve.spice
+.param cload = 10p
+.param iload = 0
 
 * supply and pins
 vsup  sup   0 {vdd}
@@ -19,6 +22,7 @@ xmirrors VDD 0 PG A0 A1 VB B0 B1 REF S0 RA RB BA BB qc_mirrors
 xarray   0 A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB qc_array
 xtrim    VDD 0 T0 T1 T2 T3 S0 S1 S2 S3 S4 qc_trim
 xamp     VDD 0 REF FB VREF IBB qc_buffer_amp
+xdiv     TOP FB 0 qc_buffer_divider
 cw_pg  PG  0 100f
 cw_a1  A1  0 60f
 cw_vb  VB  0 60f
@@ -34,13 +38,20 @@ cw_ra  RA  0 20f
 cw_rb  RB  0 20f
 cw_ba  BA  0 20f
 cw_bb  BB  0 20f
-cload VREF 0 10p
+
+* divider wire load, as in qc_buffer
+cfb    FB  0 20f
+
+* load
+cl    VREF  0    {cload}
+il    VREF  0    dc {iload}
 
 * probe
-vinj VREF FB dc 0 ac 1
+vinj VREF TOP dc 0 ac 1
 iinj 0 VREF dc 0 ac 0
 
 .control
+set num_threads=1
 save v(VREF) i(vinj)
 ac dec 20 10 100meg
 let v1 = v(VREF)

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* qc_buffer.spice: unity-gain VREF buffer, two-stage Miller
+* qc_buffer.spice: VREF buffer with gain, two-stage Miller
 * ---------------------------------------------------------------------------
 
 * The amplifier is its own subcircuit with INN brought out, so the loop-gain
@@ -73,7 +73,7 @@ xmo19  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad
 xmo20  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---- compensation ------------------------------------------------------------
-xrz    x      zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=65  $ 15 kOhm, LHP zero near the output pole
+xrz    x      zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=95  $ 22 kOhm, LHP zero near the output pole
 xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ 6 pF, UGF 0.9 MHz with the pair gm of 35 uS
 
 * ---- wire load estimate ------------------------------------------------------
@@ -83,7 +83,31 @@ cw3    x      VSS   50f
 cw4    IB     VSS   50f
 .ends qc_buffer_amp
 
-* ---- unity-gain buffer -------------------------------------------------------
+* ---- feedback divider --------------------------------------------------------
+* One strip above FB and n below give G = 1 + 1/n exactly, whatever the sheet
+* resistance. To move G, add or remove a strip below FB and renumber the chain.
+.subckt qc_buffer_divider OUT FB VSS
+xrf    OUT    FB     VSS   sky130_fd_pr__res_high_po w=1.41 l=66  $ RF, 15.5 kOhm, 5 uA through the chain at 1.24 V
+xrg1   FB     g1     VSS   sky130_fd_pr__res_high_po w=1.41 l=66  $ RG, the units below FB
+xrg2   g1     g2     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg3   g2     g3     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg4   g3     g4     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg5   g4     g5     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg6   g5     g6     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg7   g6     g7     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg8   g7     g8     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg9   g8     g9     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg10  g9     g10    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg11  g10    g11    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg12  g11    g12    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg13  g12    g13    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg14  g13    g14    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg15  g14    VSS    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+.ends qc_buffer_divider
+
+* ---- non-inverting buffer, OUT = G V(INP) -------------------------------------
 .subckt qc_buffer VDD VSS INP OUT IB
-xamp   VDD VSS INP OUT OUT IB qc_buffer_amp
+xamp   VDD VSS INP FB  OUT IB qc_buffer_amp
+xdiv   OUT FB  VSS qc_buffer_divider
+cwfb   FB  VSS 20f
 .ends qc_buffer
