@@ -1,9 +1,10 @@
 # ---------------------------------------------------------------------------
 # measure.py: figures computed from simulation records
 # ---------------------------------------------------------------------------
-"""Box TC, supply rejection, settling time, start-up state and the ngspice record readers."""
+"""Box TC, supply rejection, settling time, start-up state, loop margins and the ngspice record readers."""
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -229,33 +230,100 @@ def startup_settling(time, vref, point, tolerance, start=0.0):
 
 
 # ---------------------------------------------------------------------------
-# Phase margin
+# Loop margins
 # ---------------------------------------------------------------------------
 
-def phase_margin(frequency, real, imaginary):
-    """Phase margin in degrees of a return ratio T given as real and imaginary parts.
+NEAR_MISS_DEG = 30.0
 
-    T is positive at low frequency for negative feedback. The margin is 180
-    plus the unwrapped phase of T where |T| first falls through 1.
+
+@dataclass(frozen=True)
+class LoopMargins:
+    """Margins of a return ratio T, each crossing as (frequency in Hz, margin).
+
+    Unity crossings carry the phase margin in degrees and phase crossings
+    (T on the negative real axis) the gain margin in dB. Where the phase never
+    reaches -180 degrees, near_miss holds the frequency and |T| in dB of the
+    largest |T| within NEAR_MISS_DEG of -180 degrees.
     """
-    frequency, real = _finite_pair(frequency, real, "phase margin")
-    _, imaginary = _finite_pair(frequency, imaginary, "phase margin")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("phase margin: frequency must rise")
+
+    unity: tuple
+    phase: tuple
+    near_miss: tuple = None
+
+    @property
+    def phase_margin(self):
+        return min(margin for _, margin in self.unity)
+
+    @property
+    def gain_margin(self):
+        """Worst gain margin in dB, or the margin to the near miss where the phase never reaches -180."""
+        if self.phase:
+            return min(margin for _, margin in self.phase)
+        return -self.near_miss[1]
+
+
+def _loop_record(frequency, real, imaginary):
+    frequency, real = _finite_pair(frequency, real, "loop")
+    _, imaginary = _finite_pair(frequency, imaginary, "loop")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("loop: frequency must be above 0 and rise")
     loop = real + 1j * imaginary
-    magnitude = np.abs(loop)
     if loop[0].real <= 0:
-        raise MeasureError(f"phase margin: T at {frequency[0]:.3g} Hz is {loop[0]:.3g}, so the feedback is not negative there")
-    if magnitude[0] <= 1:
-        raise MeasureError(f"phase margin: |T| is {magnitude[0]:.3g} at the lowest frequency")
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
-        raise MeasureError("phase margin: |T| never falls below 1")
-    index = int(below[0])
+        raise MeasureError(f"loop: T at {frequency[0]:.3g} Hz is {loop[0]:.3g}, so the feedback is not negative there")
+    if abs(loop[0]) <= 1:
+        raise MeasureError(f"loop: |T| is {abs(loop[0]):.3g} at the lowest frequency")
+    if np.any(loop == 0):
+        raise MeasureError("loop: T is exactly 0 at some frequency")
+    return frequency, loop
+
+
+def _crossings(frequency, value):
+    """Each interval where `value` changes sign, as (index, share of the interval)."""
+    above = value > 0
+    found = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        share = value[index] / (value[index] - value[index + 1])
+        found.append((int(index), float(share)))
+    return found
+
+
+def _between(values, index, share):
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def loop_margins(frequency, real, imaginary):
+    """Phase margin at every unity crossing and gain margin at every phase crossing of T.
+
+    T is positive at low frequency for negative feedback. The phase margin is
+    180 plus the unwrapped phase of T, so a crossing past -180 degrees gives a
+    negative margin. Crossings are interpolated in log frequency, on log |T|
+    for unity and on the angle from the negative real axis for the phase.
+    """
+    frequency, loop = _loop_record(frequency, real, imaginary)
+    decade = np.log10(frequency)
+    level = np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    # Interpolate in log frequency and log magnitude
-    x0, x1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
-    share = x0 / (x0 - x1)
-    crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    unity = 10 ** (np.log10(frequency[index - 1]) + share * (np.log10(frequency[index]) - np.log10(frequency[index - 1])))
-    return float(180 + crossing_phase), float(unity)
+
+    unity = tuple((float(10 ** _between(decade, index, share)), float(180 + _between(phase, index, share)))
+                  for index, share in _crossings(frequency, level))
+    if not unity:
+        raise MeasureError("loop: |T| never falls below 1")
+
+    # T crosses the negative real axis where the angle of -T changes sign near 0
+    away = np.degrees(np.angle(-loop))
+    phase_crossings = tuple((float(10 ** _between(decade, index, share)), float(-20 * _between(level, index, share)))
+                            for index, share in _crossings(frequency, away)
+                            if abs(away[index]) < 90 and abs(away[index + 1]) < 90)
+    if phase_crossings:
+        return LoopMargins(unity, phase_crossings)
+
+    # Largest |T| within NEAR_MISS_DEG of -180, taking the window's edges between samples too
+    inside = NEAR_MISS_DEG - np.abs(away)
+    if inside.max() < 0:
+        raise MeasureError(f"loop: the phase comes no nearer than {np.abs(away).min():.1f} "
+                           f"degrees to -180 up to {frequency[-1]:.3g} Hz, so the record is too short for a gain margin")
+    candidates = [(decade[index], level[index]) for index in np.nonzero(inside >= 0)[0]]
+    candidates += [(_between(decade, index, share), _between(level, index, share))
+                   for index, share in _crossings(frequency, inside)]
+    at, worst = max(candidates, key=lambda candidate: candidate[1])
+    return LoopMargins(unity, (), (float(10 ** at), float(20 * worst)))

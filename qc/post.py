@@ -13,8 +13,8 @@ from qc.measure import (
     MeasureError,
     check_wanted_state,
     core_difference_error,
+    loop_margins,
     peak_deviation,
-    phase_margin,
     read_named_row,
     read_operating_point,
     read_wrdata,
@@ -47,10 +47,20 @@ def line():
 
 def loop():
     frequency, (real, imaginary) = read_wrdata(folder() / "loop.data", 2)
-    margin, unity = phase_margin(frequency, real, imaginary)
+    margins = loop_margins(frequency, real, imaginary)
     print(f"dc_loop_gain_db = {20 * np.log10(abs(complex(real[0], imaginary[0]))):.6g}")
-    print(f"unity_khz = {unity / 1e3:.6g}")
-    print(f"pm_deg = {margin:.6g}")
+    print(f"unity_khz = {margins.unity[0][0] / 1e3:.6g}")
+    print(f"unity_crossings = {len(margins.unity)}")
+    print(f"pm_deg = {margins.phase_margin:.6g}")
+    print(f"phase_crossings = {len(margins.phase)}")
+    if margins.phase:
+        frequency_at = min(margins.phase, key=lambda crossing: crossing[1])[0]
+        print(f"phase_crossover_khz = {frequency_at / 1e3:.6g}")
+    else:
+        # The phase never reaches -180 degrees, so the near miss stands in for the gain margin
+        print(f"near_miss_khz = {margins.near_miss[0] / 1e3:.6g}")
+        print(f"near_miss_db = {margins.near_miss[1]:.6g}")
+    print(f"gain_margin_db = {margins.gain_margin:.6g}")
 
 
 def settling(record, start=0.0):

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_measure.py: box TC, rejection, settling, start-up, phase margin, readers
+# test_measure.py: box TC, rejection, settling, start-up, loop margins, readers
 # ---------------------------------------------------------------------------
 import math
 from pathlib import Path
@@ -12,8 +12,9 @@ from qc.measure import (
     MeasureError,
     box_tc_ppm,
     core_difference_v,
+    LoopMargins,
+    loop_margins,
     peak_deviation,
-    phase_margin,
     read_operating_point,
     read_wrdata,
     rejection_db,
@@ -274,41 +275,141 @@ def test_startup_post_fails_without_its_operating_point(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
-# Phase margin
+# Loop margins
 # ---------------------------------------------------------------------------
 
-def two_pole(frequency, gain, first, second):
-    s = 2j * np.pi * frequency
-    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+FREQUENCY = np.logspace(0, 9, 721)
 
 
-def test_phase_margin_of_a_two_pole_loop():
-    frequency = np.logspace(0, 8, 801)
-    loop = two_pole(frequency, 1e4, 100.0, 1e6)
-    margin, unity = phase_margin(frequency, loop.real, loop.imag)
-    loop_at = two_pole(np.array([unity]), 1e4, 100.0, 1e6)[0]
-    assert abs(loop_at) == pytest.approx(1.0, rel=2e-3)
-    assert margin == pytest.approx(180 + np.degrees(np.angle(loop_at)), abs=0.2)
+def poles(frequency, *corners):
+    return np.prod([1 / (1 + 1j * frequency / corner) for corner in corners], axis=0)
+
+
+def resonance(frequency, centre, quality):
+    x = frequency / centre
+    return 1 / (1 - x ** 2 + 1j * x / quality)
+
+
+def margins_of(loop, frequency=FREQUENCY):
+    return loop_margins(frequency, loop.real, loop.imag)
+
+
+def test_three_equal_poles_known_answer():
+    # T = 2 / (1 + s/p)^3 is 1 at f = 0.766 p and -180 degrees at f = sqrt(3) p, where |T| = 1/4
+    margins = margins_of(2 * poles(FREQUENCY, 1e5, 1e5, 1e5))
+    assert len(margins.unity) == 1 and len(margins.phase) == 1
+    assert margins.unity[0][0] == pytest.approx(1e5 * math.sqrt(2 ** (2 / 3) - 1), rel=1e-3)
+    assert margins.phase_margin == pytest.approx(180 - 3 * math.degrees(math.atan(math.sqrt(2 ** (2 / 3) - 1))), abs=0.05)
+    assert margins.phase[0][0] == pytest.approx(1e5 * math.sqrt(3), rel=1e-3)
+    assert margins.gain_margin == pytest.approx(20 * math.log10(4), abs=0.01)
+    assert margins.near_miss is None
+
+
+def test_two_pole_loop_has_no_gain_margin_but_its_near_miss():
+    loop = 1e4 * poles(FREQUENCY, 100.0, 1e6)
+    margins = margins_of(loop)
     # Unity gain at 786 kHz, where the second pole takes 38 degrees
-    assert unity == pytest.approx(786e3, rel=0.01)
-    assert margin == pytest.approx(51.8, abs=0.3)
+    assert margins.unity[0][0] == pytest.approx(786e3, rel=0.01)
+    assert margins.phase_margin == pytest.approx(51.8, abs=0.3)
+    assert margins.phase == ()
+    # The phase passes -150 degrees near 1.73 MHz, where |T| is near -10.8 dB, and |T| only falls after that
+    dense = np.logspace(5, 8, 300001)
+    exact = 1e4 * poles(dense, 100.0, 1e6)
+    first = np.nonzero(np.degrees(np.angle(exact)) <= -150)[0][0]
+    assert margins.near_miss[0] == pytest.approx(dense[first], rel=0.015)
+    assert margins.near_miss[1] == pytest.approx(20 * np.log10(abs(exact[first])), abs=0.15)
+    assert margins.gain_margin == -margins.near_miss[1] == pytest.approx(10.8, abs=0.2)
 
 
-def test_phase_margin_falls_with_a_lower_second_pole():
-    frequency = np.logspace(0, 8, 801)
-    high = two_pole(frequency, 1e4, 100.0, 3e6)
-    low = two_pole(frequency, 1e4, 100.0, 3e5)
-    assert phase_margin(frequency, high.real, high.imag)[0] > phase_margin(frequency, low.real, low.imag)[0] + 20
+def test_a_loop_that_rises_back_through_unity_reads_its_worst_crossing():
+    # One pole to 1 MHz, then a resonance at 5 MHz with a Q of 10 lifts |T| back to 2
+    margins = margins_of(1e3 * poles(FREQUENCY, 1e3) * resonance(FREQUENCY, 5e6, 10))
+    assert len(margins.unity) == 3
+    assert margins.unity[0][1] == pytest.approx(88.8, abs=0.1)
+    assert margins.phase_margin == margins.unity[2][1] == pytest.approx(-54.8, abs=1.0)
+    assert margins.phase[0][0] == pytest.approx(5e6, rel=1e-3)
+    assert margins.gain_margin == pytest.approx(-20 * math.log10(2), abs=0.2)
 
 
-def test_phase_margin_rejects_positive_feedback_and_short_records():
-    frequency = np.logspace(0, 8, 801)
-    loop = -two_pole(frequency, 1e4, 100.0, 1e6)
+def test_the_worst_phase_margin_is_found_first_or_last():
+    # A notch at 200 kHz dips |T| below 1 with 12 degrees of margin, and the loop crosses again at 778 kHz
+    notch = resonance(FREQUENCY, 2e5, 0.5) / resonance(FREQUENCY, 2e5, 20)
+    first = margins_of(1e3 * poles(FREQUENCY, 1e3, 1.5e6) * notch)
+    assert [round(margin) for _, margin in first.unity] == [12, 150, 91]
+    assert first.phase_margin == first.unity[0][1]
+    last = margins_of(1e3 * poles(FREQUENCY, 1e3) * resonance(FREQUENCY, 5e6, 10))
+    assert last.unity[0][1] > 80 and last.phase_margin == last.unity[-1][1] < 0
+
+
+def test_the_worst_gain_margin_is_found_first_or_last():
+    # Two resonances and a zero pair take the phase through -180 degrees three times
+    loop = 1e3 * poles(FREQUENCY, 1e3) * resonance(FREQUENCY, 4e6, 0.7) / resonance(FREQUENCY, 4e7, 0.7)
+    margins = margins_of(loop * resonance(FREQUENCY, 2e8, 1))
+    assert [round(margin) for _, margin in margins.phase] == [17, 70, 84]
+    assert margins.gain_margin == margins.phase[0][1]
+    for order in ((20.0, 8.0), (8.0, 20.0)):
+        crossings = tuple((frequency, margin) for frequency, margin in zip((2e6, 5e6), order))
+        assert LoopMargins(((1e6, 60.0),), crossings).gain_margin == 8.0
+        assert LoopMargins(tuple((frequency, margin + 40) for frequency, margin in crossings), ()).phase_margin == 48.0
+
+
+def test_loop_margins_reject_bad_records():
+    loop = 2 * poles(FREQUENCY, 1e5, 1e5, 1e5)
     with pytest.raises(MeasureError, match="not negative"):
-        phase_margin(frequency, loop.real, loop.imag)
-    loop = two_pole(frequency, 1e4, 100.0, 1e9)[:100]
+        margins_of(-loop)
+    with pytest.raises(MeasureError, match="at the lowest frequency"):
+        margins_of(0.5 * loop)
     with pytest.raises(MeasureError, match="never falls below 1"):
-        phase_margin(frequency[:100], loop.real, loop.imag)
+        margins_of(loop[:100], FREQUENCY[:100])
+    with pytest.raises(MeasureError, match="must be above 0 and rise"):
+        margins_of(loop, FREQUENCY[::-1])
+    with pytest.raises(MeasureError, match="differ in length"):
+        loop_margins(FREQUENCY, loop.real, loop.imag[:-1])
+    broken = loop.copy()
+    broken[300] = math.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        margins_of(broken)
+    # One pole never comes within 30 degrees of -180, so the sweep says nothing of a gain margin
+    with pytest.raises(MeasureError, match="too short for a gain margin"):
+        margins_of(1e3 * poles(FREQUENCY, 1e3))
+
+
+def write_loop(folder, loop, frequency=FREQUENCY):
+    (folder / "loop.data").write_text("".join(f" {f:.9e} {t.real:.9e} {f:.9e} {t.imag:.9e}\n"
+                                              for f, t in zip(frequency, loop)))
+
+
+def test_loop_post_prints_the_worst_margins(tmp_path, monkeypatch, capsys):
+    write_loop(tmp_path, 1e3 * poles(FREQUENCY, 1e3) * resonance(FREQUENCY, 5e6, 10))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.loop()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["dc_loop_gain_db"]) == pytest.approx(60, abs=1e-3)
+    assert float(figures["unity_khz"]) == pytest.approx(1045, abs=1)
+    assert figures["unity_crossings"] == "3" and figures["phase_crossings"] == "1"
+    assert float(figures["pm_deg"]) == pytest.approx(-54.8, abs=1.0)
+    assert float(figures["gain_margin_db"]) == pytest.approx(-6.02, abs=0.2)
+    assert "near_miss_db" not in figures
+
+
+def test_loop_post_prints_the_near_miss_where_the_phase_never_reaches_180(tmp_path, monkeypatch, capsys):
+    write_loop(tmp_path, 1e4 * poles(FREQUENCY, 100.0, 1e6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.loop()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["phase_crossings"] == "0"
+    assert float(figures["near_miss_db"]) == pytest.approx(-10.8, abs=0.2)
+    assert float(figures["gain_margin_db"]) == -float(figures["near_miss_db"])
+    assert "phase_crossover_khz" not in figures
+
+
+def test_loop_post_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no such record"):
+        post.loop()
+    (tmp_path / "loop.data").write_text((CASES / "garbled.data").read_text())
+    with pytest.raises(MeasureError, match="columns, expected 4|not a number"):
+        post.loop()
 
 
 # ---------------------------------------------------------------------------
