@@ -13,9 +13,15 @@ rt3   VDD   T3 1k
 xdut  VDD 0 T0 T1 T2 T3 VREF quellcurve
 cload VREF 0 10p
 
+* run temperature for the state check
+btemp celsius 0 v=temper
+
 .control
-save v(VREF)
+set num_threads=1
+save v(VREF) v(xdut.A1) v(xdut.B1) v(celsius)
 dc vsup 3.0 5.5 0.05
-wrdata line.data v(VREF)
+let dvbe = v(xdut.A1) - v(xdut.B1)
+let celsius = v(celsius)
+wrdata line.data v(VREF) dvbe celsius
 .endc
 .end

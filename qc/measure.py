@@ -214,6 +214,14 @@ def check_wanted_state(point, what):
             f"at {point['op_celsius']:.4g} C ({error:+.2%}, at most {WANTED_DVBE_TOLERANCE:.0%})")
 
 
+def check_wanted_level(point, what):
+    """Fails unless an operating point is the wanted state and its VREF lies within FINAL_VREF_RANGE."""
+    check_wanted_state(point, what)
+    low, high = FINAL_VREF_RANGE
+    if not low <= point["op_vref"] <= high:
+        raise MeasureError(f"{what}: VREF is {point['op_vref']:.6g} V, outside {low} to {high} V")
+
+
 def startup_settling(time, vref, point, tolerance, start=0.0):
     """Settling time of VREF onto the operating-point VREF of the same run.
 

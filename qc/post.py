@@ -11,6 +11,7 @@ import numpy as np
 
 from qc.measure import (
     MeasureError,
+    check_wanted_level,
     check_wanted_state,
     core_difference_error,
     loop_margins,
@@ -36,9 +37,16 @@ def folder():
 
 
 def line():
-    supply, (vref,) = read_wrdata(folder() / "line.data", 1)
+    supply, (vref, dvbe, celsius) = read_wrdata(folder() / "line.data", 3)
     if supply.min() > SUPPLY_LOW + 1e-9 or supply.max() < SUPPLY_HIGH - 1e-9:
         raise MeasureError(f"line: the sweep covers {supply.min()} to {supply.max()} V, not {SUPPLY_LOW} to {SUPPLY_HIGH} V")
+
+    # A dead or half-started core also gives a flat VREF, so both ends must be the wanted state
+    for end in (SUPPLY_LOW, SUPPLY_HIGH):
+        index = int(np.argmin(np.abs(supply - end)))
+        point = {"op_vref": vref[index], "op_dvbe": dvbe[index], "op_celsius": celsius[index]}
+        check_wanted_level(point, f"line at {supply[index]:.3g} V")
+
     keep = (supply >= SUPPLY_LOW - 1e-9) & (supply <= SUPPLY_HIGH + 1e-9)
     change = float(vref[keep].max() - vref[keep].min())
     print(f"vref_change_mv = {change * 1e3:.6g}")

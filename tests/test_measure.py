@@ -413,6 +413,67 @@ def test_loop_post_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
+# Line post
+# ---------------------------------------------------------------------------
+
+def write_line(folder, vref=None, dvbe_scale=1.0, rows=None):
+    """The wanted record of the line bench, with VREF replaced or V(A1) - V(B1) scaled."""
+    supply, (level, dvbe, celsius) = read_wrdata(CASES / "line_wanted.data", 3)
+    if vref is not None:
+        level = vref(supply)
+    dvbe = dvbe * (dvbe_scale(supply) if callable(dvbe_scale) else dvbe_scale)
+    keep = slice(None) if rows is None else rows
+    (folder / "line.data").write_text("".join(f" {s:.9e} {v:.9e} {s:.9e} {d:.9e} {s:.9e} {c:.9e}\n"
+                                              for s, v, d, c in zip(supply[keep], level[keep], dvbe[keep], celsius[keep])))
+
+
+def line_figures(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    post.line()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_line_post_passes_the_wanted_record(tmp_path, monkeypatch, capsys):
+    write_line(tmp_path)
+    figures = line_figures(tmp_path, monkeypatch, capsys)
+    assert 0.1 < float(figures["vref_change_mv"]) < 1
+    # 1 mV over the 2.5 V sweep is 68 dB
+    write_line(tmp_path, vref=lambda supply: 1.24 + 1e-3 * (supply - 3.0) / 2.5)
+    figures = line_figures(tmp_path, monkeypatch, capsys)
+    assert float(figures["vref_change_mv"]) == pytest.approx(1.0, rel=1e-6)
+    assert float(figures["psrr_db"]) == pytest.approx(67.96, abs=0.01)
+
+
+def test_line_post_fails_a_dead_record(tmp_path, monkeypatch, capsys):
+    # Every source off: V(A1) - V(B1) near 17 mV and VREF near 0.61 V, flat over the supply
+    write_line(tmp_path, vref=lambda supply: 0.6091 + 0 * supply, dvbe_scale=0.16)
+    with pytest.raises(MeasureError, match="line at 3 V: the operating point is not the wanted state"):
+        line_figures(tmp_path, monkeypatch, capsys)
+
+
+def test_line_post_checks_both_ends_and_the_level(tmp_path, monkeypatch, capsys):
+    # Wanted at 3.0 V, lost on the way to 5.5 V
+    write_line(tmp_path, dvbe_scale=lambda supply: np.where(supply > 5.0, 0.5, 1.0))
+    with pytest.raises(MeasureError, match="line at 5.5 V: the operating point is not the wanted state"):
+        line_figures(tmp_path, monkeypatch, capsys)
+    # Right 2dVBE but VREF outside 1.15 to 1.32 V
+    write_line(tmp_path, vref=lambda supply: 1.36 + 0 * supply)
+    with pytest.raises(MeasureError, match="VREF is 1.36 V, outside 1.15 to 1.32 V"):
+        line_figures(tmp_path, monkeypatch, capsys)
+
+
+def test_line_post_fails_on_a_short_or_old_record(tmp_path, monkeypatch, capsys):
+    write_line(tmp_path, rows=slice(0, 30))
+    with pytest.raises(MeasureError, match="the sweep covers 3.0 to 4.45 V"):
+        line_figures(tmp_path, monkeypatch, capsys)
+    # A record of VREF alone, as the bench wrote before it checked the state
+    supply, (level, _, _) = read_wrdata(CASES / "line_wanted.data", 3)
+    (tmp_path / "line.data").write_text("".join(f" {s:.9e} {v:.9e}\n" for s, v in zip(supply, level)))
+    with pytest.raises(MeasureError, match="2 columns, expected 6"):
+        line_figures(tmp_path, monkeypatch, capsys)
+
+
+# ---------------------------------------------------------------------------
 # Line-step post
 # ---------------------------------------------------------------------------
 

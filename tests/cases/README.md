@@ -1,6 +1,6 @@
 # Test cases
 
-Inputs that the tests read, written by hand for them.
+Inputs that the tests read, written by hand for them or kept from a bench run.
 
 | File | What it holds |
 |---|---|
@@ -13,3 +13,4 @@ Inputs that the tests read, written by hand for them.
 | operating_dead.data | operating-point record of a core with every source off, 2dVBE near 17 mV |
 | operating_garbled.data | operating-point record with a value that is not a number |
 | startup_dead.data | VREF record of a core that dies after the ramp and settles near 0.61 V |
+| line_wanted.data | line bench record (VREF, V(A1) - V(B1) and temperature against the supply) of a core in the wanted state, tt, 27 C, with the buffer gain of 16/15, kept from `signoff sim signoff/quellcurve.toml line --corner tt_027C_3v30` |
