@@ -10,13 +10,13 @@
 xmb    IB     IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ unit, gm/ID 12 at 1 uA, VDSAT 0.13 V
 
 * tail, 4 units
-xmt1   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm/ID 12, saturated at INP 1.18 V in every corner
+xmt1   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm/ID 12, saturated at INP 1.16 V in every corner, 66 mV spare at ss, -40 C
 xmt2   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmt3   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmt4   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * output sink, 20 units
-xms1   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm/ID 12, 20 uA sets gm of the output stage
+xms1   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm/ID 12, 20 uA, with the divider's 5 uA sets the output stage current
 xms2   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 xms3   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 xms4   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -38,7 +38,7 @@ xms19  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad
 xms20  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * ---- input pair --------------------------------------------------------------
-xm1    diode  INN    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ gm/ID 18, 512 um2, offset stays as tilt after trim
+xm1    diode  INN    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ gm/ID 17, 512 um2, offset stays as tilt after trim
 xm2    x      INP    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---- mirror load -------------------------------------------------------------
@@ -49,9 +49,10 @@ xmr1   x      diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=12      ad
 xmr2   x      diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=12      ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * ---- output stage ------------------------------------------------------------
-* Same W/L and current density as the load, so its VSG equals the diode
-* VSG and the stage adds no systematic offset.
-xmo1   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58  $ gm/ID 9.3, gm 190 uS puts the output pole above 2 MHz
+* Same W/L as the load. The divider's 5 uA runs these units 25 % denser than
+* the load, which costs 40 uV of systematic input offset, and keeps 15 uA in
+* them with 10 uA pushed into OUT.
+xmo1   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58  $ gm/ID 8.4, gm 214 uS at 25 uA puts the output pole near 3.4 MHz
 xmo2   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmo3   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmo4   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
@@ -73,8 +74,8 @@ xmo19  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad
 xmo20  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---- compensation ------------------------------------------------------------
-xrz    x      zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=95  $ 22 kOhm, LHP zero near the output pole
-xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ 6 pF, UGF 0.9 MHz with the pair gm of 35 uS
+xrz    x      zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=95  $ 22 kOhm, LHP zero near the output pole at 15 uA
+xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ 6 pF, crossover 0.5 to 0.9 MHz with the pair gm of 34 uS and the loop factor 1/G
 
 * ---- wire load estimate ------------------------------------------------------
 cw1    tail   VSS   30f
