@@ -1,4 +1,4 @@
-* qc_buffer DC operating point, offset, line and tail headroom
+* qc_buffer DC operating point, offset, gain, line and tail headroom
 
 * ---------------------------------------------------------------------------
 * buffer_dc.sp: qc_buffer operating point and DC follower error
@@ -8,7 +8,8 @@
 .include ../../build/models/tt.spice
 .temp 27
 .param vsupply = 3.3
-.param vinput  = 1.24
+* REF at the level where G V(REF) is 1.24 V
+.param vinput  = 1.1625
 
 .include ../../cells/qc_buffer.spice
 
@@ -29,7 +30,7 @@ cload out   vss   10p
 xbuf  vddbuf vss inp out ibuf qc_buffer
 
 .control
-save v(out) v(inp) i(vsense) i(vib) i(vref)
+save v(out) v(inp) v(xbuf.fb) i(vsense) i(vib) i(vref)
 + @m.xbuf.xamp.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm]  @m.xbuf.xamp.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xbuf.xamp.xml1.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xbuf.xamp.xml1.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xbuf.xamp.xmo1.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xbuf.xamp.xmo1.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -41,7 +42,8 @@ save v(out) v(inp) i(vsense) i(vib) i(vref)
 
 * ---- operating point at the corner supply ----------------------------------
 op
-let offset_uv  = 1e6*(v(out) - v(inp))
+let offset_uv  = 1e6*(v(xbuf.fb) - v(inp))
+let gain       = v(out)/v(xbuf.fb)
 let idd_ua     = 1e6*i(vsense)
 let ib_ua      = 1e6*i(vib)
 let total_ua   = idd_ua + ib_ua
@@ -58,6 +60,7 @@ let id_out_ua  = 20e6*abs(@m.xbuf.xamp.xmo1.msky130_fd_pr__pfet_g5v0d10v5[id])
 let pair_vds_margin = @m.xbuf.xamp.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xbuf.xamp.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let out_vds_margin  = abs(@m.xbuf.xamp.xmo1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xbuf.xamp.xmo1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 echo "offset_uv = $&offset_uv"
+echo "gain = $&gain"
 echo "idd_ua = $&idd_ua"
 echo "ib_ua = $&ib_ua"
 echo "supply_total_ua = $&total_ua"
@@ -75,7 +78,7 @@ echo "pair_vds_margin_v = $&pair_vds_margin"
 echo "out_vds_margin_v = $&out_vds_margin"
 
 * ---- tail headroom at the low end of REF ----------------------------------
-alter vref dc = 1.18
+alter vref dc = 1.10
 op
 let tail_vds    = @m.xbuf.xamp.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vds]
 let tail_vdsat  = @m.xbuf.xamp.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
@@ -85,20 +88,20 @@ echo "tail_vdsat_v = $&tail_vdsat"
 echo "tail_margin_v = $&tail_margin"
 
 * ---- input capacitance ------------------------------------------------------
-alter vref dc = 1.24
+alter vref dc = 1.1625
 ac lin 1 10k 10k
 let cin = abs(imag(i(vref)))/(2*pi*10e3)
 let cin_ff = 1e15*cin
 echo "input_cap_ff = $&cin_ff"
 
-* ---- follower error across the supply range --------------------------------
+* ---- input offset across the supply range ---------------------------------
 alter vdd dc = 3.0
 op
-let err_lo = 1e6*(v(out) - v(inp))
+let err_lo = 1e6*(v(xbuf.fb) - v(inp))
 set error_low = "$&err_lo"
 alter vdd dc = 5.5
 op
-let err_hi = 1e6*(v(out) - v(inp))
+let err_hi = 1e6*(v(xbuf.fb) - v(inp))
 let line_uv = err_hi - $error_low
 echo "error_3v0_uv = $error_low"
 echo "error_5v5_uv = $&err_hi"

@@ -1,4 +1,4 @@
-* qc_buffer loop gain into 10 pF, Tian's method at the feedback node
+* qc_buffer loop gain into 10 pF, Tian's method above the divider
 
 * ---------------------------------------------------------------------------
 * buffer_loop.sp: qc_buffer loop gain and phase margin
@@ -8,7 +8,9 @@
 .include ../../build/models/tt.spice
 .temp 27
 .param vsupply = 3.3
-.param vinput  = 1.24
+.param vinput  = 1.1625
+* positive is drawn out of OUT, negative pushed into it
+.param iload   = 0
 
 .include ../../cells/qc_buffer.spice
 
@@ -24,19 +26,22 @@ xpo   ib    pref  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16
 vref  refsrc vss  {vinput}
 rsrc  refsrc inp  200k
 cload out   vss   10p
+iload out   vss   {iload}
 
 * ---- loop break -------------------------------------------------------------
-* The open-loop amplifier of the cell is used, with the probe between OUT and INN.
+* The cell's amplifier and divider are used, with the probe between OUT and the divider top.
 xamp  vdd vss inp fb out ib qc_buffer_amp
-vprobe fb   out   dc 0 ac 1
-iprobe 0    fb    dc 0 ac 0
+xdiv  top fb  vss qc_buffer_divider
+cfb   fb  vss 20f
+vprobe top  out   dc 0 ac 1
+iprobe 0    top   dc 0 ac 0
 
 .control
-save v(out) v(fb) i(vprobe)
+save v(out) v(top) i(vprobe)
 
 * voltage injection
 ac dec 40 10 1g
-let tv = -v(out)/v(fb)
+let tv = -v(out)/v(top)
 
 * current injection
 alter vprobe acmag = 0

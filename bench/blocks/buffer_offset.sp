@@ -8,7 +8,7 @@
 .include ../../build/models/tt_mm.spice
 .temp 27
 .param vsupply = 3.3
-.param vinput  = 1.24
+.param vinput  = 1.1625
 
 .include ../../cells/qc_buffer.spice
 
@@ -27,7 +27,7 @@ cload out   vss   10p
 xbuf  vdd vss inp out ib qc_buffer
 
 .control
-save v(out) v(inp)
+save v(xbuf.fb) v(inp)
 set runs  = 500
 set sum   = 0
 set sumsq = 0
@@ -36,7 +36,7 @@ setseed 11
 repeat $runs
   mc_source
   op
-  let off = 1e3*(v(out) - v(inp))
+  let off = 1e3*(v(xbuf.fb) - v(inp))
   let s = $sum + off
   let q = $sumsq + off*off
   let w = max(abs(off), $worst)

@@ -8,7 +8,7 @@
 .include ../../build/models/tt.spice
 .temp 27
 .param vsupply = 3.3
-.param vinput  = 1.24
+.param vinput  = 1.1625
 
 .include ../../cells/qc_buffer.spice
 
@@ -30,10 +30,11 @@ cload out   vss   10p
 xbuf  vddbuf vss inp out ibuf qc_buffer
 
 .control
-save v(out) i(vsense) i(vib)
+save v(out) v(inp) v(xbuf.fb) i(vsense) i(vib)
 tran 20n 80u 0 50n
-let error = abs(v(out) - 1.24)
-meas tran settle_time when error=0.0124 cross=last
+* FB is OUT / G, so it settles to 1 % of INP when OUT does to G V(INP)
+let error = abs(v(xbuf.fb)/v(inp) - 1)
+meas tran settle_time when error=0.01 cross=last
 meas tran out_final find v(out) at=80u
 meas tran out_peak max v(out) from=0 to=80u
 meas tran idd_end avg i(vsense) from=70u to=80u

@@ -8,7 +8,7 @@
 .include ../../build/models/tt.spice
 .temp 27
 .param vsupply = 3.3
-.param vinput  = 1.24
+.param vinput  = 1.1625
 
 .include ../../cells/qc_buffer.spice
 
