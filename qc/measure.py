@@ -285,7 +285,7 @@ def _loop_record(frequency, real, imaginary):
     return frequency, loop
 
 
-def _crossings(frequency, value):
+def _crossings(value):
     """Each interval where `value` changes sign, as (index, share of the interval)."""
     above = value > 0
     found = []
@@ -313,14 +313,14 @@ def loop_margins(frequency, real, imaginary):
     phase = np.degrees(np.unwrap(np.angle(loop)))
 
     unity = tuple((float(10 ** _between(decade, index, share)), float(180 + _between(phase, index, share)))
-                  for index, share in _crossings(frequency, level))
+                  for index, share in _crossings(level))
     if not unity:
         raise MeasureError("loop: |T| never falls below 1")
 
     # T crosses the negative real axis where the angle of -T changes sign near 0
     away = np.degrees(np.angle(-loop))
     phase_crossings = tuple((float(10 ** _between(decade, index, share)), float(-20 * _between(level, index, share)))
-                            for index, share in _crossings(frequency, away)
+                            for index, share in _crossings(away)
                             if abs(away[index]) < 90 and abs(away[index + 1]) < 90)
     if phase_crossings:
         return LoopMargins(unity, phase_crossings)
@@ -332,6 +332,6 @@ def loop_margins(frequency, real, imaginary):
                            f"degrees to -180 up to {frequency[-1]:.3g} Hz, so the record is too short for a gain margin")
     candidates = [(decade[index], level[index]) for index in np.nonzero(inside >= 0)[0]]
     candidates += [(_between(decade, index, share), _between(level, index, share))
-                   for index, share in _crossings(frequency, inside)]
+                   for index, share in _crossings(inside)]
     at, worst = max(candidates, key=lambda candidate: candidate[1])
     return LoopMargins(unity, (), (float(10 ** at), float(20 * worst)))
