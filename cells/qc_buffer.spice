@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* qc_buffer.spice: unity-gain VREF buffer, two-stage Miller
+* qc_buffer.spice: VREF buffer with gain, two-stage Miller
 * ---------------------------------------------------------------------------
 
 * The amplifier is its own subcircuit with INN brought out, so the loop-gain
@@ -10,13 +10,13 @@
 xmb    IB     IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ unit, gm/ID 12 at 1 uA, VDSAT 0.13 V
 
 * tail, 4 units
-xmt1   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm/ID 12, saturated at INP 1.18 V in every corner
+xmt1   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm/ID 12, saturated at INP 1.16 V in every corner, 66 mV spare at ss, -40 C
 xmt2   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmt3   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmt4   tail   IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * output sink, 20 units
-xms1   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm/ID 12, 20 uA sets gm of the output stage
+xms1   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm/ID 12, 20 uA, with the divider's 5 uA sets the output stage current
 xms2   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 xms3   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 xms4   OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -38,7 +38,7 @@ xms19  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad
 xms20  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * ---- input pair --------------------------------------------------------------
-xm1    diode  INN    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ gm/ID 18, 512 um2, offset stays as tilt after trim
+xm1    diode  INN    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ gm/ID 17, 512 um2, offset stays as tilt after trim
 xm2    x      INP    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---- mirror load -------------------------------------------------------------
@@ -49,9 +49,10 @@ xmr1   x      diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=12      ad
 xmr2   x      diode  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=12      ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * ---- output stage ------------------------------------------------------------
-* Same W/L and current density as the load, so its VSG equals the diode
-* VSG and the stage adds no systematic offset.
-xmo1   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58  $ gm/ID 9.3, gm 190 uS puts the output pole above 2 MHz
+* Same W/L as the load. The divider's 5 uA runs these units 25 % denser than
+* the load, which costs 40 uV of systematic input offset, and keeps 15 uA in
+* them with 10 uA pushed into OUT.
+xmo1   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58  $ gm/ID 8.4, gm 214 uS at 25 uA puts the output pole near 3.4 MHz
 xmo2   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmo3   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmo4   OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
@@ -73,8 +74,8 @@ xmo19  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad
 xmo20  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---- compensation ------------------------------------------------------------
-xrz    x      zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=65  $ 15 kOhm, LHP zero near the output pole
-xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ 6 pF, UGF 0.9 MHz with the pair gm of 35 uS
+xrz    x      zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=95  $ 22 kOhm, LHP zero near the output pole at 15 uA
+xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ 6 pF, crossover 0.5 to 0.9 MHz with the pair gm of 34 uS and the loop factor 1/G
 
 * ---- wire load estimate ------------------------------------------------------
 cw1    tail   VSS   30f
@@ -83,7 +84,31 @@ cw3    x      VSS   50f
 cw4    IB     VSS   50f
 .ends qc_buffer_amp
 
-* ---- unity-gain buffer -------------------------------------------------------
+* ---- feedback divider --------------------------------------------------------
+* One strip above FB and n below give G = 1 + 1/n exactly, whatever the sheet
+* resistance. To move G, add or remove a strip below FB and renumber the chain.
+.subckt qc_buffer_divider OUT FB VSS
+xrf    OUT    FB     VSS   sky130_fd_pr__res_high_po w=1.41 l=66  $ RF, 15.5 kOhm, 5 uA through the chain at 1.24 V
+xrg1   FB     g1     VSS   sky130_fd_pr__res_high_po w=1.41 l=66  $ RG, the units below FB
+xrg2   g1     g2     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg3   g2     g3     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg4   g3     g4     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg5   g4     g5     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg6   g5     g6     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg7   g6     g7     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg8   g7     g8     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg9   g8     g9     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg10  g9     g10    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg11  g10    g11    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg12  g11    g12    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg13  g12    g13    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg14  g13    g14    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg15  g14    VSS    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+.ends qc_buffer_divider
+
+* ---- non-inverting buffer, OUT = G V(INP) -------------------------------------
 .subckt qc_buffer VDD VSS INP OUT IB
-xamp   VDD VSS INP OUT OUT IB qc_buffer_amp
+xamp   VDD VSS INP FB  OUT IB qc_buffer_amp
+xdiv   OUT FB  VSS qc_buffer_divider
+cwfb   FB  VSS 20f
 .ends qc_buffer

@@ -11,10 +11,11 @@ import numpy as np
 
 from qc.measure import (
     MeasureError,
+    check_wanted_level,
     check_wanted_state,
     core_difference_error,
+    loop_margins,
     peak_deviation,
-    phase_margin,
     read_named_row,
     read_operating_point,
     read_wrdata,
@@ -36,9 +37,16 @@ def folder():
 
 
 def line():
-    supply, (vref,) = read_wrdata(folder() / "line.data", 1)
+    supply, (vref, dvbe, celsius) = read_wrdata(folder() / "line.data", 3)
     if supply.min() > SUPPLY_LOW + 1e-9 or supply.max() < SUPPLY_HIGH - 1e-9:
         raise MeasureError(f"line: the sweep covers {supply.min()} to {supply.max()} V, not {SUPPLY_LOW} to {SUPPLY_HIGH} V")
+
+    # A dead or half-started core also gives a flat VREF, so both ends must be the wanted state
+    for end in (SUPPLY_LOW, SUPPLY_HIGH):
+        index = int(np.argmin(np.abs(supply - end)))
+        point = {"op_vref": vref[index], "op_dvbe": dvbe[index], "op_celsius": celsius[index]}
+        check_wanted_level(point, f"line at {supply[index]:.3g} V")
+
     keep = (supply >= SUPPLY_LOW - 1e-9) & (supply <= SUPPLY_HIGH + 1e-9)
     change = float(vref[keep].max() - vref[keep].min())
     print(f"vref_change_mv = {change * 1e3:.6g}")
@@ -47,10 +55,20 @@ def line():
 
 def loop():
     frequency, (real, imaginary) = read_wrdata(folder() / "loop.data", 2)
-    margin, unity = phase_margin(frequency, real, imaginary)
+    margins = loop_margins(frequency, real, imaginary)
     print(f"dc_loop_gain_db = {20 * np.log10(abs(complex(real[0], imaginary[0]))):.6g}")
-    print(f"unity_khz = {unity / 1e3:.6g}")
-    print(f"pm_deg = {margin:.6g}")
+    print(f"unity_khz = {margins.unity[0][0] / 1e3:.6g}")
+    print(f"unity_crossings = {len(margins.unity)}")
+    print(f"pm_deg = {margins.phase_margin:.6g}")
+    print(f"phase_crossings = {len(margins.phase)}")
+    if margins.phase:
+        frequency_at = min(margins.phase, key=lambda crossing: crossing[1])[0]
+        print(f"phase_crossover_khz = {frequency_at / 1e3:.6g}")
+    else:
+        # The phase never reaches -180 degrees, so the near miss stands in for the gain margin
+        print(f"near_miss_khz = {margins.near_miss[0] / 1e3:.6g}")
+        print(f"near_miss_db = {margins.near_miss[1]:.6g}")
+    print(f"gain_margin_db = {margins.gain_margin:.6g}")
 
 
 def settling(record, start=0.0):
