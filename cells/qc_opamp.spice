@@ -64,8 +64,8 @@ xnsink11 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.
 xnsink12 OUT  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * miller compensation
-xrzero  N1    NZ   VSS       sky130_fd_pr__res_high_po w=1.41 l=150  $ 34 kOhm, zero on the PG pole with the replica pairs on PG
-xccomp  NZ    OUT            sky130_fd_pr__cap_mim_m3_1 w=67 l=67   $ 9 pF, loop crossover 0.3 to 0.5 MHz
+xrzero  N1    NZ   VSS       sky130_fd_pr__res_high_po w=1.41 l=130  $ 29.5 kOhm, zero near the PG pole with the replica pairs on PG
+xccomp  NZ    OUT            sky130_fd_pr__cap_mim_m3_1 w=75 l=75   $ 11.3 pF, crossover 0.2 to 0.34 MHz, 10 dB of gain margin with 2 to spare
 
 * wire load estimate
 cwtail  TAIL  VSS  20f
