@@ -18,8 +18,23 @@ on it.
 
 ## Fix
 
-xrzero is l=150 (about 34 kOhm), with xccomp unchanged at 9 pF. The same run
-at commit 8c27ea3 gives 53.8 to 67.7 degrees at the four locked corners and
-three temperatures, the least at ff, -40 C. The gain margin, read from the
-same loop records, is 10.8 dB or more (10.8 at ff, -40 C); l=160 gave 55.2
-degrees but 10.8 dB at ff, 27 C, and l=130 50.8 degrees.
+xrzero went first to l=150 (about 34 kOhm), with xccomp unchanged at 9 pF,
+which gave 53.8 to 67.7 degrees at the four locked corners and three
+temperatures (commit 8c27ea3). The loop post of the merged buffer work then
+printed its gain margin, 10.4 dB at ff, 125 C against the 10 dB of row
+gm_core. A larger Miller capacitor raises both margins, as a scan of the
+same run (with --samples 0) over the two devices on merge commit c192bf1
+showed.
+
+| xrzero | xccomp | Least phase margin | Least gain margin |
+|---|---|---|---|
+| l=150 | 9 pF | 53.8 degrees | 10.4 dB |
+| l=140 | 10.1 pF | 57.6 degrees | 11.4 dB |
+| l=150 | 10.1 pF | 59.2 degrees | 11.3 dB |
+| l=130 | 11.3 pF | 60.7 degrees | 12.3 dB |
+| l=150 | 11.3 pF | 64.1 degrees | 12.0 dB |
+
+xrzero is l=130 (29.5 kOhm) and xccomp 11.3 pF (w=75 l=75). At commit
+1c74cea the loop runs at 207 to 335 kHz with 60.7 to 72.9 degrees and 12.3
+to 14.1 dB, the least of both at ff, and the start-up rows are unchanged
+(42.6 us for startup and 55.6 us for startup_pg_held at ss, 125 C).
