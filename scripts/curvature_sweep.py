@@ -2,15 +2,10 @@
 # ---------------------------------------------------------------------------
 # curvature_sweep.py: least-TC V(REF) and trimmed drift of the core
 # ---------------------------------------------------------------------------
-"""Sweeps -40 to 125 C at 3.3 V at the trim codes around the least box TC
-and finds, between codes, the V(REF) of least box TC at this corner. Then trims at 27 C and 3.3 V to
-the typical corner's least-TC V(REF), holds that code and sweeps at 3.0 and
-5.5 V. Prints least_tc_ref_v, least_tc_offset_mv, tc_3v0_ppm, tc_5v5_ppm
-and tc_ppm, the worse of the two.
+"""Least-TC V(REF) of a corner, and its drift after one trim to the typical corner's.
 
-V(REF) is the core's output ahead of the buffer, so the figures hold
-whatever gain the buffer has. Run by signoff as a command bench, with
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Exits non-zero when a
+V(REF) is read ahead of the buffer, so the figures hold whatever gain the
+buffer has. Run by signoff as a command bench, it exits non-zero when a
 simulation fails.
 """
 
