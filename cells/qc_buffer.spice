@@ -88,7 +88,7 @@ cw4    IB     VSS   50f
 * One strip above FB and n below give G = 1 + 1/n exactly, whatever the sheet
 * resistance. To move G, add or remove a strip below FB and renumber the chain.
 .subckt qc_buffer_divider OUT FB VSS
-xrf    OUT    FB     VSS   sky130_fd_pr__res_high_po w=1.41 l=66  $ RF, 15.5 kOhm, 5 uA through the chain at 1.24 V
+xrf    OUT    FB     VSS   sky130_fd_pr__res_high_po w=1.41 l=66  $ RF, 15.5 kOhm, 4.7 uA through the chain at 1.24 V
 xrg1   FB     g1     VSS   sky130_fd_pr__res_high_po w=1.41 l=66  $ RG, the units below FB
 xrg2   g1     g2     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
 xrg3   g2     g3     VSS   sky130_fd_pr__res_high_po w=1.41 l=66
@@ -103,7 +103,8 @@ xrg11  g10    g11    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
 xrg12  g11    g12    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
 xrg13  g12    g13    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
 xrg14  g13    g14    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
-xrg15  g14    VSS    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg15  g14    g15    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
+xrg16  g15    VSS    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
 .ends qc_buffer_divider
 
 * ---- non-inverting buffer, OUT = G V(INP) -------------------------------------

@@ -10,7 +10,7 @@ import numpy as np
 CODES = 16
 
 # VREF of least box TC at tt, 3.3 V, printed by `make target` (scripts/find_target.py)
-TARGET_V = 1.2314
+TARGET_V = 1.2393
 
 
 def nearest_code(vref_by_code, target=TARGET_V):

@@ -14,7 +14,7 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("qc_startup", "qc_opamp", "qc_mirrors", "qc_trim", "qc_buffer")
+BLOCKS = ("qc_startup", "qc_opamp", "qc_mirrors", "qc_curvature", "qc_trim", "qc_buffer")
 CORE = "qc_array"
 
 # Layout allowance on transistors and resistors for wells, guard rings,

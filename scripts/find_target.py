@@ -22,7 +22,7 @@ from qc.measure import box_tc_ppm, read_wrdata  # noqa: E402
 from qc.ngspice import run_folder  # noqa: E402
 from qc.trim import CODES, code_bits, least_tc  # noqa: E402
 
-CELLS = ("qc_startup", "qc_opamp", "qc_mirrors", "qc_array", "qc_trim", "qc_buffer", "quellcurve")
+CELLS = ("qc_startup", "qc_opamp", "qc_mirrors", "qc_curvature", "qc_array", "qc_trim", "qc_buffer", "quellcurve")
 VDD = 3.3
 
 
