@@ -38,7 +38,7 @@ output pole.
 
 ## 3. Fix
 
-The divider chain is sized for 5 uA (sixteen 15.5 kOhm strips), and the
+The divider chain is sized for 5 uA (sixteen 15.5 kOhm strips, seventeen since the gain became 17/16), and the
 nulling resistor is 22 kOhm (l=95), which moves the zero down near the output
 pole at 15 uA. At commit 68dd89e, over the locked corners at -40, 27 and
 125 C, the worst phase margin into 10 pF is 56.2 degrees (ff, -40 C, 10 uA

@@ -29,6 +29,8 @@ fallen by only 10 dB.
 
 ## 3. Fix
 
-None in this change, which leaves qc_opamp and the core untouched. The row
-stays missed until the op-amp's Miller capacitor and nulling resistor are set
-again for gain margin.
+The change left qc_opamp untouched, and the row was fixed with the replica
+repair, which also moved the bus pole. The op-amp's Miller capacitor went to
+11.3 pF and its nulling resistor to 29.5 kOhm, which gave 12.3 dB and 60.7
+degrees at the worst corner, ff, 125 C (commit 1c74cea, Core loop margin
+lost to the replica source pairs).

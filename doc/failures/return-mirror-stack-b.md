@@ -38,9 +38,10 @@ base current is not yet returned. The change was reverted (commit 9d52b60).
 
 ## Status
 
-Open, one attempt recorded. Row mc_return_b1 of the mismatch records stays
-missed at 0.364 % of I and is listed in signoff/pending. Gate area alone
-trades the return's matching against its settling cold, so the next attempt
-should raise the current density of the return instead, for example by
-running the stack-B replica at a larger share of I with fewer copies at B1.
-The model statistics carry the return errors as measured.
+Fixed by the replica repair. QRB now runs at the full I in 16 units from a
+copy of the R0 source's pair, and its base current is returned 1:1 at B1 and
+at RB, so the eight-copy return is gone and the sink pair and PMOS diode run
+at eight times the current. The return bench then gave 0.179 % of I at 27 C
+for B1, 0.171 % at A1 and 0.167 % at S0 (`signoff sim mc/quellcurve_mc.toml
+return_ratio --corner tt_027C_3v30`, 200 samples, circuit of commit
+45b52c4), and startup at ss, -40 C stayed at 42.6 us or less.
