@@ -81,7 +81,8 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
        tt was out of reach.
      - Low
      - The budget was restated and the trim target set to the VREF of least
-       box TC at tt (1.2312 V, from ``make target``).
+       box TC at tt, from ``make target`` (1.2393 V since the curvature
+       correction and the buffer gain).
      - ``tc_trimmed`` at every corner at 3.0 and 5.5 V; stretch row
        ``tc_typical_stretch`` printed.
    * - R2.1
@@ -111,7 +112,7 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
 2. Cases found in simulation
 ============================
 
-Simulation showed seven more cases, which are kept as rows or records.
+Simulation showed nine more cases, which are kept as rows or records.
 
 .. list-table::
    :header-rows: 1
@@ -169,12 +170,33 @@ Simulation showed seven more cases, which are kept as rows or records.
        mirror errors, because its sink pair and PMOS diode run deep in weak
        inversion at 27 nA.
      - Medium
-     - Not fixed. Four times the gate area of the sink pair, the diode and
-       its copies gave 0.225 %, but slowed the return cold, so start-up at
-       ss, -40 C took 112.8 us, and it was reverted (Stack-B base-current
-       return above its mismatch budget).
-     - Record row ``mc_return_b1`` of ``make mc``, listed in
-       signoff/pending; ``startup`` at every corner.
+     - Four times the gate area of the sink pair, the diode and its copies
+       gave 0.225 %, but slowed the return cold, so start-up at ss, -40 C
+       took 112.8 us, and it was reverted. The replica repair of R4.1 then
+       fixed it: one copy of the full-current QRB's base current gives
+       0.179 % (Stack-B base-current return above its mismatch budget).
+     - Record row ``mc_return_b1`` of ``make mc``; ``startup`` at every
+       corner.
+   * - The first VBE/R_F loop of the curvature correction had -3.3 to 9.1
+       degrees of phase margin, because its output bus of 13 long gates put
+       a pole inside the crossover. The dV/Rb loop, opened at its sense
+       gate, read as positive feedback, because its path through REF and
+       QO back to S0 stayed closed.
+     - High
+     - A smaller and longer pair and short bus units move the crossover
+       below the bus pole. Both loops are opened between the second stage
+       and the output bus, through which every path passes (Curvature
+       correction loops: an unstable VBE/R_F loop and a misleading break).
+     - Project rows ``pm_curvature_vbe``, ``pm_curvature_dv``,
+       ``gm_curvature_vbe`` and ``gm_curvature_dv`` at every corner at -40,
+       27 and 125 C.
+   * - Once the loop post printed gain margins, the core loop read 9.94 dB
+       at ff, 125 C against 10 dB, with its phase margin at 52 degrees.
+     - Medium
+     - The op-amp's Miller capacitor and nulling resistor were set again
+       with the replica pairs on PG (Core loop: gain margin below 10 dB at
+       ff, 125 C).
+     - Project row ``gm_core`` at every corner at -40, 27 and 125 C.
 
 3. Second review
 ================
@@ -288,3 +310,152 @@ gives each finding with the run that covers it.
      - Bench ``model`` prints the model's VREF at 3.0 and 5.5 V beside the
        whole circuit's (``vref_3v0_v``, ``circuit_vref_3v0_v`` and the same
        at 5.5 V).
+
+4. Fourth review
+================
+
+The landing with the model, the long statistics and the datasheet was
+reviewed device by device, with operating points at sf, ss and ff and
+held-back cases on the whole circuit (R4.1 to R4.4), and the plan for the
+curvature correction and the output gain was reviewed by reading, by hand
+calculation from the kit's cards and by simulation studies of the
+candidates (DR13 to DR18, DR21 and DR22). The findings on the buffer's
+supply rejection, its input filter and its cascodes (DR18's output stage,
+DR19, DR20) and on the records (R4.5) belong to the next change and are not
+in this table. Every figure named below is on the schematic unless it says
+otherwise. qc_array is simulated from its extracted netlist in every signoff
+run, and since that extraction is capacitance only, every DC figure of the
+extracted core equals the schematic's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4.1
+     - The replica sources did not carry the currents they copy: the w=2
+       stack-B source ran 24 % and the single w=16 stack-A source 6.4 % high
+       at sf, -40 C, so the returns over-compensated by a beta-dependent
+       share and the least-TC VREF moved by 4.7 mV between tt and sf.
+     - High
+     - Both replicas are fed from the R0 source's own w=32 l=18 series pair,
+       and QRB runs at the full I in 16 units at stack B's density, its
+       base current returned 1:1 at B1 and RB. The worst replica error is
+       0.0073 % (ff) and the least-TC shift at sf 0.53 mV.
+     - Project row ``replica_current`` (bench ``replica``, within 1 % from
+       -40 to 125 C at every corner); ``dvbe_error``, ``tc_trimmed`` and
+       ``least_tc_shift`` at every corner; record rows ``mc_return_a1``,
+       ``mc_return_b1`` and ``mc_return_s0`` of ``make mc``.
+   * - R4.2
+     - The line bench swept the supply from a plain operating point with no
+       check of the state, so a dead core passed the 55 dB row.
+     - Medium
+     - bench/line.sp records V(A1) - V(B1) and the temperature beside VREF,
+       and its post fails unless both ends of the sweep are the wanted state
+       with VREF within 1.15 to 1.32 V.
+     - ``line_rejection`` at every corner; cases in tests/test_measure.py
+       in which a dead record fails and a recorded wanted run passes.
+   * - R4.3
+     - 10 uA pushed into VREF took the buffer to 34.3 degrees at ss, -40 C.
+     - Medium
+     - The divider's 5 uA flows through the output PMOS, which keeps 15 uA
+       with 10 uA pushed in, and the nulling resistor is 22 kOhm, placed on
+       the output pole at that current (qc_buffer: phase margin with
+       current pushed into VREF).
+     - Project rows ``pm_buffer_load`` (10 pF, 10 uA drawn and pushed in),
+       ``pm_buffer_light`` (1 pF, the same loads and none) and
+       ``gm_buffer``, at every corner at -40, 27 and 125 C.
+   * - R4.4
+     - Capacitance-only extraction leaves every DC row blind to the
+       layout, and array_ratio checked connectivity, not the wire budget.
+     - Low
+     - signoff/qc_array.toml judges ``array_ratio`` on the extraction with
+       parasitics = "rc", which gives 0.026 to 0.031 %, and the layout
+       script prints its own figure from its geometry (metal in series with
+       R0 and R1, 0.027 % of R1/R0). The rows of signoff/quellcurve.toml
+       stay on the capacitance-only extraction.
+     - Row ``array_ratio`` of signoff/qc_array.toml (at most 0.05 % at tt,
+       ss and ff) and its planted layout fault.
+   * - DR13
+     - The output level was planned from the wrong VG0, so a corrected core
+       with the planned gain of 1.06 would miss the VREF rows.
+     - High
+     - G was set from the corrected core's least-TC V(REF) of 1.1665 V at
+       tt: G = 17/16 by unit count of the divider, and the step strips
+       scaled to 11.30 um, so the pin sees 8 mV steps and about 60 mV, and
+       the trim target is 1.2393 V (``make target``).
+     - ``vref_untrimmed``, ``function_typical`` and ``function_corners`` at
+       every corner; the ladder rows ``trim_step_min``, ``trim_step_max``,
+       ``trim_range_low`` and ``trim_range_high``.
+   * - DR14
+     - A 1 uA divider puts a pole in the buffer loop that a loop bench
+       probing into INN would not see.
+     - High
+     - The divider is one 15.5 kOhm strip over sixteen (about 4.7 uA), in
+       its own subcircuit qc_buffer_divider, and bench/loop_buffer.sp opens
+       the loop between OUT and the divider top.
+     - ``pm_buffer`` and the project rows of R4.3.
+   * - DR15
+     - Tilt, not bow, sets the tail of the trimmed drift under mismatch.
+     - High
+     - No circuit change: the correction removes the bow, and the op-amp
+       offset's tilt is left for the chopping of the next step.
+     - Project row ``tc_trimmed_mismatch`` (30 parts, mean plus three
+       sigma), listed in signoff/pending while missed; ``make mc`` reports
+       the model's 99.9th percentile and yield.
+   * - DR16
+     - The planned replica fix either stays narrow or triples the PG bus.
+     - Medium
+     - Two source pairs instead of eight, about 2,000 um2 more on PG. The
+       op-amp's Miller capacitor went to 11.3 pF and its nulling resistor
+       to 29.5 kOhm for the moved bus pole (Core loop margin lost to the
+       replica source pairs).
+     - ``pm_core`` and project row ``gm_core`` at every corner at -40, 27
+       and 125 C; ``replica_current``; ``mc_return_b1``.
+   * - DR17
+     - A correction current entering below R1 is not a ratio of resistors.
+     - Medium
+     - The correction current dV/Rb enters at REF, from a copy of the
+       current through Rb, a chain of R1's own strip.
+     - ``tc_trimmed`` at every corner and the ladder rows.
+   * - DR18
+     - The loop post took the first unity crossing only and printed no gain
+       margin, so a loop that rose back through 0 dB read a large margin.
+     - High
+     - qc.measure.loop_margins finds every unity crossing and every crossing
+       of -180 degrees, and the post prints the worst of each. Where the
+       phase never reaches -180 degrees it prints the near miss (the largest
+       loop gain within 30 degrees of it) as the gain margin, and a record
+       that never comes within 30 degrees fails.
+     - Project rows ``gm_core``, ``gm_buffer``, ``gm_curvature_vbe`` and
+       ``gm_curvature_dv`` (10 dB at every corner); cases in
+       tests/test_measure.py with a loop that rises back through 0 dB and
+       one whose phase never reaches -180 degrees.
+   * - DR21
+     - A resistor-TC mix in R1 moves the least-TC VREF with the res corners
+       by up to +7.6 and -10.2 mV.
+     - High
+     - Not used. The correction is a ratio of like devices: QF and QO are
+       the same PNP unit, and R_F and Rb are R units of R0 and R1.
+     - Project row ``least_tc_shift`` (the least-TC VREF of each corner
+       within 2 mV of tt's, bench ``least_tc``) at every corner and at the
+       crossings of ``make corners``.
+   * - DR22
+     - A super-PTAT bias of QO from linear currents corrects nothing.
+     - High
+     - The VT ln(T/T0) injection: dV = VBE(QO) - VBE(QF at VBE/R_F) across
+       Rb, QF's base current returned from its own replica, and a copy of
+       the Rb current sunk from QF's emitter so QF carries VBE/R_F alone
+       (Curvature correction weakened by the feed of QF). The two loops of
+       qc_curvature take their bias from the bias cell's IBC output. The
+       dV loop's offset is 0.43 mV sigma against its 0.3 mV aim (dV/Rb loop
+       offset above its budget).
+     - ``tc_trimmed``, project rows ``tc_trimmed_budget`` (20 ppm/C) and
+       ``least_tc_shift`` at every corner, stretch row
+       ``tc_typical_stretch``; ``pm_curvature_vbe``, ``pm_curvature_dv``
+       and their gain margins; record row ``mc_curvature_offset`` of
+       ``make mc``.
