@@ -31,11 +31,15 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     parameter real k0 = 1.0;
     parameter real k1 = 0.0;
 
-    // systematic amplifier offsets, op-amp at its input and buffer at VREF
+    // systematic amplifier offsets, both at their inputs
     parameter real core_offset         = 0.0;
     parameter real core_offset_slope   = 0.0;
     parameter real buffer_offset       = 0.0;
     parameter real buffer_offset_slope = 0.0;
+
+    // buffer gain, VREF over the divider tap
+    parameter real buffer_gain       = 1.0625;
+    parameter real buffer_gain_slope = 0.0;
 
     // R1 above S4, and one trim step, against R0 at -40, -25, ... 125 C
     parameter real fixed_0 = 4.4, fixed_1 = 4.4, fixed_2  = 4.4, fixed_3  = 4.4;
@@ -44,6 +48,14 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     parameter real step_0  = 0.074, step_1 = 0.074, step_2  = 0.074, step_3  = 0.074;
     parameter real step_4  = 0.074, step_5 = 0.074, step_6  = 0.074, step_7  = 0.074;
     parameter real step_8  = 0.074, step_9 = 0.074, step_10 = 0.074, step_11 = 0.074;
+
+    // correction current times R0, VT (c0 + c1 dT + c2 dT^2 + c3 dT^3), and Rb against R0
+    parameter real c0 = 0.16;
+    parameter real c1 = 0.0;
+    parameter real c2 = 0.0;
+    parameter real c3 = 0.0;
+    parameter real rb_ratio       = 3.5;
+    parameter real rb_ratio_slope = 0.0;
 
     // R0 in Ohm, quadratic in temperature
     parameter real r0     = 43.0e3;
@@ -76,6 +88,8 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     (* type="instance" *) parameter real draw_gain_slope          = 0.0;
     (* type="instance" *) parameter real draw_array               = 0.0;
     (* type="instance" *) parameter real draw_array_slope         = 0.0;
+    (* type="instance" *) parameter real draw_curvature_offset       = 0.0;
+    (* type="instance" *) parameter real draw_curvature_offset_slope = 0.0;
 
     // -----------------------------------------------------------------------
     // Table of 12 points, 15 C apart from -40 C, linear between points
@@ -130,7 +144,8 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     endfunction
 
     real temperature, celsius, dt, vt, supply;
-    real vbe, difference, gain, offset, fixed, step, resistor0, ron, switch, ratio, vref;
+    real vbe, difference, offset, fixed, step, resistor0, ron, switch, ratio;
+    real ptat, ptat_typical, correction, correction_typical, current, gain, ref, vref;
     real drawn_gain, drawn_offset;
 
     analog begin
@@ -140,7 +155,7 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
         vt = `P_K * temperature / `P_Q;
         supply = V(VDD, VSS);
 
-        // output VBE
+        // output VBE at the current of the core run
         vbe = vg - (vg - vbe0) * temperature / (tnom + `P_CELSIUS0)
               - eta * vt * ln(temperature / (tnom + `P_CELSIUS0));
 
@@ -149,12 +164,23 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
         drawn_offset = draw_core_offset + draw_core_offset_slope * dt;
         offset = core_offset + core_offset_slope * dt + drawn_offset;
 
-        // The drawn gain error and op-amp offset also move the output
-        // current, and the output VBE with it by VT ln of the current ratio.
-        // For the offset this adds Vos / (2 ln 8), 0.24 Vos, at VREF, a
-        // constant that the trim turns into a tilt.
+        // Output-branch current and correction current, each times R0. The
+        // core run held VB on A1, so its output branch carried the core
+        // difference alone.
         drawn_gain = draw_gain + draw_gain_slope * dt;
-        vbe = vbe + vt * ln((1.0 + drawn_gain) * (1.0 + drawn_offset / difference));
+        ptat_typical = (k0 + k1 * dt) * difference;
+        ptat = (k0 + k1 * dt) * (1.0 + drawn_gain) * (difference + offset);
+        correction_typical = vt * (c0 + dt * (c1 + dt * (c2 + dt * c3)));
+        correction = correction_typical
+                     + (draw_curvature_offset + draw_curvature_offset_slope * dt) / (rb_ratio + rb_ratio_slope * dt);
+
+        // QO carries both currents, so its VBE moves by VT ln of their
+        // change, and dV across Rb with it. One pass of that feedback is
+        // enough, because the correction is a tenth of QO's current.
+        current = ln((ptat + correction) / (ptat_typical + correction_typical));
+        correction = correction + vt * current / (rb_ratio + rb_ratio_slope * dt);
+        current = ln((ptat + correction) / (ptat_typical + correction_typical));
+        vbe = vbe + vt * current;
 
         // R1 at the code, against R0
         fixed = tabulated(celsius, fixed_0, fixed_1, fixed_2, fixed_3, fixed_4, fixed_5,
@@ -171,13 +197,13 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
                 + segment(bit(V(TRIM2, VSS), supply), 4.0 * step, switch)
                 + segment(bit(V(TRIM3, VSS), supply), 8.0 * step, switch);
 
-        // PTAT term through R1
-        gain = (k0 + k1 * dt) * (1.0 + drawn_gain);
+        // REF: VBE and R1 at the code with both currents through it
+        ref = vbe + ratio * (ptat + correction) + draw_array + draw_array_slope * dt;
 
-        vref = vbe + gain * ratio * (difference + offset)
-               + buffer_offset + buffer_offset_slope * dt
-               + draw_buffer_offset + draw_buffer_offset_slope * dt
-               + draw_array + draw_array_slope * dt
+        // buffer, its offset at the input
+        gain = buffer_gain + buffer_gain_slope * dt;
+        vref = gain * (ref + buffer_offset + buffer_offset_slope * dt
+                       + draw_buffer_offset + draw_buffer_offset_slope * dt)
                + supply_slope * (supply - vdd_nominal);
 
         I(VREF, VSS) <+ (V(VREF, VSS) - vref) / rout;

@@ -125,6 +125,32 @@ def fit_core_difference(celsius, difference, tnom=TNOM):
 
 
 # ---------------------------------------------------------------------------
+# Curvature correction
+# ---------------------------------------------------------------------------
+
+def fit_correction(celsius, voltage, tnom=TNOM):
+    """c0 to c3 of a correction voltage VT (c0 + c1 dT + c2 dT^2 + c3 dT^3).
+
+    The correction current times R0 is dV over Rb/R0, and dV is VT times the
+    log of the current ratio of QO and QF, so VT times a cubic follows it to
+    a few uV where a table of 15 C steps leaves near 10 uV between points.
+    Returns the parameters and the largest residual in V.
+    """
+    celsius, voltage = _checked(celsius, voltage, "correction fit")
+    vt = thermal_voltage(celsius)
+    dt = celsius - tnom
+    basis = np.column_stack([vt * dt ** order for order in range(4)])
+    coefficients, *_ = np.linalg.lstsq(basis, voltage, rcond=None)
+    residual = np.max(np.abs(basis @ coefficients - voltage))
+    return {f"c{order}": value for order, value in enumerate(coefficients)}, residual
+
+
+def correction_curve(celsius, c0, c1, c2, c3, tnom=TNOM):
+    dt = np.asarray(celsius, dtype=float) - tnom
+    return thermal_voltage(celsius) * (c0 + dt * (c1 + dt * (c2 + dt * c3)))
+
+
+# ---------------------------------------------------------------------------
 # Straight lines and tables over temperature
 # ---------------------------------------------------------------------------
 

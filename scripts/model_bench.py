@@ -39,8 +39,14 @@ VA_SOURCE = ROOT / "model/quellcurve.va"
 LOOP_GAIN = 1e5
 PG_BELOW_VDD = 1.4
 
-# Bias of the amplifier runs, the bias cell's design current
-BIAS = 1e-6
+# Level of the amplifiers' bias pins in the core run, an NMOS diode's VGS
+BIAS_PIN = 0.9
+
+# Least bias current of a core run in its wanted state, against a 1 uA design
+BIAS_LEAST = 0.3e-6
+
+# Largest distance of CX and CF from S0 in a closed correction loop
+CORRECTION_WINDOW = 0.02
 
 
 def temperature_table(celsius, values):
@@ -53,27 +59,39 @@ def include_lines(header, netlist):
 
 
 # ---------------------------------------------------------------------------
-# Core: qc_mirrors, qc_array and qc_trim with the loop closed
+# Core: qc_mirrors, qc_array, qc_curvature and qc_trim with the loop closed
 # ---------------------------------------------------------------------------
 
-CORE_VECTORS = ["v(S0)", "v(A1)", "v(B1)", "v(VB)", "v(REF)", "v(S4)", "i(vprobe_vb)", "i(vprobe_ref)", "v(PG)"]
+CORE_VECTORS = ["v(S0)", "v(A1)", "v(B1)", "v(VB)", "v(REF)", "v(S4)", "i(vprobe_vb)", "i(vprobe_ref)", "v(PG)",
+                "i(vprobe_cor)", "v(CX)", "v(CE)", "i(vprobe_cx)", "v(CF)", "i(vprobe_ibc)"]
 
 
 def core_deck(includes):
-    return f"""* quellcurve core with its sources
+    return f"""* quellcurve core with its sources and curvature correction
 {includes}
 vsup   VDD 0 dc {TRIM_VDD}
 vt0    T0  0 dc 0
 vt1    T1  0 dc 0
 vt2    T2  0 dc 0
 vt3    T3  0 dc {TRIM_VDD}
+xstartup VDD 0 PG A1 IBO IBB IBCS qc_startup
 xmirrors VDD 0 PG A0 A1 VBM B0 B1 REFM S0 RA RB BA BB qc_mirrors
-xarray 0 A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB qc_array
+xarray 0 A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB CF CXA CE CR CB qc_array
+xcurv  VDD 0 IBC S0 REFC CF CX CE CR CB FG FG XG XG qc_curvature
 xtrim  VDD 0 T0 T1 T2 T3 S0 S1 S2 S3 S4 qc_trim
 
 * current probes between sources and array
 vprobe_vb  VBM  VB  0
 vprobe_ref REFM REF 0
+vprobe_cor REFC REF 0
+vprobe_cx  CX   CXA 0
+vprobe_ibc IBCS IBC 0
+
+* The amplifiers' bias pins are held near their diodes' level. Their runs
+* take the bias cell's current from the probe into qc_curvature, because all
+* three outputs are copies of one unit.
+vibo   IBO 0 dc {BIAS_PIN}
+vibb   IBB 0 dc {BIAS_PIN}
 
 * loop amplifier, bounded so that no sweep point can run away
 bloop  PG 0 v = v(VDD) - {PG_BELOW_VDD} + tanh({LOOP_GAIN:g} * (v(VB) - v(A1)))
@@ -103,27 +121,39 @@ def run_core(folder, includes):
 
 
 def check_core_state(celsius, vectors):
-    """The core run must be the wanted state: VB on A1 and 2 dVBE within 3 % of 2 VT ln 8."""
+    """The core run must be the wanted state: VB on A1, 2 dVBE within 3 % of 2 VT ln 8 and both correction loops closed."""
     s0, a1, b1, vb = vectors[:4]
+    i_cor, cx, ce, cf, bias = vectors[9], vectors[10], vectors[11], vectors[13], vectors[14]
     difference = (a1 - b1) / (2 * model.thermal_voltage(celsius) * model.LN8) - 1
     if np.max(np.abs(difference)) > 0.03 or np.max(np.abs(vb - a1)) > 1e-4 or np.min(s0) < 0.3:
         raise SimulationError(f"{NAME}: the core run is not in its wanted state "
                               f"(2 dVBE error up to {np.max(np.abs(difference)) * 100:.2f} %, "
                               f"VB - A1 up to {np.max(np.abs(vb - a1)) * 1e3:.3f} mV)")
+    # A correction loop out of its state leaves CX or CF far from S0, or no
+    # current into REF. Both offsets are a few mV at most.
+    if np.max(np.abs(cx - s0)) > CORRECTION_WINDOW or np.max(np.abs(cf - s0)) > CORRECTION_WINDOW \
+            or np.min(i_cor) <= 0 or np.min(s0 - ce) <= 0:
+        raise SimulationError(f"{NAME}: a correction loop of the core run is not in its wanted state "
+                              f"(CX - S0 up to {np.max(np.abs(cx - s0)) * 1e3:.2f} mV, CF - S0 up to "
+                              f"{np.max(np.abs(cf - s0)) * 1e3:.2f} mV, least current into REF "
+                              f"{np.min(i_cor) * 1e9:.2f} nA)")
+    if np.min(bias) < BIAS_LEAST:
+        raise SimulationError(f"{NAME}: the bias cell of the core run gives {np.min(bias) * 1e6:.3f} uA, "
+                              f"below {BIAS_LEAST * 1e6:.1f} uA")
 
 
 # ---------------------------------------------------------------------------
 # Amplifier, buffer and trim switch runs
 # ---------------------------------------------------------------------------
 
-def opamp_deck(includes, celsius, a1, pg_drop):
+def opamp_deck(includes, celsius, a1, pg_drop, bias):
     # The return copies the core at DC, 0.5 V/V from PG to the input
     # difference, and holds OUT at the core's PG, so the input difference is
     # the offset at the core's own common mode.
     return f"""* qc_opamp offset at the core's operating point
 {includes}
 vsup   VDD 0 dc {TRIM_VDD}
-iref   VDD IB {BIAS:g}
+bref   VDD IB i = {temperature_table(celsius, bias)}
 xamp   VDD 0 INP INM OUT IB qc_opamp
 binm   INM 0 v = {temperature_table(celsius, a1)}
 bpg    PGSET 0 v = v(VDD) - {temperature_table(celsius, pg_drop)}
@@ -132,16 +162,19 @@ eret   INP INM OUT PGSET -0.5
 """
 
 
-def buffer_deck(includes, celsius, ref):
-    return f"""* qc_buffer offset at the core's REF
+def buffer_deck(includes, celsius, ref, bias):
+    return f"""* qc_buffer offset and gain at the core's REF
 {includes}
 vsup   VDD 0 dc {TRIM_VDD}
-iref   VDD IB {BIAS:g}
+bref   VDD IB i = {temperature_table(celsius, bias)}
 binp   INP 0 v = {temperature_table(celsius, ref)}
 xbuf   VDD 0 INP OUT IB qc_buffer
 cload  OUT 0 10p
 .end
 """
+
+
+BUFFER_VECTORS = ["v(xbuf.FB)-v(INP)", "v(OUT)/v(xbuf.FB)"]
 
 
 def trim_deck(includes, celsius, s0, current):
@@ -223,11 +256,10 @@ def model_trimmed_tc(folder, card, osdi):
 def fit(folder, includes):
     """Runs every block and fits the model's parameters; returns them and the fit residuals."""
     sweeps, core_supply = run_core(folder, includes)
-    celsius, (s0, a1, b1, vb, ref, s4, i_vb, i_ref, pg) = sweeps[UNTRIMMED]
-    _, (_, _, b1_open, vb_open, _, s4_open, i_vb_open, i_ref_open, _) = sweeps[OPEN]
-    check_core_state(celsius, sweeps[UNTRIMMED][1])
-    check_core_state(celsius, sweeps[OPEN][1])
-    s0_open = sweeps[OPEN][1][0]
+    check_core_state(*sweeps[UNTRIMMED])
+    check_core_state(*sweeps[OPEN])
+    celsius, (s0, a1, b1, vb, ref, s4, i_vb, i_ref, pg, i_cor, cx, ce, i_rb, cf, bias) = sweeps[UNTRIMMED]
+    _, (s0_open, _, b1_open, vb_open, _, s4_open, i_vb_open, i_ref_open, _, i_cor_open, *_) = sweeps[OPEN]
 
     parameters = {"tnom": model.TNOM, "vdd_nominal": TRIM_VDD}
     residuals = {}
@@ -242,10 +274,11 @@ def fit(folder, includes):
     parameters["k0"], slope, residuals["current_ratio_ppm"] = model.fit_line(celsius, i_ref / i_vb, what="current ratio")
     parameters["k1"] = slope
 
-    # resistors of the drawn array against R0
+    # resistors of the drawn array against R0; R1 carries the output
+    # branch's current and the correction's
     r0 = (vb - b1) / i_vb
-    fixed = (ref - s4) / i_ref / r0
-    step = (s4_open - s0_open) / 15 / i_ref_open / ((vb_open - b1_open) / i_vb_open)
+    fixed = (ref - s4) / (i_ref + i_cor) / r0
+    step = (s4_open - s0_open) / 15 / (i_ref_open + i_cor_open) / ((vb_open - b1_open) / i_vb_open)
     for index, value in enumerate(model.tabulate(celsius, fixed, what="R1 above S4 against R0")):
         parameters[f"fixed_{index}"] = value
     for index, value in enumerate(model.tabulate(celsius, step, what="trim step against R0")):
@@ -256,26 +289,35 @@ def fit(folder, includes):
     parameters["r0"], parameters["r0_tc1"], parameters["r0_tc2"], residuals["r0_ppm"] = \
         model.fit_quadratic(celsius, r0, what="R0")
 
+    # correction current times R0, and Rb against R0
+    values, residuals["correction_mv"] = model.fit_correction(celsius, i_cor * r0)
+    parameters.update(values)
+    parameters["rb_ratio"], parameters["rb_ratio_slope"], residuals["rb_ratio_ppm"] = \
+        model.fit_line(celsius, (cx - ce) / i_rb / r0, what="Rb against R0")
+
     # op-amp offset at the core's common mode and PG
-    opamp = run_supply_sweeps(folder, "opamp", opamp_deck(includes, celsius, a1, TRIM_VDD - pg), ["v(INP)-v(INM)"])
+    opamp = run_supply_sweeps(folder, "opamp", opamp_deck(includes, celsius, a1, TRIM_VDD - pg, bias), ["v(INP)-v(INM)"])
     parameters["core_offset"], parameters["core_offset_slope"], residuals["core_offset_uv"] = \
         model.fit_line(celsius, opamp[TRIM_VDD][1][0], what="op-amp offset")
 
-    # buffer offset at the core's REF
-    buffer = run_supply_sweeps(folder, "buffer", buffer_deck(includes, celsius, ref), ["v(OUT)-v(INP)"])
+    # buffer offset at its input and gain, at the core's REF
+    buffer = run_supply_sweeps(folder, "buffer", buffer_deck(includes, celsius, ref, bias), BUFFER_VECTORS)
     parameters["buffer_offset"], parameters["buffer_offset_slope"], residuals["buffer_offset_uv"] = \
         model.fit_line(celsius, buffer[TRIM_VDD][1][0], what="buffer offset")
+    parameters["buffer_gain"], parameters["buffer_gain_slope"], residuals["buffer_gain_ppm"] = \
+        model.fit_line(celsius, buffer[TRIM_VDD][1][1], what="buffer gain")
 
     # closed switches at every supply
-    switch = run_supply_sweeps(folder, "switch", trim_deck(includes, celsius, s0, i_ref),
+    switch = run_supply_sweeps(folder, "switch", trim_deck(includes, celsius, s0, i_ref + i_cor),
                                ["v(S1)-v(S0)", "v(S2)-v(S1)", "v(S3)-v(S2)", "v(S4)-v(S3)"])
-    points = [(t, vdd, np.mean([drop[index] for drop in switch[vdd][1]]) / i_ref[index])
+    points = [(t, vdd, np.mean([drop[index] for drop in switch[vdd][1]]) / (i_ref + i_cor)[index])
               for vdd in SUPPLIES for index, t in enumerate(switch[vdd][0])]
     values, residuals["switch_relative"] = model.fit_switch(*map(np.array, zip(*points)))
     parameters.update(values)
 
-    # signed supply slope at 27 C: the core at code 1111, where no switch is
-    # closed, and the two amplifiers' offsets, the op-amp's through R1/R0
+    # signed supply slope at 27 C and at VREF: the core at code 1111, where
+    # no switch is closed, and the two amplifiers' offsets, the op-amp's
+    # through R1/R0, all through the buffer's gain
     gain_at_trim = parameters["k0"] * np.interp(TRIM_TEMP, celsius, fixed + 8 * step)
     supplies = np.array(SUPPLIES)
     core_slope = model.fit_line(supplies, core_supply, at=TRIM_VDD, what="core supply", least=3)[1]
@@ -283,7 +325,7 @@ def fit(folder, includes):
                                  at=TRIM_VDD, what="op-amp supply", least=3)[1]
     buffer_slope = model.fit_line(supplies, [np.interp(TRIM_TEMP, celsius, buffer[vdd][1][0]) for vdd in SUPPLIES],
                                   at=TRIM_VDD, what="buffer supply", least=3)[1]
-    parameters["supply_slope"] = core_slope + gain_at_trim * opamp_slope + buffer_slope
+    parameters["supply_slope"] = parameters["buffer_gain"] * (core_slope + gain_at_trim * opamp_slope + buffer_slope)
     return parameters, residuals
 
 
