@@ -65,20 +65,21 @@ corners: gds
 	  $(PYTHON) scripts/corners_report.py build/signoff/quellcurve_corners doc/corners.md $$status $$commit && \
 	  echo "make corners: wrote doc/corners.md (signoff status $$status)"
 
-# Behavioural model fitted at typical: parameters under build/model, agreement plot in doc
-MODEL_RUN := build/signoff/quellcurve.sim.model/spec/model/$(corner_tt)
+# Behavioural model fitted at the locked corners: cards under model, the typical
+# run's agreement plot and tables in doc. Only the typical agreement gates.
+MODEL_CORNERS := $(corner_tt),$(corner_ss),$(corner_ff),$(corner_sf)
+MODEL_RUN     := build/model/run
 
 model: gds
 	@mkdir -p build/model
-	@status=0; signoff sim signoff/quellcurve.toml model --corner $(corner_tt) > build/model/model.txt || status=$$?; \
+	@status=0; signoff sim signoff/quellcurve.toml model --corner $(MODEL_CORNERS) --out $(MODEL_RUN) \
+	  > build/model/model.txt || status=$$?; \
 	  cat build/model/model.txt; \
-	  grep -q "max_error_mv=" build/model/model.txt || \
-	  { echo "make model: the model bench gave no figure (signoff status $$status)" >&2; exit 1; }
-	cp $(MODEL_RUN)/quellcurve_parameters.spice $(MODEL_RUN)/comparison.data $(MODEL_RUN)/command.log build/model/
+	  [ $$status -le 1 ] || { echo "make model: signoff ended with status $$status" >&2; exit 1; }
 	@dirty=$$(git status --porcelain --untracked-files=no); \
-	  echo "signoff sim signoff/quellcurve.toml model --corner $(corner_tt) at commit $$(git rev-parse --short HEAD)$${dirty:+ with uncommitted changes}" \
+	  echo "signoff sim signoff/quellcurve.toml model --corner $(MODEL_CORNERS) at commit $$(git rev-parse --short HEAD)$${dirty:+ with uncommitted changes}" \
 	  > build/model/run.txt
-	$(PYTHON) scripts/model_report.py
+	$(PYTHON) scripts/model_report.py --run $(MODEL_RUN)
 
 # Mismatch records at typical and the model parts drawn from them, written to doc/mismatch.md
 mc: model

@@ -63,7 +63,7 @@ def include_lines(header, netlist):
 # ---------------------------------------------------------------------------
 
 CORE_VECTORS = ["v(S0)", "v(A1)", "v(B1)", "v(VB)", "v(REF)", "v(S4)", "i(vprobe_vb)", "i(vprobe_ref)", "v(PG)",
-                "i(vprobe_cor)", "v(CX)", "v(CE)", "i(vprobe_cx)", "v(CF)", "i(vprobe_ibc)"]
+                "i(vprobe_cor)", "v(CX)", "v(CE)", "i(vprobe_cx)", "v(CF)", "i(vprobe_ibc)", "v(S3)"]
 
 
 def core_deck(includes):
@@ -101,23 +101,28 @@ bloop  PG 0 v = v(VDD) - {PG_BELOW_VDD} + tanh({LOOP_GAIN:g} * (v(VB) - v(A1)))
 
 
 def run_core(folder, includes):
-    """Sweeps at code 1000 and 1111, and code 1111 at each supply at 27 C."""
+    """A sweep at code 1000, then code 1111 at each supply at 27 C.
+
+    Code 1000 leaves the 8-step segment open, which gives the step. At ss a
+    sweep at code 1111 did not find its first point from scratch, so code
+    1111 is only reached from a solved point of code 1000.
+    """
     deck = folder / "core.sp"
     deck.write_text(core_deck(includes))
+    record = folder / f"core_{UNTRIMMED:04b}.data"
     with Session(deck, folder / "core.log", NAME) as session:
         core = Core(session)
-        sweeps = {}
-        for code in (UNTRIMMED, OPEN):
-            core.set_code(code)
-            session.command(model.sweep_command(folder / f"core_{code:04b}.data", CORE_VECTORS))
-            sweeps[code] = model.read_sweep(folder / f"core_{code:04b}.data", len(CORE_VECTORS))
-        session.command(f"option temp={TRIM_TEMP}")
+        core.set_code(UNTRIMMED)
+        session.command(model.sweep_command(record, CORE_VECTORS))
+        sweep = model.read_sweep(record, len(CORE_VECTORS))
+        session.command(f"option temp={TRIM_TEMP}\nop")
+        core.set_code(OPEN)
         supply = []
         for vdd in SUPPLIES:
             core.set_supply(vdd)
             session.command(f"op\nwrdata {folder / 'core_point.data'} v(REF)")
             supply.append(model.read_point(folder / "core_point.data"))
-    return sweeps, np.array(supply)
+    return sweep, np.array(supply)
 
 
 def check_core_state(celsius, vectors):
@@ -255,11 +260,9 @@ def model_trimmed_tc(folder, card, osdi):
 
 def fit(folder, includes):
     """Runs every block and fits the model's parameters; returns them and the fit residuals."""
-    sweeps, core_supply = run_core(folder, includes)
-    check_core_state(*sweeps[UNTRIMMED])
-    check_core_state(*sweeps[OPEN])
-    celsius, (s0, a1, b1, vb, ref, s4, i_vb, i_ref, pg, i_cor, cx, ce, i_rb, cf, bias) = sweeps[UNTRIMMED]
-    _, (s0_open, _, b1_open, vb_open, _, s4_open, i_vb_open, i_ref_open, _, i_cor_open, *_) = sweeps[OPEN]
+    sweep, core_supply = run_core(folder, includes)
+    check_core_state(*sweep)
+    celsius, (s0, a1, b1, vb, ref, s4, i_vb, i_ref, pg, i_cor, cx, ce, i_rb, cf, bias, s3) = sweep
 
     parameters = {"tnom": model.TNOM, "vdd_nominal": TRIM_VDD}
     residuals = {}
@@ -278,7 +281,7 @@ def fit(folder, includes):
     # branch's current and the correction's
     r0 = (vb - b1) / i_vb
     fixed = (ref - s4) / (i_ref + i_cor) / r0
-    step = (s4_open - s0_open) / 15 / (i_ref_open + i_cor_open) / ((vb_open - b1_open) / i_vb_open)
+    step = (s4 - s3) / 8 / (i_ref + i_cor) / r0
     for index, value in enumerate(model.tabulate(celsius, fixed, what="R1 above S4 against R0")):
         parameters[f"fixed_{index}"] = value
     for index, value in enumerate(model.tabulate(celsius, step, what="trim step against R0")):
