@@ -89,11 +89,13 @@ def summary(values, limit=None):
 # Error left after the trim
 # ---------------------------------------------------------------------------
 
-def residual_after_trim(temperatures, error):
-    """The error at VREF left after a 27 C trim that scales the PTAT term.
+def residual_after_trim(temperatures, error, shape=None):
+    """The error at VREF left after a 27 C trim.
 
-    A 27 C trim cancels error(27 C) with a correction proportional to absolute
-    temperature, so what is left is error(T) - error(T0) T/T0. The 27 C point
+    The trim moves VREF by a multiple of one code step, whose shape over
+    temperature is `shape` (proportional to absolute temperature when it is
+    not given, as a plain PTAT core's step is). It cancels error(27 C), so
+    what is left is error(T) - error(T0) shape(T) / shape(T0). The 27 C point
     must be among the temperatures.
     """
     temperatures = np.asarray(temperatures, dtype=float)
@@ -105,12 +107,15 @@ def residual_after_trim(temperatures, error):
         raise MeasureError(f"residual: the temperatures must hold {TRIM_TEMP} C once")
     if not np.all(np.isfinite(error)):
         raise MeasureError("residual: an error is not finite")
-    scale = (temperatures + KELVIN) / (TRIM_TEMP + KELVIN)
+    scale = temperatures + KELVIN if shape is None else np.asarray(shape, dtype=float)
+    if scale.shape != temperatures.shape or not np.all(np.isfinite(scale)) or np.any(scale <= 0):
+        raise MeasureError("residual: the step shape must be positive and finite at every temperature")
+    scale = scale / scale[hits[0]]
     return error - error[..., hits[0]:hits[0] + 1] * scale
 
 
-def tilt_span(temperatures, error):
+def tilt_span(temperatures, error, shape=None):
     """Residual at the hottest point minus that at the coldest, for each sample."""
     temperatures = np.asarray(temperatures, dtype=float)
-    residual = residual_after_trim(temperatures, error)
+    residual = residual_after_trim(temperatures, error, shape)
     return residual[..., np.argmax(temperatures)] - residual[..., np.argmin(temperatures)]

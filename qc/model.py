@@ -5,6 +5,7 @@
 parameter file that the compiled model reads."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -232,6 +233,7 @@ def fit_switch(celsius, vdd, resistance, tnom=TNOM):
 # ---------------------------------------------------------------------------
 
 MODEL_NAME = "quellcurve_model"
+CARD_LINE = re.compile(r"^\+\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def parameter_card(parameters, module="quellcurve"):
@@ -242,3 +244,98 @@ def parameter_card(parameters, module="quellcurve"):
             raise MeasureError(f"model parameter {name} is {value!r}")
         lines.append(f"+ {name:<24} = {value:.10g}")
     return "\n".join(lines) + "\n"
+
+
+def read_card(path):
+    """The parameters of a card written by parameter_card, every one finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such parameter card")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    if not lines or lines[0].split()[:2] != [".model", MODEL_NAME]:
+        raise MeasureError(f"{path}: no .model {MODEL_NAME} line")
+    parameters = {}
+    for line in lines[1:]:
+        match = CARD_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path}: can't read {line.strip()!r}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path}: not a number in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {match[1]} is {value!r}")
+        parameters[match[1]] = value
+    missing = [name for name in CARD_NAMES if name not in parameters]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return parameters
+
+
+# ---------------------------------------------------------------------------
+# The model's equations in numpy
+# ---------------------------------------------------------------------------
+# The same equations as model/quellcurve.va, for the mismatch records, which
+# take each block error to VREF through them. make mc holds the two against
+# each other on the typical part.
+
+CARD_NAMES = (["tnom", "vdd_nominal", "vg", "vbe0", "eta", "e0", "e1", "e2", "e3", "k0", "k1",
+               "core_offset", "core_offset_slope", "buffer_offset", "buffer_offset_slope",
+               "buffer_gain", "buffer_gain_slope", "c0", "c1", "c2", "c3", "rb_ratio", "rb_ratio_slope",
+               "r0", "r0_tc1", "r0_tc2", "switch_beta", "switch_exponent", "switch_threshold",
+               "switch_threshold_slope", "supply_slope"]
+              + [f"fixed_{index}" for index in range(len(TABLE_CELSIUS))]
+              + [f"step_{index}" for index in range(len(TABLE_CELSIUS))])
+
+# Errors of a part, as the draw_* instance parameters hold them at a temperature
+ERRORS = ("core_offset", "buffer_offset", "gain", "array", "correction")
+
+
+def model_vref(card, celsius, code=8, vdd=3.3, **errors):
+    """VREF of the model at each temperature, for a part with the errors given.
+
+    Each error is a value at every temperature (or a constant), broadcast
+    against celsius, in the units of its draw_* parameter: the op-amp offset
+    and the buffer offset at their inputs, the gain as a fraction of the
+    PTAT current, the array error at REF and the correction error across Rb.
+    """
+    unknown = sorted(set(errors) - set(ERRORS))
+    if unknown:
+        raise MeasureError(f"model: no error {', '.join(unknown)}")
+    error = {name: np.asarray(errors.get(name, 0.0), dtype=float) for name in ERRORS}
+    c = card
+    celsius = np.asarray(celsius, dtype=float)
+    temperature = celsius + KELVIN
+    nominal = c["tnom"] + KELVIN
+    dt = celsius - c["tnom"]
+    vt = thermal_voltage(celsius)
+
+    vbe = vbe_curve(celsius, c["vg"], c["vbe0"], c["eta"], c["tnom"])
+    difference = 2 * vt * LN8 * (1 + c["e0"] + dt * (c["e1"] + dt * (c["e2"] + dt * c["e3"])))
+    offset = c["core_offset"] + c["core_offset_slope"] * dt + error["core_offset"]
+
+    ratio_current = c["k0"] + c["k1"] * dt
+    ptat_typical = ratio_current * difference
+    ptat = ratio_current * (1 + error["gain"]) * (difference + offset)
+    correction_typical = correction_curve(celsius, c["c0"], c["c1"], c["c2"], c["c3"], c["tnom"])
+    rb = c["rb_ratio"] + c["rb_ratio_slope"] * dt
+    correction = correction_typical + error["correction"] / rb
+    current = np.log((ptat + correction) / (ptat_typical + correction_typical))
+    correction = correction + vt * current / rb
+    current = np.log((ptat + correction) / (ptat_typical + correction_typical))
+    vbe = vbe + vt * current
+
+    fixed = interpolate_table(celsius, [c[f"fixed_{index}"] for index in range(len(TABLE_CELSIUS))])
+    step = interpolate_table(celsius, [c[f"step_{index}"] for index in range(len(TABLE_CELSIUS))])
+    resistor0 = c["r0"] * (1 + dt * (c["r0_tc1"] + dt * c["r0_tc2"]))
+    switch = switch_resistance(celsius, vdd, c["switch_beta"], c["switch_exponent"], c["switch_threshold"],
+                               c["switch_threshold_slope"], c["tnom"]) / resistor0
+    ratio = fixed
+    for bit in range(4):
+        segment = 2 ** bit * step
+        ratio = ratio + (segment if (code >> bit) & 1 else segment * switch / (segment + switch))
+
+    ref = vbe + ratio * (ptat + correction) + error["array"]
+    gain = c["buffer_gain"] + c["buffer_gain_slope"] * dt
+    return (gain * (ref + c["buffer_offset"] + c["buffer_offset_slope"] * dt + error["buffer_offset"])
+            + c["supply_slope"] * (vdd - c["vdd_nominal"]))

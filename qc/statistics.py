@@ -19,18 +19,33 @@ LN8 = math.log(8.0)
 TEMPERATURES = np.array([-40.0, 27.0, 125.0])
 POINTS = ("m40", "27", "125")
 
-# Order of the draws, fixed so that a seed gives the same parts. The returns
-# are drawn last, so the other terms keep the draws they had without them.
-SOURCES = ("core_offset", "buffer_offset", "gain", "array")
-RETURN_TERMS = ("gain", "array")
+# Instance parameters of the model, each a value at 27 C and a slope
+PARAMETERS = ("core_offset", "buffer_offset", "gain", "array", "correction")
+
+# Groups of terms drawn together, in the order of the draws, so that a seed
+# gives the same parts. Each term adds to the instance parameter named beside
+# it. The terms of one group come from one bench and share its devices.
+GROUPS = (
+    ("core_offset", (("core_offset", "core_offset"),)),
+    ("buffer_offset", (("buffer_offset", "buffer_offset"),)),
+    ("gain", (("gain", "gain"),)),
+    ("array", (("array", "array"), ("pair", "correction"))),
+    ("correction", (("correction", "correction"),)),
+    ("returns", (("return_gain", "gain"), ("return_array", "array"))),
+)
+TERMS = tuple(term for _, terms in GROUPS for term, _ in terms)
 
 
-def draw_names(source):
-    return f"draw_{source}", f"draw_{source}_slope"
+def draw_names(name):
+    return f"draw_{name}", f"draw_{name}_slope"
 
 
-def return_draw_names():
-    return [name for term in RETURN_TERMS for name in draw_names(f"return_{term}")]
+def group_draw_names(group):
+    """The draws of a group, in the order of its covariance."""
+    for name, terms in GROUPS:
+        if name == group:
+            return [draw for term, _ in terms for draw in draw_names(term)]
+    raise MeasureError(f"draws: no group {group}")
 
 
 # ---------------------------------------------------------------------------
@@ -54,13 +69,19 @@ def _by_temperature(table, stem, suffix, bench):
     return values
 
 
-def mismatch_terms(opamp, buffer, ratios, array):
-    """Every source's error in the model's units at -40, 27 and 125 C, less its mean over the samples.
+def _less_mean(terms):
+    return {name: values - values.mean(axis=0) for name, values in terms.items()}
 
-    Each argument is a table of read_samples. The offsets are in V, the gain
-    a fraction and the array error in V at VREF. A higher A0 or A1 source
-    raises V(A1) and a higher B0 source raises V(B1), each by VT times its
-    relative error, so the stack sources move 2 dVBE by (a0 + a1 - b0) VT.
+
+def mismatch_terms(opamp, buffer, ratios, array):
+    """Every block error in the model's units at -40, 27 and 125 C, less its mean over the samples.
+
+    Each argument is a table of read_samples. The offsets are in V at their
+    inputs, the gain a fraction, the array error in V at REF and the pair
+    error (V(S0) - V(CE) of QO and QF at one current) in V across Rb. A
+    higher A0 or A1 source raises V(A1) and a higher B0 source raises V(B1),
+    each by VT times its relative error, so the stack sources move 2 dVBE by
+    (a0 + a1 - b0) VT.
     """
     core = 1e-3 * _by_temperature(opamp, "offset", "mv", "opamp_offset")
     output = 1e-3 * _by_temperature(buffer, "offset", "mv", "buffer_offset")
@@ -69,8 +90,33 @@ def mismatch_terms(opamp, buffer, ratios, array):
              - _by_temperature(ratios, "b0", "pct", "source_ratio"))
     gain = (_by_temperature(ratios, "ref", "pct", "source_ratio") + stack / (2 * LN8)) / 100
     cells = _by_temperature(array, "core", "v", "array_error")
-    terms = {"core_offset": core, "buffer_offset": output, "gain": gain, "array": cells}
-    return {source: values - values.mean(axis=0) for source, values in terms.items()}
+    pair = 1e-3 * _by_temperature(array, "dv", "mv", "array_error")
+    if len(pair) != len(cells):
+        raise MeasureError("array_error: the core and pair figures differ in sample count")
+    return _less_mean({"core_offset": core, "buffer_offset": output, "gain": gain, "array": cells, "pair": pair})
+
+
+def correction_terms(curvature):
+    """The correction's error across Rb at -40, 27 and 125 C, less its mean over the samples.
+
+    curvature is a table of read_samples of the curvature_offset bench. The
+    dV loop's offset adds to the voltage across Rb. The copy into REF carries
+    the Rb current times one plus its error, which is the voltage across Rb
+    times that error. A QF current high by a share e, from its feed, sink or
+    return, raises VBE(QF) by VT e and lowers dV by as much, and the VBE/R_F
+    loop's offset raises the R_F current, which QF copies, by itself over
+    V(S0).
+    """
+    offset = 1e-3 * _by_temperature(curvature, "offset", "mv", "curvature_offset")
+    copy = _by_temperature(curvature, "copy", "pct", "curvature_offset") / 100
+    drop = 1e-3 * _by_temperature(curvature, "drop", "mv", "curvature_offset")
+    feed = _by_temperature(curvature, "feed", "pct", "curvature_offset") / 100
+    loop = 1e-3 * _by_temperature(curvature, "rf_offset", "mv", "curvature_offset")
+    s0 = _by_temperature(curvature, "s0", "v", "curvature_offset")
+    if len({len(offset), len(copy), len(drop), len(feed), len(loop), len(s0)}) != 1:
+        raise MeasureError("curvature_offset: the figures differ in sample count")
+    vt = BOLTZMANN_OVER_CHARGE * (TEMPERATURES + KELVIN)
+    return _less_mean({"correction": offset + copy * drop - vt * (feed + loop / s0)})
 
 
 def return_terms(returns):
@@ -81,7 +127,7 @@ def return_terms(returns):
     by VT times its error over I, so the two move the PTAT gain by
     (a1 - b1) / (2 ln 8). QO carries I and its own return, so an error at S0
     moves the output VBE by VT times the error over that emitter current,
-    I (1 + s0) with s0 the mean share returned. It adds at VREF as the array
+    I (1 + s0) with s0 the mean share returned. It adds at REF as the array
     term does.
     """
     a1 = _by_temperature(returns, "ret_a1", "pct", "return_ratio") / 100
@@ -90,8 +136,7 @@ def return_terms(returns):
     if len({len(a1), len(b1), len(s0)}) != 1:
         raise MeasureError("return_ratio: the returns differ in sample count")
     vt = BOLTZMANN_OVER_CHARGE * (TEMPERATURES + KELVIN)
-    terms = {"gain": (a1 - b1) / (2 * LN8), "array": vt * s0 / (1 + s0.mean(axis=0))}
-    return {term: values - values.mean(axis=0) for term, values in terms.items()}
+    return _less_mean({"return_gain": (a1 - b1) / (2 * LN8), "return_array": vt * s0 / (1 + s0.mean(axis=0))})
 
 
 # ---------------------------------------------------------------------------
@@ -115,98 +160,84 @@ def _line_figures(values):
     covariance = np.cov(np.vstack([value, slope]), ddof=1)
     total = math.sqrt(float(np.mean(np.asarray(values) ** 2)))
     left = math.sqrt(float(np.mean(residual ** 2)))
-    figures = {"samples": len(value), "covariance": covariance,
-               "sigma": math.sqrt(covariance[0, 0]), "slope_sigma": math.sqrt(covariance[1, 1]),
-               "correlation": covariance[0, 1] / math.sqrt(covariance[0, 0] * covariance[1, 1]),
+    scale = math.sqrt(covariance[0, 0] * covariance[1, 1])
+    figures = {"samples": len(value), "sigma": math.sqrt(covariance[0, 0]), "slope_sigma": math.sqrt(covariance[1, 1]),
+               "correlation": covariance[0, 1] / scale if scale > 0 else 0.0,
                "left_rms": left, "left_share": left / total if total > 0 else 0.0}
     return figures, value, slope
 
 
-def term_statistics(terms):
-    """Covariance of value and slope of every source, and how much a line leaves out.
+def group_statistics(terms):
+    """The figures of each term's line, and each group's covariance of values and slopes.
 
-    left_rms is the RMS over samples and temperatures of what the line
-    misses, and left_share that over the RMS of the term itself.
+    Returns two dicts, by term and by group. left_rms is the RMS over samples
+    and temperatures of what the line misses, and left_share that over the
+    RMS of the term itself. A group's covariance is ordered as
+    group_draw_names(), and its correlation is that of the values at 27 C of
+    its first two terms.
     """
-    result = {}
-    for source in SOURCES:
-        if source not in terms:
-            raise MeasureError(f"draws: no mismatch term {source}")
-        result[source], _, _ = _line_figures(terms[source])
-    return result
-
-
-def return_statistics(terms):
-    """The figures of term_statistics for each return term, and their joint 4 x 4 covariance.
-
-    The gain and array parts share the stack-A sink, so they are drawn
-    together. The covariance is ordered as return_draw_names().
-    """
-    result, rows = {}, []
-    for term in RETURN_TERMS:
-        if term not in terms:
-            raise MeasureError(f"draws: no return term {term}")
-        result[term], value, slope = _line_figures(terms[term])
-        rows += [value, slope]
-    covariance = np.cov(np.vstack(rows), ddof=1)
-    scale = math.sqrt(covariance[0, 0] * covariance[2, 2])
-    result["covariance"] = covariance
-    result["correlation"] = covariance[0, 2] / scale if scale > 0 else 0.0
-    return result
+    figures_by_term, result = {}, {}
+    for group, members in GROUPS:
+        rows = []
+        for term, _ in members:
+            if term not in terms:
+                raise MeasureError(f"draws: no mismatch term {term}")
+            figures_by_term[term], value, slope = _line_figures(terms[term])
+            rows += [value, slope]
+        if len({len(row) for row in rows}) != 1:
+            raise MeasureError(f"draws: the terms of {group} differ in sample count")
+        covariance = np.atleast_2d(np.cov(np.vstack(rows), ddof=1))
+        figures = {"covariance": covariance}
+        if len(members) > 1:
+            scale = math.sqrt(covariance[0, 0] * covariance[2, 2])
+            figures["correlation"] = covariance[0, 2] / scale if scale > 0 else 0.0
+        result[group] = figures
+    return figures_by_term, result
 
 
 # ---------------------------------------------------------------------------
 # Draws
 # ---------------------------------------------------------------------------
 
-def _checked_covariance(covariances, source, size):
-    if source not in covariances:
-        raise MeasureError(f"draws: no covariance of {source}")
-    covariance = np.asarray(covariances[source], dtype=float)
+def _checked_covariance(covariances, group, size):
+    if group not in covariances:
+        raise MeasureError(f"draws: no covariance of {group}")
+    covariance = np.asarray(covariances[group], dtype=float)
     if covariance.shape != (size, size) or not np.all(np.isfinite(covariance)):
-        raise MeasureError(f"draws: the covariance of {source} is not a finite {size} x {size} matrix")
+        raise MeasureError(f"draws: the covariance of {group} is not a finite {size} x {size} matrix")
     if not np.allclose(covariance, covariance.T) or np.min(np.linalg.eigvalsh(covariance)) < \
             -1e-12 * np.max(np.abs(covariance)):
-        raise MeasureError(f"draws: the covariance of {source} is not symmetric positive semidefinite")
+        raise MeasureError(f"draws: the covariance of {group} is not symmetric positive semidefinite")
     return covariance
 
 
 def draw_parts(covariances, count, seed):
-    """count parts, each source drawn from its own 2 x 2 covariance and the returns from their 4 x 4.
+    """count parts, each group drawn from its own covariance, the groups independent.
 
-    The sources and the returns are independent of each other. Returns every
-    draw by name, one array each, the returns under return_draw_names().
+    Returns every term's value and slope by draw name, one array each.
     """
     if count < 2:
         raise MeasureError(f"draws: {count} parts, at least 2 needed")
     generator = np.random.default_rng(seed)
     draws = {}
-    for source in SOURCES:
-        covariance = _checked_covariance(covariances, source, 2)
-        pairs = generator.multivariate_normal(np.zeros(2), covariance, size=count)
-        value, slope = draw_names(source)
-        draws[value], draws[slope] = pairs[:, 0], pairs[:, 1]
-
-    covariance = _checked_covariance(covariances, "returns", 2 * len(RETURN_TERMS))
-    rows = generator.multivariate_normal(np.zeros(len(covariance)), covariance, size=count)
-    for index, name in enumerate(return_draw_names()):
-        draws[name] = rows[:, index]
+    for group, _ in GROUPS:
+        names = group_draw_names(group)
+        covariance = _checked_covariance(covariances, group, len(names))
+        rows = generator.multivariate_normal(np.zeros(len(names)), covariance, size=count)
+        for index, name in enumerate(names):
+            draws[name] = rows[:, index]
     return draws
 
 
 def instance_parameters(draws):
-    """The model's draw_* instance parameters, each source's draw plus the returns' share of it."""
-    parameters = {}
-    for source in SOURCES:
-        for name in draw_names(source):
-            if name not in draws:
-                raise MeasureError(f"draws: no {name}")
-            parameters[name] = np.asarray(draws[name], dtype=float)
-    for term in RETURN_TERMS:
-        for name, share in zip(draw_names(term), draw_names(f"return_{term}")):
-            if share not in draws:
-                raise MeasureError(f"draws: no {share}")
-            parameters[name] = parameters[name] + draws[share]
+    """The model's draw_* instance parameters, each the sum of the terms that add to it."""
+    parameters = {name: 0.0 for parameter in PARAMETERS for name in draw_names(parameter)}
+    for _, members in GROUPS:
+        for term, parameter in members:
+            for name, target in zip(draw_names(term), draw_names(parameter)):
+                if name not in draws:
+                    raise MeasureError(f"draws: no {name}")
+                parameters[target] = parameters[target] + np.asarray(draws[name], dtype=float)
     return parameters
 
 

@@ -78,3 +78,16 @@ def test_read_samples_fails_on_a_missing_figure(tmp_path):
         read_samples(tmp_path / "absent", ["offset_27_mv"])
     with pytest.raises(MeasureError, match="no such run log"):
         read_figures(tmp_path / "absent.log")
+
+
+def test_residual_follows_the_shape_of_the_step():
+    # an error with the step's own shape is removed whatever that shape is
+    shape = np.array([0.6, 1.0, 1.5])
+    assert np.allclose(residual_after_trim(TEMPERATURES, 2.0 * shape, shape), 0, atol=1e-12)
+    # a constant against a step that grows faster than PTAT leaves a larger tilt
+    plain = tilt_span(TEMPERATURES, np.ones(3))
+    steep = tilt_span(TEMPERATURES, np.ones(3), shape)
+    assert steep == pytest.approx(1.0 - 1.5 - (1.0 - 0.6))
+    assert steep < plain < 0
+    with pytest.raises(MeasureError, match="shape"):
+        residual_after_trim(TEMPERATURES, np.ones(3), [1.0, 0.0, 1.0])

@@ -203,3 +203,122 @@ def test_parameter_card_refuses_a_value_that_is_not_finite():
 def test_sweep_command_covers_the_sweep_of_the_records():
     command = model.sweep_command("core.data", ["v(S0)", "v(A1)"])
     assert command.splitlines() == ["dc temp -40 125 5", "wrdata core.data v(S0) v(A1)"]
+
+
+# ---------------------------------------------------------------------------
+# Curvature correction
+# ---------------------------------------------------------------------------
+
+def test_correction_fit_recovers_vt_times_a_cubic():
+    known = (0.1645, 1.80e-3, -7.8e-8, 4.2e-9)
+    values, residual = model.fit_correction(CELSIUS, model.correction_curve(CELSIUS, *known))
+    for order, value in enumerate(known):
+        assert values[f"c{order}"] == pytest.approx(value, rel=1e-6, abs=1e-15)
+    assert residual < 1e-12
+
+
+def test_correction_at_half_strength_is_caught():
+    full, _ = model.fit_correction(CELSIUS, model.correction_curve(CELSIUS, 0.1645, 1.8e-3, 0.0, 0.0))
+    half, _ = model.fit_correction(CELSIUS, model.correction_curve(CELSIUS, 0.08225, 0.9e-3, 0.0, 0.0))
+    assert half["c0"] == pytest.approx(full["c0"] / 2, rel=1e-9)
+    assert half["c1"] == pytest.approx(full["c1"] / 2, rel=1e-9)
+
+
+def test_correction_curve_is_vt_times_c0_at_27():
+    assert model.correction_curve([27.0], 0.1645, 1.0, 1.0, 1.0)[0] == pytest.approx(
+        0.1645 * model.thermal_voltage(27.0), rel=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Card and the model's equations
+# ---------------------------------------------------------------------------
+
+def plain_card(**changes):
+    """A card with round values: no correction, ideal switches, G of 17/16."""
+    card = {name: 0.0 for name in model.CARD_NAMES}
+    card.update({"tnom": 27.0, "vdd_nominal": 3.3, "vg": 1.1, "vbe0": 0.69, "eta": 4.8, "k0": 1.0,
+                 "buffer_gain": 17 / 16, "rb_ratio": 3.5, "r0": 43e3, "switch_beta": 1e3,
+                 "switch_exponent": 1.0, "switch_threshold": 1.0})
+    card.update({f"fixed_{index}": 4.0 for index in range(len(model.TABLE_CELSIUS))})
+    card.update({f"step_{index}": 0.07 for index in range(len(model.TABLE_CELSIUS))})
+    card.update(changes)
+    return card
+
+
+def difference_at(celsius):
+    return 2 * model.thermal_voltage(celsius) * math.log(8)
+
+
+def test_model_vref_of_the_plain_card_by_hand():
+    # code 1000 opens the 8-step segment, and the closed switches are ~0
+    expected = 17 / 16 * (0.69 + (4.0 + 8 * 0.07) * difference_at(27.0))
+    assert model.model_vref(plain_card(), [27.0])[0] == pytest.approx(expected, abs=1e-8)
+
+
+def moved_by_hand(ptat, correction, typical):
+    """VREF change of the plain card for a PTAT and a correction term, with QO's VBE and its pass through dV."""
+    vt = model.thermal_voltage(27.0)
+    correction = correction + vt * math.log((ptat + correction) / typical) / 3.5
+    vbe = vt * math.log((ptat + correction) / typical)
+    return 17 / 16 * (vbe + 4.56 * (ptat + correction - typical))
+
+
+def test_model_offsets_and_array_reach_vref_with_their_gains():
+    card = plain_card()
+    typical = model.model_vref(card, [27.0])[0]
+    assert model.model_vref(card, [27.0], buffer_offset=1e-3)[0] - typical == pytest.approx(17 / 16 * 1e-3, rel=1e-9)
+    assert model.model_vref(card, [27.0], array=-1e-3)[0] - typical == pytest.approx(-17 / 16 * 1e-3, rel=1e-9)
+    # an op-amp offset goes through R1/R0 and moves QO's current with it
+    vos = 0.5e-3
+    expected = moved_by_hand(difference_at(27.0) + vos, 0.0, difference_at(27.0))
+    assert expected == pytest.approx(17 / 16 * 4.56 * vos, rel=0.15)
+    assert model.model_vref(card, [27.0], core_offset=vos)[0] - typical == pytest.approx(expected, rel=1e-6)
+    assert model.model_vref(card, [27.0], core_offset=-vos)[0] - typical < 0
+
+
+def test_model_correction_error_reaches_vref_through_r1_over_rb():
+    card = plain_card()
+    typical = model.model_vref(card, [27.0])[0]
+    moved = model.model_vref(card, [27.0], correction=1e-3)[0] - typical
+    assert moved == pytest.approx(moved_by_hand(difference_at(27.0), 1e-3 / 3.5, difference_at(27.0)), rel=1e-6)
+    assert moved == pytest.approx(17 / 16 * 4.56 / 3.5 * 1e-3, rel=0.15)
+
+
+def test_model_code_step_is_one_step_of_r1():
+    card = plain_card(c0=0.16)
+    step = model.model_vref(card, [27.0], code=9)[0] - model.model_vref(card, [27.0], code=8)[0]
+    current = difference_at(27.0) + model.correction_curve([27.0], 0.16, 0, 0, 0)[0]
+    assert step == pytest.approx(17 / 16 * 0.07 * current, rel=1e-4)
+
+
+def test_model_supply_slope_is_signed():
+    card = plain_card(supply_slope=-2e-5)
+    moved = model.model_vref(card, [27.0], vdd=5.5)[0] - model.model_vref(card, [27.0])[0]
+    assert moved == pytest.approx(-4.4e-5, abs=1e-8)
+
+
+def test_model_refuses_an_unknown_error():
+    with pytest.raises(MeasureError, match="no error offset"):
+        model.model_vref(plain_card(), [27.0], offset=1e-3)
+
+
+def test_card_reads_back_and_refuses_garbled_or_missing_input(tmp_path):
+    path = tmp_path / "card.spice"
+    path.write_text("* card of a test\n" + model.parameter_card(plain_card()))
+    assert model.read_card(path)["buffer_gain"] == pytest.approx(17 / 16)
+    with pytest.raises(MeasureError, match="no such parameter card"):
+        model.read_card(tmp_path / "absent.spice")
+    path.write_text(model.parameter_card(plain_card()).replace("+ eta", "+ eta garbled"))
+    with pytest.raises(MeasureError, match="can't read"):
+        model.read_card(path)
+    path.write_text(model.parameter_card(plain_card()).replace("= 3.5", "= nan"))
+    with pytest.raises(MeasureError, match="rb_ratio"):
+        model.read_card(path)
+    short = plain_card()
+    del short["c3"]
+    path.write_text(model.parameter_card(short))
+    with pytest.raises(MeasureError, match="no c3"):
+        model.read_card(path)
+    path.write_text("+ vg = 1.1\n")
+    with pytest.raises(MeasureError, match=".model"):
+        model.read_card(path)
