@@ -77,8 +77,10 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     // -----------------------------------------------------------------------
     // Mismatch draw of one part, zero for the typical part
     // -----------------------------------------------------------------------
-    // Offsets add at their node with a slope of their own. Gain errors are
-    // relative errors of the PTAT term (source and resistor-ratio mismatch).
+    // Offsets add at their node with a slope of their own: the op-amp's and
+    // the buffer's at their inputs, the array's at REF and the correction's
+    // across Rb. The gain error is a relative error of the PTAT current
+    // (source and return mismatch).
 
     (* type="instance" *) parameter real draw_core_offset         = 0.0;
     (* type="instance" *) parameter real draw_core_offset_slope   = 0.0;
@@ -88,8 +90,8 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
     (* type="instance" *) parameter real draw_gain_slope          = 0.0;
     (* type="instance" *) parameter real draw_array               = 0.0;
     (* type="instance" *) parameter real draw_array_slope         = 0.0;
-    (* type="instance" *) parameter real draw_curvature_offset       = 0.0;
-    (* type="instance" *) parameter real draw_curvature_offset_slope = 0.0;
+    (* type="instance" *) parameter real draw_correction          = 0.0;
+    (* type="instance" *) parameter real draw_correction_slope    = 0.0;
 
     // -----------------------------------------------------------------------
     // Table of 12 points, 15 C apart from -40 C, linear between points
@@ -172,7 +174,7 @@ module quellcurve(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, VREF);
         ptat = (k0 + k1 * dt) * (1.0 + drawn_gain) * (difference + offset);
         correction_typical = vt * (c0 + dt * (c1 + dt * (c2 + dt * c3)));
         correction = correction_typical
-                     + (draw_curvature_offset + draw_curvature_offset_slope * dt) / (rb_ratio + rb_ratio_slope * dt);
+                     + (draw_correction + draw_correction_slope * dt) / (rb_ratio + rb_ratio_slope * dt);
 
         // QO carries both currents, so its VBE moves by VT ln of their
         // change, and dV across Rb with it. One pass of that feedback is

@@ -25,9 +25,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from qc import statistics  # noqa: E402
-from qc.mc import KELVIN, TRIM_TEMP, read_figures, read_samples, summary, tilt_span  # noqa: E402
-from qc.measure import BOLTZMANN_OVER_CHARGE, MeasureError, box_tc_ppm, read_operating_point  # noqa: E402
-from qc.model import MODEL_NAME, read_sweep, sweep_command  # noqa: E402
+from qc.mc import TRIM_TEMP, read_figures, read_samples, summary, tilt_span  # noqa: E402
+from qc.measure import MeasureError, box_tc_ppm, read_operating_point  # noqa: E402
+from qc.model import MODEL_NAME, model_vref, read_card, read_sweep, sweep_command  # noqa: E402
 from qc.ngspice import Session, SimulationError, compile_osdi, run_folder  # noqa: E402
 from qc.trim import CODES, TRIM_VDD, pin_levels  # noqa: E402
 
@@ -36,10 +36,13 @@ CORNER = "tt_027C_3v30"
 OUT = ROOT / "build/mc"
 DOC = ROOT / "doc/mismatch.md"
 HISTOGRAM = ROOT / "doc/tc_histogram.png"
-BENCHES = ("vref_op", "trim", "opamp_offset", "buffer_offset", "source_ratio", "array_error", "return_ratio")
+BENCHES = ("vref_op", "trim", "opamp_offset", "buffer_offset", "source_ratio", "array_error", "return_ratio",
+           "curvature_offset")
 TEMPERATURES = np.array([-40.0, 27.0, 125.0])
 POINTS = ("m40", "27", "125")
 TC_LIMIT = 35.0
+CURVATURE_FIGURES = (("offset", "mv"), ("copy", "pct"), ("drop", "mv"), ("feed", "pct"), ("rf_offset", "mv"),
+                     ("s0", "v"))
 
 
 # ---------------------------------------------------------------------------
@@ -85,10 +88,8 @@ def by_temperature(table, stem, suffix):
 
 def records():
     result = {}
-    seeds, vref = samples("vref_op", ["vref_v", "r1_r0", "r1_drop_v"])
+    seeds, vref = samples("vref_op", ["vref_v"])
     result["vref"] = (seeds, vref)
-    gain = float(vref["r1_r0"].mean())
-    r1_drop = float(vref["r1_drop_v"].mean())
 
     trims = {}
     for vdd in ("3.0", "3.3", "5.5"):
@@ -103,37 +104,56 @@ def records():
 
     names = [f"{stem}_{point}_pct" for stem in ("ref", "a0", "a1", "b0") for point in POINTS]
     result["ratios"] = samples("source_ratio", names)
-    result["array"] = samples("array_error", [f"core_{point}_v" for point in POINTS])
+    result["array"] = samples("array_error", [f"{stem}_{point}_{unit}" for stem, unit in (("core", "v"), ("dv", "mv"))
+                                              for point in POINTS])
     names = [f"{stem}_{point}_pct" for stem in ("ret_a1", "ret_b1", "ret_s0", "fed_a", "fed_b") for point in POINTS]
     result["returns"] = samples("return_ratio", names)
-    returns = statistics.return_terms(result["returns"][1])
-
-    # Errors at VREF and what the trim leaves of them
-    vt = BOLTZMANN_OVER_CHARGE * (TEMPERATURES + KELVIN)
-    ptat = (TEMPERATURES + KELVIN) / (TRIM_TEMP + KELVIN)
-    opamp = offsets["opamp_offset"][1]
-    buffer = offsets["buffer_offset"][1]
-    ratios = result["ratios"][1]
-    array = by_temperature(result["array"][1], "core", "v")
-    errors = {
-        "PNP array and R1/R0 (qc_array)": 1e3 * (array - array.mean(axis=0)),
-        "qc_opamp offset times R1/R0": gain * by_temperature(opamp, "offset", "mv"),
-        "Output-branch source against the R0 source": 1e3 * by_temperature(ratios, "ref", "pct") / 100 * (r1_drop * ptat + vt),
-        "qc_buffer offset": by_temperature(buffer, "offset", "mv"),
-        "Stack sources A0, A1 and B0 against the R0 source": 1e3 * gain * vt * (
-            by_temperature(ratios, "a0", "pct") + by_temperature(ratios, "a1", "pct") - by_temperature(ratios, "b0", "pct")) / 100,
-        "Base-current returns at A1 and B1": 1e3 * returns["gain"] * (r1_drop * ptat + vt),
-        "Base-current return at S0": 1e3 * returns["array"],
-    }
-    result["errors"] = {name: (float(error[:, 1].std(ddof=1)), float(tilt_span(TEMPERATURES, error).std(ddof=1)))
-                        for name, error in errors.items()}
-    result["gain"], result["r1_drop"] = gain, r1_drop
+    names = [f"{stem}_{point}_{unit}" for stem, unit in CURVATURE_FIGURES for point in POINTS]
+    result["curvature"] = samples("curvature_offset", names)
 
     # Mismatch terms of the model
-    terms = statistics.mismatch_terms(opamp, buffer, ratios, result["array"][1])
-    result["terms"] = statistics.term_statistics(terms)
-    result["return_terms"] = statistics.return_statistics(returns)
+    terms = statistics.mismatch_terms(offsets["opamp_offset"][1], offsets["buffer_offset"][1], result["ratios"][1],
+                                      result["array"][1])
+    terms.update(statistics.correction_terms(result["curvature"][1]))
+    terms.update(statistics.return_terms(result["returns"][1]))
+    result["terms"], result["groups"] = statistics.group_statistics(terms)
+
+    # Each source alone at VREF through the typical card, and what the trim
+    # leaves of it. The dV loop's offset is split from the rest of the
+    # correction's own errors, and the stack sources from the output branch.
+    card = read_card(TYPICAL_CARD)
+    ratios = result["ratios"][1]
+    output = by_temperature(ratios, "ref", "pct") / 100
+    offset = 1e-3 * by_temperature(result["curvature"][1], "offset", "mv")
+    sources = {
+        "qc_opamp offset": ("core_offset", terms["core_offset"]),
+        "Output-branch source against the R0 source": ("gain", output - output.mean(axis=0)),
+        "Stack sources A0, A1 and B0 against the R0 source": ("gain", terms["gain"] - (output - output.mean(axis=0))),
+        "PNP array and R1/R0 (qc_array)": ("array", terms["array"]),
+        "Correction pair QO and QF (qc_array)": ("correction", terms["pair"]),
+        "dV loop offset (qc_curvature)": ("correction", offset - offset.mean(axis=0)),
+        "Correction copy, QF's feed and the VBE/R_F loop (qc_curvature)":
+            ("correction", terms["correction"] - (offset - offset.mean(axis=0))),
+        "Base-current returns at A1 and B1": ("gain", terms["return_gain"]),
+        "Base-current return at S0": ("array", terms["return_array"]),
+        "qc_buffer offset": ("buffer_offset", terms["buffer_offset"]),
+    }
+    typical = model_vref(card, TEMPERATURES)
+    step = model_vref(card, TEMPERATURES, code=UNTRIMMED + 1) - typical
+    result["errors"] = {}
+    for name, (parameter, values) in sources.items():
+        error = 1e3 * (model_vref(card, TEMPERATURES, **{parameter: values}) - typical)
+        result["errors"][name] = (float(error[:, 1].std(ddof=1)), float(tilt_span(TEMPERATURES, error, step).std(ddof=1)))
+    result["weights"] = weights(card)
     return result
+
+
+def weights(card):
+    """Gains to VREF of one unit of each error at 27 C, through the typical card."""
+    at = np.array([TRIM_TEMP])
+    typical = model_vref(card, at)[0]
+    small = {"core_offset": 1e-4, "buffer_offset": 1e-4, "gain": 1e-4, "array": 1e-4, "correction": 1e-4}
+    return {name: float((model_vref(card, at, **{name: size})[0] - typical) / size) for name, size in small.items()}
 
 
 def bench_runs():
@@ -157,7 +177,13 @@ def bench_runs():
 MODEL = OUT / "model"
 MODEL_SOURCE = ROOT / "model/quellcurve.va"
 CARD_FOLDER = ROOT / "build/model"
-CARD_FILES = ("quellcurve_parameters.spice", "command.log", "run.txt")
+TYPICAL_CARD = ROOT / f"model/quellcurve_{CORNER}.spice"
+CARD_FILES = ("command.log", "comparison.data", "run.txt")
+
+# The numpy form of the model must give the compiled model's typical VREF
+# again, so that the mismatch records and the parts share one set of
+# equations. Both are exact, so 1 uV is far above their rounding.
+MIRROR_TOLERANCE = 1e-6
 PARTS = 10000
 PARTS_PER_DECK = 1000
 SEED = 1
@@ -169,8 +195,8 @@ SWEEP_SUPPLIES = (3.0, 5.5)
 # supply slope and the bow between those points, and a lost code is caught.
 HELD_TOLERANCE = 4e-3
 
-PARAMETERS = [name for source in statistics.SOURCES for name in statistics.draw_names(source)]
-DRAWS = PARAMETERS + statistics.return_draw_names()
+PARAMETERS = [name for parameter in statistics.PARAMETERS for name in statistics.draw_names(parameter)]
+DRAWS = [name for term in statistics.TERMS for name in statistics.draw_names(term)]
 RESULTS = ["code", "vref_trimmed_v", "vref_untrimmed_v"] + [f"tc_{vdd:.1f}_ppm".replace(".", "v", 1) for vdd in SWEEP_SUPPLIES]
 COLUMNS = ["part"] + DRAWS + RESULTS
 
@@ -256,11 +282,12 @@ def run_model(result, cores):
     MODEL.mkdir(parents=True)
     for name in CARD_FILES:
         shutil.copy(CARD_FOLDER / name, MODEL / name)
-    card = MODEL / CARD_FILES[0]
+    card = MODEL / TYPICAL_CARD.name
+    shutil.copy(TYPICAL_CARD, card)
+    check_mirror(read_card(card), MODEL / "comparison.data")
     osdi = compile_osdi(MODEL_SOURCE, MODEL, "mc model")
 
-    covariances = {source: figures["covariance"] for source, figures in result["terms"].items()}
-    covariances["returns"] = result["return_terms"]["covariance"]
+    covariances = {group: result["groups"][group]["covariance"] for group, _ in statistics.GROUPS}
     draws = statistics.draw_parts(covariances, PARTS, SEED)
     parameters = statistics.instance_parameters(draws)
     jobs = [(index, list(range(first, min(first + PARTS_PER_DECK, PARTS))), parameters, card, osdi)
@@ -278,6 +305,21 @@ def run_model(result, cores):
            "seconds": round(time.monotonic() - start, 1)}
     (MODEL / "run.json").write_text(json.dumps(run, indent=1) + "\n")
     return run
+
+
+def check_mirror(card, comparison):
+    """The numpy equations against the compiled model's typical sweep of make model."""
+    try:
+        data = np.loadtxt(comparison, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{comparison}: {error}") from None
+    if data.shape[1] != 3 or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{comparison}: not three finite columns")
+    celsius, _, compiled = data.T
+    miss = float(np.max(np.abs(model_vref(card, celsius) - compiled)))
+    if miss > MIRROR_TOLERANCE:
+        raise MeasureError(f"the numpy form of the model misses the compiled model by {miss * 1e6:.2f} uV")
+    return miss
 
 
 def model_records():
@@ -340,22 +382,42 @@ def document(result, model, minutes):
                      f"{stats['max']:.1f} | {stats['yield'] * 100:.0f} % | {codes.min()} to {codes.max()} |")
     lines += ["", "The TC figures are in ppm/C.", ""]
 
-    lines += ["## 3. Amplifier offsets", "",
-              "The input offsets of qc_opamp (bench/mc/opamp_offset.sp, INP minus INM with a core-like return) and "
-              "qc_buffer (bench/mc/buffer_offset.sp, OUT minus INP at 1.24 V) were taken at -40, 27 and 125 C in one "
-              "run a sample, so each sample keeps its draw. The slope is that of each sample from -40 to 125 C. "
-              "The table below gives the mean and sigma of each.", "",
+    lines += ["## 3. Amplifier offsets and the correction's own errors", "",
+              "The input offsets of qc_opamp (bench/mc/opamp_offset.sp, INP minus INM with a core-like return), "
+              "qc_buffer (bench/mc/buffer_offset.sp, the divider tap FB minus INP with INP where VREF is 1.24 V, so "
+              "referred to the input) and the two loops of qc_curvature (bench/mc/curvature_offset.sp, CX minus S0 "
+              "and CF minus S0 with the array held at the core's voltages) were taken at -40, 27 and 125 C in one run "
+              "a sample, so each sample keeps its draw. The slope is that of each sample from -40 to 125 C. The "
+              "table below gives the mean and sigma of each.", "",
               "| Block | Samples | -40 C | 27 C | 125 C | Slope |",
               "|---|---|---|---|---|---|"]
-    for bench, block in (("opamp_offset", "qc_opamp"), ("buffer_offset", "qc_buffer")):
-        seeds_off, table = result["offsets"][bench]
-        cells = []
-        for point in POINTS:
-            values = table[f"offset_{point}_mv"]
-            cells.append(f"{values.mean():+.3f} ± {values.std(ddof=1):.3f} mV")
-        slope = table["slope_uv_per_c"]
+    amplifiers = ((result["offsets"]["opamp_offset"], "offset", "qc_opamp"),
+                  (result["offsets"]["buffer_offset"], "offset", "qc_buffer"),
+                  (result["curvature"], "offset", "qc_curvature, dV loop"),
+                  (result["curvature"], "rf_offset", "qc_curvature, VBE/R_F loop"))
+    for (seeds_off, table), stem, block in amplifiers:
+        values = by_temperature(table, stem, "mv")
+        cells = [f"{column.mean():+.3f} ± {column.std(ddof=1):.3f} mV" for column in values.T]
+        slope = 1e3 * (values[:, 2] - values[:, 0]) / (TEMPERATURES[2] - TEMPERATURES[0])
         lines.append(f"| {block} | {len(seeds_off)} | {' | '.join(cells)} | {slope.mean():+.3f} ± {slope.std(ddof=1):.3f} uV/C |")
     lines += ["", "Each entry is the mean ± one sigma.", ""]
+
+    seeds_curvature, curvature = result["curvature"]
+    seeds_array, array = result["array"]
+    lines += ["The same curvature run gave the error of the copy of the Rb current into REF and that of QF's emitter "
+              "current against the R_F current, which holds QF's feed, its dV/Rb sink and its base-current return. "
+              "The array run (bench/mc/array_error.sp, see section 6) gave the VBE difference of QO and QF at one "
+              "current, whose spread adds to dV. The table below gives the mean and sigma of each.", "",
+              "| Error | Samples | -40 C | 27 C | 125 C |",
+              "|---|---|---|---|---|"]
+    for table, stem, unit, name, count in ((curvature, "copy", "pct", "Copy into REF against Rb", len(seeds_curvature)),
+                                           (curvature, "feed", "pct", "QF emitter current against R_F", len(seeds_curvature)),
+                                           (array, "dv", "mv", "V(S0) - V(CE), QO against QF", len(seeds_array))):
+        symbol = "%" if unit == "pct" else "mV"
+        cells = [f"{column.mean():+.3f} ± {column.std(ddof=1):.3f} {symbol}" for column in by_temperature(table, stem, unit).T]
+        lines.append(f"| {name} | {count} | {' | '.join(cells)} |")
+    lines += ["", "Each entry is the mean ± one sigma. QF's emitter current carries its own base current on top of the "
+              "R_F current, which is its mean.", ""]
 
     seeds_ratio, ratios = result["ratios"]
     lines += ["## 4. Source current ratios", "",
@@ -373,15 +435,20 @@ def document(result, model, minutes):
 
     lines += return_section(result)
 
+    weight = result["weights"]
     lines += ["## 6. Error left after the trim", "",
-              "Each block error above was taken to VREF (the op-amp offset times R1/R0 of "
-              f"{result['gain']:.2f}, a source ratio error times the R1 drop of {result['r1_drop'] * 1e3:.0f} mV at "
-              "27 C scaled with absolute temperature plus VT, the stack ratios times R1/R0 VT, the returns as in "
-              "section 7). The 27 C trim removes "
-              "the part proportional to absolute temperature, and the rest stays as a tilt. The table below gives, "
-              "for each source, the sigma of its error at 27 C and the sigma of what is left at 125 C minus what is "
-              "left at -40 C, in the order of the latter. The array entry is V(S0) + (R1/R0) (V(A1) - V(B1)) of qc_array "
-              "fed by ideal PTAT currents (bench/mc/array_error.sp), less its mean over the samples.", "",
+              "Each block error above was taken to VREF through the equations of the model on the typical card "
+              f"(model/{TYPICAL_CARD.name}, see section 7), at code 1000 and 3.3 V. At 27 C an op-amp offset reaches "
+              f"VREF times {weight['core_offset']:.2f}, a buffer offset times the gain of {weight['buffer_offset']:.4f}, "
+              f"an array error at REF times {weight['array']:.4f} and an error across Rb (the dV loop's offset, the "
+              f"copy and QF's current) times {weight['correction']:.3f}, and a PTAT gain error of 1 % moves VREF by "
+              f"{weight['gain'] * 1e-2 * 1e3:.2f} mV. The 27 C trim moves VREF by whole code steps, whose shape over "
+              "temperature is that of the R1 drop of the PTAT and correction currents, so it removes the part of an "
+              "error that has that shape, and the rest stays as a tilt. The table below gives, for each source, "
+              "the sigma of its error at 27 C and the sigma of what is left at 125 C minus what is left at -40 C, in "
+              "the order of the latter. The array entry is V(S0) + (R1/R0) (V(A1) - V(B1)) of qc_array fed by ideal "
+              "PTAT currents (bench/mc/array_error.sp), less its mean over the samples, and the correction pair "
+              "entry is V(S0) - V(CE) of the same run.", "",
               "| Source | Sigma at 27 C | Sigma of the tilt left |",
               "|---|---|---|"]
     for name, (at_27, tilt) in sorted(result["errors"].items(), key=lambda item: -item[1][1]):
@@ -391,7 +458,7 @@ def document(result, model, minutes):
     return "\n".join(lines)
 
 
-RETURNS = (("ret_a1", "fed_a", "A1 (stack A)"), ("ret_b1", "fed_b", "B1 (stack B, 8 copies)"),
+RETURNS = (("ret_a1", "fed_a", "A1 (stack A)"), ("ret_b1", "fed_b", "B1 (stack B)"),
            ("ret_s0", "fed_a", "S0 (stack A)"))
 
 
@@ -444,15 +511,16 @@ def return_section(result):
 # ---------------------------------------------------------------------------
 
 # Name, instance parameters, scale and unit of the value and of the slope
+# Name, scale and unit of the value and of the slope of each term
 TERMS = {
     "core_offset": ("qc_opamp input offset", 1e3, "mV", 1e6, "uV/C"),
-    "buffer_offset": ("qc_buffer offset", 1e3, "mV", 1e6, "uV/C"),
+    "buffer_offset": ("qc_buffer input offset", 1e3, "mV", 1e6, "uV/C"),
     "gain": ("PTAT gain, output-branch and stack sources", 1e2, "%", 1e6, "ppm/C"),
     "array": ("PNP array and R1/R0 (qc_array)", 1e3, "mV", 1e6, "uV/C"),
-}
-RETURN_NAMES = {
-    "gain": "Returns at A1 and B1, PTAT gain",
-    "array": "Return at S0, output VBE",
+    "pair": ("Correction pair QO and QF (qc_array), across Rb", 1e3, "mV", 1e6, "uV/C"),
+    "correction": ("qc_curvature errors, across Rb", 1e3, "mV", 1e6, "uV/C"),
+    "return_gain": ("Returns at A1 and B1, PTAT gain", 1e2, "%", 1e6, "ppm/C"),
+    "return_array": ("Return at S0, output VBE", 1e3, "mV", 1e6, "uV/C"),
 }
 
 
@@ -483,55 +551,52 @@ def supply_label(key):
 def model_section(result, model):
     run, parts, typical_tc = model
     decks = -(-run["parts"] // run["parts_per_deck"])
-    returns = result["return_terms"]
+    groups = result["groups"]
     lines = ["## 7. Box TC after trim, model", "",
              f"{run['parts']:,} parts of the behavioural model (model/quellcurve.va, compiled by OpenVAF) were run on "
-             f"the parameter card of `make model` ({run['card_run']}), on which the part without mismatch trims to "
-             f"{typical_tc:.1f} ppm/C at the worse of 3.0 and 5.5 V. Each part carries its own draw of the mismatch terms below as instance "
-             "parameters. Every part was trimmed by the project's trim routine at 27 C and 3.3 V on its VREF at each "
-             "code, held at that code and swept from -40 to 125 C in 5 C steps at 3.0 and at 5.5 V. The run was "
+             f"the typical card of `make model` (model/{TYPICAL_CARD.name}, {run['card_run']}), on which the part "
+             f"without mismatch trims to {typical_tc:.1f} ppm/C at the worse of 3.0 and 5.5 V. Each part carries its "
+             "own draw of the mismatch terms below as instance parameters. Every part was trimmed by the project's "
+             "trim routine at 27 C and 3.3 V on its VREF at each code, held at that code and swept from -40 to 125 C "
+             "in 5 C steps at 3.0 and at 5.5 V. The run was "
              f"`python scripts/mc.py --model` at commit {run['commit']}, in {decks} decks of {run['parts_per_deck']:,} "
              f"parts on {run['processes']} ngspice processes of one thread each, and took {run['seconds']:.0f} s.", "",
              "Each term was taken from the per-sample records of sections 3 to 6 at -40, 27 and 125 C, less its mean "
              "over the samples, because the systematic part is already in the fitted model. The op-amp offset is "
-             "INP minus INM and the buffer offset OUT minus INP. The gain term is the output-branch source's ratio "
-             "error plus the stack sources' (A0 + A1 - B0) / (2 ln 8), since a higher A0 or A1 source raises V(A1) "
-             "and a higher B0 source raises V(B1), each by VT times its relative error. The returns add to two of "
-             "the terms in the same way. Their errors at A1 and B1, over I, give the gain error (A1 - B1) / (2 ln 8). "
-             "Their error at S0 moves the output VBE by VT times the error over the emitter current of QO, which is "
-             "I plus its own return, and adds at VREF as the array term does. Each sample's term was "
+             "INP minus INM and the buffer offset FB minus INP, and the model multiplies the latter by the buffer's "
+             "gain. The gain term is the output-branch source's ratio error plus the stack sources' "
+             "(A0 + A1 - B0) / (2 ln 8), since a higher A0 or A1 source raises V(A1) and a higher B0 source raises "
+             "V(B1), each by VT times its relative error. The returns add to two of the terms in the same way. Their "
+             "errors at A1 and B1, over I, give the gain error (A1 - B1) / (2 ln 8). Their error at S0 moves the "
+             "output VBE by VT times the error over the emitter current of QO, which is I plus its own return, and "
+             "adds at REF as the array term does. The correction's errors add to the voltage across Rb, whose "
+             "current R1 carries: the dV loop's offset itself, the copy's error times that voltage, and, with the "
+             "opposite sign, VT times QF's current error and times the VBE/R_F loop's offset over V(S0), both of "
+             "which raise VBE(QF). The pair's VBE difference adds to dV as it stands. Each sample's term was "
              "reduced to its value at 27 C and its slope by a least-squares line, and the parts were drawn from a "
-             "normal distribution with each term's own 2 x 2 covariance of value and slope. The gain and S0 parts "
-             "of the returns share the stack-A sink, so they were drawn together from their 4 x 4 covariance "
-             f"(values at 27 C correlated by {returns['correlation']:+.2f}) and added to draw_gain and draw_array. "
-             f"The four block terms and the returns are independent, drawn from seed {run['seed']} of numpy's default "
-             "generator. The block benches drew their own circuits, so one seed in two benches is not one part. The "
-             "table below gives the terms, the sigmas drawn, and the RMS of what the straight line leaves out, also "
-             "as a share of the term's RMS.", "",
-             "| Term | Instance parameters | Samples | Sigma at 27 C | Sigma of slope | Correlation | "
+             "normal distribution with each group's own covariance of values and slopes. The array and pair terms "
+             "come from one run of qc_array and share QO, so they were drawn together "
+             f"(values at 27 C correlated by {groups['array']['correlation']:+.2f}), and the pair was added to "
+             "draw_correction. The gain and S0 parts of the returns share the stack-A sink, so they were drawn "
+             f"together (correlated by {groups['returns']['correlation']:+.2f}) and added to draw_gain and "
+             f"draw_array. The groups are independent, drawn from seed {run['seed']} of numpy's default generator. "
+             "The block benches drew their own circuits, so one seed in two benches is not one part. The table "
+             "below gives the terms, the sigmas drawn, and the RMS of what the straight line leaves out, also as a "
+             "share of the term's RMS.", "",
+             "| Term | Added to | Samples | Sigma at 27 C | Sigma of slope | Correlation | "
              "Drawn at 27 C | Drawn slope | Left by the line |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for source in statistics.SOURCES:
-        figures = result["terms"][source]
-        name, scale, unit, slope_scale, slope_unit = TERMS[source]
-        value_name, slope_name = statistics.draw_names(source)
-        drawn = parts[value_name].std(ddof=1) * scale
-        drawn_slope = parts[slope_name].std(ddof=1) * slope_scale
-        lines.append(f"| {name} | {value_name}, {slope_name} | {figures['samples']} | "
-                     f"{figures['sigma'] * scale:.3f} {unit} | {figures['slope_sigma'] * slope_scale:.3f} {slope_unit} | "
-                     f"{figures['correlation']:+.2f} | {drawn:.3f} {unit} | {drawn_slope:.3f} {slope_unit} | "
-                     f"{figures['left_rms'] * scale:.4f} {unit} ({figures['left_share'] * 100:.1f} %) |")
-    for term in statistics.RETURN_TERMS:
-        figures = returns[term]
-        _, scale, unit, slope_scale, slope_unit = TERMS[term]
-        value_name, slope_name = statistics.draw_names(f"return_{term}")
-        drawn = parts[value_name].std(ddof=1) * scale
-        drawn_slope = parts[slope_name].std(ddof=1) * slope_scale
-        lines.append(f"| {RETURN_NAMES[term]} | added to {', '.join(statistics.draw_names(term))} | "
-                     f"{figures['samples']} | {figures['sigma'] * scale:.3f} {unit} | "
-                     f"{figures['slope_sigma'] * slope_scale:.3f} {slope_unit} | {figures['correlation']:+.2f} | "
-                     f"{drawn:.3f} {unit} | {drawn_slope:.3f} {slope_unit} | "
-                     f"{figures['left_rms'] * scale:.4f} {unit} ({figures['left_share'] * 100:.1f} %) |")
+    for _, members in statistics.GROUPS:
+        for term, parameter in members:
+            figures = result["terms"][term]
+            name, scale, unit, slope_scale, slope_unit = TERMS[term]
+            value_name, slope_name = statistics.draw_names(term)
+            drawn = parts[value_name].std(ddof=1) * scale
+            drawn_slope = parts[slope_name].std(ddof=1) * slope_scale
+            lines.append(f"| {name} | {', '.join(statistics.draw_names(parameter))} | {figures['samples']} | "
+                         f"{figures['sigma'] * scale:.3f} {unit} | {figures['slope_sigma'] * slope_scale:.3f} {slope_unit} | "
+                         f"{figures['correlation']:+.2f} | {drawn:.3f} {unit} | {drawn_slope:.3f} {slope_unit} | "
+                         f"{figures['left_rms'] * scale:.4f} {unit} ({figures['left_share'] * 100:.1f} %) |")
     lines.append("")
 
     model_values = model_tc(parts)

@@ -7,9 +7,9 @@ model/quellcurve.va to them, compiles it with OpenVAF and compares its
 VREF(T) at code 1000 with the whole circuit's.
 
 Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set. `make model` runs it through signoff at typical and keeps
-the parameter file and the comparison. Exits non-zero when a simulation, the
-fit or the compile fails.
+SIGNOFF_DIR set. `make model` runs it through signoff at the locked corners
+and keeps each parameter card and the typical comparison. Exits non-zero
+when a simulation, the fit or the compile fails.
 """
 
 import os
@@ -59,7 +59,7 @@ def include_lines(header, netlist):
 
 
 # ---------------------------------------------------------------------------
-# Core: qc_mirrors, qc_array, qc_curvature and qc_trim with the loop closed
+# Core: qc_startup, qc_mirrors, qc_array, qc_curvature and qc_trim, loop closed
 # ---------------------------------------------------------------------------
 
 CORE_VECTORS = ["v(S0)", "v(A1)", "v(B1)", "v(VB)", "v(REF)", "v(S4)", "i(vprobe_vb)", "i(vprobe_ref)", "v(PG)",

@@ -139,6 +139,7 @@ def plot(record, out, run):
     upper.plot(celsius, circuit * 1e3, "o", markersize=3, label="transistors, extracted core")
     upper.plot(celsius, behaviour * 1e3, "-", label="Verilog-A model")
     upper.set_ylabel("VREF (mV)")
+    upper.ticklabel_format(axis="y", useOffset=False)
     upper.set_title(f"tt, 3.3 V, code 1000, {run}", fontsize=8)
     upper.legend(fontsize=7)
     upper.grid(True, alpha=0.3)
