@@ -400,7 +400,7 @@ def document(result, model, minutes):
         cells = [f"{column.mean():+.3f} ± {column.std(ddof=1):.3f} mV" for column in values.T]
         slope = 1e3 * (values[:, 2] - values[:, 0]) / (TEMPERATURES[2] - TEMPERATURES[0])
         lines.append(f"| {block} | {len(seeds_off)} | {' | '.join(cells)} | {slope.mean():+.3f} ± {slope.std(ddof=1):.3f} uV/C |")
-    lines += ["", "Each entry is the mean ± one sigma.", ""]
+    lines += ["", "Each entry is the mean ± one sigma. " + offset_verdicts(result), ""]
 
     seeds_curvature, curvature = result["curvature"]
     seeds_array, array = result["array"]
@@ -462,14 +462,32 @@ RETURNS = (("ret_a1", "fed_a", "A1 (stack A)"), ("ret_b1", "fed_b", "B1 (stack B
            ("ret_s0", "fed_a", "S0 (stack A)"))
 
 
-def return_rows():
-    """Budget of each row of the mismatch configuration on the return bench, by figure."""
+def bench_rows(bench):
+    """Budget of each row of the mismatch configuration on a bench, by figure."""
     data = tomllib.loads((ROOT / CONFIG).read_text())
     rows = {row["figure"].split(".", 1)[1]: row for row in data.get("spec", [])
-            if row.get("figure", "").startswith("return_ratio.")}
+            if row.get("figure", "").startswith(f"{bench}.")}
     if not rows:
-        raise MeasureError(f"{CONFIG}: no row on the return_ratio bench")
+        raise MeasureError(f"{CONFIG}: no row on the {bench} bench")
     return rows
+
+
+def offset_verdicts(result):
+    """A sentence on each sigma row of the offset benches, met or missed."""
+    tables = {"opamp_offset": result["offsets"]["opamp_offset"][1],
+              "buffer_offset": result["offsets"]["buffer_offset"][1],
+              "curvature_offset": result["curvature"][1]}
+    sentences = []
+    for bench, table in tables.items():
+        for figure, row in sorted(bench_rows(bench).items()):
+            if figure not in table:
+                raise MeasureError(f"{bench}: the row {row['name']} holds {figure}, which the records lack")
+            sigma = float(table[figure].std(ddof=1))
+            verdict = "meets it" if sigma <= float(row["max"]) else "misses it"
+            unit = row.get("unit", "")
+            sentences.append(f"Row {row['name']} holds the sigma of {figure} within {float(row['max']):g} {unit}, "
+                             f"and {verdict} at {sigma:.3f} {unit}.")
+    return " ".join(sentences)
 
 
 def return_section(result):
@@ -491,7 +509,7 @@ def return_section(result):
         lines.append(f"| {name} | {' | '.join(cells)} |")
     lines += ["", "Each entry is a share of I.", ""]
 
-    rows = return_rows()
+    rows = bench_rows("return_ratio")
     verdicts = []
     for figure, row in sorted(rows.items()):
         if figure not in table:
@@ -676,8 +694,9 @@ def agreement_text(comparison, model_vref, transistor_vref):
                   + " source of about "
                   f"{missing * 1e3:.1f} mV sigma at VREF (the quadrature difference before trim) lies in the whole "
                   "circuit and in no block bench. The block benches leave out the start-up, the bias currents of the "
-                  "amplifiers (ideal 1 uA sources in their benches) and the replica PNPs' own mismatch (the return "
-                  "bench feeds the nominal base currents). The array term also takes the stack PNPs at ideal "
+                  "amplifiers (ideal 1 uA sources in their benches), the replica PNPs' own mismatch (the return "
+                  "bench feeds the nominal base currents) and that of R_F and Rb against R0 and R1 (ideal in the "
+                  "curvature bench, idle in the array bench). The array term also takes the stack PNPs at ideal "
                   "currents, so the change of output current that their 2 dVBE error causes is missing, about 5 % of "
                   "that part. A source of this kind adds to the trimmed-TC spread as the buffer offset does, so the "
                   "model's 99.9th percentile and yield err on the optimistic side.", ""]

@@ -21,5 +21,7 @@ point when it was reached from a solved point of code 1000 at -40 C.
 The bench no longer sweeps code 1111. Code 1000 leaves the 8-step segment
 (S4 to S3) open, so the trim step against R0 is taken from it, and code 1111
 is reached only from a solved point of code 1000 at 27 C for the supply
-slope. At commit 2fa757b the bench ran at tt and ss in 1.6 minutes, with
-largest errors of 0.054 and 0.056 mV.
+slope. In `make model` at commit bb5b4ab (`signoff sim
+signoff/quellcurve.toml model --corner
+tt_027C_3v30,ss_n40C_3v00,ff_125C_5v50,sf_n40C_3v00`) every corner ran, ss
+with a largest error of 0.056 mV.

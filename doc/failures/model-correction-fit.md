@@ -28,6 +28,8 @@ moved V(REF) by -0.08 to +0.18 mV.
 The correction current times R0 is fitted as VT times a cubic in T - T0,
 which leaves 3.4 uV. The core run holds qc_startup, whose IBC output feeds
 qc_curvature through a probe, and the op-amp and buffer runs take that
-current as their bias, since all three outputs are copies of one unit. At
-commit 3646ef2 the largest error at tt is 0.054 mV, most of it the output
-VBE fit's residual.
+current as their bias, since all three outputs are copies of one unit. In
+`make model` at commit bb5b4ab (`signoff sim signoff/quellcurve.toml model
+--corner tt_027C_3v30,ss_n40C_3v00,ff_125C_5v50,sf_n40C_3v00`) the largest
+error is 0.054 mV at tt, most of it the output VBE fit's residual, and 0.051
+to 0.056 mV at the other locked corners.
