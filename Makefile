@@ -70,13 +70,17 @@ corners: gds
 MODEL_CORNERS := $(corner_tt),$(corner_ss),$(corner_ff),$(corner_sf)
 MODEL_RUN     := build/model/run
 
+# Records of make model and make mc. They are left out of the check for
+# uncommitted changes, because make mc rewrites them before its own runs.
+RECORDS := doc/datasheet/model.rst doc/model_agreement.png model/quellcurve_*.spice doc/mismatch.md doc/tc_histogram.png
+
 model: gds
 	@mkdir -p build/model
 	@status=0; signoff sim signoff/quellcurve.toml model --corner $(MODEL_CORNERS) --out $(MODEL_RUN) \
 	  > build/model/model.txt || status=$$?; \
 	  cat build/model/model.txt; \
 	  [ $$status -le 1 ] || { echo "make model: signoff ended with status $$status" >&2; exit 1; }
-	@dirty=$$(git status --porcelain --untracked-files=no); \
+	@dirty=$$(git status --porcelain --untracked-files=no -- . $(foreach path,$(RECORDS),':(exclude,glob)$(path)')); \
 	  echo "signoff sim signoff/quellcurve.toml model --corner $(MODEL_CORNERS) at commit $$(git rev-parse --short HEAD)$${dirty:+ with uncommitted changes}" \
 	  > build/model/run.txt
 	$(PYTHON) scripts/model_report.py --run $(MODEL_RUN)
