@@ -584,9 +584,10 @@ def model_section(result, model):
              f"without mismatch trims to {typical_tc:.1f} ppm/C at the worse of 3.0 and 5.5 V. Each part carries its "
              "own draw of the mismatch terms below as instance parameters. Every part was trimmed by the project's "
              "trim routine at 27 C and 3.3 V on its VREF at each code, held at that code and swept from -40 to 125 C "
-             "in 5 C steps at 3.0 and at 5.5 V. The run was "
-             f"`python scripts/mc.py --model` at commit {run['commit']}, in {decks} decks of {run['parts_per_deck']:,} "
-             f"parts on {run['processes']} ngspice processes of one thread each, and took {run['seconds']:.0f} s.", "",
+             "in 5 C steps at 3.0 and at 5.5 V. The model stage of scripts/mc.py (`make mc`, or "
+             f"`python scripts/mc.py --model` alone) ran at commit {run['commit']}, in {decks} decks of "
+             f"{run['parts_per_deck']:,} parts on {run['processes']} ngspice processes of one thread each, and took "
+             f"{run['seconds']:.0f} s.", "",
              "Each term was taken from the per-sample records of sections 3 to 6 at -40, 27 and 125 C, less its mean "
              "over the samples, because the systematic part is already in the fitted model. The op-amp offset is "
              "INP minus INM and the buffer offset FB minus INP, and the model multiplies the latter by the buffer's "
