@@ -2,7 +2,7 @@
 
 # quellcurve mismatch records
 
-These are the transistor-level mismatch statistics of quellcurve at the typical corner (tt, 27 C, 3.3 V unless stated), and the trimmed drift of 10,000 parts of the behavioural model drawn from them. Every transistor sample is one fixed seed of the kit's mismatch models, drawn by `signoff sim` from seed 1 upwards, one ngspice thread a run. The run was `signoff sim mc/quellcurve_mc.toml BENCH --corner tt_027C_3v30 -j 4` for each bench of vref_op, trim, opamp_offset, buffer_offset, source_ratio, array_error at commit 42074c8 and return_ratio at commit fb08dd2, and took 22.8 minutes.
+These are the transistor-level mismatch statistics of quellcurve at the typical corner (tt, 27 C, 3.3 V unless stated), and the trimmed drift of 10,000 parts of the behavioural model drawn from them. Every transistor sample is one fixed seed of the kit's mismatch models, drawn by `signoff sim` from seed 1 upwards, one ngspice thread a run. The run was `signoff sim mc/quellcurve_mc.toml BENCH --corner tt_027C_3v30 -j 6` for each bench of vref_op, trim, opamp_offset, buffer_offset, source_ratio, array_error, return_ratio, curvature_offset at commit 4c6c6b1, and took 18.1 minutes.
 
 ## 1. VREF before trim
 
@@ -10,7 +10,7 @@ VREF at code 1000 was taken from the operating point of the whole circuit (bench
 
 | Samples | Mean | Sigma | Worst | Lowest | Highest |
 |---|---|---|---|---|---|
-| 200 | 1.2319 V | 3.60 mV | 1.2423 V | 1.2237 V | 1.2423 V |
+| 200 | 1.2397 V | 3.71 mV | 1.2283 V | 1.2283 V | 1.2479 V |
 
 ## 2. Box TC after trim
 
@@ -18,22 +18,34 @@ Each sample was trimmed once at 27 C and 3.3 V by the project's trim routine (sc
 
 | Sweep supply | Samples | Mean | Sigma | Mean + 3 sigma | Highest | Yield | Codes |
 |---|---|---|---|---|---|---|---|
-| 3.0 V | 30 | 29.0 | 5.33 | 45.0 | 40.2 | 80 % | 7 to 9 |
-| 3.3 V | 30 | 29.0 | 5.33 | 45.0 | 40.2 | 80 % | 7 to 9 |
-| 5.5 V | 30 | 29.0 | 5.41 | 45.3 | 40.8 | 80 % | 7 to 9 |
+| 3.0 V | 30 | 10.6 | 8.50 | 36.1 | 30.7 | 100 % | 7 to 9 |
+| 3.3 V | 30 | 10.6 | 8.51 | 36.1 | 30.7 | 100 % | 7 to 9 |
+| 5.5 V | 30 | 11.3 | 9.09 | 38.6 | 32.9 | 100 % | 7 to 9 |
 
 The TC figures are in ppm/C.
 
-## 3. Amplifier offsets
+## 3. Amplifier offsets and the correction's own errors
 
-The input offsets of qc_opamp (bench/mc/opamp_offset.sp, INP minus INM with a core-like return) and qc_buffer (bench/mc/buffer_offset.sp, OUT minus INP at 1.24 V) were taken at -40, 27 and 125 C in one run a sample, so each sample keeps its draw. The slope is that of each sample from -40 to 125 C. The table below gives the mean and sigma of each.
+The input offsets of qc_opamp (bench/mc/opamp_offset.sp, INP minus INM with a core-like return), qc_buffer (bench/mc/buffer_offset.sp, the divider tap FB minus INP with INP where VREF is 1.24 V, so referred to the input) and the two loops of qc_curvature (bench/mc/curvature_offset.sp, CX minus S0 and CF minus S0 with the array held at the core's voltages) were taken at -40, 27 and 125 C in one run a sample, so each sample keeps its draw. The slope is that of each sample from -40 to 125 C. The table below gives the mean and sigma of each.
 
 | Block | Samples | -40 C | 27 C | 125 C | Slope |
 |---|---|---|---|---|---|
 | qc_opamp | 200 | +0.059 ± 0.470 mV | +0.064 ± 0.486 mV | +0.074 ± 0.512 mV | +0.093 ± 0.477 uV/C |
-| qc_buffer | 200 | -0.018 ± 0.687 mV | -0.019 ± 0.722 mV | -0.020 ± 0.768 mV | -0.011 ± 0.678 uV/C |
+| qc_buffer | 200 | -0.057 ± 0.691 mV | -0.063 ± 0.726 mV | -0.072 ± 0.771 mV | -0.087 ± 0.666 uV/C |
+| qc_curvature, dV loop | 200 | +0.546 ± 0.419 mV | +0.310 ± 0.430 mV | -0.167 ± 0.434 mV | -4.319 ± 0.115 uV/C |
+| qc_curvature, VBE/R_F loop | 200 | -1.472 ± 4.185 mV | -1.519 ± 4.074 mV | -1.570 ± 3.923 mV | -0.597 ± 2.437 uV/C |
 
-Each entry is the mean ± one sigma.
+Each entry is the mean ± one sigma. Row mc_opamp_offset holds the sigma of offset_27_mv within 0.9 mV, and meets it at 0.486 mV. Row mc_buffer_offset holds the sigma of offset_27_mv within 1.5 mV, and meets it at 0.726 mV. Row mc_curvature_offset holds the sigma of offset_27_mv within 0.3 mV, and misses it at 0.430 mV.
+
+The same curvature run gave the error of the copy of the Rb current into REF and that of QF's emitter current against the R_F current, which holds QF's feed, its dV/Rb sink and its base-current return. The array run (bench/mc/array_error.sp, see section 6) gave the VBE difference of QO and QF at one current, whose spread adds to dV. The table below gives the mean and sigma of each.
+
+| Error | Samples | -40 C | 27 C | 125 C |
+|---|---|---|---|---|
+| Copy into REF against Rb | 200 | -1.504 ± 4.379 % | -0.970 ± 2.279 % | -0.693 ± 1.139 % |
+| QF emitter current against R_F | 200 | +11.335 ± 2.563 % | +7.220 ± 2.406 % | +4.672 ± 2.377 % |
+| V(S0) - V(CE), QO against QF | 200 | -0.003 ± 0.083 mV | -0.004 ± 0.072 mV | -0.008 ± 0.133 mV |
+
+Each entry is the mean ± one sigma. QF's emitter current carries its own base current on top of the R_F current, which is its mean.
 
 ## 4. Source current ratios
 
@@ -41,7 +53,7 @@ The qc_mirrors sources were held at the core's node voltages with every base-cur
 
 | Source | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| Output branch (REF) | 0.347 % | 0.269 % | 0.202 % |
+| Output branch (REF) | 0.348 % | 0.269 % | 0.202 % |
 | Stack A, lower (A0) | 0.563 % | 0.435 % | 0.326 % |
 | Stack A, upper (A1) | 0.345 % | 0.266 % | 0.200 % |
 | Stack B, lower (B0) | 0.527 % | 0.407 % | 0.305 % |
@@ -52,50 +64,55 @@ The qc_mirrors sources were held at the core's node voltages as in section 4, an
 
 | Return at | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| A1 (stack A) | 12.03 ± 0.283 % (12.06 %) | 7.41 ± 0.163 % (7.44 %) | 4.14 ± 0.087 % (4.16 %) |
-| B1 (stack B, 8 copies) | 15.07 ± 0.714 % (15.07 %) | 8.60 ± 0.364 % (8.61 %) | 4.45 ± 0.162 % (4.45 %) |
-| S0 (stack A) | 12.03 ± 0.308 % (12.06 %) | 7.41 ± 0.179 % (7.44 %) | 4.14 ± 0.096 % (4.16 %) |
+| A1 (stack A) | 10.95 ± 0.290 % (10.99 %) | 6.89 ± 0.171 % (6.91 %) | 4.04 ± 0.096 % (4.06 %) |
+| B1 (stack B) | 11.81 ± 0.306 % (11.89 %) | 7.35 ± 0.179 % (7.41 %) | 4.19 ± 0.099 % (4.24 %) |
+| S0 (stack A) | 10.97 ± 0.283 % (10.99 %) | 6.90 ± 0.167 % (6.91 %) | 4.04 ± 0.093 % (4.06 %) |
 
 Each entry is a share of I.
 
-The rows mc_return_a1, mc_return_b1, mc_return_s0 hold the sigma of each return at 27 C within 0.25 % of I, the architecture's limit for replica and mirror errors. Row mc_return_b1 misses it, at 0.364 %.
+The rows mc_return_a1, mc_return_b1, mc_return_s0 hold the sigma of each return at 27 C within 0.25 % of I, the architecture's limit for replica and mirror errors. Every row is met.
 
 ## 6. Error left after the trim
 
-Each block error above was taken to VREF (the op-amp offset times R1/R0 of 5.02, a source ratio error times the R1 drop of 544 mV at 27 C scaled with absolute temperature plus VT, the stack ratios times R1/R0 VT, the returns as in section 7). The 27 C trim removes the part proportional to absolute temperature, and the rest stays as a tilt. The table below gives, for each source, the sigma of its error at 27 C and the sigma of what is left at 125 C minus what is left at -40 C, in the order of the latter. The array entry is V(S0) + (R1/R0) (V(A1) - V(B1)) of qc_array fed by ideal PTAT currents (bench/mc/array_error.sp), less its mean over the samples.
+Each block error above was taken to VREF through the equations of the model on the typical card (model/quellcurve_tt_027C_3v30.spice, see section 7), at code 1000 and 3.3 V. At 27 C an op-amp offset reaches VREF times 5.06, a buffer offset times the gain of 1.0625, an array error at REF times 1.0625 and an error across Rb (the dV loop's offset, the copy and QF's current) times 1.445, and a PTAT gain error of 1 % moves VREF by 5.49 mV. The 27 C trim moves VREF by whole code steps, and a step grows with temperature as the PTAT and correction currents through it do, so the trim removes the part of an error that has the step's shape, and the rest stays as a tilt. The table below gives, for each source, the sigma of its error at 27 C and the sigma of what is left at 125 C minus what is left at -40 C, in the order of the latter. The array entry is V(S0) + (R1/R0) (V(A1) - V(B1)) of qc_array fed by ideal PTAT currents (bench/mc/array_error.sp), less its mean over the samples, and the correction pair entry is V(S0) - V(CE) of the same run.
 
 | Source | Sigma at 27 C | Sigma of the tilt left |
 |---|---|---|
-| qc_opamp offset times R1/R0 | 2.44 mV | 1.18 mV |
-| Output-branch source against the R0 source | 1.53 mV | 0.85 mV |
-| PNP array and R1/R0 (qc_array) | 0.83 mV | 0.81 mV |
-| Base-current returns at A1 and B1 | 0.56 mV | 0.81 mV |
-| Stack sources A0, A1 and B0 against the R0 source | 0.75 mV | 0.42 mV |
-| qc_buffer offset | 0.72 mV | 0.33 mV |
+| qc_opamp offset | 2.46 mV | 1.37 mV |
+| Output-branch source against the R0 source | 1.48 mV | 0.93 mV |
+| PNP array and R1/R0 (qc_array) | 0.81 mV | 0.83 mV |
+| Stack sources A0, A1 and B0 against the R0 source | 0.76 mV | 0.48 mV |
+| qc_buffer offset | 0.77 mV | 0.40 mV |
+| Base-current returns at A1 and B1 | 0.33 mV | 0.39 mV |
+| dV loop offset (qc_curvature) | 0.62 mV | 0.37 mV |
+| Correction copy, QF's feed and the VBE/R_F loop (qc_curvature) | 1.05 mV | 0.31 mV |
+| Correction pair QO and QF (qc_array) | 0.10 mV | 0.22 mV |
 | Base-current return at S0 | 0.04 mV | 0.05 mV |
 
 ## 7. Box TC after trim, model
 
-10,000 parts of the behavioural model (model/quellcurve.va, compiled by OpenVAF) were run on the parameter card of `make model` (signoff sim signoff/quellcurve.toml model --corner tt_027C_3v30 at commit 03b880c), on which the part without mismatch trims to 24.3 ppm/C at the worse of 3.0 and 5.5 V. Each part carries its own draw of the mismatch terms below as instance parameters. Every part was trimmed by the project's trim routine at 27 C and 3.3 V on its VREF at each code, held at that code and swept from -40 to 125 C in 5 C steps at 3.0 and at 5.5 V. The run was `python scripts/mc.py --model` at commit 4c0b3e8, in 10 decks of 1,000 parts on 4 ngspice processes of one thread each, and took 38 s.
+10,000 parts of the behavioural model (model/quellcurve.va, compiled by OpenVAF) were run on the typical card of `make model` (model/quellcurve_tt_027C_3v30.spice, signoff sim signoff/quellcurve.toml model --corner tt_027C_3v30,ss_n40C_3v00,ff_125C_5v50,sf_n40C_3v00 at commit 4c6c6b1), on which the part without mismatch trims to 3.5 ppm/C at the worse of 3.0 and 5.5 V. Each part carries its own draw of the mismatch terms below as instance parameters. Every part was trimmed by the project's trim routine at 27 C and 3.3 V on its VREF at each code, held at that code and swept from -40 to 125 C in 5 C steps at 3.0 and at 5.5 V. The model stage of scripts/mc.py (`make mc`, or `python scripts/mc.py --model` alone) ran at commit 4c6c6b1, in 10 decks of 1,000 parts on 6 ngspice processes of one thread each, and took 29 s.
 
-Each term was taken from the per-sample records of sections 3 to 6 at -40, 27 and 125 C, less its mean over the samples, because the systematic part is already in the fitted model. The op-amp offset is INP minus INM and the buffer offset OUT minus INP. The gain term is the output-branch source's ratio error plus the stack sources' (A0 + A1 - B0) / (2 ln 8), since a higher A0 or A1 source raises V(A1) and a higher B0 source raises V(B1), each by VT times its relative error. The returns add to two of the terms in the same way. Their errors at A1 and B1, over I, give the gain error (A1 - B1) / (2 ln 8). Their error at S0 moves the output VBE by VT times the error over the emitter current of QO, which is I plus its own return, and adds at VREF as the array term does. Each sample's term was reduced to its value at 27 C and its slope by a least-squares line, and the parts were drawn from a normal distribution with each term's own 2 x 2 covariance of value and slope. The gain and S0 parts of the returns share the stack-A sink, so they were drawn together from their 4 x 4 covariance (values at 27 C correlated by +0.42) and added to draw_gain and draw_array. The four block terms and the returns are independent, drawn from seed 1 of numpy's default generator. The block benches drew their own circuits, so one seed in two benches is not one part. The table below gives the terms, the sigmas drawn, and the RMS of what the straight line leaves out, also as a share of the term's RMS.
+Each term was taken from the per-sample records of sections 3 to 6 at -40, 27 and 125 C, less its mean over the samples, because the systematic part is already in the fitted model. The op-amp offset is INP minus INM and the buffer offset FB minus INP, and the model multiplies the latter by the buffer's gain. The gain term is the output-branch source's ratio error plus the stack sources' (A0 + A1 - B0) / (2 ln 8), since a higher A0 or A1 source raises V(A1) and a higher B0 source raises V(B1), each by VT times its relative error. The returns add to two of the terms in the same way. Their errors at A1 and B1, over I, give the gain error (A1 - B1) / (2 ln 8). Their error at S0 moves the output VBE by VT times the error over the emitter current of QO, which is I plus its own return, and adds at REF as the array term does. The correction's errors add to the voltage across Rb, whose current R1 carries: the dV loop's offset itself, the copy's error times that voltage, and, with the opposite sign, VT times QF's current error and times the VBE/R_F loop's offset over V(S0), both of which raise VBE(QF). The pair's VBE difference adds to dV as it stands. Each sample's term was reduced to its value at 27 C and its slope by a least-squares line, and the parts were drawn from a normal distribution with each group's own covariance of values and slopes. The array and pair terms come from one run of qc_array and share QO, so they were drawn together (values at 27 C correlated by +0.04), and the pair was added to draw_correction. The gain and S0 parts of the returns share the stack-A sink, so they were drawn together (correlated by +0.56) and added to draw_gain and draw_array. The groups are independent, drawn from seed 1 of numpy's default generator. The block benches drew their own circuits, so one seed in two benches is not one part. The table below gives the terms, the sigmas drawn, and the RMS of what the straight line leaves out, also as a share of the term's RMS.
 
-| Term | Instance parameters | Samples | Sigma at 27 C | Sigma of slope | Correlation | Drawn at 27 C | Drawn slope | Left by the line |
+| Term | Added to | Samples | Sigma at 27 C | Sigma of slope | Correlation | Drawn at 27 C | Drawn slope | Left by the line |
 |---|---|---|---|---|---|---|---|---|
 | qc_opamp input offset | draw_core_offset, draw_core_offset_slope | 200 | 0.486 mV | 0.476 uV/C | +0.53 | 0.481 mV | 0.477 uV/C | 0.0006 mV (0.1 %) |
-| qc_buffer offset | draw_buffer_offset, draw_buffer_offset_slope | 200 | 0.720 mV | 0.674 uV/C | +0.72 | 0.711 mV | 0.670 uV/C | 0.0024 mV (0.3 %) |
-| PTAT gain, output-branch and stack sources | draw_gain, draw_gain_slope | 200 | 0.346 % | 10.677 ppm/C | -1.00 | 0.346 % | 10.674 ppm/C | 0.0113 % (3.3 %) |
-| PNP array and R1/R0 (qc_array) | draw_array, draw_array_slope | 200 | 0.831 mV | 5.738 uV/C | +0.53 | 0.831 mV | 5.810 uV/C | 0.0242 mV (2.6 %) |
-| Returns at A1 and B1, PTAT gain | added to draw_gain, draw_gain_slope | 200 | 0.120 % | 8.542 ppm/C | -1.00 | 0.120 % | 8.573 ppm/C | 0.0154 % (12.2 %) |
-| Return at S0, output VBE | added to draw_array, draw_array_slope | 200 | 0.045 mV | 0.143 uV/C | -0.99 | 0.045 mV | 0.142 uV/C | 0.0012 mV (2.8 %) |
+| qc_buffer input offset | draw_buffer_offset, draw_buffer_offset_slope | 200 | 0.724 mV | 0.662 uV/C | +0.72 | 0.714 mV | 0.658 uV/C | 0.0023 mV (0.3 %) |
+| PTAT gain, output-branch and stack sources | draw_gain, draw_gain_slope | 200 | 0.346 % | 10.679 ppm/C | -1.00 | 0.346 % | 10.676 ppm/C | 0.0113 % (3.3 %) |
+| PNP array and R1/R0 (qc_array) | draw_array, draw_array_slope | 200 | 0.760 mV | 5.476 uV/C | +0.53 | 0.758 mV | 5.446 uV/C | 0.0235 mV (2.7 %) |
+| Correction pair QO and QF (qc_array), across Rb | draw_correction, draw_correction_slope | 200 | 0.073 mV | 0.949 uV/C | +0.23 | 0.073 mV | 0.944 uV/C | 0.0047 mV (4.8 %) |
+| qc_curvature errors, across Rb | draw_correction, draw_correction_slope | 200 | 0.828 mV | 3.070 uV/C | +0.82 | 0.833 mV | 3.100 uV/C | 0.0212 mV (2.4 %) |
+| Returns at A1 and B1, PTAT gain | draw_gain, draw_gain_slope | 200 | 0.068 % | 4.012 ppm/C | -1.00 | 0.068 % | 4.018 ppm/C | 0.0065 % (9.3 %) |
+| Return at S0, output VBE | draw_array, draw_array_slope | 200 | 0.042 mV | 0.125 uV/C | -0.98 | 0.042 mV | 0.125 uV/C | 0.0012 mV (2.9 %) |
 
 The table below gives the trimmed box TC of the model parts and its yield against 35 ppm/C. The last row takes the worse of the two sweeps of each part.
 
 | Sweep supply | Parts | Mean | Sigma | 99.9th percentile | Highest | Yield | Codes |
 |---|---|---|---|---|---|---|---|
-| 3.0 V | 10,000 | 28.6 | 4.81 | 47.6 | 53.5 | 86.5 % | 6 to 10 |
-| 5.5 V | 10,000 | 28.6 | 4.83 | 47.9 | 54.0 | 86.7 % | 6 to 10 |
-| Worse of the two | 10,000 | 28.8 | 4.79 | 47.9 | 54.0 | 86.2 % | 6 to 10 |
+| 3.0 V | 10,000 | 10.4 | 7.89 | 38.3 | 52.4 | 99.6 % | 6 to 10 |
+| 5.5 V | 10,000 | 10.4 | 7.84 | 38.1 | 53.2 | 99.6 % | 6 to 10 |
+| Worse of the two | 10,000 | 10.7 | 7.85 | 38.3 | 53.2 | 99.6 % | 6 to 10 |
 
 The TC figures are in ppm/C.
 
@@ -103,21 +120,21 @@ The table below holds VREF at code 1000, 27 C and 3.3 V before trim, the model p
 
 | Source | Samples | Mean | Sigma |
 |---|---|---|---|
-| Transistors (section 1) | 200 | 1.2319 V | 3.60 mV |
-| Model | 10,000 | 1.2317 V | 3.47 mV |
+| Transistors (section 1) | 200 | 1.2397 V | 3.71 mV |
+| Model | 10,000 | 1.2397 V | 3.55 mV |
 
 The table below holds the model against the transistor samples of section 2, whose seeds are the same parts at both supplies. The standard error of the transistor mean is its sigma over the square root of the sample count, and that of its sigma is the sigma over the square root of twice one less than the count.
 
 | Sweep supply | Transistor samples | Transistor mean | Transistor sigma | Model mean | Model sigma | Mean difference | Sigma difference |
 |---|---|---|---|---|---|---|---|
-| 3.0 V | 30 | 29.0 | 5.33 | 28.6 | 4.81 | -0.4 (-0.4 SE) | -0.53 (-0.7 SE) |
-| 5.5 V | 30 | 29.0 | 5.41 | 28.6 | 4.83 | -0.4 (-0.4 SE) | -0.57 (-0.8 SE) |
-| Worse of the two | 30 | 29.4 | 5.35 | 28.8 | 4.79 | -0.6 (-0.6 SE) | -0.56 (-0.8 SE) |
+| 3.0 V | 30 | 10.6 | 8.50 | 10.4 | 7.89 | -0.2 (-0.2 SE) | -0.60 (-0.5 SE) |
+| 5.5 V | 30 | 11.3 | 9.09 | 10.4 | 7.84 | -1.0 (-0.6 SE) | -1.24 (-1.0 SE) |
+| Worse of the two | 30 | 11.9 | 8.96 | 10.7 | 7.85 | -1.1 (-0.7 SE) | -1.11 (-0.9 SE) |
 
 SE is the standard error of the transistor figure.
 
-Taking the worse sweep of each part, the model's mean is 28.8 ppm/C against 29.4 ppm/C and its sigma 4.79 against 5.35 ppm/C, -0.6 and -0.8 standard errors of the transistor figures. A two-sample Kolmogorov-Smirnov test of the 30 transistor samples against the model parts gives p = 0.74, so the samples do not tell the two distributions apart at the 5 % level.
+Taking the worse sweep of each part, the model's mean is 10.7 ppm/C against 11.9 ppm/C and its sigma 7.85 against 8.96 ppm/C, -0.7 and -0.9 standard errors of the transistor figures. A two-sample Kolmogorov-Smirnov test of the 30 transistor samples against the model parts gives p = 0.62, so the samples do not tell the two distributions apart at the 5 % level.
 
-The model is narrower than the transistors both after trim and before it (VREF sigma 3.47 against 3.60 mV over 200 samples, -0.7 standard errors). Neither difference reaches two standard errors, but both point the same way. If they are real, a source of about 0.9 mV sigma at VREF (the quadrature difference before trim) lies in the whole circuit and in no block bench. The block benches leave out the start-up, the bias currents of the amplifiers (ideal 1 uA sources in their benches) and the replica PNPs' own mismatch (the return bench feeds the nominal base currents). The array term also takes the stack PNPs at ideal currents, so the change of output current that their 2 dVBE error causes is missing, about 5 % of that part. A source of this kind adds to the trimmed-TC spread as the buffer offset does, so the model's 99.9th percentile and yield err on the optimistic side.
+The model is narrower than the transistors both after trim and before it (VREF sigma 3.55 against 3.71 mV over 200 samples, -0.9 standard errors). Neither difference reaches two standard errors, but both point the same way. If they are real, a source of about 1.1 mV sigma at VREF (the quadrature difference before trim) lies in the whole circuit and in no block bench. The block benches leave out the start-up, the bias currents of the amplifiers (ideal 1 uA sources in their benches), the replica PNPs' own mismatch (the return bench feeds the nominal base currents) and that of R_F and Rb against R0 and R1 (ideal in the curvature bench, idle in the array bench). The array term also takes the stack PNPs at ideal currents, so the change of output current that their 2 dVBE error causes is missing, about 5 % of that part. A source of this kind adds to the trimmed-TC spread as the buffer offset does, so the model's 99.9th percentile and yield err on the optimistic side.
 
 The figure doc/tc_histogram.png shows the worse of the two sweeps of every model part, with the transistor samples overlaid, from the runs named above.
