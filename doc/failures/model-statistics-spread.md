@@ -64,3 +64,27 @@ block bench. The remaining difference cannot be told from sampling noise
 with 30 trimmed transistor samples, but it points the same way as before,
 so the model's 99.9th percentile and yield may still err on the optimistic
 side, and the transistor samples remain the figure of record.
+
+## Status on the corrected circuit
+
+The circuit has since gained the curvature correction and the buffer's gain, and
+the model draws the correction's own errors too (the dV loop's offset, the
+copy into REF, QF's current and the VBE difference of QO and QF). The table
+below holds `make mc` at commit 4c6c6b1 (10,000 parts, seed 1, on the card of
+`make model` at the same commit) against its own transistor samples, at the
+worse of 3.0 and 5.5 V after trim.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| Box TC mean | 11.9 ppm/C | 10.7 ppm/C |
+| Box TC sigma | 8.96 ppm/C | 7.85 ppm/C |
+| Box TC 99.9th percentile | not resolved by 30 samples | 38.3 ppm/C |
+| Yield against 35 ppm/C | 30 of 30 | 99.6 % |
+| VREF sigma before trim | 3.71 mV | 3.55 mV |
+
+The model is still narrower, by 0.9 standard errors of the transistor sigma
+after trim and before it, and a two-sample Kolmogorov-Smirnov test gives
+p = 0.62. The quadrature difference before trim is about 1.1 mV. The
+start-up, the amplifier bias, the replica PNPs' own mismatch and that of R_F
+and Rb are still in no block bench, so the transistor samples remain the
+figure of record.
