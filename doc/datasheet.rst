@@ -19,10 +19,17 @@ res_high_po resistors and cap_mim_m3_1 capacitors. It runs from one supply of
 The core stacks two PNP levels in each branch at a 1:8 emitter ratio, so the
 voltage across R0 is 2 VT ln 8 (107.5 mV at 27 C) and the op-amp offset
 reaches VREF with a gain of R1/R0, about half that of a single-level core.
-Replica PNPs at the stacks' current densities measure the base currents, and
-cascoded mirrors return each one at the emitter of its own device, below any
-resistor, so that the low PNP beta does not bend the PTAT term. A unity-gain
-buffer drives VREF.
+Replica PNPs at the stacks' current densities, each fed from a copy of the R0
+source, measure the base currents, and cascoded mirrors return each one 1:1
+at the emitter of its own device, below any resistor, so that the low PNP
+beta does not bend the PTAT term.
+
+A curvature correction puts the difference dV between the output PNP at the
+PTAT current and a like PNP biased by VBE/R_F across Rb, and a copy of
+dV/Rb enters at REF, so R1 adds (R1/Rb) dV, a term in VT ln(T/T0) that
+cancels most of the bow of VBE. R_F and Rb are chains of R0's and R1's own
+strip. A two-stage buffer with a gain of 17/16, set by unit count of its
+divider, drives VREF, so the least-TC VREF is 1.2393 V at tt.
 
 The blocks are one subcircuit each in ``cells/``, wired by the top cell
 ``quellcurve`` as drawn below.
@@ -34,13 +41,14 @@ The blocks are one subcircuit each in ``cells/``, wired by the top cell
       (bias cell,          base-current sinks and cascoded returns
        current-sensing       │ A0 A1 B0 VB ▲ B1 REF S0 RA RB BA BB
        start-up, lifts       ▼             │
-       A1 until release)
-       │IBO  │IBB        qc_array: stack A (2+2 units), stack B (16+16),
-       ▼     │           R0 (VB to B1), R1 (REF to S4), segments S4..S0,
-    qc_opamp │           output PNP at S0, replicas
-    INP=VB, INM=A1,            S0..S4 ◄── qc_trim ◄── TRIM0..TRIM3
+       A1 until release)   qc_array: stack A (2+2 units), stack B (16+16),
+       │IBO  │IBB  │IBC    R0 (VB to B1), R1 (REF to S4), segments S4..S0,
+       ▼     │     │       output PNP at S0, replicas, QF and its replica,
+    qc_opamp │     │       R_F, Rb        ▲ CF CX CE CR CB   S0..S4
+    INP=VB,  │     └──► qc_curvature: VBE/R_F and dV/Rb loops,  ▲
+    INM=A1,  │          dV/Rb into REF              qc_trim ◄── TRIM0..TRIM3
     OUT=PG   │
-             └─────► qc_buffer (unity gain) ◄── REF ──► VREF (10 pF)
+             └─────► qc_buffer (gain 17/16, divider to INN) ◄── REF ──► VREF (10 pF)
 
 The function of each block is given below.
 
@@ -60,12 +68,17 @@ The function of each block is given below.
      - Cascoded PMOS sources on PG, the base-current replica sinks and their
        returns
    * - qc_array
-     - PNP stacks, output PNP, replicas, R0, R1 and the trim segments; drawn,
-       and simulated from its extracted layout
+     - PNP stacks, output PNP, replicas, R0, R1, the trim segments, and the
+       correction's PNP QF with its replica, R_F and Rb; drawn, and simulated
+       from its extracted layout
+   * - qc_curvature
+     - Two small loops of the curvature correction: one holds V(S0) across
+       R_F and feeds QF, the other holds dV across Rb and copies its current
+       into REF
    * - qc_trim
      - Pin inverters, weak pull-downs and the four segment switches
    * - qc_buffer
-     - Two-stage unity-gain buffer driving VREF
+     - Two-stage buffer with a res_high_po divider, gain 17/16, driving VREF
 
 2. Pins
 =======
@@ -171,7 +184,7 @@ TRIM3 to TRIM0 form a binary code. A bit at 1 opens its switch and puts its
 segment of R1 in circuit, so VREF rises by about 8 mV a code. Codes 0000 and
 1111 lie 60 mV below and above the middle of the ladder, and code 1000 is the
 untrimmed code. The code is chosen once, at 27 C and 3.3 V, as the one whose
-VREF lies nearest the trim target of 1.2314 V, the VREF of least box TC at tt
+VREF lies nearest the trim target of 1.2393 V, the VREF of least box TC at tt
 and 3.3 V. It is then held at every supply and temperature.
 
 .. include:: datasheet/trim.rst

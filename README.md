@@ -13,13 +13,27 @@ ladder trims it at 27 C.
 The core stacks two PNP levels in each branch at a 1:8 emitter ratio, so the
 voltage across R0 is 2 VT ln 8 (107.5 mV at 27 C) and the op-amp offset
 reaches VREF with a gain of R1/R0, about half that of a single-level core.
-Replica PNPs at the stacks' current densities measure the base currents, and
-cascoded mirrors return each one at the emitter of its own device, below any
-resistor, so that the low PNP beta does not bend the PTAT term.
+Replica PNPs at the stacks' current densities, each fed from a copy of the R0
+source, measure the base currents, and cascoded mirrors return each one 1:1
+at the emitter of its own device, below any resistor, so that the low PNP
+beta does not bend the PTAT term.
 
-The core qc_array (the PNP array with R0, R1 and the trim segments) is drawn
-by scripts/layout_array.py and simulated from its extracted netlist. The
-other blocks are schematics. doc/layout.md describes the drawn core.
+A curvature correction removes the bow of the first-order core. The
+difference dV between the output PNP at the PTAT current and a like PNP (QF)
+biased by VBE/R_F is put across Rb, and a copy of dV/Rb enters at REF, so R1
+adds (R1/Rb) dV, a term in VT ln(T/T0). R_F and Rb are chains of R0's and
+R1's own strip, so the correction follows the process corners as the core
+does. The correction lowers the least-TC voltage at REF to about 1.166 V,
+and the buffer is a non-inverting stage with a gain of 17/16, set by unit
+count of its res_high_po divider, so the least-TC VREF is 1.2393 V.
+
+The core qc_array (the PNP array, R0, R1, the trim segments and the
+correction's PNPs and resistors) is drawn by scripts/layout_array.py and
+simulated from its extracted netlist. The other blocks are schematics.
+doc/layout.md describes the drawn core. The extraction in
+signoff/quellcurve.toml is capacitance only, so every DC row on the
+extracted core equals the schematic's; signoff/qc_array.toml judges the
+drawn resistor ratio on an extraction with wire resistance.
 
 ## 1. Block diagram
 
@@ -32,13 +46,14 @@ The blocks below are one subcircuit each in `cells/`, wired by the top cell
    (bias cell,          base-current sinks and cascoded returns
     current-sensing       │ A0 A1 B0 VB ▲ B1 REF S0 RA RB BA BB
     start-up, lifts       ▼             │
-    A1 until release)
-    │IBO  │IBB        qc_array: stack A (2+2 units), stack B (16+16),
-    ▼     │           R0 (VB to B1), R1 (REF to S4), segments S4..S0,
- qc_opamp │           output PNP at S0, replicas
- INP=VB, INM=A1,            S0..S4 ◄── qc_trim ◄── TRIM0..TRIM3
+    A1 until release)   qc_array: stack A (2+2 units), stack B (16+16),
+    │IBO  │IBB  │IBC    R0 (VB to B1), R1 (REF to S4), segments S4..S0,
+    ▼     │     │       output PNP at S0, replicas, QF and its replica,
+ qc_opamp │     │       R_F, Rb        ▲ CF CX CE CR CB   S0..S4
+ INP=VB,  │     └──► qc_curvature: VBE/R_F and dV/Rb loops,  ▲
+ INM=A1,  │          dV/Rb into REF              qc_trim ◄── TRIM0..TRIM3
  OUT=PG   │
-          └─────► qc_buffer (unity gain) ◄── REF ──► VREF (10 pF)
+          └─────► qc_buffer (gain 17/16, divider to INN) ◄── REF ──► VREF (10 pF)
 ```
 
 ## 2. Results
@@ -140,7 +155,7 @@ The top cell's ports are listed below.
 
 Code 1000 is the untrimmed code. Each code step moves VREF by 8 mV at 27 C, and
 codes 0000 and 1111 lie 60 mV below and above the middle of the ladder. The
-trim target is 1.2314 V, the VREF of least box TC at tt, 3.3 V, printed by
+trim target is 1.2393 V, the VREF of least box TC at tt, 3.3 V, printed by
 `make target`. The code is chosen once, at 27 C and 3.3 V, and holds at
 every supply.
 
