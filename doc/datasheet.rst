@@ -299,9 +299,11 @@ and trim code, compiled by OpenVAF for ngspice. It has the pins of the top
 cell, is static and continuous in time, and reads the TRIM pins against half
 the supply. It computes
 
-  VREF = VBE + k (R1/R0) (2 dVBE + Vos) + Vbuf + s (VDD - 3.3 V)
+  VREF = G (VBE + (R1/R0) (k (2 dVBE + Vos) + Ic R0) + Vbuf) + s (VDD - 3.3 V)
 
-with the terms below, where dT is the temperature less 27 C.
+with the terms below, where dT is the temperature less 27 C. The output VBE
+moves by VT ln of the change of QO's current, which carries both the PTAT
+current and the correction current Ic.
 
 .. list-table::
    :header-rows: 1
@@ -319,19 +321,27 @@ with the terms below, where dT is the temperature less 27 C.
    * - Current ratio k
      - k0 + k1 dT
      - the output-branch current against the R0 current, same run
+   * - Correction Ic R0
+     - VT (c0 + c1 dT + c2 dT^2 + c3 dT^3), and Rb/R0 for an error across Rb
+     - the current into REF from qc_curvature and the voltage across Rb, same
+       run, with the correction loops and the bias cell in it
    * - R1/R0
      - R1 above S4 and one trim step against R0, tabulated every 15 C from
        -40 C, linear between points, and each segment either in R1 or in
        parallel with its closed switch
-     - the extracted array's resistors in the same run, at codes 1000 and 1111
+     - the extracted array's resistors in the same run, R1 carrying both
+       currents, the step from the open 8-step segment at code 1000
    * - Closed switch
      - 1/Ron = beta (T/T0)^-n (VDD - Vth - a dT), against R0 = R0(27 C)
        (1 + tc1 dT + tc2 dT^2)
      - a qc_trim run with every switch closed at 3.0, 3.3 and 5.5 V
    * - Vos and Vbuf
-     - systematic offsets of the op-amp and the buffer, each a value at 27 C
-       and a slope
+     - systematic offsets of the op-amp and the buffer (the buffer's at its
+       input), each a value at 27 C and a slope
      - qc_opamp and qc_buffer runs at the core's common mode, PG and REF
+   * - Buffer gain G
+     - a value at 27 C and a slope, 1.0625 at tt
+     - the qc_buffer run, OUT against the divider tap
    * - Supply slope s
      - signed, in V/V
      - the core at code 1111 (no switch closed) and both offsets at 3.0, 3.3
@@ -339,7 +349,8 @@ with the terms below, where dT is the temperature less 27 C.
 
 The plan's linear core difference left 0.45 mV at VREF, so the polynomial is
 cubic (failure note "Linear core-difference term left a third of the model's
-budget").
+budget"), and the correction is a cubic in dT times VT, because a table every
+15 C left 0.24 mV ("Model error from the correction table and an ideal bias").
 
 9.2 Fit and agreement
 ---------------------
@@ -347,15 +358,18 @@ budget").
 The model bench (scripts/model_bench.py, bench ``model`` of
 ``signoff/quellcurve.toml``) runs the blocks at the corner from the netlists
 that signoff supplies, qc_array from its extracted layout. In the core run
-qc_mirrors, qc_array and qc_trim work together, and a bounded testbench
-source holds VB on A1 through PG in place of the op-amp, whose offset comes
-from its own run. The bench fits the terms with numpy and scipy, compiles the
+qc_startup, qc_mirrors, qc_array, qc_curvature and qc_trim work together,
+and a bounded testbench source holds VB on A1 through PG in place of the
+op-amp, whose offset comes from its own run. The amplifier runs are biased
+with the bias cell's current from the core run. The bench fits the terms with numpy and scipy, compiles the
 model, and compares its VREF at code 1000 and 3.3 V from -40 to 125 C with
 that of the whole circuit, every block as transistors. The model is never
 fitted to that curve. The bench prints the largest error (row
 ``model_agreement``, 1.5 mV at tt), the model's VREF before trim (project row
 ``model_vref``, the limits of the VREF row), and its VREF at 3.0 and 5.5 V
-beside the whole circuit's.
+beside the whole circuit's. ``make model`` fits the model at each of the four
+locked corners and commits their parameter cards as
+model/quellcurve_CORNER.spice, and only the agreement at tt gates.
 
 .. include:: datasheet/model.rst
 
@@ -369,20 +383,22 @@ beside the whole circuit's.
 --------------------------------
 
 ``make mc`` draws 10,000 parts of the model from the transistor-level block
-mismatch records ("quellcurve mismatch records"): the op-amp and buffer offsets and the
-PNP array error as additive terms, and the source errors as a relative error
-of the PTAT gain, each with its own slope in temperature. The base-current
-return errors add to the gain and array terms. Each part is trimmed by the
-project's trim routine at 27 C and 3.3 V and swept at 3.0 and 5.5 V. At
-commit 4c0b3e8, 86.2 % of the parts hold 35 ppm/C at the worse of the two
-supplies, with a mean of 28.8, a sigma of 4.79 and a 99.9th percentile of
-47.9 ppm/C. The 30 transistor samples of the same records give 29.4 and
-5.35 ppm/C and 24 of 30 within the limit. The model's spread is narrower by
-0.8 standard errors of the transistor figure. The block benches still leave
-out the start-up, the amplifier bias and the replica PNPs' own mismatch, so
-the model's yield may be on the optimistic side, and the transistor row
-``tc_trimmed_mismatch`` stays the figure of record
-(Model statistics narrower than the transistor samples).
+mismatch records ("quellcurve mismatch records"): the op-amp, buffer and
+correction-loop offsets and the PNP array error as additive terms, and the
+source errors as a relative error of the PTAT gain, each with its own slope
+in temperature. Each part is trimmed by the project's trim routine at 27 C
+and 3.3 V and swept at 3.0 and 5.5 V. At commit 4c6c6b1, 99.6 % of the parts
+hold 35 ppm/C at the worse of the two supplies, with a mean of 10.7, a sigma
+of 7.85 and a 99.9th percentile of 38.3 ppm/C. The 30 transistor samples of
+the same records give a mean of 11.9 and a sigma of 8.96 ppm/C at the worse
+supply, and all 30 lie within the limit, but their mean plus three sigma is
+36.1 ppm/C at 3.3 V, above the 35 ppm/C of row ``tc_trimmed_mismatch``.
+The bow is gone, and what is left is the tilt that the 27 C trim makes of
+each part's constant errors, led by the op-amp offset (1.37 mV of tilt
+sigma). The model's spread is narrower than the transistors' by 0.9
+standard errors, so its yield may be on the optimistic side, and the
+transistor row stays the figure of record (Model statistics narrower than
+the transistor samples).
 
 .. figure:: tc_histogram.png
 
@@ -406,15 +422,16 @@ commit db5f2f4, its fitted current ratio k0 rose to 1.126 and its VREF to
      - Configuration
      - Slip
      - Row that catches it
-   * - tests/faults/stack_b_return_one_copy.patch
+   * - tests/faults/stack_b_return_off_b1.patch
      - signoff/quellcurve.toml
-     - The stack-B base-current return keeps one copy at B1 where it needs
-       eight, so the upper stack-B PNP loses its compensation.
+     - The stack-B base-current return keeps its copy at RB and loses the one
+       at B1, so the upper stack-B PNP runs short by its base current.
      - ``dvbe_error``
    * - tests/faults/r0_head_in_r1_chain.patch
      - signoff/qc_array.toml
-     - Two of R1's joins in the drawn core run across R0's heads and tie two
-       R0 strips into R1's chain.
+     - The joins at the top of each resistor row in the drawn core run across
+       the heads of the other chain's strips, tying two R0 strips into R1's
+       chain and Rb's strips into R_F's.
      - ``array_ratio``
    * - tests/faults/output_source_short.patch
      - signoff/quellcurve.toml

@@ -121,6 +121,6 @@ The heads are equal per unit in R0 and R1 and drop out of the ratio. What remain
 
 The drawn block has its own configuration, signoff/qc_array.toml (kind analog, corners tt_027C_3v30, ss_n40C_3v00 and ff_125C_5v50), which runs DRC, LVS, extraction and one row. The row array_ratio drives the extracted core from 2.5 uA bench sources through R0 (VB to B1) and R1 (REF to S4), with the PNP and correction nets held at ground, and compares R1/R0 with the same strips placed in the bench from the schematic's lengths. The limit is the 0.05 % wire budget.
 
-signoff/quellcurve.toml gives qc_array its layout with parasitics = "c", so every row of the whole circuit simulates the extracted core with its wiring capacitance. Capacitance cannot move a DC point, so every DC row on that extraction (the trimmed drift, the untrimmed VREF, 2dVBE, the least-TC V(REF)) equals the schematic's. `signoff sim signoff/quellcurve.toml curvature --corner tt_027C_3v30 --samples 0` gives the same figures on the extracted core as with --schematic. The nets r0_1 and r1_1 are labelled with their schematic names, so that a bench can probe them on the extracted core as on the schematic.
+signoff/quellcurve.toml gives qc_array its layout with parasitics = "c", so every row of the whole circuit simulates the extracted core with its wiring capacitance. Capacitance cannot move a DC point, so every DC row on that extraction (the trimmed drift, the untrimmed VREF, 2dVBE, the least-TC V(REF)) equals the schematic's. `signoff sim signoff/quellcurve.toml trim --corner tt_027C_3v30 --samples 0` gave the same figures on the extracted core as with --schematic at commit f748c9a. The nets r0_1 and r1_1 are labelled with their schematic names, so that a bench can probe them on the extracted core as on the schematic.
 
 The planted fault tests/faults/r0_head_in_r1_chain.patch draws every met1 join at the top of a resistor row at the head pads, straight across the heads of the other chain's strips, which ties two R0 strips into R1's chain and Rb's strips into R_F's. `signoff run signoff/qc_array.toml` rebuilds the layout with `make layout` and catches it in array_ratio (68.7 % against 0.05 % at commit e35a383). LVS fails on it too.
