@@ -410,9 +410,11 @@ the transistor samples).
 
 ``signoff run`` applies each planted fault below to a copy of the project and
 requires the named row to fail. The output-source fault moves figures of the
-model. In the fault run of ``signoff run signoff/quellcurve.toml`` in CI at
-commit db5f2f4, its fitted current ratio k0 rose to 1.126 and its VREF to
-1.303 V, while the model still followed the faulty circuit within 0.05 mV.
+model. In the fault run of ``signoff run signoff/quellcurve.toml`` by
+``bash .ci/run`` at commit e9293eb, its fitted current ratio k0 rose to 1.126
+and its VREF to 1.3078 V, while the model still followed the faulty circuit
+within 0.050 mV. In the same run the stack-B return fault took the 2dVBE
+error to 3.71 %.
 
 .. list-table::
    :header-rows: 1

@@ -28,6 +28,7 @@ from qc.noise import band_power, band_rms, noise_shares, spectral_density
 
 SUPPLY_LOW, SUPPLY_HIGH = 3.0, 5.5
 SETTLE_BAND = 0.01
+SETTLE_FINE_BAND = 0.0005
 DIP_RETURN_S = 180e-6
 OPERATING_POINT = ("op_vref", "op_dvbe", "op_celsius")
 
@@ -86,6 +87,10 @@ def settling(record, start=0.0):
 def startup():
     point, vref, settle = settling("startup.data")
     print(f"settle_us = {settle * 1e6:.6g}")
+
+    # The correction's dV/Rb loop can still move VREF by a few mV inside the 1 % band
+    time, _ = read_wrdata(folder() / "startup.data", 1)
+    print(f"settle_fine_us = {startup_settling(time, vref, point, SETTLE_FINE_BAND) * 1e6:.6g}")
     print(f"vref_peak_v = {vref.max():.6g}")
     print(f"overshoot_mv = {(vref.max() - point['op_vref']) * 1e3:.4g}")
 
@@ -158,7 +163,7 @@ def noise():
 
 LINE_STEP_V = 0.5
 LINE_TOP_V = 5.5
-LINE_EDGES = (("rise", 150e-6, LINE_STEP_V), ("fall", 300e-6, 0.0))
+LINE_EDGES = (("rise", 250e-6, LINE_STEP_V), ("fall", 400e-6, 0.0))
 LINE_EDGE_S = 1e-6
 LINE_WINDOW_S = 20e-6
 LINE_SPREAD_V = 0.1e-3

@@ -265,6 +265,22 @@ def test_startup_post_prints_settling_and_peak(tmp_path, monkeypatch, capsys):
     # the 50 mV step at 100 us decays into the 12.3 mV band after 5 us ln(50 / 12.26)
     assert float(figures["settle_us"]) == pytest.approx(100 + 5 * math.log(50 / 12.2627), abs=0.05)
     assert float(figures["overshoot_mv"]) == pytest.approx(50, abs=0.1)
+    # and into the 0.05 % band, 0.613 mV, after 5 us ln(50 / 0.6131)
+    assert float(figures["settle_fine_us"]) == pytest.approx(100 + 5 * math.log(50 / 0.61314), abs=0.05)
+
+
+def test_startup_post_sees_a_late_step_inside_the_1_percent_band(tmp_path, monkeypatch, capsys):
+    # VREF sits 3.9 mV low until 90 us, then steps onto the operating point
+    time, vref = ramp_and_settle(WANTED["op_vref"], tau=3e-6)
+    vref[time < 90e-6] -= 3.9e-3
+    (tmp_path / "startup.data").write_text("".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(time, vref)))
+    (tmp_path / "operating.data").write_text((CASES / "operating_wanted.data").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.startup()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the ramp enters the 12.26 mV band, 3.9 mV low, after 3 us ln(1226.27 / 8.363)
+    assert float(figures["settle_us"]) == pytest.approx(3 * math.log(1226.2742367 / (12.262742367 - 3.9)), abs=0.05)
+    assert float(figures["settle_fine_us"]) == pytest.approx(90, abs=0.02)
 
 
 def test_startup_post_fails_without_its_operating_point(tmp_path, monkeypatch):
@@ -477,15 +493,18 @@ def test_line_post_fails_on_a_short_or_old_record(tmp_path, monkeypatch, capsys)
 # Line-step post
 # ---------------------------------------------------------------------------
 
-def line_step_run(folder, level=WANTED["op_vref"], rise_at=150e-6, low=3.0):
-    time = np.linspace(0, 450e-6, 45001)
+def line_step_run(folder, level=WANTED["op_vref"], rise_at=None, low=3.0):
+    rise, fall = (edge for _, edge, _ in post.LINE_EDGES)
+    rise_at = rise if rise_at is None else rise_at
+    end = fall + 150e-6
+    time = np.linspace(0, end, int(round(end / 1e-8)) + 1)
     high = low + 0.5
-    supply = np.interp(time, [0, 20e-6, rise_at, rise_at + 1e-6, 300e-6, 301e-6, 450e-6], [0, low, low, high, high, low, low])
+    supply = np.interp(time, [0, 20e-6, rise_at, rise_at + 1e-6, fall, fall + 1e-6, end], [0, low, low, high, high, low, low])
     vref = np.full(len(time), level)
     vref[time < 60e-6] = level * time[time < 60e-6] / 60e-6
-    after = time - 150e-6
+    after = time - rise
     vref += np.where(after > 0, 0.13 * after / 1e-6 * np.exp(1 - after / 1e-6), 0)
-    after = time - 300e-6
+    after = time - fall
     vref -= np.where(after > 0, 0.17 * after / 1e-6 * np.exp(1 - after / 1e-6), 0)
     (folder / "line_step.data").write_text("".join(f" {t:.9e} {v:.9e} {t:.9e} {s:.9e}\n" for t, v, s in zip(time, vref, supply)))
     (folder / "operating.data").write_text((CASES / "operating_wanted.data").read_text())
@@ -522,7 +541,7 @@ def test_line_step_post_fails_before_start_up_or_with_moved_edges(tmp_path, monk
     line_step_run(tmp_path, level=0.98 * WANTED["op_vref"])
     with pytest.raises(MeasureError, match="before the first edge"):
         post.line_step()
-    line_step_run(tmp_path, rise_at=140e-6)
+    line_step_run(tmp_path, rise_at=post.LINE_EDGES[0][1] - 10e-6)
     with pytest.raises(MeasureError, match="the supply is"):
         post.line_step()
     (tmp_path / "operating.data").write_text((CASES / "operating_dead.data").read_text())

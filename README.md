@@ -58,82 +58,76 @@ The blocks below are one subcircuit each in `cells/`, wired by the top cell
 
 ## 2. Results
 
-The table below is spec/table.md of `signoff run signoff/quellcurve.toml`, run
-by `make test` in a clean clone at commit db5f2f4 (`bash .ci/run` with
-CI=true and an empty HOME, 7.5 minutes on 8 cores). qc_array is its extracted
-layout in every run. signoff says "on the schematic" because the other blocks
-are still schematics. The model rows compare the Verilog-A model with the
-whole circuit of the same run.
+The table below is taken from spec/table.md of `signoff run
+signoff/quellcurve.toml`, run by `make test` through `bash .ci/run` in a clean
+clone at commit e9293eb (CI=true and an empty HOME, 12.6 minutes on 8 cores).
+qc_array is its extracted layout in every run, capacitance only, so its DC
+figures equal the schematic's. signoff says "on the schematic" because the
+other blocks are still schematics. The model rows compare the Verilog-A model
+with the whole circuit of the same run.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| VREF at 27 C, 3.3 V before trim, extracted core | 1.21 to 1.27 | 1.2306 | V | sf | met |
-| Box TC -40 to 125 C after trim at 27 C, extracted core | at most 35 | 31.58 | ppm/C | sf, 3.0 V | met |
-| Box TC after trim at typical (stretch) | at most 15 | 24.04 | ppm/C | tt | missed (stretch) |
-| 2dVBE against 2 VT ln 8, -40 to 125 C | at most 1.5 | 1.239 | % | tt | met |
-| VREF sigma before trim, 60 samples | at most 10 | 3.71 | mV | tt, 27 C | met |
-| DC supply rejection 3.0 to 5.5 V | at least 55 | 75.4 | dB | ff | met |
-| Supply rejection at 100 kHz (stretch) | at least 25 | 15.3 | dB | ss | missed (stretch) |
-| Supply current | at most 120 | 63.7 | uA | tt, 3.3 V, 27 C | met |
-| Phase margin, core loop | at least 45 | 52.0 | deg | ff, -40 C | met |
-| Phase margin, buffer into 10 pF | at least 45 | 52.8 | deg | ff, -40 C | met |
-| Settling to 1 % from a 20 us ramp | at most 100 | 47.0 | us | ss, -40 C | met |
-| Whole circuit, typical | 1.21 to 1.27 | 1.2316 | V | tt | met |
-| Whole circuit, every corner | 1.21 to 1.27 | 1.2246 | V | sf | met |
-| Model against extracted VREF(T) | at most 1.5 | 0.0393 | mV | tt | met |
-| Model VREF at 27 C, 3.3 V before trim (project row) | 1.21 to 1.27 | 1.2316 | V | tt | met |
+| VREF at 27 C, 3.3 V before trim, extracted core | 1.21 to 1.27 | 1.2395 | V | ff | met |
+| Box TC -40 to 125 C after trim at 27 C, extracted core | at most 35 | 6.03 | ppm/C | sf, 5.5 V | met |
+| Box TC after trim at typical (stretch) | at most 15 | 3.59 | ppm/C | tt | met (stretch) |
+| 2dVBE against 2 VT ln 8, -40 to 125 C | at most 1.5 | 1.275 | % | tt | met |
+| VREF sigma before trim, 60 samples | at most 10 | 3.73 | mV | tt, 27 C | met |
+| DC supply rejection 3.0 to 5.5 V | at least 55 | 72.0 | dB | ff | met |
+| Supply rejection at 100 kHz (stretch) | at least 25 | 14.5 | dB | ss | missed (stretch) |
+| Supply current | at most 120 | 78.5 | uA | tt, 3.3 V, 27 C | met |
+| Phase margin, core loop | at least 45 | 60.7 | deg | ff, -40 C | met |
+| Phase margin, buffer into 10 pF | at least 45 | 62.7 | deg | ff, -40 C | met |
+| Settling to 1 % from a 20 us ramp | at most 100 | 42.6 | us | ss, 125 C | met |
+| Whole circuit, typical | 1.21 to 1.27 | 1.2396 | V | tt | met |
+| Whole circuit, every corner | 1.21 to 1.27 | 1.2395 | V | ff | met |
+| Model against extracted VREF(T) | at most 1.5 | 0.0536 | mV | tt | met |
 
 All three planted faults were caught in the same run: the stack-B return
-fault by dvbe_error, the output-source fault by model_vref (the model's VREF
-rose to 1.303 V), and in signoff/qc_array.toml the layout fault by
-array_ratio.
+left off B1 by dvbe_error (3.71 %), the output-source fault by model_vref
+(the model's VREF rose to 1.3078 V), and in signoff/qc_array.toml the layout
+fault by array_ratio.
 
-The figure doc/datasheet_vref.png shows VREF after trim against temperature
-at each corner and supply of the tc_trimmed row. It was written by
-scripts/plot_vref.py from the trim bench's records of `make datasheet`.
-
-The project's own rows from the design review (doc/design_review.rst) come
-from the same run, and all are met but one. With PG held at 0 V or at VDD
-until 30 us, VREF settles within 51.3 us at every corner, measured against
-the operating-point VREF of the same run, which must be the wanted state.
-The start-up leaves 4.8 pA in A1 and 12.5 pA in PG once released, hot.
+The project's own rows come from the same run, and all are met but one. The
+drift after trim is 6.0 ppm/C or less at every locked corner (row
+tc_trimmed_budget, 20 ppm/C), and the least-TC VREF of each corner lies
+within 0.53 mV of tt's (least_tc_shift, 2 mV). Each replica carries its
+stack's current within 0.0073 % (replica_current, 1 %). The core loop keeps
+12.3 dB of gain margin and the two loops of the correction 61.5 degrees and
+14.1 dB or more. The buffer keeps 55.5 degrees into 10 pF with 10 uA drawn
+from VREF or pushed into it, 74.7 degrees into 1 pF, and 16.6 dB of gain
+margin. With PG held at 0 V or at VDD until 30 us, VREF settles within
+55.5 us at every corner, measured against the operating-point VREF of the
+same run, which must be the wanted state, and the line bench fails unless
+both ends of its sweep are that state too.
 
 The row that is missed is the box TC under mismatch. Each of 30 fixed-seed
-samples at tt is trimmed once at 27 C and 3.3 V, and the mean plus three
-sigma of the box TC is 45.0 ppm/C against 35 ppm/C (mean 29.0, sigma 5.33,
-24 of 30 samples within 35 ppm/C). A constant offset at VREF becomes a tilt
-after the trim, and the op-amp offset, the PNP array and the output-branch
-source leave more tilt than device area can remove. The three attempts and
-the remedy (op-amp chopping and a curvature correction) are in
-doc/failures/trimmed-tc-mismatch.md, and doc/mismatch.md holds the
-transistor-level records of `make mc` at commit 42074c8, whose circuit is
-that of db5f2f4, with those of the base-current return bench at commit
-fb08dd2. That bench misses its record row for the stack-B return, with a
-sigma of 0.364 % of I against 0.25 % at 27 C (the note "Stack-B base-current
-return above its mismatch budget").
+parts at tt is trimmed once at 27 C and 3.3 V, and the mean plus three sigma
+of the box TC is 36.1 ppm/C against 35 ppm/C (mean 10.6, sigma 8.51, all
+30 parts within 35 ppm/C). The correction removed the bow, and what remains
+is the tilt that the 27 C trim makes of each part's constant errors, led by
+the op-amp offset, with the trim's quantisation. The attempts and the remedy,
+op-amp chopping, are in doc/failures/trimmed-tc-mismatch.md.
 
-`make mc` also trims 10,000 parts of the behavioural model, each drawn from
-those records with its own op-amp and buffer offsets, PTAT gain error and
-array error, each with a temperature slope, and with the base-current return
-errors added to the last two. At commit 4c0b3e8, 86.2 % of them hold
-35 ppm/C at the worse of 3.0 and 5.5 V (mean 28.8, sigma 4.79 and 99.9th
-percentile 47.9 ppm/C), against 24 of the 30 transistor samples. The model
-is still slightly narrower than the transistors before and after trim, within
-one standard error, and section 7 of the mismatch records gives the
-comparison. The figure
-doc/tc_histogram.png shows both distributions from the same runs.
+`make mc` (doc/mismatch.md, commit 4c6c6b1) holds the transistor-level
+mismatch records of each block and the tilt that each leaves after the trim,
+and trims 10,000 parts of the behavioural model drawn from them: 99.6 % hold
+35 ppm/C at the worse of 3.0 and 5.5 V, with a mean of 10.7, a sigma of 7.85
+and a 99.9th percentile of 38.3 ppm/C. The model is slightly narrower than
+the transistors, by 0.9 standard errors, and section 7 of the mismatch
+records gives the comparison. The figure doc/tc_histogram.png shows both
+distributions from the same runs. The dV loop of the correction has an offset
+of 0.430 mV sigma against its 0.3 mV budget (record row mc_curvature_offset).
 
-`make corners` ran every row at the four locked corners and at six crossings
-of the supply, temperature and passive ranges (doc/corners.md, commit
-8b2e241, whose circuit is that of 42074c8). Every built row is met there too,
-and the worst core loop margin is 51.4 degrees at ss, -40 C with low
-passives. Every row not met is listed with its reason in signoff/pending.
+CORNERS_TEXT
 
 The behavioural model model/quellcurve.va (Verilog-A, compiled by OpenVAF)
 gives VREF against temperature, supply and trim code. The model bench
-(scripts/model_bench.py) fits it from block runs of the extracted core and
-its sources, the op-amp, the buffer and the trim switches at the corner, and
-never from the whole circuit's VREF, with which it is then compared. The
+(scripts/model_bench.py) fits it from block runs of the extracted core with
+the correction, the op-amp, the buffer and the trim switches at the corner,
+and never from the whole circuit's VREF, with which it is then compared.
+`make model` fits it at the four locked corners (0.051 to 0.056 mV, commit
+4c6c6b1) and commits their cards as model/quellcurve_CORNER.spice. The
 datasheet, doc/datasheet.rst, gives every row with its source and run, the
 typical curves, the noise and line transient, the layout and area, the model
 and the planted faults.
@@ -175,7 +169,7 @@ The longer records are make targets whose results are committed.
 make layout                     # build/gds/qc_array.gds and doc/qc_array_layout.png
 make extract                    # build/extracted/qc_array.spice, through signoff extract
 make corners                    # every row at the locked corners and the crossings, doc/corners.md
-make model                      # model fitted at tt, build/model/quellcurve_parameters.spice
+make model                      # model fitted at the four locked corners, cards in model/
 make mc                         # mismatch records and 10,000 model parts, doc/mismatch.md
 make datasheet                  # datasheet benches and plots, tables of doc/datasheet.rst
 ```
@@ -184,11 +178,11 @@ make datasheet                  # datasheet benches and plots, tables of doc/dat
 `make test` (build/signoff/quellcurve), so `make test` must run first, or
 SIGNOFF_RUN and RUN_COMMIT must name the folder and commit of another run.
 
-`make corners` took 20 minutes on 4 cores, `make mc` 23 minutes of
-transistor simulation on 4 cores and `make datasheet` 3 minutes on 3 cores.
-`make model` takes about 1.5 minutes, and the model parts of `make mc` 40 s
-on 4 cores. `python scripts/mc.py --model` runs the model parts alone
-on the transistor records in build/mc, and `--report` rewrites
+`make corners` took CORNERS_MIN minutes on 6 cores, `make mc` 18.1 minutes of
+transistor simulation on 6 cores and `make datasheet` DATASHEET_MIN on 2 cores.
+`make target`, which sweeps every code at tt to find the trim target, took
+9.5 minutes on one core. `python scripts/mc.py --model` runs the model parts
+alone on the transistor records in build/mc, and `--report` rewrites
 doc/mismatch.md from the records without simulating.
 
 `make sim` accepts the corners tt, ss, ff and sf, at a temperature from -40 to

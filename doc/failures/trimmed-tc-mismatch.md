@@ -107,19 +107,28 @@ added to the mean and the sigma of attempt 3, gives an estimate near
 source among the matched sources (dynamic element matching) would remove
 the third entry. All three are changes of the architecture.
 
+## Fourth attempt: curvature correction
+
+The VT ln(T/T0) correction of qc_curvature (dV of QO against QF across Rb,
+its current into REF) and the replica repair took the nominal drift after
+trim from 24.0 to 3.6 ppm/C at tt and to 6.0 ppm/C or less at every locked
+corner, and the buffer's gain of 17/16 put the least-TC VREF back at
+1.2393 V. In the CI run at commit e9293eb (`bash .ci/run`, row
+tc_trimmed_mismatch, 30 samples at tt, 3.3 V) the 30 parts have a mean of
+10.6 ppm/C, a sigma of 8.51 ppm/C and a mean plus three sigma of 36.1 ppm/C,
+and all 30 lie within 35 ppm/C. The mismatch records of `make mc` at commit
+4c6c6b1 rank the tilt that the trim leaves: op-amp offset 1.37 mV, output
+source 0.93, PNP array 0.83, stack sources 0.48, buffer 0.40, returns 0.39
+and the dV loop 0.37 mV. With the bow gone, the box of each part is set by
+its tilt and by the trim's quantisation (a half step of 4 mV at 27 C tilts
+the curve by up to 2.2 mV over the range), so the mean rose from the bow's
+3.6 ppm/C to 10.6 ppm/C and the tail follows the op-amp offset.
+
 ## Status
 
-Open, listed in signoff/pending with 45.0 ppm/C (mean 29.0, sigma 5.33,
-24 of 30 samples within 35 ppm/C, tt, 3.3 V), from the row's own run in
-`make corners` at commit 8b2e241 on the extracted core. The extracted core
-draws its mismatch in another order than the schematic, so its 30 samples
-are other parts than those of the attempts above, and the difference from
-attempt 3 is within the spread of 30 samples.
-
-The model run of `make mc` at commit 4c0b3e8 (quellcurve mismatch records,
-section 7) trimmed 10,000 parts drawn from the block records in the same
-way, the base-current returns included. Taking the worse of 3.0 and 5.5 V,
-86.2 % of them hold 35 ppm/C, the mean is 28.8, the sigma 4.79 and the 99.9th
-percentile 47.9 ppm/C. The model is still slightly narrower than the
-transistors (see the note "Model statistics narrower than the transistor
-samples"), so these figures may be a bound from the optimistic side.
+Open, listed in signoff/pending with 36.1 ppm/C from the CI run at commit
+e9293eb. The 10,000 model parts of `make mc` at commit 4c6c6b1 give 99.6 %
+within 35 ppm/C at the worse of 3.0 and 5.5 V, a mean of 10.7, a sigma of
+7.85 and a 99.9th percentile of 38.3 ppm/C, on a model whose spread is
+narrower than the transistors' by 0.9 standard errors. The remedy is the op-amp
+chopping of the next step, which removes the largest entry of the ranking.
