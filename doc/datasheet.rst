@@ -227,17 +227,20 @@ rms noise is integrated over 0.1 to 10 Hz and 10 Hz to 100 kHz by taking the
 density as a power law between points. The integral over the whole record must
 agree with ngspice's own within 1 %, or the run fails.
 
-The largest part of the noise is 1/f noise of the kit's substrate PNP model in
-the base-current replicas. In the noise records of ``make datasheet`` at commit
-4e4b708 (code 1111), the stack-B replica QRB, whose base current B1 receives
-eight times through the mirrors, gives 37 to 60 % of the noise power from
-0.1 Hz to 100 kHz at the four corners, and the stack-A replica QRA 11 to 16 %.
+The largest part of the noise is 1/f noise of the kit's substrate PNP model.
+In the noise records of ``make datasheet`` at commit 42e9eef (code 1111),
+the PNPs of the drawn array give 45 to 83 % of the noise power from 0.1 Hz
+to 100 kHz at the four corners (83 % at sf, where beta is lowest), and the
+op-amp 7 to 19 %. The figures come from each device's signed share that the
+bench writes, grouped by block. Since the stack-B return became one copy of
+a full-current replica's base current, the 0.1 to 10 Hz noise at tt has
+fallen from 94 to 66 uV rms (make datasheet at commit 4e4b708 against 42e9eef).
 
 The kit's model gives a fully-on nfet_g5v0d10v5 a negative channel thermal
 noise. At code 1000 three trim switches are fully on in R1's path, so a figure
 taken there can read low. The datasheet therefore quotes code 1111, at which
 every switch is open. Code 1111 is an upper bound for code 1000, because its
-seven extra 3.2 kOhm steps in R1 add their own thermal noise and raise the
+seven extra 2.8 kOhm steps in R1 add their own thermal noise and raise the
 PTAT gain of every noise source in the core, while the three closed switches
 of code 1000 amount to well under one step between them. The bench runs both
 codes, and it fails unless every code 1111 figure lies above its code 1000
@@ -260,13 +263,19 @@ the bench selects Sparse and the run fails unless its log shows Sparse.
 ------------------
 
 The line-transient bench (bench/datasheet/line_step.sp) ramps the supply to
-3.0 V in 20 us, lets VREF settle, steps the supply to 3.5 V in 1 us at 150 us
-and back to 3.0 V in 1 us at 300 us. The code is 1000, with TRIM3 driven from
+3.0 V in 20 us, lets VREF settle, steps the supply to 3.5 V in 1 us at 250 us
+and back to 3.0 V in 1 us at 400 us. The code is 1000, with TRIM3 driven from
 the supply through 1 kOhm, and VREF is loaded with 10 pF. The run fails unless
 the core is in its wanted state at the operating point of 3.0 V, VREF is flat
 and at that operating point before the first edge, and VREF is flat again
-before the second edge and at the end. The deviations at each corner are
-given below.
+before the second edge and at the end. The first edge waits until 250 us,
+because at ss, -40 C the correction's dV/Rb loop still moves VREF by 0.25 mV
+between 130 and 150 us (dV/Rb loop of the correction starts from a dead
+zone). The deviations at each corner are given below. A 0.5 V step in 1 us
+moves VREF by up to 178 mV at the rising edge and 244 mV at the falling edge
+(ss, -40 C), because the buffer's supply rejection falls with frequency
+(its rejection at 100 kHz is 14.5 dB at ss), so the supply must be filtered
+where VREF feeds a converter.
 
 .. include:: datasheet/line_step.rst
 

@@ -27,7 +27,7 @@ btemp celsius 0 v=temper
 
 * The kit's model gives a fully-on nfet_g5v0d10v5 negative thermal noise, and
 * code 1000 closes three trim switches in R1's path. Code 1111 opens them all,
-* adds seven 3.2 kOhm steps to R1 and raises the PTAT gain, so its figure
+* adds seven 2.8 kOhm steps to R1 and raises the PTAT gain, so its figure
 * bounds code 1000 from above. op_lower_steps shows that the closed switches
 * hold well under one step. Both codes write every device's signed share of
 * the integrated noise (sqrnoise, V^2), from which qc.post noise takes the
