@@ -259,6 +259,13 @@ def via1_pad(top, x, low, high):
     via_array(top, VIA1, 0.15, 0.4, x - 0.5, low + 0.15, x + 0.5, high - 0.15)
 
 
+def met3_pad(top, x, low, high):
+    """A head pad taken up through met2 to met3."""
+    via1_pad(top, x, low, high)
+    box(top, MET2, x - 0.6, low + 0.05, x + 0.6, high - 0.05)
+    via_array(top, VIA2, 0.2, 0.45, x - 0.5, low + 0.15, x + 0.5, high - 0.15)
+
+
 def draw_chain(top, chain, bottoms, lengths, first_end, metal, place=None):
     """Joins strips in series at alternate ends."""
     place = place or strip_x
@@ -350,9 +357,7 @@ def draw_resistors(top, buses, spans):
     # S0 from T15 to its bus, in met3 under the step row
     x = strip_x(STEP_CHAIN[-1])
     low, high = pad_y(S_BOTTOM, L_STEP, "bottom")
-    via1_pad(top, x, low, high)
-    box(top, MET2, x - 0.6, low + 0.05, x + 0.6, high - 0.05)
-    via_array(top, VIA2, 0.2, 0.45, x - 0.5, low + 0.15, x + 0.5, high - 0.15)
+    met3_pad(top, x, low, high)
     bus = buses["S0"][1]
     box(top, MET3, x - 0.6, low - 1.0, x + 0.6, high - 0.05)
     box(top, MET3, bus - 0.2, low - 1.0, x + 0.6, low - 0.4)
@@ -397,9 +402,7 @@ def draw_correction(top, buses, spans):
     # CE from the last Rb strip down to the left CE bus, in met3
     x = correction_x(RB_CHAIN[-1])
     low, high = pad_y(C_BOTTOM, L_UNIT, "bottom")
-    via1_pad(top, x, low, high)
-    box(top, MET2, x - 0.6, low + 0.05, x + 0.6, high - 0.05)
-    via_array(top, VIA2, 0.2, 0.45, x - 0.5, low + 0.15, x + 0.5, high - 0.15)
+    met3_pad(top, x, low, high)
     bus = buses["CE"][0]
     lane_low, lane_high = rail_high + 0.8, rail_high + 1.6
     box(top, MET3, x - 0.6, lane_low, x + 0.6, high - 0.05)
