@@ -119,7 +119,19 @@ records gives the comparison. The figure doc/tc_histogram.png shows both
 distributions from the same runs. The dV loop of the correction has an offset
 of 0.430 mV sigma against its 0.3 mV budget (record row mc_curvature_offset).
 
-CORNERS_TEXT
+`make corners` ran every row at the four locked corners and at six crossings
+of the supply, temperature and passive ranges (doc/corners.md, commit
+1a48525, whose circuit is that of e9293eb). Every built row is met there too
+but the mismatch row: the drift after trim is 6.0 ppm/C or less, the worst
+core loop margin is 60.2 degrees and 12.3 dB, and the buffer keeps 54.8
+degrees with 10 uA pushed in (ss, -40 C with low passives). The run came
+before the row startup_fine, which holds the start-up settling to 0.05 %
+within 100 us. That row misses at ss, -40 C (120 us in the CI run, 103.7 us
+at ss, -40 C, 5.5 V of `signoff sim corners/quellcurve_corners.toml startup`
+at the crossings at commit 37afbe0), because the correction's dV/Rb loop
+starts from a dead zone of its second stage cold (doc/failures/curvature-loop-start.md).
+The start-up also overshoots, to 1.81 V at ss, 125 C, 5.5 V in the same
+run. Every row not met is listed with its reason in signoff/pending.
 
 The behavioural model model/quellcurve.va (Verilog-A, compiled by OpenVAF)
 gives VREF against temperature, supply and trim code. The model bench
@@ -178,8 +190,8 @@ make datasheet                  # datasheet benches and plots, tables of doc/dat
 `make test` (build/signoff/quellcurve), so `make test` must run first, or
 SIGNOFF_RUN and RUN_COMMIT must name the folder and commit of another run.
 
-`make corners` took CORNERS_MIN minutes on 6 cores, `make mc` 18.1 minutes of
-transistor simulation on 6 cores and `make datasheet` DATASHEET_MIN on 2 cores.
+`make corners` took 20.6 minutes on 6 cores, `make mc` 18.1 minutes of
+transistor simulation on 6 cores and `make datasheet` 5.4 minutes on 2 cores.
 `make target`, which sweeps every code at tt to find the trim target, took
 9.5 minutes on one core. `python scripts/mc.py --model` runs the model parts
 alone on the transistor records in build/mc, and `--report` rewrites

@@ -2,7 +2,7 @@
 
 # quellcurve at the corners and the range crossings
 
-`signoff run corners/quellcurve_corners.toml --only spec` ran every row of signoff/quellcurve.toml at the four locked corners and the crossings below, at commit 8b2e241 on 2026-12-25. The run ended SIGNOFF FAIL with exit status 1. Rows whose keys stand in signoff/pending are still open under the configuration quellcurve, and this configuration has no pending list of its own, so such rows show as failed here. Every block runs inside each whole-circuit bench, with its real neighbours as loads, so these benches stand for the blocks' own benches at the crossings. The block testbenches in bench/blocks carry a fixed corner of their own and were not run here.
+`signoff run corners/quellcurve_corners.toml --only spec` ran every row of signoff/quellcurve.toml at the four locked corners and the crossings below, at commit 1a48525 on 2026-12-25. The run ended SIGNOFF FAIL with exit status 1. Rows whose keys stand in signoff/pending are still open under the configuration quellcurve, and this configuration has no pending list of its own, so such rows show as failed here. Every block runs inside each whole-circuit bench, with its real neighbours as loads, so these benches stand for the blocks' own benches at the crossings. The block testbenches in bench/blocks carry a fixed corner of their own and were not run here.
 
 ## 1. Corners
 
@@ -27,47 +27,47 @@ Each row below gives its limit, the status that signoff gave it over all corners
 
 ### vref_untrimmed
 
-VREF at 27 C and 3.3 V before trim, extracted core. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.23062 V (at least 1.21, at most 1.27) at sf_n40C_3v00 temp=27 vdd=3.3; 10 values from 1.2306 to 1.2322
+VREF at 27 C and 3.3 V before trim, extracted core. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239464 V (at least 1.21, at most 1.27) at ff_125C_5v50 temp=27 vdd=3.3; 10 values from 1.2395 to 1.2399
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 vdd=3.3 | 1.2316 | schematic |
-| ss_n40C_3v00 | temp=27 vdd=3.3 | 1.2321 | schematic |
-| ff_125C_5v50 | temp=27 vdd=3.3 | 1.2313 | schematic |
-| sf_n40C_3v00 | temp=27 vdd=3.3 | 1.2306 | schematic |
-| ff_125C_3v00 | temp=27 vdd=3.3 | 1.2313 | schematic |
-| ss_n40C_5v50 | temp=27 vdd=3.3 | 1.2321 | schematic |
-| ff_125C_5v50_rc_high | temp=27 vdd=3.3 | 1.2311 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 vdd=3.3 | 1.2322 | schematic |
-| fs_n40C_3v00 | temp=27 vdd=3.3 | 1.2319 | schematic |
-| fs_125C_5v50 | temp=27 vdd=3.3 | 1.2319 | schematic |
+| tt_027C_3v30 | temp=27 vdd=3.3 | 1.2396 | schematic |
+| ss_n40C_3v00 | temp=27 vdd=3.3 | 1.2399 | schematic |
+| ff_125C_5v50 | temp=27 vdd=3.3 | 1.2395 | schematic |
+| sf_n40C_3v00 | temp=27 vdd=3.3 | 1.2396 | schematic |
+| ff_125C_3v00 | temp=27 vdd=3.3 | 1.2395 | schematic |
+| ss_n40C_5v50 | temp=27 vdd=3.3 | 1.2399 | schematic |
+| ff_125C_5v50_rc_high | temp=27 vdd=3.3 | 1.2395 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 vdd=3.3 | 1.2399 | schematic |
+| fs_n40C_3v00 | temp=27 vdd=3.3 | 1.2395 | schematic |
+| fs_125C_5v50 | temp=27 vdd=3.3 | 1.2395 | schematic |
 
 ### tc_trimmed
 
-Box TC from -40 to 125 C after trim at 27 C, extracted core. Limit at most 35 ppm/C. Status: pass. 31.5772 ppm/C (at most 35) at sf_n40C_3v00 vdd=3.0; 20 values from 23.312 to 31.577
+Box TC from -40 to 125 C after trim at 27 C, extracted core. Limit at most 35 ppm/C. Status: pass. 6.0337 ppm/C (at most 35) at sf_n40C_3v00 vdd=5.5; 20 values from 3.5688 to 6.0337
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | vdd=3.0 | 24.13 | schematic |
-| tt_027C_3v30 | vdd=5.5 | 24.067 | schematic |
-| ss_n40C_3v00 | vdd=3.0 | 23.691 | schematic |
-| ss_n40C_3v00 | vdd=5.5 | 24.24 | schematic |
-| ff_125C_5v50 | vdd=3.0 | 24.766 | schematic |
-| ff_125C_5v50 | vdd=5.5 | 23.934 | schematic |
-| sf_n40C_3v00 | vdd=3.0 | 31.577 | schematic |
-| sf_n40C_3v00 | vdd=5.5 | 30.385 | schematic |
-| ff_125C_3v00 | vdd=3.0 | 24.766 | schematic |
-| ff_125C_3v00 | vdd=5.5 | 23.934 | schematic |
-| ss_n40C_5v50 | vdd=3.0 | 23.691 | schematic |
-| ss_n40C_5v50 | vdd=5.5 | 24.24 | schematic |
-| ff_125C_5v50_rc_high | vdd=3.0 | 25.993 | schematic |
-| ff_125C_5v50_rc_high | vdd=5.5 | 25.169 | schematic |
-| ss_n40C_3v00_rc_low | vdd=3.0 | 23.312 | schematic |
-| ss_n40C_3v00_rc_low | vdd=5.5 | 23.893 | schematic |
-| fs_n40C_3v00 | vdd=3.0 | 24.671 | schematic |
-| fs_n40C_3v00 | vdd=5.5 | 25.224 | schematic |
-| fs_125C_5v50 | vdd=3.0 | 24.671 | schematic |
-| fs_125C_5v50 | vdd=5.5 | 25.224 | schematic |
+| tt_027C_3v30 | vdd=3.0 | 3.6329 | schematic |
+| tt_027C_3v30 | vdd=5.5 | 4.8195 | schematic |
+| ss_n40C_3v00 | vdd=3.0 | 3.6881 | schematic |
+| ss_n40C_3v00 | vdd=5.5 | 4.8228 | schematic |
+| ff_125C_5v50 | vdd=3.0 | 3.8805 | schematic |
+| ff_125C_5v50 | vdd=5.5 | 4.292 | schematic |
+| sf_n40C_3v00 | vdd=3.0 | 3.9038 | schematic |
+| sf_n40C_3v00 | vdd=5.5 | 6.0337 | schematic |
+| ff_125C_3v00 | vdd=3.0 | 3.8805 | schematic |
+| ff_125C_3v00 | vdd=5.5 | 4.292 | schematic |
+| ss_n40C_5v50 | vdd=3.0 | 3.6881 | schematic |
+| ss_n40C_5v50 | vdd=5.5 | 4.8228 | schematic |
+| ff_125C_5v50_rc_high | vdd=3.0 | 3.6317 | schematic |
+| ff_125C_5v50_rc_high | vdd=5.5 | 5.5774 | schematic |
+| ss_n40C_3v00_rc_low | vdd=3.0 | 4.325 | schematic |
+| ss_n40C_3v00_rc_low | vdd=5.5 | 3.5688 | schematic |
+| fs_n40C_3v00 | vdd=3.0 | 3.7754 | schematic |
+| fs_n40C_3v00 | vdd=5.5 | 4.4857 | schematic |
+| fs_125C_5v50 | vdd=3.0 | 3.7754 | schematic |
+| fs_125C_5v50 | vdd=5.5 | 4.4857 | schematic |
 
 ### tc_typical_stretch
 
@@ -75,40 +75,40 @@ Box TC after trim at typical (stretch). Limit at most 15 ppm/C (stretch). Status
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 24.037 | schematic |
+| tt_027C_3v30 | - | 3.5941 | schematic |
 
 ### dvbe_error
 
-Compensated core 2dVBE against 2 VT ln 8 from -40 to 125 C, schematic. Limit at most 1.5 %. Status: pass. 1.238664 % (at most 1.5) at tt_027C_3v30
+Compensated core 2dVBE against 2 VT ln 8 from -40 to 125 C, schematic. Limit at most 1.5 %. Status: pass. 1.275309 % (at most 1.5) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 1.2387 | schematic |
+| tt_027C_3v30 | - | 1.2753 | schematic |
 
 ### vref_sigma
 
-VREF sigma before trim, fixed-seed mismatch at 27 C, schematic. Limit at most 0.01 V. Status: pass. 0.003706375 V (at most 0.01) at tt_027C_3v30 temp=27 vdd=3.3, sigma of 60 samples
+VREF sigma before trim, fixed-seed mismatch at 27 C, schematic. Limit at most 0.01 V. Status: pass. 0.003725014 V (at most 0.01) at tt_027C_3v30 temp=27 vdd=3.3, sigma of 60 samples
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 vdd=3.3, sigma of 60 samples | 0.0037064 | schematic |
+| tt_027C_3v30 | temp=27 vdd=3.3, sigma of 60 samples | 0.003725 | schematic |
 
 ### line_rejection
 
-DC supply rejection from 3.0 to 5.5 V. Limit at least 55 dB. Status: pass. 75.3946 dB (at least 55) at ff_125C_5v50; 10 values from 75.395 to 86.829
+DC supply rejection from 3.0 to 5.5 V. Limit at least 55 dB. Status: pass. 72.0185 dB (at least 55) at ff_125C_5v50; 10 values from 72.019 to 82.279
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 80.129 | schematic |
-| ss_n40C_3v00 | - | 85.457 | schematic |
-| ff_125C_5v50 | - | 75.395 | schematic |
-| sf_n40C_3v00 | - | 86.829 | schematic |
-| ff_125C_3v00 | - | 75.395 | schematic |
-| ss_n40C_5v50 | - | 85.457 | schematic |
-| ff_125C_5v50_rc_high | - | 75.737 | schematic |
-| ss_n40C_3v00_rc_low | - | 82.723 | schematic |
-| fs_n40C_3v00 | - | 84.024 | schematic |
-| fs_125C_5v50 | - | 76.448 | schematic |
+| tt_027C_3v30 | - | 78.513 | schematic |
+| ss_n40C_3v00 | - | 82.199 | schematic |
+| ff_125C_5v50 | - | 72.019 | schematic |
+| sf_n40C_3v00 | - | 80.593 | schematic |
+| ff_125C_3v00 | - | 72.019 | schematic |
+| ss_n40C_5v50 | - | 82.199 | schematic |
+| ff_125C_5v50_rc_high | - | 72.345 | schematic |
+| ss_n40C_3v00_rc_low | - | 80.74 | schematic |
+| fs_n40C_3v00 | - | 82.279 | schematic |
+| fs_125C_5v50 | - | 72.464 | schematic |
 
 ### psrr_100k_stretch
 
@@ -116,156 +116,158 @@ Supply rejection at 100 kHz (stretch). Limit at least 25 dB (stretch). Status: n
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 17.233 | schematic |
-| ss_n40C_3v00 | - | 15.309 | schematic |
-| ff_125C_5v50 | - | 19.056 | schematic |
-| sf_n40C_3v00 | - | 17.582 | schematic |
-| ff_125C_3v00 | - | 18.925 | schematic |
-| ss_n40C_5v50 | - | 15.924 | schematic |
-| ff_125C_5v50_rc_high | - | 14.546 | schematic |
-| ss_n40C_3v00_rc_low | - | 20.102 | schematic |
-| fs_n40C_3v00 | - | 17.332 | schematic |
-| fs_125C_5v50 | - | 16.665 | schematic |
+| tt_027C_3v30 | - | 16.307 | schematic |
+| ss_n40C_3v00 | - | 14.501 | schematic |
+| ff_125C_5v50 | - | 17.928 | schematic |
+| sf_n40C_3v00 | - | 16.641 | schematic |
+| ff_125C_3v00 | - | 17.847 | schematic |
+| ss_n40C_5v50 | - | 15.101 | schematic |
+| ff_125C_5v50_rc_high | - | 13.854 | schematic |
+| ss_n40C_3v00_rc_low | - | 19.032 | schematic |
+| fs_n40C_3v00 | - | 16.386 | schematic |
+| fs_125C_5v50 | - | 15.774 | schematic |
 
 ### supply_current
 
-Supply current at typical, 3.3 V, 27 C. Limit at most 120 uA. Status: pass. 63.69418 uA (at most 120) at tt_027C_3v30
+Supply current at typical, 3.3 V, 27 C. Limit at most 120 uA. Status: pass. 78.48635 uA (at most 120) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 63.694 | schematic |
+| tt_027C_3v30 | - | 78.486 | schematic |
 
 ### pm_core
 
-Phase margin of the core loop. Limit at least 45 deg. Status: pass. 51.3558 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 51.356 to 63.657
+Phase margin of the core loop. Limit at least 45 deg. Status: pass. 60.1682 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 60.168 to 73.905
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 57.604 | schematic |
-| tt_027C_3v30 | temp=27 | 58.091 | schematic |
-| tt_027C_3v30 | temp=125 | 58.123 | schematic |
-| ss_n40C_3v00 | temp=-40 | 62.284 | schematic |
-| ss_n40C_3v00 | temp=27 | 62.871 | schematic |
-| ss_n40C_3v00 | temp=125 | 62.937 | schematic |
-| ff_125C_5v50 | temp=-40 | 51.968 | schematic |
-| ff_125C_5v50 | temp=27 | 52.393 | schematic |
-| ff_125C_5v50 | temp=125 | 52.446 | schematic |
-| sf_n40C_3v00 | temp=-40 | 58.096 | schematic |
-| sf_n40C_3v00 | temp=27 | 58.545 | schematic |
-| sf_n40C_3v00 | temp=125 | 58.812 | schematic |
-| ff_125C_3v00 | temp=-40 | 52.277 | schematic |
-| ff_125C_3v00 | temp=27 | 52.727 | schematic |
-| ff_125C_3v00 | temp=125 | 52.73 | schematic |
-| ss_n40C_5v50 | temp=-40 | 62.291 | schematic |
-| ss_n40C_5v50 | temp=27 | 62.812 | schematic |
-| ss_n40C_5v50 | temp=125 | 62.787 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 62.968 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 63.523 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 63.657 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 51.356 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 51.767 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 51.902 | schematic |
-| fs_n40C_3v00 | temp=-40 | 57.408 | schematic |
-| fs_n40C_3v00 | temp=27 | 57.909 | schematic |
-| fs_n40C_3v00 | temp=125 | 57.965 | schematic |
-| fs_125C_5v50 | temp=-40 | 57.138 | schematic |
-| fs_125C_5v50 | temp=27 | 57.678 | schematic |
-| fs_125C_5v50 | temp=125 | 57.723 | schematic |
+| tt_027C_3v30 | temp=-40 | 66.555 | schematic |
+| tt_027C_3v30 | temp=27 | 67.382 | schematic |
+| tt_027C_3v30 | temp=125 | 67.921 | schematic |
+| ss_n40C_3v00 | temp=-40 | 71.643 | schematic |
+| ss_n40C_3v00 | temp=27 | 72.451 | schematic |
+| ss_n40C_3v00 | temp=125 | 72.941 | schematic |
+| ff_125C_5v50 | temp=-40 | 60.747 | schematic |
+| ff_125C_5v50 | temp=27 | 61.584 | schematic |
+| ff_125C_5v50 | temp=125 | 62.173 | schematic |
+| sf_n40C_3v00 | temp=-40 | 66.412 | schematic |
+| sf_n40C_3v00 | temp=27 | 67.254 | schematic |
+| sf_n40C_3v00 | temp=125 | 67.936 | schematic |
+| ff_125C_3v00 | temp=-40 | 60.742 | schematic |
+| ff_125C_3v00 | temp=27 | 61.542 | schematic |
+| ff_125C_3v00 | temp=125 | 62.227 | schematic |
+| ss_n40C_5v50 | temp=-40 | 72.046 | schematic |
+| ss_n40C_5v50 | temp=27 | 72.759 | schematic |
+| ss_n40C_5v50 | temp=125 | 73.162 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 72.598 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 73.338 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 73.905 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 60.168 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 60.897 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 61.576 | schematic |
+| fs_n40C_3v00 | temp=-40 | 66.712 | schematic |
+| fs_n40C_3v00 | temp=27 | 67.527 | schematic |
+| fs_n40C_3v00 | temp=125 | 68.023 | schematic |
+| fs_125C_5v50 | temp=-40 | 66.95 | schematic |
+| fs_125C_5v50 | temp=27 | 67.677 | schematic |
+| fs_125C_5v50 | temp=125 | 68.135 | schematic |
 
 ### pm_buffer
 
-Phase margin of the buffer into 10 pF. Limit at least 45 deg. Status: pass. 51.8351 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 51.835 to 66.753
+Phase margin of the buffer into 10 pF. Limit at least 45 deg. Status: pass. 61.983 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 61.983 to 76.166
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 58.319 | schematic |
-| tt_027C_3v30 | temp=27 | 59.409 | schematic |
-| tt_027C_3v30 | temp=125 | 61.01 | schematic |
-| ss_n40C_3v00 | temp=-40 | 63.301 | schematic |
-| ss_n40C_3v00 | temp=27 | 64.408 | schematic |
-| ss_n40C_3v00 | temp=125 | 65.966 | schematic |
-| ff_125C_5v50 | temp=-40 | 52.756 | schematic |
-| ff_125C_5v50 | temp=27 | 53.755 | schematic |
-| ff_125C_5v50 | temp=125 | 55.371 | schematic |
-| sf_n40C_3v00 | temp=-40 | 57.678 | schematic |
-| sf_n40C_3v00 | temp=27 | 58.809 | schematic |
-| sf_n40C_3v00 | temp=125 | 60.467 | schematic |
-| ff_125C_3v00 | temp=-40 | 52.275 | schematic |
-| ff_125C_3v00 | temp=27 | 53.352 | schematic |
-| ff_125C_3v00 | temp=125 | 55.011 | schematic |
-| ss_n40C_5v50 | temp=-40 | 63.953 | schematic |
-| ss_n40C_5v50 | temp=27 | 64.948 | schematic |
-| ss_n40C_5v50 | temp=125 | 66.433 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 64.273 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 65.28 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 66.753 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 51.835 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 52.876 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 54.533 | schematic |
-| fs_n40C_3v00 | temp=-40 | 58.854 | schematic |
-| fs_n40C_3v00 | temp=27 | 59.925 | schematic |
-| fs_n40C_3v00 | temp=125 | 61.488 | schematic |
-| fs_125C_5v50 | temp=-40 | 59.423 | schematic |
-| fs_125C_5v50 | temp=27 | 60.401 | schematic |
-| fs_125C_5v50 | temp=125 | 61.911 | schematic |
+| tt_027C_3v30 | temp=-40 | 68.903 | schematic |
+| tt_027C_3v30 | temp=27 | 69.151 | schematic |
+| tt_027C_3v30 | temp=125 | 70.017 | schematic |
+| ss_n40C_3v00 | temp=-40 | 74.234 | schematic |
+| ss_n40C_3v00 | temp=27 | 74.539 | schematic |
+| ss_n40C_3v00 | temp=125 | 75.422 | schematic |
+| ff_125C_5v50 | temp=-40 | 62.658 | schematic |
+| ff_125C_5v50 | temp=27 | 62.839 | schematic |
+| ff_125C_5v50 | temp=125 | 63.745 | schematic |
+| sf_n40C_3v00 | temp=-40 | 68.312 | schematic |
+| sf_n40C_3v00 | temp=27 | 68.585 | schematic |
+| sf_n40C_3v00 | temp=125 | 69.502 | schematic |
+| ff_125C_3v00 | temp=-40 | 62.458 | schematic |
+| ff_125C_3v00 | temp=27 | 62.63 | schematic |
+| ff_125C_3v00 | temp=125 | 63.505 | schematic |
+| ss_n40C_5v50 | temp=-40 | 74.728 | schematic |
+| ss_n40C_5v50 | temp=27 | 74.987 | schematic |
+| ss_n40C_5v50 | temp=125 | 75.817 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 75.083 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 75.342 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 76.166 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 61.983 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 62.119 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 62.985 | schematic |
+| fs_n40C_3v00 | temp=-40 | 69.429 | schematic |
+| fs_n40C_3v00 | temp=27 | 69.651 | schematic |
+| fs_n40C_3v00 | temp=125 | 70.48 | schematic |
+| fs_125C_5v50 | temp=-40 | 69.773 | schematic |
+| fs_125C_5v50 | temp=27 | 69.972 | schematic |
+| fs_125C_5v50 | temp=125 | 70.815 | schematic |
 
 ### startup
 
-Settling of VREF to 1% from the start of a 20 us supply ramp. Limit at most 100 us. Status: pass. 46.9605 us (at most 100) at ss_n40C_3v00 temp=-40; 20 values from 20.276 to 46.961
+Settling of VREF to 1% from the start of a 20 us supply ramp. Limit at most 100 us. Status: pass. 42.6436 us (at most 100) at ss_n40C_3v00 temp=125; 20 values from 21.353 to 42.644
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 38.155 | schematic |
-| tt_027C_3v30 | temp=125 | 20.888 | schematic |
-| ss_n40C_3v00 | temp=-40 | 46.961 | schematic |
-| ss_n40C_3v00 | temp=125 | 24.131 | schematic |
-| ff_125C_5v50 | temp=-40 | 26.17 | schematic |
-| ff_125C_5v50 | temp=125 | 20.276 | schematic |
-| sf_n40C_3v00 | temp=-40 | 33.951 | schematic |
-| sf_n40C_3v00 | temp=125 | 34.272 | schematic |
-| ff_125C_3v00 | temp=-40 | 33.721 | schematic |
-| ff_125C_3v00 | temp=125 | 20.461 | schematic |
-| ss_n40C_5v50 | temp=-40 | 37.451 | schematic |
-| ss_n40C_5v50 | temp=125 | 20.43 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 30.644 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 20.486 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 25.487 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 22.678 | schematic |
-| fs_n40C_3v00 | temp=-40 | 25.036 | schematic |
-| fs_n40C_3v00 | temp=125 | 22.202 | schematic |
-| fs_125C_5v50 | temp=-40 | 20.316 | schematic |
-| fs_125C_5v50 | temp=125 | 20.315 | schematic |
+| tt_027C_3v30 | temp=-40 | 23.757 | schematic |
+| tt_027C_3v30 | temp=125 | 36.398 | schematic |
+| ss_n40C_3v00 | temp=-40 | 27.206 | schematic |
+| ss_n40C_3v00 | temp=125 | 42.644 | schematic |
+| ff_125C_5v50 | temp=-40 | 21.353 | schematic |
+| ff_125C_5v50 | temp=125 | 25.494 | schematic |
+| sf_n40C_3v00 | temp=-40 | 25.594 | schematic |
+| sf_n40C_3v00 | temp=125 | 38.476 | schematic |
+| ff_125C_3v00 | temp=-40 | 23.088 | schematic |
+| ff_125C_3v00 | temp=125 | 33.181 | schematic |
+| ss_n40C_5v50 | temp=-40 | 21.852 | schematic |
+| ss_n40C_5v50 | temp=125 | 33.261 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 21.953 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 31.65 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 24.198 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 35.503 | schematic |
+| fs_n40C_3v00 | temp=-40 | 25.472 | schematic |
+| fs_n40C_3v00 | temp=125 | 37.395 | schematic |
+| fs_125C_5v50 | temp=-40 | 21.615 | schematic |
+| fs_125C_5v50 | temp=125 | 29.127 | schematic |
 
 ### function_typical
 
-Whole circuit from a supply ramp with driven trim pins, VREF on 10 pF. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.231589 V (at least 1.21, at most 1.27) at tt_027C_3v30
+Whole circuit from a supply ramp with driven trim pins, VREF on 10 pF. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239568 V (at least 1.21, at most 1.27) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 1.2316 | schematic |
+| tt_027C_3v30 | - | 1.2396 | schematic |
 
 ### function_corners
 
-Whole circuit from a supply ramp with driven trim pins, every corner. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.224551 V (at least 1.21, at most 1.27) at sf_n40C_3v00; 10 values from 1.2246 to 1.2316
+Whole circuit from a supply ramp with driven trim pins, every corner. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239287 V (at least 1.21, at most 1.27) at ff_125C_5v50_rc_high; 10 values from 1.2393 to 1.2402
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 1.2316 | schematic |
-| ss_n40C_3v00 | - | 1.2275 | schematic |
-| ff_125C_5v50 | - | 1.2264 | schematic |
-| sf_n40C_3v00 | - | 1.2246 | schematic |
-| ff_125C_3v00 | - | 1.2268 | schematic |
-| ss_n40C_5v50 | - | 1.2275 | schematic |
-| ff_125C_5v50_rc_high | - | 1.2263 | schematic |
-| ss_n40C_3v00_rc_low | - | 1.2277 | schematic |
-| fs_n40C_3v00 | - | 1.2277 | schematic |
-| fs_125C_5v50 | - | 1.2266 | schematic |
+| tt_027C_3v30 | - | 1.2396 | schematic |
+| ss_n40C_3v00 | - | 1.2402 | schematic |
+| ff_125C_5v50 | - | 1.2395 | schematic |
+| sf_n40C_3v00 | - | 1.2401 | schematic |
+| ff_125C_3v00 | - | 1.2401 | schematic |
+| ss_n40C_5v50 | - | 1.2402 | schematic |
+| ff_125C_5v50_rc_high | - | 1.2393 | schematic |
+| ss_n40C_3v00_rc_low | - | 1.2401 | schematic |
+| fs_n40C_3v00 | - | 1.2398 | schematic |
+| fs_125C_5v50 | - | 1.2395 | schematic |
 
 ### model_agreement
 
-Verilog-A model against the extracted VREF(T) at typical. Limit at most 1.5 mV. Status: fail. there is no [[bench]] named model yet
+Verilog-A model against the extracted VREF(T) at typical. Limit at most 1.5 mV. Status: pass. 0.0536 mV (at most 1.5) at tt_027C_3v30
 
-No figure was recorded.
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | - | 0.0536 | schematic |
 
 ### dvbe_error_corners
 
@@ -273,62 +275,233 @@ Compensated core 2dVBE against 2 VT ln 8, printed at every corner. Limit at most
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 1.2387 | schematic |
-| ss_n40C_3v00 | - | 1.2179 | schematic |
-| ff_125C_5v50 | - | 1.2431 | schematic |
-| sf_n40C_3v00 | - | 1.2109 | schematic |
-| ff_125C_3v00 | - | 1.2675 | schematic |
-| ss_n40C_5v50 | - | 1.1972 | schematic |
-| ff_125C_5v50_rc_high | - | 1.1558 | schematic |
-| ss_n40C_3v00_rc_low | - | 1.2941 | schematic |
-| fs_n40C_3v00 | - | 1.2321 | schematic |
-| fs_125C_5v50 | - | 1.2156 | schematic |
+| tt_027C_3v30 | - | 1.2753 | schematic |
+| ss_n40C_3v00 | - | 1.245 | schematic |
+| ff_125C_5v50 | - | 1.31 | schematic |
+| sf_n40C_3v00 | - | 1.297 | schematic |
+| ff_125C_3v00 | - | 1.3154 | schematic |
+| ss_n40C_5v50 | - | 1.2352 | schematic |
+| ff_125C_5v50_rc_high | - | 1.2477 | schematic |
+| ss_n40C_3v00_rc_low | - | 1.3049 | schematic |
+| fs_n40C_3v00 | - | 1.2543 | schematic |
+| fs_125C_5v50 | - | 1.2469 | schematic |
 
-### base_current_ratio
+### replica_current
 
-R0 current against R1 current from -40 to 125 C at sf. Limit at most 0.1 %. Status: pass. 0.002987638 % (at most 0.1) at sf_n40C_3v00
+Replica emitter current against its stack's, worst of stacks A and B from -40 to 125 C. Limit at most 1 %. Status: pass. 0.01633479 % (at most 1) at ss_n40C_5v50; 10 values from 0.001921 to 0.016335
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| sf_n40C_3v00 | - | 0.0029876 | schematic |
+| tt_027C_3v30 | - | 0.001921 | schematic |
+| ss_n40C_3v00 | - | 0.0024096 | schematic |
+| ff_125C_5v50 | - | 0.007258 | schematic |
+| sf_n40C_3v00 | - | 0.0048255 | schematic |
+| ff_125C_3v00 | - | 0.0024206 | schematic |
+| ss_n40C_5v50 | - | 0.016335 | schematic |
+| ff_125C_5v50_rc_high | - | 0.011876 | schematic |
+| ss_n40C_3v00_rc_low | - | 0.0023181 | schematic |
+| fs_n40C_3v00 | - | 0.0023682 | schematic |
+| fs_125C_5v50 | - | 0.010584 | schematic |
+
+### pm_curvature_vbe
+
+Phase margin of the VBE/R_F loop of the curvature correction. Limit at least 45 deg. Status: pass. 60.9199 deg (at least 45) at ff_125C_5v50_rc_high temp=-40; 30 values from 60.92 to 72.343
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | temp=-40 | 62.731 | schematic |
+| tt_027C_3v30 | temp=27 | 66.965 | schematic |
+| tt_027C_3v30 | temp=125 | 71.243 | schematic |
+| ss_n40C_3v00 | temp=-40 | 63.747 | schematic |
+| ss_n40C_3v00 | temp=27 | 67.752 | schematic |
+| ss_n40C_3v00 | temp=125 | 71.838 | schematic |
+| ff_125C_5v50 | temp=-40 | 61.514 | schematic |
+| ff_125C_5v50 | temp=27 | 66.079 | schematic |
+| ff_125C_5v50 | temp=125 | 70.548 | schematic |
+| sf_n40C_3v00 | temp=-40 | 63.076 | schematic |
+| sf_n40C_3v00 | temp=27 | 67.183 | schematic |
+| sf_n40C_3v00 | temp=125 | 71.364 | schematic |
+| ff_125C_3v00 | temp=-40 | 62.325 | schematic |
+| ff_125C_3v00 | temp=27 | 66.636 | schematic |
+| ff_125C_3v00 | temp=125 | 71.079 | schematic |
+| ss_n40C_5v50 | temp=-40 | 62.914 | schematic |
+| ss_n40C_5v50 | temp=27 | 67.225 | schematic |
+| ss_n40C_5v50 | temp=125 | 71.29 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 60.92 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 65.472 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 69.82 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 64.066 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 68.108 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 72.343 | schematic |
+| fs_n40C_3v00 | temp=-40 | 62.79 | schematic |
+| fs_n40C_3v00 | temp=27 | 67.009 | schematic |
+| fs_n40C_3v00 | temp=125 | 71.487 | schematic |
+| fs_125C_5v50 | temp=-40 | 61.892 | schematic |
+| fs_125C_5v50 | temp=27 | 66.423 | schematic |
+| fs_125C_5v50 | temp=125 | 70.871 | schematic |
+
+### pm_curvature_dv
+
+Phase margin of the dV/Rb loop of the curvature correction. Limit at least 45 deg. Status: pass. 64.7553 deg (at least 45) at ff_125C_5v50 temp=125; 30 values from 64.755 to 87.448
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | temp=-40 | 86.307 | schematic |
+| tt_027C_3v30 | temp=27 | 75.068 | schematic |
+| tt_027C_3v30 | temp=125 | 67.901 | schematic |
+| ss_n40C_3v00 | temp=-40 | 87.448 | schematic |
+| ss_n40C_3v00 | temp=27 | 76.938 | schematic |
+| ss_n40C_3v00 | temp=125 | 70.138 | schematic |
+| ff_125C_5v50 | temp=-40 | 84.356 | schematic |
+| ff_125C_5v50 | temp=27 | 72.094 | schematic |
+| ff_125C_5v50 | temp=125 | 64.755 | schematic |
+| sf_n40C_3v00 | temp=-40 | 86.076 | schematic |
+| sf_n40C_3v00 | temp=27 | 75.1 | schematic |
+| sf_n40C_3v00 | temp=125 | 67.894 | schematic |
+| ff_125C_3v00 | temp=-40 | 85.017 | schematic |
+| ff_125C_3v00 | temp=27 | 73.137 | schematic |
+| ff_125C_3v00 | temp=125 | 65.733 | schematic |
+| ss_n40C_5v50 | temp=-40 | 86.874 | schematic |
+| ss_n40C_5v50 | temp=27 | 76.008 | schematic |
+| ss_n40C_5v50 | temp=125 | 69.177 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 86.725 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 75.591 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 68.525 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 85.255 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 73.6 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 66.372 | schematic |
+| fs_n40C_3v00 | temp=-40 | 86.542 | schematic |
+| fs_n40C_3v00 | temp=27 | 75.226 | schematic |
+| fs_n40C_3v00 | temp=125 | 68.567 | schematic |
+| fs_125C_5v50 | temp=-40 | 85.848 | schematic |
+| fs_125C_5v50 | temp=27 | 74.188 | schematic |
+| fs_125C_5v50 | temp=125 | 67.488 | schematic |
+
+### gm_curvature_vbe
+
+Gain margin of the VBE/R_F loop of the curvature correction. Limit at least 10 dB. Status: pass. 14.1054 dB (at least 10) at ff_125C_5v50 temp=-40; 30 values from 14.105 to 18.421
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | temp=-40 | 14.746 | schematic |
+| tt_027C_3v30 | temp=27 | 16.206 | schematic |
+| tt_027C_3v30 | temp=125 | 18.007 | schematic |
+| ss_n40C_3v00 | temp=-40 | 15.349 | schematic |
+| ss_n40C_3v00 | temp=27 | 16.728 | schematic |
+| ss_n40C_3v00 | temp=125 | 18.421 | schematic |
+| ff_125C_5v50 | temp=-40 | 14.105 | schematic |
+| ff_125C_5v50 | temp=27 | 15.709 | schematic |
+| ff_125C_5v50 | temp=125 | 17.619 | schematic |
+| sf_n40C_3v00 | temp=-40 | 14.85 | schematic |
+| sf_n40C_3v00 | temp=27 | 16.294 | schematic |
+| sf_n40C_3v00 | temp=125 | 18.089 | schematic |
+| ff_125C_3v00 | temp=-40 | 14.411 | schematic |
+| ff_125C_3v00 | temp=27 | 15.924 | schematic |
+| ff_125C_3v00 | temp=125 | 17.824 | schematic |
+| ss_n40C_5v50 | temp=-40 | 15.015 | schematic |
+| ss_n40C_5v50 | temp=27 | 16.485 | schematic |
+| ss_n40C_5v50 | temp=125 | 18.178 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 14.422 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 15.883 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 17.561 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 14.946 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 16.465 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 18.385 | schematic |
+| fs_n40C_3v00 | temp=-40 | 14.784 | schematic |
+| fs_n40C_3v00 | temp=27 | 16.225 | schematic |
+| fs_n40C_3v00 | temp=125 | 18.021 | schematic |
+| fs_125C_5v50 | temp=-40 | 14.446 | schematic |
+| fs_125C_5v50 | temp=27 | 15.982 | schematic |
+| fs_125C_5v50 | temp=125 | 17.785 | schematic |
+
+### gm_curvature_dv
+
+Gain margin of the dV/Rb loop of the curvature correction. Limit at least 10 dB. Status: pass. 22.0544 dB (at least 10) at ff_125C_5v50 temp=125; 30 values from 22.054 to 31.926
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | temp=-40 | 30.686 | schematic |
+| tt_027C_3v30 | temp=27 | 26.056 | schematic |
+| tt_027C_3v30 | temp=125 | 23.532 | schematic |
+| ss_n40C_3v00 | temp=-40 | 31.926 | schematic |
+| ss_n40C_3v00 | temp=27 | 27.139 | schematic |
+| ss_n40C_3v00 | temp=125 | 24.53 | schematic |
+| ff_125C_5v50 | temp=-40 | 28.478 | schematic |
+| ff_125C_5v50 | temp=27 | 24.194 | schematic |
+| ff_125C_5v50 | temp=125 | 22.054 | schematic |
+| sf_n40C_3v00 | temp=-40 | 30.651 | schematic |
+| sf_n40C_3v00 | temp=27 | 26.066 | schematic |
+| sf_n40C_3v00 | temp=125 | 23.57 | schematic |
+| ff_125C_3v00 | temp=-40 | 29.633 | schematic |
+| ff_125C_3v00 | temp=27 | 25.146 | schematic |
+| ff_125C_3v00 | temp=125 | 22.678 | schematic |
+| ss_n40C_5v50 | temp=-40 | 30.649 | schematic |
+| ss_n40C_5v50 | temp=27 | 26.087 | schematic |
+| ss_n40C_5v50 | temp=125 | 23.816 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 30.575 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 25.961 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 23.622 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 29.658 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 25.203 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 22.82 | schematic |
+| fs_n40C_3v00 | temp=-40 | 30.923 | schematic |
+| fs_n40C_3v00 | temp=27 | 26.255 | schematic |
+| fs_n40C_3v00 | temp=125 | 23.463 | schematic |
+| fs_125C_5v50 | temp=-40 | 29.637 | schematic |
+| fs_125C_5v50 | temp=27 | 25.21 | schematic |
+| fs_125C_5v50 | temp=125 | 22.856 | schematic |
+
+### base_current_ratio
+
+R0 current against R1 current from -40 to 125 C at sf. Limit at most 0.1 %. Status: pass. 0.003356521 % (at most 0.1) at sf_n40C_3v00
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| sf_n40C_3v00 | - | 0.0033565 | schematic |
+
+### startup_fine
+
+Settling of VREF to 0.05 % from the start of a 20 us supply ramp. Limit at most 100 us. Status: not judged.
+
+No figure was recorded.
 
 ### startup_release
 
-Start-up current into A1 after release, hot. Limit at most 3 nA. Status: pass. 0.004882269 nA (at most 3) at fs_125C_5v50 temp=125; 10 values from 0.0021625 to 0.0048823
+Start-up current into A1 after release, hot. Limit at most 3 nA. Status: pass. 0.004882237 nA (at most 3) at fs_125C_5v50 temp=125; 10 values from 0.0021626 to 0.0048822
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
 | tt_027C_3v30 | temp=125 | 0.0024966 | schematic |
 | ss_n40C_3v00 | temp=125 | 0.0021665 | schematic |
 | ff_125C_5v50 | temp=125 | 0.0048039 | schematic |
-| sf_n40C_3v00 | temp=125 | 0.0021625 | schematic |
+| sf_n40C_3v00 | temp=125 | 0.0021626 | schematic |
 | ff_125C_3v00 | temp=125 | 0.0022632 | schematic |
 | ss_n40C_5v50 | temp=125 | 0.0046773 | schematic |
 | ff_125C_5v50_rc_high | temp=125 | 0.0047812 | schematic |
 | ss_n40C_3v00_rc_low | temp=125 | 0.002171 | schematic |
 | fs_n40C_3v00 | temp=125 | 0.0023237 | schematic |
-| fs_125C_5v50 | temp=125 | 0.0048823 | schematic |
+| fs_125C_5v50 | temp=125 | 0.0048822 | schematic |
 
 ### startup_release_pg
 
-Start-up current out of PG after release, hot. Limit at most 10 nA. Status: pass. 0.01255803 nA (at most 10) at ff_125C_5v50_rc_high temp=125; 10 values from 0.0084864 to 0.012558
+Start-up current out of PG after release, hot. Limit at most 10 nA. Status: pass. 0.01255774 nA (at most 10) at ff_125C_5v50_rc_high temp=125; 10 values from 0.0084863 to 0.012558
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=125 | 0.0093456 | schematic |
+| tt_027C_3v30 | temp=125 | 0.0093455 | schematic |
 | ss_n40C_3v00 | temp=125 | 0.0086127 | schematic |
 | ff_125C_5v50 | temp=125 | 0.012468 | schematic |
 | sf_n40C_3v00 | temp=125 | 0.011618 | schematic |
-| ff_125C_3v00 | temp=125 | 0.0098704 | schematic |
-| ss_n40C_5v50 | temp=125 | 0.011138 | schematic |
+| ff_125C_3v00 | temp=125 | 0.0098702 | schematic |
+| ss_n40C_5v50 | temp=125 | 0.011137 | schematic |
 | ff_125C_5v50_rc_high | temp=125 | 0.012558 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 0.0085284 | schematic |
-| fs_n40C_3v00 | temp=125 | 0.0084864 | schematic |
-| fs_125C_5v50 | temp=125 | 0.011 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 0.0085283 | schematic |
+| fs_n40C_3v00 | temp=125 | 0.0084863 | schematic |
+| fs_125C_5v50 | temp=125 | 0.010999 | schematic |
 
 ### startup_bias
 
-Bias cell current into the op-amp after the supply ramp. Limit at least 0.4 and at most 2.5 uA. Status: pass. 0.676622 uA (at least 0.4, at most 2.5) at ss_n40C_3v00 temp=-40; 20 values from 0.67662 to 1.5183
+Bias cell current into the op-amp after the supply ramp. Limit at least 0.4 and at most 2.5 uA. Status: pass. 0.6766214 uA (at least 0.4, at most 2.5) at ss_n40C_3v00 temp=-40; 20 values from 0.67662 to 1.5183
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
@@ -336,7 +509,7 @@ Bias cell current into the op-amp after the supply ramp. Limit at least 0.4 and 
 | tt_027C_3v30 | temp=125 | 1.2365 | schematic |
 | ss_n40C_3v00 | temp=-40 | 0.67662 | schematic |
 | ss_n40C_3v00 | temp=125 | 1.0816 | schematic |
-| ff_125C_5v50 | temp=-40 | 0.96681 | schematic |
+| ff_125C_5v50 | temp=-40 | 0.9668 | schematic |
 | ff_125C_5v50 | temp=125 | 1.5183 | schematic |
 | sf_n40C_3v00 | temp=-40 | 0.76707 | schematic |
 | sf_n40C_3v00 | temp=125 | 1.2283 | schematic |
@@ -350,82 +523,82 @@ Bias cell current into the op-amp after the supply ramp. Limit at least 0.4 and 
 | ss_n40C_3v00_rc_low | temp=125 | 1.5133 | schematic |
 | fs_n40C_3v00 | temp=-40 | 0.76693 | schematic |
 | fs_n40C_3v00 | temp=125 | 1.2318 | schematic |
-| fs_125C_5v50 | temp=-40 | 0.8266 | schematic |
+| fs_125C_5v50 | temp=-40 | 0.82659 | schematic |
 | fs_125C_5v50 | temp=125 | 1.2918 | schematic |
 
 ### startup_pg_held
 
-Settling of VREF from a supply ramp with PG first held at 0 V or at VDD. Limit at most 100 us. Status: pass. 51.2547 us (at most 100) at ss_n40C_3v00 pg_hold=1 temp=-40; 40 values from 33.592 to 51.255
+Settling of VREF from a supply ramp with PG first held at 0 V or at VDD. Limit at most 100 us. Status: pass. 56.3452 us (at most 100) at ss_n40C_5v50 pg_hold=1 temp=125; 40 values from 34.73 to 56.345
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | pg_hold=0 temp=-40 | 34.949 | schematic |
-| tt_027C_3v30 | pg_hold=0 temp=125 | 34.589 | schematic |
-| tt_027C_3v30 | pg_hold=1 temp=-40 | 45.093 | schematic |
-| tt_027C_3v30 | pg_hold=1 temp=125 | 34.748 | schematic |
-| ss_n40C_3v00 | pg_hold=0 temp=-40 | 35.462 | schematic |
-| ss_n40C_3v00 | pg_hold=0 temp=125 | 34.501 | schematic |
-| ss_n40C_3v00 | pg_hold=1 temp=-40 | 51.255 | schematic |
-| ss_n40C_3v00 | pg_hold=1 temp=125 | 34.107 | schematic |
-| ff_125C_5v50 | pg_hold=0 temp=-40 | 39.175 | schematic |
-| ff_125C_5v50 | pg_hold=0 temp=125 | 37.629 | schematic |
-| ff_125C_5v50 | pg_hold=1 temp=-40 | 39.664 | schematic |
-| ff_125C_5v50 | pg_hold=1 temp=125 | 34.131 | schematic |
-| sf_n40C_3v00 | pg_hold=0 temp=-40 | 34.406 | schematic |
-| sf_n40C_3v00 | pg_hold=0 temp=125 | 34.012 | schematic |
-| sf_n40C_3v00 | pg_hold=1 temp=-40 | 38.763 | schematic |
-| sf_n40C_3v00 | pg_hold=1 temp=125 | 44.292 | schematic |
-| ff_125C_3v00 | pg_hold=0 temp=-40 | 33.687 | schematic |
-| ff_125C_3v00 | pg_hold=0 temp=125 | 34.348 | schematic |
-| ff_125C_3v00 | pg_hold=1 temp=-40 | 40.724 | schematic |
-| ff_125C_3v00 | pg_hold=1 temp=125 | 34.356 | schematic |
-| ss_n40C_5v50 | pg_hold=0 temp=-40 | 42.553 | schematic |
-| ss_n40C_5v50 | pg_hold=0 temp=125 | 39.589 | schematic |
-| ss_n40C_5v50 | pg_hold=1 temp=-40 | 49.035 | schematic |
-| ss_n40C_5v50 | pg_hold=1 temp=125 | 33.791 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=0 temp=-40 | 43.011 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=0 temp=125 | 39.293 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=1 temp=-40 | 42.851 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=1 temp=125 | 35.029 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=0 temp=-40 | 34.118 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=0 temp=125 | 34.537 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=1 temp=-40 | 46.504 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=1 temp=125 | 34.198 | schematic |
-| fs_n40C_3v00 | pg_hold=0 temp=-40 | 34.41 | schematic |
-| fs_n40C_3v00 | pg_hold=0 temp=125 | 34.615 | schematic |
-| fs_n40C_3v00 | pg_hold=1 temp=-40 | 36.463 | schematic |
-| fs_n40C_3v00 | pg_hold=1 temp=125 | 33.592 | schematic |
-| fs_125C_5v50 | pg_hold=0 temp=-40 | 41.581 | schematic |
-| fs_125C_5v50 | pg_hold=0 temp=125 | 39.925 | schematic |
-| fs_125C_5v50 | pg_hold=1 temp=-40 | 35.799 | schematic |
-| fs_125C_5v50 | pg_hold=1 temp=125 | 34 | schematic |
+| tt_027C_3v30 | pg_hold=0 temp=-40 | 35.809 | schematic |
+| tt_027C_3v30 | pg_hold=0 temp=125 | 36.609 | schematic |
+| tt_027C_3v30 | pg_hold=1 temp=-40 | 36.397 | schematic |
+| tt_027C_3v30 | pg_hold=1 temp=125 | 52.375 | schematic |
+| ss_n40C_3v00 | pg_hold=0 temp=-40 | 36.067 | schematic |
+| ss_n40C_3v00 | pg_hold=0 temp=125 | 43.071 | schematic |
+| ss_n40C_3v00 | pg_hold=1 temp=-40 | 37.29 | schematic |
+| ss_n40C_3v00 | pg_hold=1 temp=125 | 55.537 | schematic |
+| ff_125C_5v50 | pg_hold=0 temp=-40 | 38.397 | schematic |
+| ff_125C_5v50 | pg_hold=0 temp=125 | 45.412 | schematic |
+| ff_125C_5v50 | pg_hold=1 temp=-40 | 35.027 | schematic |
+| ff_125C_5v50 | pg_hold=1 temp=125 | 46.348 | schematic |
+| sf_n40C_3v00 | pg_hold=0 temp=-40 | 34.73 | schematic |
+| sf_n40C_3v00 | pg_hold=0 temp=125 | 38.782 | schematic |
+| sf_n40C_3v00 | pg_hold=1 temp=-40 | 36.815 | schematic |
+| sf_n40C_3v00 | pg_hold=1 temp=125 | 50.937 | schematic |
+| ff_125C_3v00 | pg_hold=0 temp=-40 | 42.439 | schematic |
+| ff_125C_3v00 | pg_hold=0 temp=125 | 36.547 | schematic |
+| ff_125C_3v00 | pg_hold=1 temp=-40 | 35.595 | schematic |
+| ff_125C_3v00 | pg_hold=1 temp=125 | 47.545 | schematic |
+| ss_n40C_5v50 | pg_hold=0 temp=-40 | 43.379 | schematic |
+| ss_n40C_5v50 | pg_hold=0 temp=125 | 51.737 | schematic |
+| ss_n40C_5v50 | pg_hold=1 temp=-40 | 36.373 | schematic |
+| ss_n40C_5v50 | pg_hold=1 temp=125 | 56.345 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=0 temp=-40 | 43.77 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=0 temp=125 | 51.221 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=1 temp=-40 | 36.081 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=1 temp=125 | 55.197 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=0 temp=-40 | 43.983 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=0 temp=125 | 35.709 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=1 temp=-40 | 35.761 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=1 temp=125 | 47.818 | schematic |
+| fs_n40C_3v00 | pg_hold=0 temp=-40 | 35.391 | schematic |
+| fs_n40C_3v00 | pg_hold=0 temp=125 | 37.247 | schematic |
+| fs_n40C_3v00 | pg_hold=1 temp=-40 | 36.186 | schematic |
+| fs_n40C_3v00 | pg_hold=1 temp=125 | 53.06 | schematic |
+| fs_125C_5v50 | pg_hold=0 temp=-40 | 41.418 | schematic |
+| fs_125C_5v50 | pg_hold=0 temp=125 | 53.712 | schematic |
+| fs_125C_5v50 | pg_hold=1 temp=-40 | 35.509 | schematic |
+| fs_125C_5v50 | pg_hold=1 temp=125 | 51.621 | schematic |
 
 ### supply_dip
 
-Recovery of VREF to 1% after a dip of the supply from 3.0 V to 1.5 V. Limit at most 100 us. Status: pass. 12.2959 us (at most 100) at ss_n40C_5v50 temp=125; 20 values from 10.112 to 12.296
+Recovery of VREF to 1% after a dip of the supply from 3.0 V to 1.5 V. Limit at most 100 us. Status: pass. 12.1299 us (at most 100) at ff_125C_5v50_rc_high temp=125; 20 values from 10.108 to 12.13
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 10.205 | schematic |
-| tt_027C_3v30 | temp=125 | 10.217 | schematic |
-| ss_n40C_3v00 | temp=-40 | 10.277 | schematic |
-| ss_n40C_3v00 | temp=125 | 10.273 | schematic |
-| ff_125C_5v50 | temp=-40 | 11.363 | schematic |
-| ff_125C_5v50 | temp=125 | 11.589 | schematic |
-| sf_n40C_3v00 | temp=-40 | 10.178 | schematic |
-| sf_n40C_3v00 | temp=125 | 10.197 | schematic |
-| ff_125C_3v00 | temp=-40 | 10.117 | schematic |
-| ff_125C_3v00 | temp=125 | 10.131 | schematic |
-| ss_n40C_5v50 | temp=-40 | 11.922 | schematic |
-| ss_n40C_5v50 | temp=125 | 12.296 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 11.927 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 12.29 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 10.112 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 10.126 | schematic |
-| fs_n40C_3v00 | temp=-40 | 10.219 | schematic |
-| fs_n40C_3v00 | temp=125 | 10.205 | schematic |
-| fs_125C_5v50 | temp=-40 | 11.615 | schematic |
-| fs_125C_5v50 | temp=125 | 11.925 | schematic |
+| tt_027C_3v30 | temp=-40 | 10.211 | schematic |
+| tt_027C_3v30 | temp=125 | 10.446 | schematic |
+| ss_n40C_3v00 | temp=-40 | 10.305 | schematic |
+| ss_n40C_3v00 | temp=125 | 11.013 | schematic |
+| ff_125C_5v50 | temp=-40 | 10.238 | schematic |
+| ff_125C_5v50 | temp=125 | 11.709 | schematic |
+| sf_n40C_3v00 | temp=-40 | 10.177 | schematic |
+| sf_n40C_3v00 | temp=125 | 10.405 | schematic |
+| ff_125C_3v00 | temp=-40 | 10.112 | schematic |
+| ff_125C_3v00 | temp=125 | 10.249 | schematic |
+| ss_n40C_5v50 | temp=-40 | 11.904 | schematic |
+| ss_n40C_5v50 | temp=125 | 11.79 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 11.868 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 12.13 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 10.108 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 10.449 | schematic |
+| fs_n40C_3v00 | temp=-40 | 10.213 | schematic |
+| fs_n40C_3v00 | temp=125 | 11.132 | schematic |
+| fs_125C_5v50 | temp=-40 | 11.484 | schematic |
+| fs_125C_5v50 | temp=125 | 11.651 | schematic |
 
 ### floating_trim_pin
 
@@ -446,85 +619,465 @@ VREF with TRIM2 floating against TRIM2 driven low. Limit at most 0.5 mV. Status:
 
 ### trim_step_min
 
-Smallest VREF step between adjacent trim codes at the trim temperature. Limit at least 6.5 mV. Status: pass. 7.863 mV (at least 6.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 7.863 to 7.97
+Smallest VREF step between adjacent trim codes at the trim temperature. Limit at least 6.5 mV. Status: pass. 7.794 mV (at least 6.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 7.794 to 7.922
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 7.916 | schematic |
-| ss_n40C_3v00 | temp=27 | 7.899 | schematic |
-| ff_125C_5v50 | temp=27 | 7.963 | schematic |
-| sf_n40C_3v00 | temp=27 | 7.89 | schematic |
-| ff_125C_3v00 | temp=27 | 7.887 | schematic |
-| ss_n40C_5v50 | temp=27 | 7.97 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 7.969 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 7.863 | schematic |
-| fs_n40C_3v00 | temp=27 | 7.883 | schematic |
-| fs_125C_5v50 | temp=27 | 7.967 | schematic |
+| tt_027C_3v30 | temp=27 | 7.856 | schematic |
+| ss_n40C_3v00 | temp=27 | 7.833 | schematic |
+| ff_125C_5v50 | temp=27 | 7.912 | schematic |
+| sf_n40C_3v00 | temp=27 | 7.846 | schematic |
+| ff_125C_3v00 | temp=27 | 7.829 | schematic |
+| ss_n40C_5v50 | temp=27 | 7.912 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 7.922 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 7.794 | schematic |
+| fs_n40C_3v00 | temp=27 | 7.813 | schematic |
+| fs_125C_5v50 | temp=27 | 7.906 | schematic |
 
 ### trim_step_max
 
-Largest VREF step between adjacent trim codes at the trim temperature. Limit at most 9.5 mV. Status: pass. 8.568 mV (at most 9.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 8.254 to 8.568
+Largest VREF step between adjacent trim codes at the trim temperature. Limit at most 9.5 mV. Status: pass. 8.572 mV (at most 9.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 8.239 to 8.572
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 8.413 | schematic |
-| ss_n40C_3v00 | temp=27 | 8.431 | schematic |
-| ff_125C_5v50 | temp=27 | 8.343 | schematic |
-| sf_n40C_3v00 | temp=27 | 8.416 | schematic |
-| ff_125C_3v00 | temp=27 | 8.499 | schematic |
-| ss_n40C_5v50 | temp=27 | 8.279 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 8.254 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 8.568 | schematic |
-| fs_n40C_3v00 | temp=27 | 8.487 | schematic |
-| fs_125C_5v50 | temp=27 | 8.315 | schematic |
+| tt_027C_3v30 | temp=27 | 8.406 | schematic |
+| ss_n40C_3v00 | temp=27 | 8.421 | schematic |
+| ff_125C_5v50 | temp=27 | 8.333 | schematic |
+| sf_n40C_3v00 | temp=27 | 8.429 | schematic |
+| ff_125C_3v00 | temp=27 | 8.505 | schematic |
+| ss_n40C_5v50 | temp=27 | 8.255 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 8.239 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 8.572 | schematic |
+| fs_n40C_3v00 | temp=27 | 8.481 | schematic |
+| fs_125C_5v50 | temp=27 | 8.29 | schematic |
 
 ### trim_range_low
 
-VREF at code 0000 below the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 60.4175 mV (at least 52, at most 68) at ff_125C_5v50 temp=27; 10 values from 60.148 to 60.417
+VREF at code 0000 below the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 59.8445 mV (at least 52, at most 68) at fs_n40C_3v00 temp=27; 10 values from 59.844 to 60.126
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 60.282 | schematic |
-| ss_n40C_3v00 | temp=27 | 60.227 | schematic |
-| ff_125C_5v50 | temp=27 | 60.417 | schematic |
-| sf_n40C_3v00 | temp=27 | 60.148 | schematic |
-| ff_125C_3v00 | temp=27 | 60.282 | schematic |
-| ss_n40C_5v50 | temp=27 | 60.343 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 60.29 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 60.279 | schematic |
-| fs_n40C_3v00 | temp=27 | 60.242 | schematic |
-| fs_125C_5v50 | temp=27 | 60.394 | schematic |
+| tt_027C_3v30 | temp=27 | 59.938 | schematic |
+| ss_n40C_3v00 | temp=27 | 59.846 | schematic |
+| ff_125C_5v50 | temp=27 | 60.126 | schematic |
+| sf_n40C_3v00 | temp=27 | 59.929 | schematic |
+| ff_125C_3v00 | temp=27 | 59.971 | schematic |
+| ss_n40C_5v50 | temp=27 | 59.978 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 60.007 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 59.896 | schematic |
+| fs_n40C_3v00 | temp=27 | 59.844 | schematic |
+| fs_125C_5v50 | temp=27 | 60.016 | schematic |
 
 ### trim_range_high
 
-VREF at code 1111 above the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 60.4155 mV (at least 52, at most 68) at ff_125C_5v50 temp=27; 10 values from 60.142 to 60.416
+VREF at code 1111 above the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 59.8265 mV (at least 52, at most 68) at fs_n40C_3v00 temp=27; 10 values from 59.827 to 60.115
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 60.276 | schematic |
-| ss_n40C_3v00 | temp=27 | 60.218 | schematic |
-| ff_125C_5v50 | temp=27 | 60.416 | schematic |
-| sf_n40C_3v00 | temp=27 | 60.142 | schematic |
-| ff_125C_3v00 | temp=27 | 60.275 | schematic |
-| ss_n40C_5v50 | temp=27 | 60.342 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 60.289 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 60.267 | schematic |
-| fs_n40C_3v00 | temp=27 | 60.233 | schematic |
-| fs_125C_5v50 | temp=27 | 60.391 | schematic |
+| tt_027C_3v30 | temp=27 | 59.926 | schematic |
+| ss_n40C_3v00 | temp=27 | 59.831 | schematic |
+| ff_125C_5v50 | temp=27 | 60.115 | schematic |
+| sf_n40C_3v00 | temp=27 | 59.916 | schematic |
+| ff_125C_3v00 | temp=27 | 59.958 | schematic |
+| ss_n40C_5v50 | temp=27 | 59.968 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 59.998 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 59.879 | schematic |
+| fs_n40C_3v00 | temp=27 | 59.827 | schematic |
+| fs_125C_5v50 | temp=27 | 60.003 | schematic |
 
 ### function_trim_step
 
-VREF step from code 1000 to 1100 in the function bench. Limit at least 28 and at most 36 mV. Status: pass. 32.159 mV (at least 28, at most 36) at tt_027C_3v30
+VREF step from code 1000 to 1100 in the function bench. Limit at least 28 and at most 36 mV. Status: pass. 31.973 mV (at least 28, at most 36) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 32.159 | schematic |
+| tt_027C_3v30 | - | 31.973 | schematic |
 
 ### tc_trimmed_mismatch
 
-Box TC after one trim at 27 C and 3.3 V, fixed-seed mismatch, mean plus three sigma. Limit at most 35 ppm/C. Status: fail. 44.99088 ppm/C (at most 35) at tt_027C_3v30 vdd=3.3, 3sigma of 30 samples; 2 values from 13 to 44.991, 1 outside
+Box TC after one trim at 27 C and 3.3 V, fixed-seed mismatch, mean plus three sigma. Limit at most 35 ppm/C. Status: fail. 36.14347 ppm/C (at most 35) at tt_027C_3v30 vdd=3.3, 3sigma of 30 samples; 2 values from -14.895 to 36.143, 1 outside
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | 13 | schematic |
-| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | 44.991 | schematic |
+| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | -14.895 | schematic |
+| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | 36.143 | schematic |
+
+### tc_trimmed_budget
+
+Box TC after trim at 27 C, the curvature-corrected budget, at 3.0 and 5.5 V. Limit at most 20 ppm/C. Status: pass. 6.0337 ppm/C (at most 20) at sf_n40C_3v00 vdd=5.5; 20 values from 3.5688 to 6.0337
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | vdd=3.0 | 3.6329 | schematic |
+| tt_027C_3v30 | vdd=5.5 | 4.8195 | schematic |
+| ss_n40C_3v00 | vdd=3.0 | 3.6881 | schematic |
+| ss_n40C_3v00 | vdd=5.5 | 4.8228 | schematic |
+| ff_125C_5v50 | vdd=3.0 | 3.8805 | schematic |
+| ff_125C_5v50 | vdd=5.5 | 4.292 | schematic |
+| sf_n40C_3v00 | vdd=3.0 | 3.9038 | schematic |
+| sf_n40C_3v00 | vdd=5.5 | 6.0337 | schematic |
+| ff_125C_3v00 | vdd=3.0 | 3.8805 | schematic |
+| ff_125C_3v00 | vdd=5.5 | 4.292 | schematic |
+| ss_n40C_5v50 | vdd=3.0 | 3.6881 | schematic |
+| ss_n40C_5v50 | vdd=5.5 | 4.8228 | schematic |
+| ff_125C_5v50_rc_high | vdd=3.0 | 3.6317 | schematic |
+| ff_125C_5v50_rc_high | vdd=5.5 | 5.5774 | schematic |
+| ss_n40C_3v00_rc_low | vdd=3.0 | 4.325 | schematic |
+| ss_n40C_3v00_rc_low | vdd=5.5 | 3.5688 | schematic |
+| fs_n40C_3v00 | vdd=3.0 | 3.7754 | schematic |
+| fs_n40C_3v00 | vdd=5.5 | 4.4857 | schematic |
+| fs_125C_5v50 | vdd=3.0 | 3.7754 | schematic |
+| fs_125C_5v50 | vdd=5.5 | 4.4857 | schematic |
+
+### least_tc_shift
+
+VREF of least box TC at 27 C and 3.3 V against that of tt, the trim target. Limit at most 2 mV. Status: pass. 0.5327 mV (at most 2) at sf_n40C_3v00 vdd=3.3; 10 values from 0.0406 to 0.5327
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | vdd=3.3 | 0.0406 | schematic |
+| ss_n40C_3v00 | vdd=3.3 | 0.2762 | schematic |
+| ff_125C_5v50 | vdd=3.3 | 0.2169 | schematic |
+| sf_n40C_3v00 | vdd=3.3 | 0.5327 | schematic |
+| ff_125C_3v00 | vdd=3.3 | 0.2169 | schematic |
+| ss_n40C_5v50 | vdd=3.3 | 0.2762 | schematic |
+| ff_125C_5v50_rc_high | vdd=3.3 | 0.3591 | schematic |
+| ss_n40C_3v00_rc_low | vdd=3.3 | 0.3169 | schematic |
+| fs_n40C_3v00 | vdd=3.3 | 0.1824 | schematic |
+| fs_125C_5v50 | vdd=3.3 | 0.1824 | schematic |
+
+### model_vref
+
+VREF at 27 C and 3.3 V before trim, from the model. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239589 V (at least 1.21, at most 1.27) at tt_027C_3v30
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | - | 1.2396 | schematic |
+
+### pm_buffer_load
+
+Phase margin of the buffer into 10 pF with 10 uA drawn from VREF or pushed into it. Limit at least 45 deg. Status: pass. 54.8259 deg (at least 45) at ss_n40C_3v00_rc_low iload=-10u temp=-40; 60 values from 54.826 to 79.516
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | iload=10u temp=-40 | 73.083 | schematic |
+| tt_027C_3v30 | iload=10u temp=27 | 72.688 | schematic |
+| tt_027C_3v30 | iload=10u temp=125 | 73.022 | schematic |
+| tt_027C_3v30 | iload=-10u temp=-40 | 59.282 | schematic |
+| tt_027C_3v30 | iload=-10u temp=27 | 62.032 | schematic |
+| tt_027C_3v30 | iload=-10u temp=125 | 64.6 | schematic |
+| ss_n40C_3v00 | iload=10u temp=-40 | 78.618 | schematic |
+| ss_n40C_3v00 | iload=10u temp=27 | 78.305 | schematic |
+| ss_n40C_3v00 | iload=10u temp=125 | 78.652 | schematic |
+| ss_n40C_3v00 | iload=-10u temp=-40 | 62.281 | schematic |
+| ss_n40C_3v00 | iload=-10u temp=27 | 65.917 | schematic |
+| ss_n40C_3v00 | iload=-10u temp=125 | 68.927 | schematic |
+| ff_125C_5v50 | iload=10u temp=-40 | 66.446 | schematic |
+| ff_125C_5v50 | iload=10u temp=27 | 65.982 | schematic |
+| ff_125C_5v50 | iload=10u temp=125 | 66.354 | schematic |
+| ff_125C_5v50 | iload=-10u temp=-40 | 55.541 | schematic |
+| ff_125C_5v50 | iload=-10u temp=27 | 57.455 | schematic |
+| ff_125C_5v50 | iload=-10u temp=125 | 59.581 | schematic |
+| sf_n40C_3v00 | iload=10u temp=-40 | 72.552 | schematic |
+| sf_n40C_3v00 | iload=10u temp=27 | 72.16 | schematic |
+| sf_n40C_3v00 | iload=10u temp=125 | 72.532 | schematic |
+| sf_n40C_3v00 | iload=-10u temp=-40 | 58.547 | schematic |
+| sf_n40C_3v00 | iload=-10u temp=27 | 61.387 | schematic |
+| sf_n40C_3v00 | iload=-10u temp=125 | 64.038 | schematic |
+| ff_125C_3v00 | iload=10u temp=-40 | 66.323 | schematic |
+| ff_125C_3v00 | iload=10u temp=27 | 65.855 | schematic |
+| ff_125C_3v00 | iload=10u temp=125 | 66.172 | schematic |
+| ff_125C_3v00 | iload=-10u temp=-40 | 54.869 | schematic |
+| ff_125C_3v00 | iload=-10u temp=27 | 56.957 | schematic |
+| ff_125C_3v00 | iload=-10u temp=125 | 59.182 | schematic |
+| ss_n40C_5v50 | iload=10u temp=-40 | 79.047 | schematic |
+| ss_n40C_5v50 | iload=10u temp=27 | 78.687 | schematic |
+| ss_n40C_5v50 | iload=10u temp=125 | 79.006 | schematic |
+| ss_n40C_5v50 | iload=-10u temp=-40 | 63.709 | schematic |
+| ss_n40C_5v50 | iload=-10u temp=27 | 66.843 | schematic |
+| ss_n40C_5v50 | iload=-10u temp=125 | 69.619 | schematic |
+| ff_125C_5v50_rc_high | iload=10u temp=-40 | 79.516 | schematic |
+| ff_125C_5v50_rc_high | iload=10u temp=27 | 79.161 | schematic |
+| ff_125C_5v50_rc_high | iload=10u temp=125 | 79.464 | schematic |
+| ff_125C_5v50_rc_high | iload=-10u temp=-40 | 63.393 | schematic |
+| ff_125C_5v50_rc_high | iload=-10u temp=27 | 66.719 | schematic |
+| ff_125C_5v50_rc_high | iload=-10u temp=125 | 69.6 | schematic |
+| ss_n40C_3v00_rc_low | iload=10u temp=-40 | 65.728 | schematic |
+| ss_n40C_3v00_rc_low | iload=10u temp=27 | 65.222 | schematic |
+| ss_n40C_3v00_rc_low | iload=10u temp=125 | 65.54 | schematic |
+| ss_n40C_3v00_rc_low | iload=-10u temp=-40 | 54.826 | schematic |
+| ss_n40C_3v00_rc_low | iload=-10u temp=27 | 56.776 | schematic |
+| ss_n40C_3v00_rc_low | iload=-10u temp=125 | 58.934 | schematic |
+| fs_n40C_3v00 | iload=10u temp=-40 | 73.554 | schematic |
+| fs_n40C_3v00 | iload=10u temp=27 | 73.167 | schematic |
+| fs_n40C_3v00 | iload=10u temp=125 | 73.471 | schematic |
+| fs_n40C_3v00 | iload=-10u temp=-40 | 59.811 | schematic |
+| fs_n40C_3v00 | iload=-10u temp=27 | 62.532 | schematic |
+| fs_n40C_3v00 | iload=-10u temp=125 | 65.064 | schematic |
+| fs_125C_5v50 | iload=10u temp=-40 | 73.846 | schematic |
+| fs_125C_5v50 | iload=10u temp=27 | 73.431 | schematic |
+| fs_125C_5v50 | iload=10u temp=125 | 73.743 | schematic |
+| fs_125C_5v50 | iload=-10u temp=-40 | 60.822 | schematic |
+| fs_125C_5v50 | iload=-10u temp=27 | 63.239 | schematic |
+| fs_125C_5v50 | iload=-10u temp=125 | 65.611 | schematic |
+
+### pm_buffer_light
+
+Phase margin of the buffer into 1 pF, unloaded and with 10 uA drawn or pushed in. Limit at least 45 deg. Status: pass. 73.5587 deg (at least 45) at ss_n40C_3v00_rc_low cload=1p iload=-10u temp=-40; 90 values from 73.559 to 90.385
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | cload=1p iload=10u temp=-40 | 84.699 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=27 | 84.843 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=125 | 85.49 | schematic |
+| tt_027C_3v30 | cload=1p iload=0 temp=-40 | 82.524 | schematic |
+| tt_027C_3v30 | cload=1p iload=0 temp=27 | 82.992 | schematic |
+| tt_027C_3v30 | cload=1p iload=0 temp=125 | 83.929 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=-40 | 77.006 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=27 | 78.988 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=125 | 80.938 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=-40 | 88.5 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=27 | 88.728 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=125 | 89.418 | schematic |
+| ss_n40C_3v00 | cload=1p iload=0 temp=-40 | 86.196 | schematic |
+| ss_n40C_3v00 | cload=1p iload=0 temp=27 | 86.742 | schematic |
+| ss_n40C_3v00 | cload=1p iload=0 temp=125 | 87.711 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=-40 | 79.225 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=27 | 81.824 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=125 | 84.081 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=-40 | 80.739 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=27 | 80.722 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=125 | 81.286 | schematic |
+| ff_125C_5v50 | cload=1p iload=0 temp=-40 | 78.776 | schematic |
+| ff_125C_5v50 | cload=1p iload=0 temp=27 | 79.079 | schematic |
+| ff_125C_5v50 | cload=1p iload=0 temp=125 | 79.926 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=-40 | 74.718 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=27 | 76.049 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=125 | 77.627 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=-40 | 84.392 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=27 | 84.517 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=125 | 85.171 | schematic |
+| sf_n40C_3v00 | cload=1p iload=0 temp=-40 | 82.178 | schematic |
+| sf_n40C_3v00 | cload=1p iload=0 temp=27 | 82.639 | schematic |
+| sf_n40C_3v00 | cload=1p iload=0 temp=125 | 83.592 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=-40 | 76.543 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=27 | 78.569 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=125 | 80.562 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=-40 | 79.977 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=27 | 80.065 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=125 | 80.708 | schematic |
+| ff_125C_3v00 | cload=1p iload=0 temp=-40 | 77.959 | schematic |
+| ff_125C_3v00 | cload=1p iload=0 temp=27 | 78.375 | schematic |
+| ff_125C_3v00 | cload=1p iload=0 temp=125 | 79.314 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=-40 | 73.621 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=27 | 75.182 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=125 | 76.917 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=-40 | 89.525 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=27 | 89.589 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=125 | 90.163 | schematic |
+| ss_n40C_5v50 | cload=1p iload=0 temp=-40 | 87.262 | schematic |
+| ss_n40C_5v50 | cload=1p iload=0 temp=27 | 87.642 | schematic |
+| ss_n40C_5v50 | cload=1p iload=0 temp=125 | 88.497 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=-40 | 80.893 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=27 | 83.04 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=125 | 85.046 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=-40 | 89.844 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=27 | 89.849 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=125 | 90.385 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=0 temp=-40 | 87.524 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=0 temp=27 | 87.85 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=0 temp=125 | 88.663 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=-40 | 80.751 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=27 | 82.971 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=125 | 85.001 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=-40 | 79.616 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=27 | 79.742 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=125 | 80.415 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=0 temp=-40 | 77.653 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=0 temp=27 | 78.103 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=0 temp=125 | 79.075 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=-40 | 73.559 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=27 | 75.087 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=125 | 76.826 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=-40 | 84.778 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=27 | 85.002 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=125 | 85.692 | schematic |
+| fs_n40C_3v00 | cload=1p iload=0 temp=-40 | 82.636 | schematic |
+| fs_n40C_3v00 | cload=1p iload=0 temp=27 | 83.169 | schematic |
+| fs_n40C_3v00 | cload=1p iload=0 temp=125 | 84.141 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=-40 | 77.157 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=27 | 79.187 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=125 | 81.158 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=-40 | 85.708 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=27 | 85.808 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=125 | 86.408 | schematic |
+| fs_125C_5v50 | cload=1p iload=0 temp=-40 | 83.614 | schematic |
+| fs_125C_5v50 | cload=1p iload=0 temp=27 | 84.019 | schematic |
+| fs_125C_5v50 | cload=1p iload=0 temp=125 | 84.889 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=-40 | 78.533 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=27 | 80.254 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=125 | 82.033 | schematic |
+
+### gm_core
+
+Gain margin of the core loop, or the margin to its near miss where the phase never reaches -180 degrees. Limit at least 10 dB. Status: pass. 12.2829 dB (at least 10) at ff_125C_5v50 temp=125; 30 values from 12.283 to 14.048
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | temp=-40 | 13.762 | schematic |
+| tt_027C_3v30 | temp=27 | 13.742 | schematic |
+| tt_027C_3v30 | temp=125 | 13.009 | schematic |
+| ss_n40C_3v00 | temp=-40 | 14.048 | schematic |
+| ss_n40C_3v00 | temp=27 | 13.955 | schematic |
+| ss_n40C_3v00 | temp=125 | 13.205 | schematic |
+| ff_125C_5v50 | temp=-40 | 12.818 | schematic |
+| ff_125C_5v50 | temp=27 | 12.925 | schematic |
+| ff_125C_5v50 | temp=125 | 12.283 | schematic |
+| sf_n40C_3v00 | temp=-40 | 14.006 | schematic |
+| sf_n40C_3v00 | temp=27 | 13.979 | schematic |
+| sf_n40C_3v00 | temp=125 | 13.35 | schematic |
+| ff_125C_3v00 | temp=-40 | 13.255 | schematic |
+| ff_125C_3v00 | temp=27 | 13.288 | schematic |
+| ff_125C_3v00 | temp=125 | 12.574 | schematic |
+| ss_n40C_5v50 | temp=-40 | 13.314 | schematic |
+| ss_n40C_5v50 | temp=27 | 13.356 | schematic |
+| ss_n40C_5v50 | temp=125 | 12.735 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 13.21 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 13.262 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 12.757 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 13.183 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 13.176 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 12.356 | schematic |
+| fs_n40C_3v00 | temp=-40 | 13.707 | schematic |
+| fs_n40C_3v00 | temp=27 | 13.647 | schematic |
+| fs_n40C_3v00 | temp=125 | 12.835 | schematic |
+| fs_125C_5v50 | temp=-40 | 13.072 | schematic |
+| fs_125C_5v50 | temp=27 | 13.12 | schematic |
+| fs_125C_5v50 | temp=125 | 12.436 | schematic |
+
+### gm_buffer
+
+Gain margin of the buffer loop into 10 pF and 1 pF with 10 uA drawn from VREF or pushed into it. Limit at least 10 dB. Status: pass. 16.0678 dB (at least 10) at ff_125C_5v50_rc_high cload=10p iload=10u temp=125; 120 values from 16.068 to 28.75
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | cload=10p iload=10u temp=-40 | 17.727 | schematic |
+| tt_027C_3v30 | cload=10p iload=10u temp=27 | 17.426 | schematic |
+| tt_027C_3v30 | cload=10p iload=10u temp=125 | 16.965 | schematic |
+| tt_027C_3v30 | cload=10p iload=-10u temp=-40 | 21.116 | schematic |
+| tt_027C_3v30 | cload=10p iload=-10u temp=27 | 19.797 | schematic |
+| tt_027C_3v30 | cload=10p iload=-10u temp=125 | 18.681 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=-40 | 19.876 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=27 | 18.936 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=125 | 17.786 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=-40 | 26.124 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=27 | 22.253 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=125 | 19.762 | schematic |
+| ss_n40C_3v00 | cload=10p iload=10u temp=-40 | 17.387 | schematic |
+| ss_n40C_3v00 | cload=10p iload=10u temp=27 | 17.084 | schematic |
+| ss_n40C_3v00 | cload=10p iload=10u temp=125 | 16.622 | schematic |
+| ss_n40C_3v00 | cload=10p iload=-10u temp=-40 | 22.392 | schematic |
+| ss_n40C_3v00 | cload=10p iload=-10u temp=27 | 20.492 | schematic |
+| ss_n40C_3v00 | cload=10p iload=-10u temp=125 | 19.043 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=-40 | 19.326 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=27 | 18.363 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=125 | 17.182 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=-40 | 27.604 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=27 | 22.417 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=125 | 19.553 | schematic |
+| ff_125C_5v50 | cload=10p iload=10u temp=-40 | 17.518 | schematic |
+| ff_125C_5v50 | cload=10p iload=10u temp=27 | 17.327 | schematic |
+| ff_125C_5v50 | cload=10p iload=10u temp=125 | 16.983 | schematic |
+| ff_125C_5v50 | cload=10p iload=-10u temp=-40 | 19.481 | schematic |
+| ff_125C_5v50 | cload=10p iload=-10u temp=27 | 18.724 | schematic |
+| ff_125C_5v50 | cload=10p iload=-10u temp=125 | 18.005 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=-40 | 20.277 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=27 | 19.444 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=125 | 18.359 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=-40 | 24.603 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=27 | 21.95 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=125 | 19.874 | schematic |
+| sf_n40C_3v00 | cload=10p iload=10u temp=-40 | 17.656 | schematic |
+| sf_n40C_3v00 | cload=10p iload=10u temp=27 | 17.373 | schematic |
+| sf_n40C_3v00 | cload=10p iload=10u temp=125 | 16.98 | schematic |
+| sf_n40C_3v00 | cload=10p iload=-10u temp=-40 | 20.659 | schematic |
+| sf_n40C_3v00 | cload=10p iload=-10u temp=27 | 19.508 | schematic |
+| sf_n40C_3v00 | cload=10p iload=-10u temp=125 | 18.56 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=-40 | 19.331 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=27 | 18.507 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=125 | 17.575 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=-40 | 24.488 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=27 | 21.458 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=125 | 19.421 | schematic |
+| ff_125C_3v00 | cload=10p iload=10u temp=-40 | 18.158 | schematic |
+| ff_125C_3v00 | cload=10p iload=10u temp=27 | 17.798 | schematic |
+| ff_125C_3v00 | cload=10p iload=10u temp=125 | 17.346 | schematic |
+| ff_125C_3v00 | cload=10p iload=-10u temp=-40 | 20.005 | schematic |
+| ff_125C_3v00 | cload=10p iload=-10u temp=27 | 19.13 | schematic |
+| ff_125C_3v00 | cload=10p iload=-10u temp=125 | 18.313 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=-40 | 20.805 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=27 | 19.853 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=125 | 18.686 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=-40 | 25.753 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=27 | 22.582 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=125 | 20.305 | schematic |
+| ss_n40C_5v50 | cload=10p iload=10u temp=-40 | 16.663 | schematic |
+| ss_n40C_5v50 | cload=10p iload=10u temp=27 | 16.494 | schematic |
+| ss_n40C_5v50 | cload=10p iload=10u temp=125 | 16.18 | schematic |
+| ss_n40C_5v50 | cload=10p iload=-10u temp=-40 | 21.357 | schematic |
+| ss_n40C_5v50 | cload=10p iload=-10u temp=27 | 19.795 | schematic |
+| ss_n40C_5v50 | cload=10p iload=-10u temp=125 | 18.533 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=-40 | 18.789 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=27 | 17.917 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=125 | 16.842 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=-40 | 25.569 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=27 | 21.564 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=125 | 19.024 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=10u temp=-40 | 16.41 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=10u temp=27 | 16.298 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=10u temp=125 | 16.068 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=-10u temp=-40 | 21.034 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=-10u temp=27 | 19.567 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=-10u temp=125 | 18.453 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=-40 | 18.217 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=27 | 17.478 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=125 | 16.621 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=-40 | 24.217 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=27 | 20.863 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=125 | 18.757 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=10u temp=-40 | 18.363 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=10u temp=27 | 17.962 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=10u temp=125 | 17.445 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=-10u temp=-40 | 20.208 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=-10u temp=27 | 19.305 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=-10u temp=125 | 18.414 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=-40 | 21.584 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=27 | 20.485 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=125 | 19.096 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=-40 | 27.437 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=27 | 23.495 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=125 | 20.784 | schematic |
+| fs_n40C_3v00 | cload=10p iload=10u temp=-40 | 17.954 | schematic |
+| fs_n40C_3v00 | cload=10p iload=10u temp=27 | 17.595 | schematic |
+| fs_n40C_3v00 | cload=10p iload=10u temp=125 | 17.061 | schematic |
+| fs_n40C_3v00 | cload=10p iload=-10u temp=-40 | 21.651 | schematic |
+| fs_n40C_3v00 | cload=10p iload=-10u temp=27 | 20.189 | schematic |
+| fs_n40C_3v00 | cload=10p iload=-10u temp=125 | 18.919 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=-40 | 20.642 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=27 | 19.541 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=125 | 18.174 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=-40 | 28.75 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=27 | 23.412 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=125 | 20.348 | schematic |
+| fs_125C_5v50 | cload=10p iload=10u temp=-40 | 17.184 | schematic |
+| fs_125C_5v50 | cload=10p iload=10u temp=27 | 17.009 | schematic |
+| fs_125C_5v50 | cload=10p iload=10u temp=125 | 16.607 | schematic |
+| fs_125C_5v50 | cload=10p iload=-10u temp=-40 | 20.741 | schematic |
+| fs_125C_5v50 | cload=10p iload=-10u temp=27 | 19.54 | schematic |
+| fs_125C_5v50 | cload=10p iload=-10u temp=125 | 18.451 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=-40 | 20.062 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=27 | 19.07 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=125 | 17.794 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=-40 | 26.669 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=27 | 22.539 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=125 | 19.809 | schematic |
