@@ -88,7 +88,9 @@ left off B1 by dvbe_error (3.71 %), the output-source fault by model_vref
 (the model's VREF rose to 1.3078 V), and in signoff/qc_array.toml the layout
 fault by array_ratio.
 
-The project's own rows come from the same run, and all are met but one. The
+The project's own rows come from the same run, and all are met but the
+mismatch row below (startup_fine, added after the run, is described with the
+corners). The
 drift after trim is 6.0 ppm/C or less at every locked corner (row
 tc_trimmed_budget, 20 ppm/C), and the least-TC VREF of each corner lies
 within 0.53 mV of tt's (least_tc_shift, 2 mV). Each replica carries its
@@ -126,8 +128,8 @@ but the mismatch row: the drift after trim is 6.0 ppm/C or less, the worst
 core loop margin is 60.2 degrees and 12.3 dB, and the buffer keeps 54.8
 degrees with 10 uA pushed in (ss, -40 C with low passives). The run came
 before the row startup_fine, which holds the start-up settling to 0.05 %
-within 100 us. That row misses at ss, -40 C (120 us in the CI run, 103.7 us
-at ss, -40 C, 5.5 V of `signoff sim corners/quellcurve_corners.toml startup`
+within 100 us. That row misses at ss, -40 C (120 us in the start-up run of
+`make datasheet` at 42e9eef, 103.7 us at ss, -40 C, 5.5 V of `signoff sim corners/quellcurve_corners.toml startup`
 at the crossings at commit 37afbe0), because the correction's dV/Rb loop
 starts from a dead zone of its second stage cold (doc/failures/curvature-loop-start.md).
 The start-up also overshoots, to 1.81 V at ss, 125 C, 5.5 V in the same
