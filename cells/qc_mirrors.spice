@@ -19,19 +19,19 @@
 * nearly constant and the trim turns it into tilt. Four times the gate area
 * halves it. The A1 source takes the same pair as the R0 source, because
 * their ratio enters 2dVBE and a pair of another length misses by 0.8 %.
-xms_vb1  ns_vb1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ 4x area, 0.25 % sigma
+xms_vb1  ns_vb1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ 4x area, reference of the ratios
 xms_vb2  ns_vb   PG ns_vb1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
-xms_ref1 ns_ref1 PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ 4x area, 0.25 % sigma
+xms_ref1 ns_ref1 PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ 4x area, 0.27 % sigma against R0 at 27 C
 xms_ref2 ns_ref  PG ns_ref1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
-xms_a11  ns_a11  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ same pair as the R0 source
+xms_a11  ns_a11  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ same pair as the R0 source, 0.27 % sigma against it
 xms_a12  ns_a1   PG ns_a11  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 ad=9.28 as=9.28 pd=64.6 ps=64.6
 
 * Lower stack sources
 * A0 against B0 sets the lower level's 1:8, so these two match each other
 * and need less area than the pairs above.
-xms_a01  ns_a01  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
+xms_a01  ns_a01  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.44 % sigma against R0 at 27 C
 xms_a02  ns_a0   PG ns_a01  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_b01  ns_b01  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.35 % sigma
+xms_b01  ns_b01  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 5, 0.41 % sigma against R0 at 27 C
 xms_b02  ns_b0   PG ns_b01  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=9 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 xmc_a0  A0  PC ns_a0  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
