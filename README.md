@@ -60,7 +60,9 @@ The blocks below are one subcircuit each in `cells/`, wired by the top cell
 
 The table below is taken from spec/table.md of `signoff run
 signoff/quellcurve.toml`, run by `make test` through `bash .ci/run` in a clean
-clone at commit e9293eb (CI=true and an empty HOME, 12.6 minutes on 8 cores).
+clone at commit 14ea2fc (CI=true and an empty HOME, 11.3 minutes on 8 cores).
+The run at commit e9293eb, before the documents were brought up to date, gave
+the same figures.
 qc_array is its extracted layout in every run, capacitance only, so its DC
 figures equal the schematic's. signoff says "on the schematic" because the
 other blocks are still schematics. The model rows compare the Verilog-A model
@@ -89,8 +91,7 @@ left off B1 by dvbe_error (3.71 %), the output-source fault by model_vref
 fault by array_ratio.
 
 The project's own rows come from the same run, and all are met but the
-mismatch row below (startup_fine, added after the run, is described with the
-corners). The
+mismatch row below and startup_fine, which is described with the corners. The
 drift after trim is 6.0 ppm/C or less at every locked corner (row
 tc_trimmed_budget, 20 ppm/C), and the least-TC VREF of each corner lies
 within 0.53 mV of tt's (least_tc_shift, 2 mV). Each replica carries its
@@ -128,8 +129,8 @@ but the mismatch row: the drift after trim is 6.0 ppm/C or less, the worst
 core loop margin is 60.2 degrees and 12.3 dB, and the buffer keeps 54.8
 degrees with 10 uA pushed in (ss, -40 C with low passives). The run came
 before the row startup_fine, which holds the start-up settling to 0.05 %
-within 100 us. That row misses at ss, -40 C (120 us in the start-up run of
-`make datasheet` at 42e9eef, 103.7 us at ss, -40 C, 5.5 V of `signoff sim corners/quellcurve_corners.toml startup`
+within 100 us. That row misses at ss, -40 C (120.2 us in the CI run at
+14ea2fc, 103.7 us at ss, -40 C, 5.5 V of `signoff sim corners/quellcurve_corners.toml startup`
 at the crossings at commit 37afbe0), because the correction's dV/Rb loop
 starts from a dead zone of its second stage cold (doc/failures/curvature-loop-start.md).
 The start-up also overshoots, to 1.81 V at ss, 125 C, 5.5 V in the same
