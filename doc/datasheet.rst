@@ -228,13 +228,13 @@ density as a power law between points. The integral over the whole record must
 agree with ngspice's own within 1 %, or the run fails.
 
 The largest part of the noise is 1/f noise of the kit's substrate PNP model.
-In the noise records of ``make datasheet`` at commit 42e9eef (code 1111),
+In the noise records of ``make datasheet`` at commit 8824833 (code 1111),
 the PNPs of the drawn array give 45 to 83 % of the noise power from 0.1 Hz
 to 100 kHz at the four corners (83 % at sf, where beta is lowest), and the
 op-amp 7 to 19 %. The figures come from each device's signed share that the
 bench writes, grouped by block. Since the stack-B return became one copy of
 a full-current replica's base current, the 0.1 to 10 Hz noise at tt has
-fallen from 94 to 66 uV rms (make datasheet at commit 4e4b708 against 42e9eef).
+fallen from 94 to 66 uV rms (make datasheet at commit 4e4b708 against 8824833).
 
 The kit's model gives a fully-on nfet_g5v0d10v5 a negative channel thermal
 noise. At code 1000 three trim switches are fully on in R1's path, so a figure
@@ -420,7 +420,7 @@ the transistor samples).
 ``signoff run`` applies each planted fault below to a copy of the project and
 requires the named row to fail. The output-source fault moves figures of the
 model. In the fault run of ``signoff run signoff/quellcurve.toml`` by
-``bash .ci/run`` at commit e9293eb, its fitted current ratio k0 rose to 1.126
+``bash .ci/run`` at commit 14ea2fc, its fitted current ratio k0 rose to 1.126
 and its VREF to 1.3078 V, while the model still followed the faulty circuit
 within 0.050 mV. In the same run the stack-B return fault took the 2dVBE
 error to 3.71 %.
