@@ -81,26 +81,25 @@ def settling(record, start=0.0):
     print(f"dvbe_op_error_pct = {core_difference_error(point['op_dvbe'], point['op_celsius']) * 100:.4g}")
     print(f"vref_final = {vref[-1]:.6g}")
     settle = startup_settling(time[after], vref[after], point, SETTLE_BAND, start=start)
-    return point, vref, settle
+    return point, time, vref, settle
 
 
 def startup():
-    point, vref, settle = settling("startup.data")
+    point, time, vref, settle = settling("startup.data")
     print(f"settle_us = {settle * 1e6:.6g}")
 
     # The correction's dV/Rb loop can still move VREF by a few mV inside the 1 % band
-    time, _ = read_wrdata(folder() / "startup.data", 1)
     print(f"settle_fine_us = {startup_settling(time, vref, point, SETTLE_FINE_BAND) * 1e6:.6g}")
     print(f"vref_peak_v = {vref.max():.6g}")
     print(f"overshoot_mv = {(vref.max() - point['op_vref']) * 1e3:.4g}")
 
 
 def startup_pg():
-    print(f"settle_us = {settling('startup.data')[2] * 1e6:.6g}")
+    print(f"settle_us = {settling('startup.data')[3] * 1e6:.6g}")
 
 
 def dip():
-    print(f"recover_us = {settling('dip.data', start=DIP_RETURN_S)[2] * 1e6:.6g}")
+    print(f"recover_us = {settling('dip.data', start=DIP_RETURN_S)[3] * 1e6:.6g}")
 
 
 # ---------------------------------------------------------------------------
