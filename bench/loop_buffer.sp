@@ -22,7 +22,8 @@ xmirrors VDD 0 PG A0 A1 VB B0 B1 REF S0 RA RB BA BB qc_mirrors
 xarray   0 A0 A1 B0 B1 VB REF S0 S1 S2 S3 S4 RA RB BA BB CF CX CE CR CB qc_array
 xcurv    VDD 0 IBC S0 REF CF CX CE CR CB FG FG XG XG qc_curvature
 xtrim    VDD 0 T0 T1 T2 T3 S0 S1 S2 S3 S4 qc_trim
-xamp     VDD 0 REF FB VREF IBB qc_buffer_amp
+xfilt    REF INF 0 qc_buffer_filter
+xamp     VDD 0 INF FB VREF IBB qc_buffer_amp
 xdiv     TOP FB 0 qc_buffer_divider
 cw_pg  PG  0 100f
 cw_a1  A1  0 60f
@@ -46,8 +47,9 @@ cw_ce  CE  0 20f
 cw_cr  CR  0 20f
 cw_cb  CB  0 20f
 
-* divider wire load, as in qc_buffer
+* filter and divider wire loads, as in qc_buffer
 cfb    FB  0 20f
+cinf   INF 0 20f
 
 * load
 cl    VREF  0    {cload}

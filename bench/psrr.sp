@@ -1,4 +1,4 @@
-* psrr.sp: supply rejection at 100 kHz
+* psrr.sp: supply rejection at 1 kHz and 100 kHz
 .include cells/quellcurve.spice
 
 * supply and pins
@@ -18,8 +18,10 @@ save v(VREF)
 ac dec 20 10 10meg
 wrdata psrr.data vdb(VREF)
 meas ac gain_100k_db find vdb(VREF) at=100k
+meas ac gain_1k_db find vdb(VREF) at=1k
 meas ac gain_dc_db find vdb(VREF) at=10
 let psrr_100k_db = -gain_100k_db
-print psrr_100k_db
+let psrr_1k_db = -gain_1k_db
+print psrr_100k_db psrr_1k_db
 .endc
 .end

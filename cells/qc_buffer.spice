@@ -107,9 +107,29 @@ xrg15  g14    g15    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
 xrg16  g15    VSS    VSS   sky130_fd_pr__res_high_po w=1.41 l=66
 .ends qc_buffer_divider
 
+* ---- input filter --------------------------------------------------------------
+* REF's own 215 kOhm adds to the 1 MOhm, so the corner is near 27 kHz at tt.
+* The capacitor stays at 5 pF or less, because its time constant counts
+* 4.6 times in every start-up figure.
+.subckt qc_buffer_filter IN OUT VSS
+xrf1   IN     f1     VSS   sky130_fd_pr__res_high_po w=0.69 l=211  $ ten strips, 1.0 MOhm at tt, 27 C
+xrf2   f1     f2     VSS   sky130_fd_pr__res_high_po w=0.69 l=211
+xrf3   f2     f3     VSS   sky130_fd_pr__res_high_po w=0.69 l=211
+xrf4   f3     f4     VSS   sky130_fd_pr__res_high_po w=0.69 l=211
+xrf5   f4     f5     VSS   sky130_fd_pr__res_high_po w=0.69 l=211
+xrf6   f5     f6     VSS   sky130_fd_pr__res_high_po w=0.69 l=211
+xrf7   f6     f7     VSS   sky130_fd_pr__res_high_po w=0.69 l=211
+xrf8   f7     f8     VSS   sky130_fd_pr__res_high_po w=0.69 l=211
+xrf9   f8     f9     VSS   sky130_fd_pr__res_high_po w=0.69 l=211
+xrf10  f9     OUT    VSS   sky130_fd_pr__res_high_po w=0.69 l=211
+xcf    OUT    VSS          sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5  $ 4.9 pF at tt
+.ends qc_buffer_filter
+
 * ---- non-inverting buffer, OUT = G V(INP) -------------------------------------
 .subckt qc_buffer VDD VSS INP OUT IB
-xamp   VDD VSS INP FB  OUT IB qc_buffer_amp
+xfilt  INP INF VSS qc_buffer_filter
+xamp   VDD VSS INF FB  OUT IB qc_buffer_amp
 xdiv   OUT FB  VSS qc_buffer_divider
 cwfb   FB  VSS 20f
+cwinf  INF VSS 20f
 .ends qc_buffer

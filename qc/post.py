@@ -29,6 +29,7 @@ from qc.noise import band_power, band_rms, noise_shares, spectral_density
 SUPPLY_LOW, SUPPLY_HIGH = 3.0, 5.5
 SETTLE_BAND = 0.01
 SETTLE_FINE_BAND = 0.0005
+DIP_START_S = 150e-6
 DIP_RETURN_S = 180e-6
 OPERATING_POINT = ("op_vref", "op_dvbe", "op_celsius")
 
@@ -99,7 +100,9 @@ def startup_pg():
 
 
 def dip():
-    print(f"recover_us = {settling('dip.data', start=DIP_RETURN_S)[3] * 1e6:.6g}")
+    point, time, vref, settle = settling("dip.data", start=DIP_RETURN_S)
+    print(f"recover_us = {settle * 1e6:.6g}")
+    print(f"vref_peak_v = {vref[time >= DIP_START_S].max():.6g}")
 
 
 # ---------------------------------------------------------------------------

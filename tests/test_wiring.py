@@ -15,7 +15,7 @@ PINS = {"0": "vss", "t0": "trim0", "t1": "trim1", "t2": "trim2", "t3": "trim3"}
 # instances of the top cell and add the instances of the opened part.
 BENCHES = {
     "loop_core": {"probes": {"xopamp": {"pgo": "pg"}}, "opened": set(), "added": set()},
-    "loop_buffer": {"probes": {}, "opened": {"xbuffer"}, "added": {"xamp", "xdiv"}},
+    "loop_buffer": {"probes": {}, "opened": {"xbuffer"}, "added": {"xfilt", "xamp", "xdiv"}},
     "startup": {"probes": {"xstartup": {"pgs": "pg", "a1s": "a1", "ibos": "ibo"}}, "opened": set(), "added": set()},
     "loop_curvature_f": {"probes": {"xcurv": {"fn": "fg"}}, "opened": set(), "added": set()},
     "loop_curvature_x": {"probes": {"xcurv": {"xn": "xg"}}, "opened": set(), "added": set()},
