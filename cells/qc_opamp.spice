@@ -18,8 +18,20 @@ xntail4 TAIL  IB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.
 * The offset reaches VREF times R1/R0 and stays as tilt after the trim. Four
 * times the first 400 um2 cost 14 degrees of core loop margin at ff, 125 C
 * (gate load on A1 and VB), so the pair has twice that area.
-xninp   N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=112 l=7 ad=32.48 as=32.48 pd=224.58 ps=224.58  $ gm/ID 19, 784 um2
-xninm   NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=112 l=7 ad=32.48 as=32.48 pd=224.58 ps=224.58  $ gm/ID 19, 784 um2
+xninp1  N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ seven units of w=16, W 112 in all, gm/ID 19, 784 um2
+xninp2  N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninp3  N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninp4  N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninp5  N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninp6  N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninp7  N1    INP  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninm1  NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ seven units of w=16, W 112 in all, gm/ID 19, 784 um2
+xninm2  NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninm3  NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninm4  NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninm5  NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninm6  NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xninm7  NM    INM  TAIL VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * mirror load
 * Same W/L as the second-stage units, so the density and VSG still match.

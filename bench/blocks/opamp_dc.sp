@@ -34,8 +34,8 @@ cpg     OUT   0     4.5p
 .control
 save v(VDD) v(INP) v(INM) v(OUT) v(xamp.TAIL) v(xamp.N1) i(vamp) i(vib)
 + @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[gm]
-+ @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
++ @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xamp.xninp1.msky130_fd_pr__nfet_g5v0d10v5[gm]
++ @m.xamp.xninp1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xninp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 + @m.xamp.xpmir.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xamp.xpmir.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xamp.xnsink1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xamp.xnsink1.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -48,11 +48,11 @@ let tail = v(xamp.TAIL)
 let tail_vdsat = @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let tail_margin = tail - tail_vdsat
 let itail_ratio = 4*@m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[id]/@m.xamp.xnbias.msky130_fd_pr__nfet_g5v0d10v5[id]
-let ipair_ua = 1e6*(@m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[id])
+let ipair_ua = 7e6*(@m.xamp.xninp1.msky130_fd_pr__nfet_g5v0d10v5[id])
 let pair_vds = v(xamp.N1) - tail
-let pair_vdsat = @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let pair_vdsat = @m.xamp.xninp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let gmid_tail = @m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xamp.xntail1.msky130_fd_pr__nfet_g5v0d10v5[id]
-let gmid_pair = @m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xamp.xninp.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gmid_pair = @m.xamp.xninp1.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xamp.xninp1.msky130_fd_pr__nfet_g5v0d10v5[id]
 let gmid_mirror = @m.xamp.xpmir.msky130_fd_pr__pfet_g5v0d10v5[gm]/@m.xamp.xpmir.msky130_fd_pr__pfet_g5v0d10v5[id]
 let gmid_second = @m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[gm]/@m.xamp.xpout1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let gmid_sink = @m.xamp.xnsink1.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xamp.xnsink1.msky130_fd_pr__nfet_g5v0d10v5[id]
