@@ -15,7 +15,7 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
+KIT_GDS = "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
 # ---------------------------------------------------------------------------
@@ -453,8 +453,11 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build/gds/qc_array.gds"))
     arguments = parser.parse_args()
 
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise SystemExit("layout_array: PDK_ROOT is not set, so the kit's PNP cell can't be read")
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    pnp = gdstk.read_rawcells(str(KIT_GDS))[PNP]
+    pnp = gdstk.read_rawcells(str(Path(kit) / KIT_GDS))[PNP]
     library.add(pnp)
     top = library.new_cell("qc_array")
     buses, spans = draw_array(top, pnp)
