@@ -466,7 +466,10 @@ def main():
 
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(arguments.out)
-    (x0, y0), (x1, y1) = top.bounding_box()
+
+    # The kit's PNP enters as a raw cell, whose extent only the written file holds
+    written = next(cell for cell in gdstk.read_gds(arguments.out).top_level() if cell.name == "qc_array")
+    (x0, y0), (x1, y1) = written.bounding_box()
     print(f"qc_array: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {arguments.out}")
 
     # The ratio moves by the difference of the metal per unit, the heads

@@ -6,17 +6,17 @@ qc_array is the drawn core of quellcurve: the 60 substrate PNPs of the two stack
 
 ## 1. Size and sign-off
 
-The figures below are read from the drawn GDS and from `signoff run signoff/qc_array.toml` at commit e35a383.
+The figures below are read from build/gds/qc_array.gds as `make gds` draws it and from `signoff sim signoff/qc_array.toml array_ratio` (the row array_ratio) at commit a9011b2, and from the capacitance-only extraction that `signoff sim signoff/quellcurve.toml` made of the same geometry at commit 03ceb98. The layout script draws the geometry of commit e35a383 at both. DRC and LVS are those of `signoff run signoff/qc_array.toml` in the CI run at commit c7c0758, on the same geometry.
 
 | Item | Value |
 |---|---|
-| Bounding box | 119.23 x 123.41 um |
+| Bounding box | 119.28 x 123.41 um |
 | Area (signoff, qc_array.area_um2) | 14,721 um2, 0.0147 mm2 |
 | PNP array with dummy ring | 77.54 x 51.78 um, 12 x 8 cells at 6.44 um |
 | R unit row (R0, R1) | 21 strips at 1.89 um, 45.4 um bodies |
 | Step row | 17 strips at 1.89 um, 11.30 um bodies |
 | Correction row (R_F, Rb) | 59 strips at 1.89 um, 45.4 um bodies |
-| Extracted wiring capacitance (qc_array.wiring_fF) | 717 fF |
+| Extracted wiring capacitance, sum of the capacitors of the extraction | 717 fF |
 | DRC, KLayout deck and Magic full rules | clean |
 | LVS, Magic and netgen against cells/qc_array.spice | match |
 | array_ratio row, R1/R0 of the drawn core against the schematic strips, with wire resistance | 0.026 to 0.031 % (max 0.05 %) at tt, ss and ff |
@@ -123,4 +123,4 @@ The drawn block has its own configuration, signoff/qc_array.toml (kind analog, c
 
 signoff/quellcurve.toml gives qc_array its layout with parasitics = "c", so every row of the whole circuit simulates the extracted core with its wiring capacitance. Capacitance cannot move a DC point, so every DC row on that extraction (the trimmed drift, the untrimmed VREF, 2dVBE, the least-TC V(REF)) equals the schematic's. `signoff sim signoff/quellcurve.toml trim --corner tt_027C_3v30 --samples 0` gave the same figures on the extracted core as with --schematic at commit f748c9a. The nets r0_1 and r1_1 are labelled with their schematic names, so that a bench can probe them on the extracted core as on the schematic.
 
-The planted fault tests/faults/r0_head_in_r1_chain.patch draws every met1 join at the top of a resistor row at the head pads, straight across the heads of the other chain's strips, which ties two R0 strips into R1's chain and Rb's strips into R_F's. `signoff run signoff/qc_array.toml` rebuilds the layout with `make layout` and catches it in array_ratio (68.7 % against 0.05 % at commit e35a383). LVS fails on it too.
+The planted fault tests/faults/r0_head_in_r1_chain.patch draws every met1 join at the top of a resistor row at the head pads, straight across the heads of the other chain's strips, which ties two R0 strips into R1's chain and Rb's strips into R_F's. `signoff run signoff/qc_array.toml` rebuilds the layout with `make layout` and catches it in array_ratio. The patch applied with `patch -F0 -p1` to a copy of commit a9011b2 and run through `signoff sim signoff/qc_array.toml array_ratio` gave 68.7 % against 0.05 % at every corner, and LVS fails on it too.
