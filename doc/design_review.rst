@@ -10,10 +10,13 @@ quellcurve design review
 1. Findings
 ===========
 
-The plan was reviewed against the requirements before design work began, and
-each finding below was fixed in the plan or in the circuit. The table gives
-the failing case, its severity, the fix and the bench or row of
-``signoff/quellcurve.toml`` that covers it. Rows of the specification are
+The first plan was read beside the specification by reviewers who had no part
+in it, by hand calculation from the kit's model cards, and each finding
+(DR1 to DR7) was checked against the cards before the plan was fixed. R2.1 to
+R2.3 are cases of an earlier review of the plan, two of which were taken up
+again in the second review. Each finding below was fixed in the plan or in the
+circuit. The table gives the failing case, its severity, the fix and the bench
+or row of ``signoff/quellcurve.toml`` that covers it. Rows of the specification are
 named as in ``signoff/quellcurve.limits.toml``, and project rows as in
 ``signoff/quellcurve.toml``.
 
@@ -58,8 +61,9 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
      - The start-up senses current: it injects until a PG-driven copy of a
        quarter of a source exceeds a reference of one eighth of the bias
        current.
-     - ``startup`` at every corner, cold and hot; project row
-       ``startup_release`` (injection after release below 10 nA at 125 C).
+     - ``startup`` at every corner, cold and hot; project rows
+       ``startup_release`` (at most 3 nA into A1 after release) and
+       ``startup_release_pg`` (at most 10 nA out of PG), at 125 C.
    * - DR5
      - A plain Miller op-amp on a 10 pF PG bus reaches only 5 to 25 degrees.
      - High
@@ -81,8 +85,10 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
        tt was out of reach.
      - Low
      - The budget was restated and the trim target set to the VREF of least
-       box TC at tt, from ``make target`` (1.2393 V since the curvature
-       correction and the buffer gain).
+       box TC at tt, from ``make target``. Since the curvature correction
+       and the buffer gain it is 1.2393 V, which the bench ``least_tc``
+       gives again at tt, 3.3 V (``signoff sim signoff/quellcurve.toml
+       least_tc --corner tt_027C_3v30`` at commit 03ceb98).
      - ``tc_trimmed`` at every corner at 3.0 and 5.5 V; stretch row
        ``tc_typical_stretch`` printed.
    * - R2.1
@@ -319,10 +325,8 @@ reviewed device by device, with operating points at sf, ss and ff and
 held-back cases on the whole circuit (R4.1 to R4.4), and the plan for the
 curvature correction and the output gain was reviewed by reading, by hand
 calculation from the kit's cards and by simulation studies of the
-candidates (DR13 to DR18, DR21 and DR22). The findings on the buffer's
-supply rejection, its input filter and its cascodes (DR18's output stage,
-DR19, DR20) and on the records (R4.5) belong to the next change and are not
-in this table. Every figure named below is on the schematic unless it says
+candidates (DR13 to DR22), and the records were checked against reruns
+(R4.5). Every figure named below is on the schematic unless it says
 otherwise. qc_array is simulated from its extracted netlist in every signoff
 run, and since that extraction is capacitance only, every DC figure of the
 extracted core equals the schematic's.
@@ -423,18 +427,79 @@ extracted core equals the schematic's.
        current through Rb, a chain of R1's own strip.
      - ``tc_trimmed`` at every corner and the ladder rows.
    * - DR18
-     - The loop post took the first unity crossing only and printed no gain
-       margin, so a loop that rose back through 0 dB read a large margin.
+     - With the buffer's capacitor returned through a plain cascode, the
+       loop flattens above gms/Cc at about -3.4 dB at every corner, and the
+       pole pair of node x and OUT peaks through that plateau near -180
+       degrees: the project's own trial kept 1.3 to 2.6 dB of gain margin
+       (qc_buffer: indirect compensation through a cascode). The loop post
+       took the first unity crossing only and printed no gain margin, so a
+       loop that rose back through 0 dB read a large margin.
      - High
      - qc.measure.loop_margins finds every unity crossing and every crossing
        of -180 degrees, and the post prints the worst of each. Where the
        phase never reaches -180 degrees it prints the near miss (the largest
        loop gain within 30 degrees of it) as the gain margin, and a record
-       that never comes within 30 degrees fails.
+       that never comes within 30 degrees fails. The buffer's output stage
+       stops following VDD through a regulated cascode on both sides of the
+       pair (w=8 l=0.5), each gate driven by a one-transistor NMOS boost
+       amplifier (w=1 l=8) with a 1 uA PMOS load from the buffer's own IB,
+       and the 5 pF capacitor returned through about 0.75 kOhm into the
+       output-side cascode's source.
      - Project rows ``gm_core``, ``gm_buffer``, ``gm_curvature_vbe`` and
        ``gm_curvature_dv`` (10 dB at every corner); cases in
        tests/test_measure.py with a loop that rises back through 0 dB and
-       one whose phase never reaches -180 degrees.
+       one whose phase never reaches -180 degrees. For the output stage,
+       stretch row ``psrr_100k_stretch`` and project rows ``psrr_1k``,
+       ``pm_buffer_load``, ``pm_buffer_light`` and ``gm_buffer`` at every
+       corner.
+   * - DR19
+     - REF's own 215 kOhm adds to the input filter's resistance, so at ss,
+       -40 C its time constant is 29.8 us at 20 pF and 7.4 us at 5 pF, and
+       the filtered VREF reaches its 1 % band at about 172 us with 20 pF,
+       past the 100 us start-up rows.
+     - High
+     - The filter between REF and the buffer's input is 1 MOhm of
+       res_high_po and 4.9 pF of cap_mim_m3_1, at most 5 pF, and the
+       start-up budget is REF's settling plus 4.6 time constants within
+       85 us. A larger filter needs a bypass switch until the release.
+     - ``startup`` and project rows ``startup_fine``, ``startup_pg_held``
+       and ``supply_dip`` at every corner, cold and hot, with the filter in
+       place.
+   * - DR20
+     - A cascode in the buffer's output branch alone pins that drain at 0.78
+       to 0.97 V while the diode side follows VDD, and the pair's offset of
+       0.33 to 2.80 mV moves VREF by 1.84 mV from 3.0 to 5.5 V at ff, 125 C,
+       taking the DC rejection to 61 to 65 dB.
+     - Medium
+     - Matched cascodes on both sides of the pair, of the same W/L and on
+       the same gate drive, as the regulated cascode of DR18 places them.
+     - ``line_rejection`` at every corner, ff, 125 C and ss, -40 C among
+       them.
+   * - R4.5
+     - The records quoted figures of earlier runs (the layout notes' VREF,
+       sigma and box, the review's trim target and release limit), README
+       and Makefile named a machine's path, ``make sim`` ran 90 mismatch
+       samples for 12 minutes at one corner, a fault patch applied only
+       with fuzz, and the datasheet gave an integrator no minimum and
+       maximum, no supply current over corners, no load regulation, no
+       absolute ratings, no start-up overshoot, no trim-pin levels, no
+       word that VREF is referred to VSS, and tables that a web viewer
+       does not show.
+     - Low
+     - The records are checked against named runs. The Makefile and
+       scripts take the kit from PDK_ROOT and KLayout's Python from
+       PYTHON_EXE and stop when either is unset. ``make sim`` runs one
+       corner with no mismatch samples unless SAMPLES asks, and prints each
+       row's conditions, limit and verdict. scripts/datasheet.py writes
+       its sections into doc/datasheet.rst between markers, from the spec
+       records of a sign-off run, the kit's device list and cards, and the
+       datasheet benches ``load``, ``trim_pin`` and ``terms``, and names
+       the run of every figure. scripts/model_report.py and
+       scripts/block_area.py write their sections the same way.
+     - tests/test_datasheet.py (a missing or garbled record and a missing
+       section fail); ``make datasheet``; ``patch --dry-run -F0 -p1`` of
+       each fault on a copy of the tree; ``make sim CORNER=ss TEMP=-40``
+       timed.
    * - DR21
      - A resistor-TC mix in R1 moves the least-TC VREF with the res corners
        by up to +7.6 and -10.2 mV.
@@ -459,3 +524,94 @@ extracted core equals the schematic's.
        ``tc_typical_stretch``; ``pm_curvature_vbe``, ``pm_curvature_dv``
        and their gain margins; record row ``mc_curvature_offset`` of
        ``make mc``.
+
+5. Fifth review
+===============
+
+The curvature-correction landing was read at commit c7c0758 (the changed
+cells, the sign-off configuration, the CI script and the pending list) and
+run: CI on a clean clone with an empty HOME, the start-up bench with VREF,
+REF, PG and the correction's nodes saved at the four locked corners, cold and
+hot, and a trimmed-drift batch of 20 parts with seeds the project never ran.
+The table gives each finding with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R5.1
+     - VREF overshoots during the 20 us supply ramp: 1.490 V (tt), 1.575 V
+       (ss), 1.556 V (ff) and 1.418 V (sf) at 125 C, and 1.808 V at ss,
+       125 C, 5.5 V, while REF is still near 0.4 V. The buffer's output
+       PMOS conducts before its bias and loop are up and pulls VREF toward
+       the rising supply, and no row held the peak.
+     - High
+     - The buffer's output stage stays off until its bias and loop are up
+       (the regulated-cascode stage of DR18), and the input filter of DR19
+       slows REF's step into the buffer.
+     - Project rows ``startup_peak`` and ``dip_peak`` (at most 1.36 V, 10 %
+       above VREF) at every corner at -40 and 125 C, and at the crossings
+       of ``make corners``.
+   * - R5.2
+     - ``startup_fine`` (0.05 % within 100 us) read 120.2 us at ss, -40 C,
+       3.0 V: the first stage of the correction's dV/Rb loop starts at 0 V
+       and charges its 3 pF with about 25 nA until the second stage
+       conducts near 90 us (dV/Rb loop of the correction starts from a dead
+       zone).
+     - Medium
+     - A start aid lifts the first stage to the second stage's threshold
+       until the loop conducts and leaves no current in its output
+       afterwards, since any leakage there is an offset times R1/Rb.
+     - Project rows ``startup_fine`` and ``startup`` at every corner, cold
+       and hot, and at the crossings; the dV/Rb loop's offset record
+       ``mc_curvature_offset`` unchanged.
+   * - R5.3
+     - A batch of 20 parts at tt with seeds the project never ran, each
+       trimmed once at 27 C and 3.3 V, gave a mean of 12.0, a sigma of 8.26
+       and a mean plus three sigma of 36.8 ppm/C, all 20 within 35 ppm/C,
+       in agreement with the project's 30 parts. The tail is the tilt that
+       the trim makes of each part's constant errors, led by the op-amp
+       offset.
+     - Medium
+     - The chopped mode of the op-amp and the dV/Rb loop.
+     - Project row ``tc_trimmed_mismatch`` judged in the chopped mode, with
+       the unchopped population kept as a record; listed in
+       signoff/pending until then.
+   * - R5.4
+     - A patch run's backup, scripts/layout_array.py.orig, was committed.
+     - Low
+     - Removed, and ``*.orig`` and ``*.rej`` are kept out of the tree by
+       .gitignore.
+     - None beyond the tree.
+   * - R5.5
+     - The output noise is set by the substrate PNP's flicker: 66 uV rms
+       from 0.1 to 10 Hz at tt and 112 uV at sf (code 1111, ``make
+       datasheet`` at commit 8824833), the array's PNPs giving 45 to 83 %
+       of the power and the op-amp 7 to 19 %. The card's base-current
+       flicker makes a PNP's noise voltage fall only as the current to the
+       power -0.35, and chopping the op-amp removes its own share only.
+     - Low
+     - The datasheet states the noise in rms and peak to peak, its source
+       and what chopping leaves as a limit of use, and the noise bench
+       prints each block's share. Larger core currents are later work.
+     - The noise bench's shares by block at every locked corner (``make
+       datasheet``, section 8.1 and section 9 of the datasheet).
+   * - R5.7
+     - The block does not load on the kit's standard ngspice library: its
+       binned cards for nfet_g5v0d10v5 and pfet_g5v0d10v5 end at 20 um a
+       finger, and 18 devices are wider (the op-amp pair at w=112, the
+       buffer pair at w=64 with nf=2, the dV/Rb pair at w=40 and the
+       matched sources at w=32). signoff simulates on the kit's combined
+       cards, where they load, so every row passed.
+     - Medium
+     - Every device within the binned ranges, by fingers or parallel units
+       of at most 20 um a finger, with the sizing comments giving the total
+       W, and a bench that loads the top cell on the kit's standard ngspice
+       library.
+     - That bench at tt, printing VREF beside the combined cards' figure,
+       and every row at every corner with the devices split.
