@@ -13,6 +13,12 @@ from qc.measure import MeasureError, _finite_pair
 
 TOTAL = "onoise_total"
 POLY_RESISTOR = re.compile(r"^onoise_total_r\.xdut\..*\.r(body|head)_(thermal|1overf)$")
+DEVICE = re.compile(r"^onoise_total[._]([a-z])\.xdut\.(x\w+)\.")
+
+# Groups of the shares by block, keyed by (device letter, instance), None for any device
+BLOCKS = (("array_pnp", ("q", "xarray")), ("array_resistors", ("r", "xarray")), ("opamp", (None, "xopamp")),
+          ("mirrors", (None, "xmirrors")), ("curvature", (None, "xcurv")), ("buffer", (None, "xbuffer")),
+          ("startup", (None, "xstartup")), ("trim", (None, "xtrim")))
 
 
 # ---------------------------------------------------------------------------
@@ -89,6 +95,35 @@ def band_rms(frequency, power, low, high):
 # Shares of the integrated noise
 # ---------------------------------------------------------------------------
 
+def _leaves(totals):
+    names = [name for name in totals if name.startswith(TOTAL) and name != TOTAL]
+    if not names:
+        raise MeasureError("noise: the record holds no device's share; run .noise with a points-per-summary value")
+    parents = set()
+    for name in names:
+        for index, character in enumerate(name):
+            if character in "._" and index > len(TOTAL):
+                parents.add(name[:index])
+    return {name: totals[name] for name in names if name not in parents}
+
+
+def block_shares(totals):
+    """Share of the integrated noise of each group of BLOCKS, and of the bench ("bench"), as fractions."""
+    total = totals.get(TOTAL)
+    if not total or not math.isfinite(total) or total <= 0:
+        raise MeasureError(f"noise: {TOTAL} is {total}")
+    shares = {name: 0.0 for name, _ in BLOCKS}
+    shares["bench"] = 0.0
+    for name, value in _leaves(totals).items():
+        found = DEVICE.match(name)
+        group = "bench"
+        if found:
+            letter, instance = found.groups()
+            group = next((group for group, (kind, block) in BLOCKS if block == instance and kind in (None, letter)), "bench")
+        shares[group] += value / total
+    return shares
+
+
 def noise_shares(totals):
     """Total, negative share and poly-resistor share of an integrated-noise record.
 
@@ -103,15 +138,7 @@ def noise_shares(totals):
     total = totals[TOTAL]
     if not math.isfinite(total) or total <= 0:
         raise MeasureError(f"noise: {TOTAL} is {total}")
-    names = [name for name in totals if name.startswith(TOTAL) and name != TOTAL]
-    if not names:
-        raise MeasureError("noise: the record holds no device's share; run .noise with a points-per-summary value")
-    parents = set()
-    for name in names:
-        for index, character in enumerate(name):
-            if character in "._" and index > len(TOTAL):
-                parents.add(name[:index])
-    leaves = {name: totals[name] for name in names if name not in parents}
+    leaves = _leaves(totals)
     bad = [name for name, value in leaves.items() if not math.isfinite(value)]
     if bad:
         raise MeasureError(f"noise: {bad[0]} is {leaves[bad[0]]}")

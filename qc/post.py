@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from qc.measure import (
+    BOLTZMANN_OVER_CHARGE,
     MeasureError,
     check_wanted_level,
     check_wanted_state,
@@ -24,7 +25,7 @@ from qc.measure import (
     settled_level,
     startup_settling,
 )
-from qc.noise import band_power, band_rms, noise_shares, spectral_density
+from qc.noise import band_power, band_rms, block_shares, noise_shares, spectral_density
 
 SUPPLY_LOW, SUPPLY_HIGH = 3.0, 5.5
 SETTLE_BAND = 0.01
@@ -152,6 +153,9 @@ def noise():
         figures[f"{prefix}lower_steps"] = point["op_lower_steps"]
         figures[f"{prefix}poly_share_pct"] = poly * 100
         figures[f"{prefix}negative_share_ppm"] = negative * 1e6
+        if code == NOISE_CODES[0]:
+            for group, share in block_shares(read_named_row(folder() / f"totals_{code}.data")).items():
+                figures[f"share_{group}_pct"] = share * 100
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -218,8 +222,119 @@ def line_step():
         raise MeasureError(f"line step: VREF ends at {after:.6g} V, the operating point gives {point['op_vref']:.6g} V")
 
 
+LOAD_A = 10e-6
+LOAD_ZERO_A = 1e-12
+
+
+def load():
+    ends = {}
+    for name in ("drawn", "pushed"):
+        current, (vref, dvbe, celsius) = read_wrdata(folder() / f"load_{name}.data", 3)
+        if abs(current[0]) > LOAD_ZERO_A or abs(abs(current[-1]) - LOAD_A) > LOAD_ZERO_A:
+            raise MeasureError(f"load: the {name} sweep runs from {current[0]:.3g} to {current[-1]:.3g} A, "
+                               f"not from 0 to {LOAD_A:.3g} A")
+
+        # A dead core holds its level under load as well, so each end must be the wanted state
+        for index in (0, -1):
+            point = {"op_vref": vref[index], "op_dvbe": dvbe[index], "op_celsius": celsius[index]}
+            check_wanted_level(point, f"load at {current[index] * 1e6:+.3g} uA")
+        ends[name] = (current, vref)
+
+    unloaded = ends["drawn"][1][0]
+    drawn = ends["drawn"][1][-1]
+    pushed = ends["pushed"][1][-1]
+    current = np.concatenate([ends["pushed"][0][::-1], ends["drawn"][0][1:]])
+    vref = np.concatenate([ends["pushed"][1][::-1], ends["drawn"][1][1:]])
+    slopes = np.diff(vref) / np.diff(current)
+    print(f"vref_unloaded_v = {unloaded:.7g}")
+    print(f"vref_drawn_v = {drawn:.7g}")
+    print(f"vref_pushed_v = {pushed:.7g}")
+    print(f"regulation_mv_ua = {(pushed - drawn) / (2 * LOAD_A) * 1e-3:.4g}")
+    print(f"slope_max_mv_ua = {np.abs(slopes).max() * 1e-3:.4g}")
+
+
+PIN_LOW_SHARE = 0.3
+PIN_HIGH_SHARE = 0.7
+PIN_STEP_MIN_V = 5e-3
+
+
+def trim_pin():
+    vdd = run_supply()
+    pin_v, (vref, pin, supply_current, pin_current, dvbe, celsius) = read_wrdata(folder() / "trim_pin.data", 6)
+    share = pin_v / vdd
+    if share[0] > 1e-9 or share[-1] < 1 - 1e-6:
+        raise MeasureError(f"trim pin: the sweep covers {share[0]:.3g} to {share[-1]:.3g} of the supply, not 0 to 1")
+    for index in (0, -1):
+        point = {"op_vref": vref[index], "op_dvbe": dvbe[index], "op_celsius": celsius[index]}
+        check_wanted_level(point, f"trim pin at {share[index]:.3g} of the supply")
+
+    # The pin sets one bit, so VREF must take two levels, the higher with the pin high
+    low, high = vref[0], vref[-1]
+    if high - low < PIN_STEP_MIN_V:
+        raise MeasureError(f"trim pin: VREF moves by {(high - low) * 1e3:.4g} mV from pin low to pin high")
+    crossing = int(np.nonzero(vref >= (low + high) / 2)[0][0])
+    threshold = float(np.interp((low + high) / 2, vref[crossing - 1:crossing + 1], share[crossing - 1:crossing + 1]))
+    print(f"step_mv = {(high - low) * 1e3:.4g}")
+    print(f"threshold_share = {threshold:.4g}")
+    print(f"threshold_v = {threshold * vdd:.4g}")
+    print(f"low_level_error_mv = {abs(np.interp(PIN_LOW_SHARE, share, vref) - low) * 1e3:.4g}")
+    print(f"high_level_error_mv = {abs(np.interp(PIN_HIGH_SHARE, share, vref) - high) * 1e3:.4g}")
+    print(f"idd_low_ua = {supply_current[0] * 1e6:.4g}")
+    print(f"idd_high_ua = {supply_current[-1] * 1e6:.4g}")
+    peak = int(np.argmax(supply_current))
+    print(f"idd_peak_ua = {supply_current[peak] * 1e6:.4g}")
+    print(f"idd_peak_share = {share[peak]:.4g}")
+    print(f"pulldown_na = {pin_current[-1] * 1e9:.4g}")
+    print(f"pin_current_max_na = {np.abs(pin_current).max() * 1e9:.4g}")
+
+
+# Strips of each chain in circuit at code 1000, and Rb against R0 in R units
+R0_STRIPS, R1_UNIT_STRIPS, R1_STEP_STRIPS, RB_STRIPS, RF_STRIPS = 4, 15, 8, 14, 43
+DIVIDER_TOP_STRIPS, DIVIDER_BOTTOM_STRIPS = 1, 16
+RB_OVER_R0 = 14 / 4
+COEFFICIENT = 1e-3
+THERMAL_VOLTAGE_PER_K = BOLTZMANN_OVER_CHARGE
+
+
+def terms():
+    celsius, columns = read_wrdata(folder() / "terms.data", 12)
+    vref, fb, a1, vb, b1, ref, s4, s3, s0, cf, cx, ce = columns
+    for index in range(len(celsius)):
+        point = {"op_vref": vref[index], "op_dvbe": a1[index] - b1[index], "op_celsius": celsius[index]}
+        check_wanted_level(point, f"terms at {celsius[index]:.4g} C")
+
+    # Chains as (top, bottom, strips). R1 runs from REF to S0 through the open
+    # 8-step segment, and the closed switches hold S3 near S0.
+    chains = {"r0": (vb, b1, R0_STRIPS), "r1": (ref, s0, None), "rb": (cx, ce, RB_STRIPS), "rf": (cf, 0.0 * cf, RF_STRIPS),
+              "top": (vref, fb, DIVIDER_TOP_STRIPS), "bottom": (fb, 0.0 * fb, DIVIDER_BOTTOM_STRIPS)}
+    gain = vref / ref
+    r1_drop = ref - s0
+    correction = (cx - ce) / (vb - b1) / RB_OVER_R0
+    kelvin = celsius + 273.15
+
+    # VREF moved by a relative change of each chain, to first order
+    def shift(relative):
+        at_ref = (r1_drop * relative["r1"] - r1_drop / (1 + correction) * relative["r0"]
+                  - r1_drop * correction / (1 + correction) * (relative["rb"] - THERMAL_VOLTAGE_PER_K * kelvin / (cx - ce) * relative["rf"]))
+        return gain * at_ref + ref * (gain - 1) * (relative["top"] - relative["bottom"])
+
+    # Across each strip the change is the coefficient times its own voltage, so
+    # a chain changes by the sum of the squared strip voltages over its own
+    relative = {name: COEFFICIENT * (top - bottom) / strips for name, (top, bottom, strips) in chains.items() if strips}
+    relative["r1"] = COEFFICIENT * ((ref - s4) ** 2 / R1_UNIT_STRIPS + (s4 - s3) ** 2 / R1_STEP_STRIPS) / r1_drop
+    across = shift(relative)
+    body = shift({name: COEFFICIENT * (top + bottom) / 2 for name, (top, bottom, _) in chains.items()})
+    print(f"across_uv = {np.abs(across).max() * 1e6:.4g}")
+    print(f"across_span_uv = {np.ptp(across) * 1e6:.4g}")
+    print(f"body_uv = {np.abs(body).max() * 1e6:.4g}")
+    print(f"body_span_uv = {np.ptp(body) * 1e6:.4g}")
+    print(f"r1_per_ppm_uv = {np.abs(gain * r1_drop).max():.4g}")
+    print(f"emitter_max_v = {max(a1.max(), vb.max()):.4g}")
+
+
 FIGURES = {"line": line, "loop": loop, "startup": startup, "startup_pg": startup_pg, "dip": dip,
-           "noise": noise, "line_step": line_step}
+           "noise": noise, "line_step": line_step,
+           "load": load, "trim_pin": trim_pin, "terms": terms}
 
 
 def main(argv):

@@ -9,7 +9,7 @@ import pytest
 
 from qc import post
 from qc.measure import MeasureError
-from qc.noise import band_power, band_rms, noise_shares, spectral_density
+from qc.noise import band_power, band_rms, block_shares, noise_shares, spectral_density
 
 CASES = Path(__file__).parent / "cases"
 
@@ -204,3 +204,13 @@ def test_noise_post_fails_when_the_core_is_not_in_its_wanted_state(tmp_path, mon
         "op_celsius", "op_celsius op_lower_steps").rstrip() + " 0.06\n")
     with pytest.raises(MeasureError, match="not the wanted state"):
         post_figures(tmp_path, monkeypatch, capsys)
+
+
+def test_block_shares_group_the_devices():
+    shares = block_shares(totals())
+    # the array's PNP 8 of 10, its resistor 2, the trim switch -0.5, the bench's supply resistor 0.5
+    assert shares["array_pnp"] == pytest.approx(0.8)
+    assert shares["array_resistors"] == pytest.approx(0.2)
+    assert shares["trim"] == pytest.approx(-0.05)
+    assert shares["bench"] == pytest.approx(0.05)
+    assert sum(shares.values()) == pytest.approx(1.0)
