@@ -9,18 +9,18 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 TEMP    ?= 27
+SAMPLES ?= 0
 
 corner_tt := tt_027C_3v30
 corner_ss := ss_n40C_3v00
 corner_ff := ff_125C_5v50
 corner_sf := sf_n40C_3v00
 
-SIGNOFF_RUN ?= build/signoff/quellcurve
-RUN_COMMIT  ?= $(shell git rev-parse --short HEAD)
+SIGNOFF_RUN      ?= build/signoff/quellcurve
+RUN_COMMIT       ?= $(shell git rev-parse --short HEAD)
+DATASHEET_CORNER ?=
 
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
-
-.PHONY: venv models tables sim target corners mc model datasheet gds layout extract test
+.PHONY: venv kit models tables sim target corners mc model datasheet gds layout extract test
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -33,12 +33,16 @@ $(VENV)/done: requirements.txt
 
 venv: $(VENV)/done
 
+kit:
+	@[ -n "$(PDK_ROOT)" ] || { echo "make: PDK_ROOT is not set; it must name the folder that holds sky130A" >&2; exit 2; }
+	@[ -d "$(PDK_ROOT)/sky130A" ] || { echo "make: PDK_ROOT=$(PDK_ROOT) holds no sky130A" >&2; exit 2; }
+
 # ---------------------------------------------------------------------------
 # Design
 # ---------------------------------------------------------------------------
 
 # Flattened kit sections for the block testbenches in bench/blocks
-models:
+models: kit
 	for section in tt ss ff sf fs tt_mm; do python3 scripts/kit_models.py $$section build/models/$$section.spice; done
 
 tables: venv
@@ -47,14 +51,19 @@ tables: venv
 target: venv
 	$(PYTHON) scripts/find_target.py
 
+# Rows of the vref, supply and trim benches at one corner and temperature, with
+# their limits and verdicts. SAMPLES=30 adds the mismatch rows.
 sim: gds
 	@case "$(CORNER)" in tt|ss|ff|sf) ;; \
 	  *) echo "make sim: unknown CORNER '$(CORNER)', allowed are tt, ss, ff and sf" >&2; exit 2 ;; esac
 	@$(PYTHON) -c "import sys; t = float('$(TEMP)'); sys.exit(0 if -40 <= t <= 125 else 1)" 2>/dev/null || \
 	  { echo "make sim: TEMP '$(TEMP)' is outside the allowed range of -40 to 125 C" >&2; exit 2; }
-	@signoff sim signoff/quellcurve.toml vref --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^vref "
-	@signoff sim signoff/quellcurve.toml supply --corner $(corner_$(CORNER)) --at temp=$(TEMP) | grep -E "^supply "
-	@signoff sim signoff/quellcurve.toml trim --corner $(corner_$(CORNER)) | grep -E "^trim " | tr ',' '\n' | grep -E "^trim |^ ?code=|vref_trimmed|tc_ppm" | sed "s/: vref_code_0000=.*/:/"
+	@$(PYTHON) -c "import sys; sys.exit(0 if '$(SAMPLES)'.isdigit() else 1)" || \
+	  { echo "make sim: SAMPLES '$(SAMPLES)' is not a count" >&2; exit 2; }
+	@status=0; signoff sim signoff/quellcurve.toml vref supply trim --corner $(corner_$(CORNER)) --at temp=$(TEMP) \
+	  --samples $(SAMPLES) -j 2 --out build/sim > build/sim.txt 2>&1 || status=$$?; \
+	  [ $$status -le 1 ] || { cat build/sim.txt; echo "make sim: signoff ended with status $$status" >&2; exit 1; }
+	@$(PYTHON) scripts/sim_summary.py build/sim build/sim.txt
 
 # Whole-circuit rows at the locked corners and the range crossings, outside CI.
 # A row missed at a crossing still writes its record; only an error stops here.
@@ -72,7 +81,7 @@ MODEL_RUN     := build/model/run
 
 # Records of make model and make mc. They are left out of the check for
 # uncommitted changes, because make mc rewrites them before its own runs.
-RECORDS := doc/datasheet/model.rst doc/model_agreement.png model/quellcurve_*.spice doc/mismatch.md doc/tc_histogram.png
+RECORDS := doc/datasheet.rst doc/model_agreement.png model/quellcurve_*.spice doc/mismatch.md doc/tc_histogram.png
 
 model: gds
 	@mkdir -p build/model
@@ -89,21 +98,25 @@ model: gds
 mc: model
 	$(PYTHON) scripts/mc.py
 
-# Datasheet benches at the locked corners, generated tables and plots. The
-# characteristics table reads SIGNOFF_RUN, a run of `make test` at RUN_COMMIT.
+# Datasheet benches at the locked corners, the generated sections of
+# doc/datasheet.rst and its plots. The characteristics come from SIGNOFF_RUN,
+# a run of `make test` at RUN_COMMIT. DATASHEET_CORNER narrows the benches to
+# some locked corners, with commas.
 datasheet: gds
 	$(PYTHON) scripts/block_area.py
-	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --commit $(RUN_COMMIT)
+	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --commit $(RUN_COMMIT) $(if $(DATASHEET_CORNER),--corner $(DATASHEET_CORNER))
 
 # ---------------------------------------------------------------------------
 # Layout of the core
 # ---------------------------------------------------------------------------
 
-gds: venv
+gds: venv kit
 	$(PYTHON) scripts/layout_array.py
 
+# KLayout's Python module comes with the interpreter that PYTHON_EXE names
 layout: gds
-	$(KLAYOUT_PYTHON) scripts/plot_layout.py
+	@[ -n "$(PYTHON_EXE)" ] || { echo "make layout: PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 2; }
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 extract: layout
 	signoff extract signoff/qc_array.toml qc_array

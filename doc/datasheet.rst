@@ -29,7 +29,7 @@ PTAT current and a like PNP biased by VBE/R_F across Rb, and a copy of
 dV/Rb enters at REF, so R1 adds (R1/Rb) dV, a term in VT ln(T/T0) that
 cancels most of the bow of VBE. R_F and Rb are chains of R0's and R1's own
 strip. A two-stage buffer with a gain of 17/16, set by unit count of its
-divider, drives VREF, so the least-TC VREF is 1.2393 V at tt.
+divider, drives VREF, so the least-TC VREF lies near 1.24 V at tt.
 
 The blocks are one subcircuit each in ``cells/``, wired by the top cell
 ``quellcurve`` as drawn below.
@@ -100,17 +100,22 @@ The top cell's pins are listed below.
      - Ground, the only substrate tie
    * - TRIM0 to TRIM3
      - input
-     - Trim code, TRIM3 the most significant. CMOS levels referred to VDD, and
-       a floating pin reads 0.
+     - Trim code, TRIM3 the most significant. CMOS inputs referred to VDD,
+       which must be driven (section 6.2).
    * - VREF
      - output
      - 1.24 V nominal, for a load of up to 10 pF
 
-3. Operating conditions
+3. Absolute ratings
+==================
+
+.. begin generated: ratings
+.. end generated: ratings
+
+4. Operating conditions
 =======================
 
-quellcurve is specified and simulated over the conditions below. No absolute
-maximum ratings were simulated, so none are given.
+quellcurve is specified and simulated over the conditions below.
 
 .. list-table::
    :header-rows: 1
@@ -126,8 +131,11 @@ maximum ratings were simulated, so none are given.
      - -40 to 125
      - C
    * - Load on VREF
-     - up to 10
-     - pF
+     - up to 10, with a DC load from 10 drawn to 10 pushed in
+     - pF, uA
+   * - TRIM pins
+     - driven, low below 0.3 VDD and high above 0.7 VDD
+     -
    * - Trim
      - once, at 27 C and 3.3 V
      -
@@ -165,31 +173,71 @@ the specification, listed below.
      - -40
      - typical
 
-4. Electrical characteristics
+5. Electrical characteristics
 =============================
 
-The electrical characteristics are the rows of the sign-off configuration
-``signoff/quellcurve.toml``, which includes the specification's limits. Rows
-still open are listed with their reasons in ``signoff/pending``. Of those with
-a figure, the box TC after trim under mismatch misses its limit, and the
-failure note "Trimmed drift under mismatch misses 35 ppm/C at mean plus three
-sigma" holds its attempts and the remedy.
+The electrical characteristics come from the spec records of ``signoff run``
+on the sign-off configuration, which includes the specification's limits, and
+from the datasheet's own benches. Rows still open are listed with their
+reasons in ``signoff/pending``.
 
-.. include:: datasheet/characteristics.rst
+5.1 Specification
+-----------------
 
-5. Trim
+.. begin generated: characteristics
+.. end generated: characteristics
+
+5.2 Supply current and line regulation
+--------------------------------------
+
+.. begin generated: supply
+.. end generated: supply
+
+5.3 Load regulation
+-------------------
+
+.. begin generated: load
+.. end generated: load
+
+5.4 Start-up
+------------
+
+.. begin generated: startup
+.. end generated: startup
+
+5.5 Project rows
+----------------
+
+.. begin generated: project
+.. end generated: project
+
+6. Trim
 =======
 
 TRIM3 to TRIM0 form a binary code. A bit at 1 opens its switch and puts its
 segment of R1 in circuit, so VREF rises by about 8 mV a code. Codes 0000 and
-1111 lie 60 mV below and above the middle of the ladder, and code 1000 is the
-untrimmed code. The code is chosen once, at 27 C and 3.3 V, as the one whose
-VREF lies nearest the trim target of 1.2393 V, the VREF of least box TC at tt
-and 3.3 V. It is then held at every supply and temperature.
+1111 lie about 60 mV below and above the middle of the ladder, and code 1000
+is the untrimmed code. The code is chosen once, at 27 C and 3.3 V, as the one
+whose VREF lies nearest the trim target, the VREF of least box TC at tt and
+3.3 V. It is then held at every supply and temperature.
 
-.. include:: datasheet/trim.rst
+6.1 Codes
+---------
 
-6. Typical curves
+.. begin generated: trim
+.. end generated: trim
+
+6.2 TRIM inputs
+---------------
+
+Each pin drives an inverter on VDD, whose output sets its segment switch, and
+a weak pull-down with its gate on S0 reads a floating pin as 0. The pins are
+static and must be driven at VDD levels.
+
+.. begin generated: trim_pin
+.. end generated: trim_pin
+
+7. Typical curves
 =================
 
 The curves below were written by ``make datasheet`` from its own runs at the
@@ -214,10 +262,10 @@ commit of the run.
    temperature, from the startup bench. The dotted line marks the end of the
    ramp.
 
-7. Noise and line transient
+8. Noise and line transient
 ===========================
 
-7.1 Noise
+8.1 Noise
 ---------
 
 The noise of VREF is simulated by a .noise analysis of the whole circuit, with
@@ -227,39 +275,28 @@ rms noise is integrated over 0.1 to 10 Hz and 10 Hz to 100 kHz by taking the
 density as a power law between points. The integral over the whole record must
 agree with ngspice's own within 1 %, or the run fails.
 
-The largest part of the noise is 1/f noise of the kit's substrate PNP model.
-In the noise records of ``make datasheet`` at commit 8824833 (code 1111),
-the PNPs of the drawn array give 45 to 83 % of the noise power from 0.1 Hz
-to 100 kHz at the four corners (83 % at sf, where beta is lowest), and the
-op-amp 7 to 19 %. The figures come from each device's signed share that the
-bench writes, grouped by block. Since the stack-B return became one copy of
-a full-current replica's base current, the 0.1 to 10 Hz noise at tt has
-fallen from 94 to 66 uV rms (make datasheet at commit 4e4b708 against 8824833).
-
 The kit's model gives a fully-on nfet_g5v0d10v5 a negative channel thermal
 noise. At code 1000 three trim switches are fully on in R1's path, so a figure
 taken there can read low. The datasheet therefore quotes code 1111, at which
 every switch is open. Code 1111 is an upper bound for code 1000, because its
-seven extra 2.8 kOhm steps in R1 add their own thermal noise and raise the
-PTAT gain of every noise source in the core, while the three closed switches
-of code 1000 amount to well under one step between them. The bench runs both
-codes, and it fails unless every code 1111 figure lies above its code 1000
-figure. The pin inverters of code 1111 are fully-on nfets too, but they drive
-only the gates of open switches.
+seven extra steps in R1 add their own thermal noise and raise the PTAT gain
+of every noise source in the core, while the three closed switches of code
+1000 amount to well under one step between them. The bench runs both codes,
+and it fails unless every code 1111 figure lies above its code 1000 figure.
+The pin inverters of code 1111 are fully-on nfets too, but they drive only
+the gates of open switches.
 
-The noise at each corner is given below.
-
-.. include:: datasheet/noise.rst
-
-The second table gives, for each code, what the bench reads from every
-device's signed share of the noise integrated from 0.1 Hz to 100 kHz. The
-negative part is what the model's negative thermal noise takes off the total.
-At code 1111 the run fails if it passes 0.1 % of the total. The share of the
-poly resistors shows that they make noise in the run, and the run fails if it
-is zero. ngspice runs .noise with the Sparse solver only (KLU refuses it), so
+The bench also writes every device's signed share of the noise integrated
+from 0.1 Hz to 100 kHz. The negative part is what the model's negative
+thermal noise takes off the total, and at code 1111 the run fails if it
+passes 0.1 % of the total. The run fails too if the poly resistors make no
+noise. ngspice runs .noise with the Sparse solver only (KLU refuses it), so
 the bench selects Sparse and the run fails unless its log shows Sparse.
 
-7.2 Line transient
+.. begin generated: noise
+.. end generated: noise
+
+8.2 Line transient
 ------------------
 
 The line-transient bench (bench/datasheet/line_step.sp) ramps the supply to
@@ -268,19 +305,21 @@ and back to 3.0 V in 1 us at 400 us. The code is 1000, with TRIM3 driven from
 the supply through 1 kOhm, and VREF is loaded with 10 pF. The run fails unless
 the core is in its wanted state at the operating point of 3.0 V, VREF is flat
 and at that operating point before the first edge, and VREF is flat again
-before the second edge and at the end. The first edge waits until 250 us,
-because at ss, -40 C the correction's dV/Rb loop still moves VREF by 0.25 mV
-between 130 and 150 us (dV/Rb loop of the correction starts from a dead
-zone). The deviations at each corner are given below. A 0.5 V step in 1 us
-moves VREF by up to 178 mV at the rising edge and 244 mV at the falling edge
-(ss, -40 C), because the buffer's supply rejection falls with frequency
-(its rejection at 100 kHz is 14.5 dB at ss), so the supply must be filtered
-where VREF feeds a converter.
+before the second edge and at the end. The first edge waits until 250 us for
+the correction's dV/Rb loop, which is still settling cold at ss (dV/Rb loop
+of the correction starts from a dead zone).
 
-.. include:: datasheet/line_step.rst
+.. begin generated: line_step
+.. end generated: line_step
 
-8. Layout
-=========
+9. Limits of use
+================
+
+.. begin generated: limits
+.. end generated: limits
+
+10. Layout
+==========
 
 The core qc_array is drawn by scripts/layout_array.py and described in the
 document "qc_array layout". It passes DRC and LVS in ``signoff run signoff/qc_array.toml``,
@@ -295,13 +334,66 @@ layout. The other blocks are schematics and are not drawn yet.
 The area of the whole block is an estimate from its device areas, written by
 scripts/block_area.py.
 
-.. include:: datasheet/area.rst
+.. begin generated: area
 
-9. Behavioural model
-====================
+.. Generated by scripts/block_area.py (make datasheet) from cells/*.spice and build/gds/qc_array.gds at commit 03ceb98 with uncommitted changes. Do not edit.
 
-9.1 Equations
--------------
+The device areas of the schematic blocks at commit 03ceb98 with uncommitted changes are listed below, from `python scripts/block_area.py` (make datasheet). A transistor counts its gate (W times L) and its drain and source diffusions (ad and as), a res_high_po strip its body and heads at the core's strip pitch, and a cap_mim_m3_1 its plate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Block
+     - Transistors (um2)
+     - Resistors (um2)
+     - Capacitors (um2)
+     - Total (um2)
+   * - qc_startup
+     - 520
+     - 150
+     - 0
+     - 670
+   * - qc_opamp
+     - 7,341
+     - 254
+     - 5,625
+     - 13,220
+   * - qc_mirrors
+     - 7,547
+     - 0
+     - 0
+     - 7,547
+   * - qc_curvature
+     - 5,531
+     - 0
+     - 2,545
+     - 8,076
+   * - qc_trim
+     - 139
+     - 0
+     - 0
+     - 139
+   * - qc_buffer
+     - 3,414
+     - 4,959
+     - 5,475
+     - 13,848
+   * - All five
+     - 24,492
+     - 5,363
+     - 13,645
+     - 43,500
+
+The drawn core qc_array measures 119.28 x 123.41 um (14,721 um2) in build/gds/qc_array.gds. The whole block is estimated at 88,076 um2 (0.088 mm2): the drawn core, plus the transistor and resistor area of the other blocks times 2 for wells, guard rings, spacing and wiring, plus the capacitor plates, which are not assumed to sit over other devices. The factor is an assumption, so the figure is an estimate and not a drawn area.
+
+.. end generated: area
+
+11. Behavioural model
+=====================
+
+11.1 Equations
+--------------
 
 model/quellcurve.va is a Verilog-A model of VREF against temperature, supply
 and trim code, compiled by OpenVAF for ngspice. It has the pins of the top
@@ -361,8 +453,8 @@ cubic (failure note "Linear core-difference term left a third of the model's
 budget"), and the correction is a cubic in dT times VT, because a table every
 15 C left 0.24 mV ("Model error from the correction table and an ideal bias").
 
-9.2 Fit and agreement
----------------------
+11.2 Fit and agreement
+----------------------
 
 The model bench (scripts/model_bench.py, bench ``model`` of
 ``signoff/quellcurve.toml``) runs the blocks at the corner from the netlists
@@ -380,7 +472,245 @@ beside the whole circuit's. ``make model`` fits the model at each of the four
 locked corners and commits their parameter cards as
 model/quellcurve_CORNER.spice, and only the agreement at tt gates.
 
-.. include:: datasheet/model.rst
+.. begin generated: model
+
+.. Generated by scripts/model_report.py (make model) from `signoff sim signoff/quellcurve.toml model --corner tt_027C_3v30,ss_n40C_3v00,ff_125C_5v50,sf_n40C_3v00 at commit 4c6c6b1`. Do not edit.
+
+The model bench printed the figures below at tt_027C_3v30 (`signoff sim signoff/quellcurve.toml model --corner tt_027C_3v30,ss_n40C_3v00,ff_125C_5v50,sf_n40C_3v00 at commit 4c6c6b1`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 16 12
+
+   * - Figure
+     - Description
+     - Value
+     - Unit
+   * - ``max_error_mv``
+     - Largest error of the model's VREF, -40 to 125 C, code 1000, 3.3 V
+     - 0.0536
+     - mV
+   * - ``mean_error_mv``
+     - Mean error over the same sweep
+     - 0.0157
+     - mV
+   * - ``vref_v``
+     - Model VREF at 27 C, 3.3 V, code 1000
+     - 1.239589
+     - V
+   * - ``circuit_vref_v``
+     - Whole circuit VREF at 27 C, 3.3 V, code 1000
+     - 1.239568
+     - V
+   * - ``vref_3v0_v``
+     - Model VREF at 27 C, 3.0 V
+     - 1.239641
+     - V
+   * - ``circuit_vref_3v0_v``
+     - Whole circuit VREF at 27 C, 3.0 V
+     - 1.239648
+     - V
+   * - ``vref_5v5_v``
+     - Model VREF at 27 C, 5.5 V
+     - 1.239337
+     - V
+   * - ``circuit_vref_5v5_v``
+     - Whole circuit VREF at 27 C, 5.5 V
+     - 1.239369
+     - V
+   * - ``tc_trimmed_ppm``
+     - Model box TC after trim, worse of 3.0 and 5.5 V
+     - 3.52
+     - ppm/C
+
+The fitted parameters below are a selection of the parameter card of the same run (model/quellcurve_tt_027C_3v30.spice), which holds every table point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 16 12
+
+   * - Figure
+     - Description
+     - Value
+     - Unit
+   * - ``vg``
+     - VG of the output VBE
+     - 1.1089
+     - V
+   * - ``vbe0``
+     - Output VBE at 27 C
+     - 0.68842
+     - V
+   * - ``eta``
+     - eta of the output VBE
+     - 4.785
+     - 
+   * - ``e0``
+     - Core difference error at 27 C
+     - 0.9537
+     - %
+   * - ``e1``
+     - Its first-order coefficient
+     - 31
+     - ppm/C
+   * - ``e2``
+     - Its second-order coefficient
+     - -0.02297
+     - ppm/C2
+   * - ``e3``
+     - Its third-order coefficient
+     - 0.332
+     - ppb/C3
+   * - ``k0``
+     - Output current against R0 current at 27 C
+     - 1.00001
+     - 
+   * - ``k1``
+     - Its slope
+     - -0.196
+     - ppm/C
+   * - ``c0``
+     - Correction current times R0 over VT at 27 C
+     - 0.16448
+     - 
+   * - ``c1``
+     - Its first-order coefficient
+     - 1.7990e-03
+     - 1/C
+   * - ``c2``
+     - Its second-order coefficient
+     - -7.789e-08
+     - 1/C2
+   * - ``c3``
+     - Its third-order coefficient
+     - 4.233e-09
+     - 1/C3
+   * - ``rb_ratio``
+     - Rb against R0
+     - 3.5
+     - 
+   * - ``core_offset``
+     - Systematic op-amp offset at 27 C
+     - 0.79
+     - uV
+   * - ``core_offset_slope``
+     - Its slope
+     - 40
+     - nV/C
+   * - ``buffer_offset``
+     - Systematic buffer offset at its input, 27 C
+     - -38.6
+     - uV
+   * - ``buffer_offset_slope``
+     - Its slope
+     - -11
+     - nV/C
+   * - ``buffer_gain``
+     - Buffer gain, VREF over the divider tap
+     - 1.0625
+     - 
+   * - ``fixed_0``
+     - R1 above S4 against R0 at -40 C
+     - 3.69682
+     - 
+   * - ``fixed_11``
+     - R1 above S4 against R0 at 125 C
+     - 3.69673
+     - 
+   * - ``step_0``
+     - One trim step against R0 at -40 C
+     - 0.0671965
+     - 
+   * - ``step_11``
+     - One trim step against R0 at 125 C
+     - 0.0668675
+     - 
+   * - ``r0``
+     - R0 at 27 C
+     - 42.9
+     - kOhm
+   * - ``r0_tc1``
+     - R0 first-order coefficient
+     - 5e+02
+     - ppm/C
+   * - ``switch_beta``
+     - Closed switch, beta
+     - 3.497
+     - mS/V
+   * - ``switch_exponent``
+     - Closed switch, temperature exponent
+     - 0.878
+     - 
+   * - ``switch_threshold``
+     - Closed switch, threshold at 27 C
+     - -0.809
+     - V
+   * - ``supply_slope``
+     - Signed supply slope of VREF
+     - -24
+     - uV/V
+
+The largest residual of each fit of the same run is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Fit
+     - Largest residual
+     - Unit
+   * - Output VBE fit
+     - 0.0265
+     - mV
+   * - Core difference fit
+     - 0.0119
+     - mV
+   * - Current ratio line
+     - 4.04
+     - ppm
+   * - Correction current times R0
+     - 0.00341
+     - mV
+   * - R1/R0 tables, linear between points
+     - 3.22
+     - ppm
+   * - Closed switch fit, relative
+     - 0.0401
+     - 
+
+The same run fitted the model at every locked corner and compared it with the whole circuit there. Only the typical corner is held to the agreement row, and the other corners are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Largest error (mV)
+     - Model VREF (V)
+     - Circuit VREF (V)
+     - Model box TC after trim (ppm/C)
+   * - tt_027C_3v30
+     - 0.0536
+     - 1.239589
+     - 1.239568
+     - 3.52
+   * - ss_n40C_3v00
+     - 0.0560
+     - 1.239949
+     - 1.239928
+     - 3.41
+   * - ff_125C_5v50
+     - 0.0509
+     - 1.239486
+     - 1.239464
+     - 3.68
+   * - sf_n40C_3v00
+     - 0.0547
+     - 1.239606
+     - 1.239589
+     - 4.47
+
+.. end generated: model
 
 .. figure:: model_agreement.png
 
@@ -388,42 +718,37 @@ model/quellcurve_CORNER.spice, and only the agreement at tt gates.
    3.3 V and code 1000, and their difference, from the run named in the
    title (``make model``).
 
-9.3 Trimmed drift under mismatch
---------------------------------
+11.3 Trimmed drift under mismatch
+---------------------------------
 
 ``make mc`` draws 10,000 parts of the model from the transistor-level block
 mismatch records ("quellcurve mismatch records"): the op-amp, buffer and
 correction-loop offsets and the PNP array error as additive terms, and the
 source errors as a relative error of the PTAT gain, each with its own slope
 in temperature. Each part is trimmed by the project's trim routine at 27 C
-and 3.3 V and swept at 3.0 and 5.5 V. At commit 4c6c6b1, 99.6 % of the parts
-hold 35 ppm/C at the worse of the two supplies, with a mean of 10.7, a sigma
-of 7.85 and a 99.9th percentile of 38.3 ppm/C. The 30 transistor samples of
-the same records give a mean of 11.9 and a sigma of 8.96 ppm/C at the worse
-supply, and all 30 lie within the limit, but their mean plus three sigma is
-36.1 ppm/C at 3.3 V, above the 35 ppm/C of row ``tc_trimmed_mismatch``.
-The bow is gone, and what is left is the tilt that the 27 C trim makes of
-each part's constant errors, led by the op-amp offset (1.37 mV of tilt
-sigma). The model's spread is narrower than the transistors' by 0.9
-standard errors, so its yield may be on the optimistic side, and the
-transistor row stays the figure of record (Model statistics narrower than
-the transistor samples).
+and 3.3 V and swept at 3.0 and 5.5 V. The mismatch records give the yield
+against 35 ppm/C, the mean, sigma and 99.9th percentile of the model parts
+beside those of 30 transistor samples, and the figure below sets the two
+distributions side by side. The transistor samples stay the figure of
+record, because the model's spread is the narrower (Model statistics
+narrower than the transistor samples), and their mean plus three sigma is
+the project row ``tc_trimmed_mismatch`` of section 5.5. What is left after
+the trim is the tilt that the 27 C trim makes of each part's constant
+errors, led by the op-amp offset.
 
 .. figure:: tc_histogram.png
 
    Box TC after one trim at 27 C, worse of 3.0 and 5.5 V, of 10,000 model
    parts and 30 transistor samples (``make mc``, quellcurve mismatch records, section 7).
 
-10. Planted faults
+12. Planted faults
 ==================
 
 ``signoff run`` applies each planted fault below to a copy of the project and
-requires the named row to fail. The output-source fault moves figures of the
-model. In the fault run of ``signoff run signoff/quellcurve.toml`` by
-``bash .ci/run`` at commit 14ea2fc, its fitted current ratio k0 rose to 1.126
-and its VREF to 1.3078 V, while the model still followed the faulty circuit
-within 0.050 mV. In the same run the stack-B return fault took the 2dVBE
-error to 3.71 %.
+requires the named row to fail, so the run that gives the characteristics of
+section 5 shows each fault caught. The output-source fault raises the fitted
+current ratio of the model and with it the model's VREF, which the row
+``model_vref`` catches while the model still follows the faulty circuit.
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +776,7 @@ error to 3.71 %.
        current.
      - ``model_vref``
 
-11. Digital logic
+13. Digital logic
 =================
 
 quellcurve has no digital logic. The trim bits are static pins that set the

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# datasheet.py: datasheet benches, generated tables and plots
+# datasheet.py: datasheet benches, generated sections and plots
 # ---------------------------------------------------------------------------
 """Runs the datasheet benches at the locked corners through `signoff sim`,
-then writes the generated tables under doc/datasheet/ and the datasheet plots
-from their records. The characteristics table is read from the spec records
-of an earlier `signoff run signoff/quellcurve.toml` (make test)."""
+then writes the generated sections of doc/datasheet.rst and the datasheet
+plots from their records, the spec records of a `signoff run` of
+signoff/quellcurve.toml (make test) and the kit's own files."""
 
 import argparse
 import fnmatch
+import os
+import re
 import subprocess
 import sys
 import time
@@ -20,14 +22,16 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from corners_report import ReportError, configuration, read_values  # noqa: E402
+from qc.document import DocumentError, replace_sections  # noqa: E402
 from qc.mc import read_figures  # noqa: E402
 from qc.measure import MeasureError, read_wrdata  # noqa: E402
 
 CONFIG = "datasheet/quellcurve_datasheet.toml"
 SPEC_CONFIG = "signoff/quellcurve.toml"
+LIMITS_CONFIG = "signoff/quellcurve.limits.toml"
 PENDING = ROOT / "signoff/pending"
+DOCUMENT = ROOT / "doc/datasheet.rst"
 OUT = ROOT / "build/datasheet"
-TABLES = ROOT / "doc/datasheet"
 PLOTS = ROOT / "doc"
 CORES = 3
 INPUTS = ("bench", "cells", "datasheet", "qc", "scripts", "signoff")
@@ -35,10 +39,36 @@ INPUTS = ("bench", "cells", "datasheet", "qc", "scripts", "signoff")
 FAILED = ("SIGNOFF ERROR", "runs failed", "not measured", "gave no value", "exited with", "ngspice:", "; see ",
           "no line 'name = number'")
 SOFTWARE = {"Software": "scripts/datasheet.py"}
+SOURCE = "qc_array from its extracted layout and the other blocks from their schematics"
+
+# Kit files, under $PDK_ROOT
+KIT_DEVICES = "sky130A/libs.tech/xschem/sky130_fd_pr/README.md"
+KIT_MODELS = "sky130A/libs.tech/combined/continuous"
+
+# Benches whose figure is taken over a sweep of temperature or supply
+TEMPERATURE_SWEPT = ("trim", "least_tc", "dvbe", "ratio", "replica", "model")
+SUPPLY_SWEPT = ("line",)
+LINE_SPAN_V = (3.0, 5.5)
+
+LINE_FROM_V = 3.0
+TOP_SUPPLY_V = 5.5
+PIN_SUPPLIES = "3.0,5.5"
+PEAK_TO_PEAK = 6.6
+
+NOISE_FIGURES = ("density_10hz_nv", "density_1khz_nv", "rms_0p1_10hz_uv", "rms_10hz_100khz_uv")
+NOISE_SHARES = ("lower_steps", "negative_share_ppm", "poly_share_pct")
+NOISE_BLOCKS = (("array_pnp", "PNPs of qc_array"), ("array_resistors", "Resistors of qc_array"),
+                ("opamp", "qc_opamp"), ("mirrors", "qc_mirrors"), ("curvature", "qc_curvature"),
+                ("buffer", "qc_buffer"), ("startup", "qc_startup"), ("trim", "qc_trim"))
+LINE_FIGURES = ("rise_up_mv", "rise_down_mv", "rise_settle_us", "fall_up_mv", "fall_down_mv", "fall_settle_us")
+LOAD_FIGURES = ("vref_unloaded_v", "vref_drawn_v", "vref_pushed_v", "regulation_mv_ua", "slope_max_mv_ua")
+PIN_FIGURES = ("threshold_share", "low_level_error_mv", "high_level_error_mv", "idd_low_ua", "idd_high_ua",
+               "idd_peak_ua", "pulldown_na")
+TERM_FIGURES = ("across_uv", "across_span_uv", "body_uv", "body_span_uv", "r1_per_ppm_uv", "emitter_max_v")
 
 
 class DatasheetError(RuntimeError):
-    """A run failed or a record is missing."""
+    """A run failed, or a record or a section of the document is missing."""
 
 
 def banner(source):
@@ -48,6 +78,12 @@ def banner(source):
 def number(value, digits=4):
     """A figure rounded to `digits` significant digits, printed without trailing zeros."""
     return f"{float(f'{value:.{digits}g}'):g}"
+
+
+def span(values, digits=4):
+    low, high = min(values), max(values)
+    return number(low, digits) if number(low, digits) == number(high, digits) else \
+        f"{number(low, digits)} to {number(high, digits)}"
 
 
 def list_table(header, rows, widths=None):
@@ -65,17 +101,26 @@ def list_table(header, rows, widths=None):
 # Runs
 # ---------------------------------------------------------------------------
 
-def locked_corners():
+def locked_corners(names=None):
     corners, _ = configuration(SPEC_CONFIG)
     if len(corners) != 4:
         raise DatasheetError(f"{SPEC_CONFIG}: {len(corners)} corners, expected the four locked ones")
+    if names:
+        unknown = sorted(set(names) - {corner["name"] for corner in corners})
+        if unknown:
+            raise DatasheetError(f"no locked corner {', '.join(unknown)}")
+        corners = [corner for corner in corners if corner["name"] in names]
     return corners
 
 
-def simulate(name, benches, corners, extra=()):
+def command_text(benches, corners, extra=()):
+    return " ".join(["signoff sim", CONFIG, *benches, "--corner", ",".join(corners), *extra])
+
+
+def simulate(name, benches, corners, extra=(), cores=CORES):
     """One `signoff sim` into build/datasheet/NAME. A missed row is a result, a failed run is not."""
     folder = OUT / name
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", str(CORES),
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", str(cores),
                "--out", str(folder), *extra]
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -86,15 +131,25 @@ def simulate(name, benches, corners, extra=()):
     print(f"datasheet: {name} ran in {time.monotonic() - start:.0f} s")
 
 
-def run_all(corners):
-    OUT.mkdir(parents=True, exist_ok=True)
-    names = [corner["name"] for corner in corners]
-    simulate("benches", ["noise", "psrr"], names)
-    simulate("line_step", ["line_step"], names, ["--at", f"vdd={LINE_FROM_V}"])
-    simulate("trim", ["trim"], names, ["--samples", "0", "--at", "vdd=3.0,5.5"])
+# Each run: folder name, benches and the extra arguments of signoff sim
+def runs(corners):
+    below_top = [corner["name"] for corner in corners if corner["vdd"] != TOP_SUPPLY_V]
+    plan = [("benches", ["noise", "psrr", "supply", "load", "terms"], [corner["name"] for corner in corners], []),
+            ("line_step", ["line_step"], [corner["name"] for corner in corners], ["--at", f"vdd={LINE_FROM_V}"]),
+            ("trim_pin", ["trim_pin"], [corner["name"] for corner in corners], ["--at", f"vdd={PIN_SUPPLIES}"]),
+            ("trim", ["trim"], [corner["name"] for corner in corners], ["--samples", "0", "--at", "vdd=3.0,5.5"])]
+    if below_top:
+        plan.append(("supply_top", ["supply"], below_top, ["--at", f"vdd={TOP_SUPPLY_V}"]))
     # One start-up curve a corner, at the corner's own temperature
-    for corner in corners:
-        simulate(f"startup_{corner['name']}", ["startup"], [corner["name"]], ["--at", f"temp={corner['temp']}"])
+    plan += [(f"startup_{corner['name']}", ["startup"], [corner["name"]], ["--at", f"temp={corner['temp']:g}"])
+             for corner in corners]
+    return plan
+
+
+def run_all(corners, cores=CORES):
+    OUT.mkdir(parents=True, exist_ok=True)
+    for name, benches, names, extra in runs(corners):
+        simulate(name, benches, names, extra, cores)
 
 
 def commit():
@@ -106,12 +161,20 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
+def run_name(name, corners, at):
+    """The command and commit of one datasheet run, for the text."""
+    for folder, benches, names, extra in runs(corners):
+        if folder == name:
+            return f"`{command_text(benches, names, extra)}` at commit {at}"
+    raise DatasheetError(f"no datasheet run {name}")
+
+
 # ---------------------------------------------------------------------------
-# Records
+# Records of the datasheet runs
 # ---------------------------------------------------------------------------
 
 def run_folder(group, bench, corner):
-    """The one run folder of a bench at a corner (at its own point, without qualifiers where there is one)."""
+    """The one run folder of a bench at a corner, at its own point or at the one point asked for."""
     parent = OUT / group / "spec" / bench
     exact = parent / corner
     if exact.is_dir():
@@ -130,161 +193,178 @@ def figures(folder, log, names):
     return found
 
 
-NOISE_FIGURES = ("density_10hz_nv", "density_1khz_nv", "rms_0p1_10hz_uv", "rms_10hz_100khz_uv")
-NOISE_SHARES = ("lower_steps", "negative_share_ppm", "poly_share_pct")
-LINE_FIGURES = ("rise_up_mv", "rise_down_mv", "rise_settle_us", "fall_up_mv", "fall_down_mv", "fall_settle_us")
-LINE_FROM_V = 3.0
+def bench_records(group, bench, corners, names, log="post.log"):
+    return {corner["name"]: figures(run_folder(group, bench, corner["name"]), log, names) for corner in corners}
+
+
+def supply_records(corners):
+    """Supply current at each corner's own point and at the top supply."""
+    records = {}
+    for corner in corners:
+        own = figures(run_folder("benches", "supply", corner["name"]), "run.log", ["idd_ua"])["idd_ua"]
+        if corner["vdd"] == TOP_SUPPLY_V:
+            top = own
+        else:
+            top = figures(run_folder("supply_top", "supply", corner["name"]), "run.log", ["idd_ua"])["idd_ua"]
+        records[corner["name"]] = (own, top)
+    return records
+
+
+def pin_records(corners):
+    records = {}
+    for corner in corners:
+        for supply in PIN_SUPPLIES.split(","):
+            folder = OUT / "trim_pin" / "spec" / "trim_pin" / f"{corner['name']}_vdd_{supply}"
+            records[(corner["name"], float(supply))] = figures(folder, "post.log", PIN_FIGURES)
+    return records
 
 
 # ---------------------------------------------------------------------------
-# Bench tables
+# Kit
 # ---------------------------------------------------------------------------
 
-def noise_table(corners, run):
-    names = NOISE_FIGURES + NOISE_SHARES
-    wanted = names + tuple(f"code1000_{name}" for name in names)
-    records = {corner["name"]: figures(run_folder("benches", "noise", corner["name"]), "post.log", wanted)
-               for corner in corners}
-    lines = banner(f"`signoff sim {CONFIG} noise` at commit {run}") + [
-        f"The noise of VREF below comes from the .noise bench (bench/datasheet/noise.sp) at commit {run}, "
-        "with qc_array from its extracted layout and the other blocks from their schematics. Code 1111 is "
-        "the bound that the datasheet quotes, and code 1000 is given as ngspice computes it with the kit's "
-        "negative thermal noise in the three closed switches.",
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set, so the kit's device ratings and cards can't be read")
+    if not Path(root, "sky130A").is_dir():
+        raise DatasheetError(f"PDK_ROOT={root} holds no sky130A")
+    return Path(root)
+
+
+def used_devices():
+    """Kit devices that the cells instantiate, by their names without the sky130_fd_pr__ prefix."""
+    found = set()
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        found |= set(re.findall(r"\bsky130_fd_pr__(\w+)", path.read_text()))
+    if not found:
+        raise DatasheetError("cells/*.spice instantiate no kit device")
+    return sorted(found)
+
+
+def kit_device_list(root):
+    """Title of the kit's device list and its description of each symbol, by symbol name."""
+    path = root / KIT_DEVICES
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file, so the kit's device ratings can't be read")
+    text = path.read_text()
+    title = re.search(r"^# (.+?)\s*$", text, re.M)
+    listing = re.search(r"^## DEVICE LIST\s*$(.*?)^## ", text, re.M | re.S)
+    if not title or not listing:
+        raise DatasheetError(f"{path}: no title or no section DEVICE LIST")
+    entries = dict(re.findall(r"^\|\s*`(\w+)\.sym`\s*\|\s*([^|]+?)\s*\|", listing[1], re.M))
+    return title[1], entries
+
+
+def device_entry(device, entries):
+    """The kit's list entry of a device, the symbol name first and then without a W..L.. suffix."""
+    for name in (device, re.sub(r"_W\w+L\w+$", "", device)):
+        if name in entries:
+            return name, entries[name]
+    raise DatasheetError(f"the kit's device list has no entry for {device}")
+
+
+def rating(text, quantity):
+    found = re.search(rf"([\d.]+)\s*V\s+{quantity}\b", text)
+    return float(found[1]) if found else None
+
+
+def subcircuit(root, file, device):
+    path = root / KIT_MODELS / file
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    found = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s.*?^\.ends", path.read_text(), re.M | re.S | re.I)
+    if not found:
+        raise DatasheetError(f"{path}: no subcircuit sky130_fd_pr__{device}")
+    return "\n".join(line for line in found[0].splitlines() if not line.lstrip().startswith("*"))
+
+
+def card_terms(root):
+    """Terms missing from the cards of the block's passive devices, and the PNP's flicker exponent."""
+    resistor = subcircuit(root, "models_resistors.spice", "res_high_po")
+    capacitor = subcircuit(root, "models_capacitors.spice", "cap_mim_m3_1")
+    pnp = subcircuit(root, "models_bjt.spice", "pnp_05v5_W3p40L3p40")
+    missing = []
+    if not re.search(r"\b(kf|af)\s*=", resistor, re.I):
+        missing.append(("res_high_po", "flicker noise"))
+    if not re.search(r"\b(vc1|vc2|p2|q2)\s*=", resistor, re.I):
+        missing.append(("res_high_po", "voltage coefficient"))
+    if not re.search(r"\b(vc1|vc2)\s*=", capacitor, re.I):
+        missing.append(("cap_mim_m3_1", "voltage coefficient"))
+    if not re.search(r"\b(tc1|tc2)\s*=", capacitor, re.I):
+        missing.append(("cap_mim_m3_1", "temperature coefficient"))
+    if not re.search(r"^\s*[rg]\w*\s", capacitor, re.I | re.M):
+        missing.append(("cap_mim_m3_1", "leakage"))
+    flicker = re.search(r"\baf\s*=\s*([\d.]+)", pnp, re.I)
+    if not flicker:
+        raise DatasheetError("the kit's card of pnp_05v5_W3p40L3p40 has no af, so its flicker exponent is unknown")
+    return missing, float(flicker[1])
+
+
+def capacitor_spread(root):
+    """Relative change of the MIM capacitance per area at the kit's high and low capacitor corners."""
+    spread = {}
+    for corner in ("high", "low"):
+        path = root / KIT_MODELS / f"parameters_cap_{corner}.spice"
+        found = re.search(r"sw_cap_mim_ca\s*=\s*\{\s*([-+\d.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+\d.eE]+)\s*\}",
+                          path.read_text() if path.is_file() else "")
+        if not found:
+            raise DatasheetError(f"{path}: no sw_cap_mim_ca of the form {{base+corner_factor*change}}")
+        spread[corner] = float(found[2]) / float(found[1])
+    return spread
+
+
+def ratings_section(root, corners):
+    title, entries = kit_device_list(root)
+    rows, gate, drain = [], [], []
+    for device in used_devices():
+        symbol, text = device_entry(device, entries)
+        rows.append([f"sky130_fd_pr__{device}", f"{symbol}: {text}"])
+        for quantity, found in (("Vgs", gate), ("Vds", drain)):
+            value = rating(text, quantity)
+            if value is not None and "fet" in device:
+                found.append(value)
+    if not gate or not drain:
+        raise DatasheetError("the kit's device list gives no Vgs or Vds rating for the block's transistors")
+    supply = min(gate + drain)
+    top = max(corner["vdd"] for corner in corners)
+    lines = banner(f"the kit's {title}, section Device list, under $PDK_ROOT") + [
+        f"The ratings below are the kit's, as its {title} (section Device list) gives them for the devices of "
+        "the block. quellcurve adds no rating of its own and no stress run.",
         "",
     ]
-    rows = []
-    for corner in corners:
-        record = records[corner["name"]]
-        for code, prefix in (("1111", ""), ("1000", "code1000_")):
-            rows.append([corner["name"], code] + [number(record[prefix + name]) for name in NOISE_FIGURES])
-    lines += list_table(["Corner", "Code", "At 10 Hz (nV/rtHz)", "At 1 kHz (nV/rtHz)", "0.1 to 10 Hz (uV rms)",
-                         "10 Hz to 100 kHz (uV rms)"], rows, [20, 8, 18, 18, 18, 18])
+    lines += list_table(["Device", "The kit's description"], rows, [40, 60])
     lines += [
-        "The table below gives, at each corner, the resistance from S3 to S0 in steps of 3.2 kOhm (seven "
-        "resistor steps at code 1111, three closed switches at code 1000), the sum of the noise power that "
-        "the model gives as negative over the total from 0.1 Hz to 100 kHz, and the share of the poly "
-        "resistors in that total.",
+        f"The supply and the TRIM pins reach the gates of g5v0d10v5 transistors whose sources sit on VSS, and "
+        f"the output and supply devices hold the supply across drain and source, so VDD and every TRIM pin "
+        f"must stay within {number(supply)} V of VSS and must not go below VSS. VREF is an output and must "
+        "not be driven.",
         "",
     ]
-    rows = []
-    for corner in corners:
-        record = records[corner["name"]]
-        rows.append([corner["name"], number(record["lower_steps"]), number(record["code1000_lower_steps"]),
-                     number(record["negative_share_ppm"]), number(record["code1000_negative_share_ppm"]),
-                     number(record["poly_share_pct"]), number(record["code1000_poly_share_pct"])])
-    lines += list_table(["Corner", "S3 to S0, 1111 (steps)", "S3 to S0, 1000 (steps)", "Negative, 1111 (ppm)",
-                         "Negative, 1000 (ppm)", "Poly resistors, 1111 (%)", "Poly resistors, 1000 (%)"],
-                        rows, [20, 13, 13, 13, 13, 13, 13])
-    return "\n".join(lines)
-
-
-def line_step_table(corners, run):
-    records = {corner["name"]: figures(run_folder("line_step", "line_step", corner["name"]), "post.log",
-                                       LINE_FIGURES + ("supply_low_v",))
-               for corner in corners}
-    for name, record in records.items():
-        if record["supply_low_v"] != LINE_FROM_V:
-            raise DatasheetError(f"line_step at {name} stepped from {record['supply_low_v']:g} V, not {LINE_FROM_V:g} V")
-    lines = banner(f"`signoff sim {CONFIG} line_step` at commit {run}") + [
-        f"The deviations of VREF below come from bench/datasheet/line_step.sp at commit {run}, with qc_array "
-        f"from its extracted layout and the other blocks from their schematics. The supply steps from {LINE_FROM_V:.1f} to "
-        f"{LINE_FROM_V + 0.5:.1f} V in 1 us and back in 1 us at every corner, so the corner sets process and temperature. Each "
-        "deviation is taken from the settled VREF before its edge, and settling is to 0.1 % of the new level.",
-        "",
-    ]
-    rows = [[corner["name"]] + [number(records[corner["name"]][name]) for name in LINE_FIGURES] for corner in corners]
-    lines += list_table(["Corner", "Rise, up (mV)", "Rise, down (mV)", "Rise, settling (us)", "Fall, up (mV)",
-                         "Fall, down (mV)", "Fall, settling (us)"], rows, [20, 13, 13, 13, 13, 13, 13])
-    return "\n".join(lines)
-
-
-def trim_table(corners, run):
-    typical = next(corner for corner in corners if corner["process"] == "tt")
-    # Every trim run chooses its code at 27 C and 3.3 V, whatever supply it sweeps at
-    record = figures(run_folder("trim", "trim", f"{typical['name']}_vdd_3.0"), "command.log",
-                     [f"vref_code_{code:04b}" for code in range(16)] + ["code"])
-    lines = banner(f"`signoff sim {CONFIG} trim` at commit {run}") + [
-        f"VREF of every code below was simulated by the trim bench (scripts/trim_search.py) at {typical['name']}, "
-        f"27 C and 3.3 V, at commit {run}, with qc_array from its extracted layout. The bench chose code "
-        f"{int(record['code']):04b} there.",
-        "",
-    ]
-    rows = []
-    for code in range(16):
-        vref = record[f"vref_code_{code:04b}"]
-        step = "none" if code == 0 else number((vref - record[f"vref_code_{code - 1:04b}"]) * 1e3)
-        rows.append([f"{code:04b}", f"{vref:.4f}", step, number((vref - record["vref_code_1000"]) * 1e3)])
-    lines += list_table(["Code", "VREF (V)", "Step from the code below (mV)", "From code 1000 (mV)"], rows,
-                        [15, 20, 30, 25])
-    return "\n".join(lines)
+    if top > supply:
+        lines += [
+            f"The operating range of the specification reaches {number(top)} V, {number(top - supply)} V above "
+            f"the {number(supply)} V gate rating that the kit's list gives. The kit states no higher figure, so "
+            "operation above that rating rests on the foundry's qualification of these devices, which this "
+            "datasheet does not hold.",
+            "",
+        ]
+    return "\n".join(lines), supply
 
 
 # ---------------------------------------------------------------------------
-# Electrical characteristics
+# Spec records of the sign-off run
 # ---------------------------------------------------------------------------
-
-def limit_text(row):
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
-    if "min" in row:
-        return f"at least {row['min']:g}"
-    return f"at most {row['max']:g}"
-
-
-def margin(row, value):
-    """Distance from the nearer limit, negative outside."""
-    margins = []
-    if "min" in row:
-        margins.append(value - row["min"])
-    if "max" in row:
-        margins.append(row["max"] - value)
-    if not margins:
-        raise DatasheetError(f"row {row['name']} has no limit")
-    return min(margins)
-
-
-def worst(row, entries):
-    """The (where, value) of least margin. The first of equal margins is kept."""
-    if not entries:
-        raise DatasheetError(f"row {row['name']} has no figure")
-    return min(entries, key=lambda entry: margin(row, entry[1]))
-
 
 def split_where(where):
-    """Corner name and the point's settings (temp, vdd and parameters) of a values.csv place."""
-    point = where.split(",")[0].split()
+    """Corner name, the point's settings and the statistic of a values.csv place."""
+    point, _, statistic = where.partition(",")
+    words = point.split()
     settings = {}
-    for word in point[1:]:
+    for word in words[1:]:
         name, _, value = word.partition("=")
         settings[name] = value
-    return point[0], settings
-
-
-def own_point(settings, corner):
-    for name, value in settings.items():
-        if name not in ("temp", "vdd"):
-            return False
-        try:
-            if float(value) != float(corner[name]):
-                return False
-        except ValueError:
-            return False
-    return True
-
-
-def typical(row, entries, corner):
-    """The figure at the typical corner, at its own temperature and supply where the row has that point.
-
-    Returns (value, settings text), the text empty at the corner's own point.
-    """
-    at_corner = [(where, value) for where, value in entries if split_where(where)[0] == corner["name"]]
-    if not at_corner:
-        return None, ""
-    own = [(where, value) for where, value in at_corner if own_point(split_where(where)[1], corner)]
-    where, value = worst(row, own or at_corner)
-    if own:
-        return value, ""
-    return value, " ".join(f"{name}={setting}" for name, setting in split_where(where)[1].items())
+    return words[0], settings, statistic.strip()
 
 
 def read_pending(path, config):
@@ -306,6 +386,14 @@ def pending_reason(name, pending):
     return None
 
 
+def config_cells(path):
+    data = tomllib.loads((ROOT / path).read_text())
+    cells = list(data.get("cell", []))
+    if "include" in data:
+        cells += config_cells(data["include"])
+    return cells
+
+
 def source(row, netlist, drawn):
     if row["figure"].startswith("model."):
         return "model"
@@ -314,63 +402,546 @@ def source(row, netlist, drawn):
     return "extracted core" if drawn else "schematic"
 
 
-def characteristics(run_folder_path, run):
-    corners, rows = configuration(SPEC_CONFIG)
-    record = Path(run_folder_path) / "spec" / "values.csv"
-    if not record.is_file():
-        raise DatasheetError(f"{record}: no such record. The characteristics table reads the spec records of "
-                             f"`signoff run {SPEC_CONFIG}`, so run make test first, or name another run with "
-                             "SIGNOFF_RUN and RUN_COMMIT")
-    values = read_values(Path(run_folder_path))
-    names = {row["name"] for row in rows}
-    stray = sorted(set(values) - names)
-    if stray:
-        raise DatasheetError(f"{run_folder_path}: rows {', '.join(stray)} are not in {SPEC_CONFIG}, "
-                             "so the records are of another configuration")
-    pending = read_pending(PENDING, Path(SPEC_CONFIG).stem)
-    drawn = any("layout" in cell for cell in config_cells(SPEC_CONFIG))
-    tt = next(corner for corner in corners if corner["process"] == "tt")
+LOADS = {"10u": "10 uA drawn", "-10u": "10 uA pushed in", "0": "no DC load"}
+HOLDS = {"0": "PG held at 0 V", "1": "PG held at VDD"}
 
-    table = []
-    for row in rows:
-        entries = [(where, value) for where, value, _, _ in values.get(row["name"], [])]
-        reason = pending_reason(row["name"], pending)
-        limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "") + (" (pending)" if reason is not None else "")
-        if not entries:
-            if reason is None:
-                raise DatasheetError(f"row {row['name']} has no figure in {run_folder_path} and is not pending")
-            state = "not built" if "not built" in reason else "pending"
-            table.append([f"``{row['name']}``", row.get("about", ""), limit, state, state, "", row.get("unit", ""),
-                          source(row, "", drawn) if row["figure"].startswith("model.") else ""])
+
+def parameter_text(name, value):
+    if name == "iload":
+        return LOADS.get(value, f"{value}A drawn")
+    if name == "cload":
+        return f"{value}F on VREF"
+    if name == "pg_hold":
+        return HOLDS.get(value, f"pg_hold={value}")
+    return f"{name}={value}"
+
+
+def conditions(row, where, corners):
+    """Process, temperature, supply and load of one figure of a row."""
+    name, settings, statistic = split_where(where)
+    if name not in corners:
+        raise DatasheetError(f"row {row['name']}: {where} names no locked corner")
+    corner = corners[name]
+    bench = row["figure"].split(".")[0]
+    parts = [corner["process"]]
+    if bench in TEMPERATURE_SWEPT:
+        parts.append("-40 to 125 C")
+    else:
+        parts.append(f"{float(settings.get('temp', corner['temp'])):g} C")
+    if bench in SUPPLY_SWEPT:
+        parts.append(f"{LINE_SPAN_V[0]:.1f} to {LINE_SPAN_V[1]:.1f} V")
+    else:
+        parts.append(f"{float(settings.get('vdd', corner['vdd'])):.1f} V")
+    parts += [parameter_text(key, value) for key, value in settings.items() if key not in ("temp", "vdd")]
+    if statistic:
+        parts.append(statistic)
+    return ", ".join(parts)
+
+
+def nominal(row, where, corner):
+    """True where a figure was taken at the typical corner's own temperature and supply, with no other setting."""
+    name, settings, _ = split_where(where)
+    if name != corner["name"]:
+        return False
+    bench = row["figure"].split(".")[0]
+    for key, value in settings.items():
+        if key == "temp" and (bench in TEMPERATURE_SWEPT or float(value) == corner["temp"]):
             continue
-        netlists = {netlist for _, _, _, netlist in values[row["name"]]}
-        value, point = typical(row, entries, tt)
-        where, worst_value = worst(row, entries)
-        typical_text = "not run" if value is None else number(value, 5) + (f" ({point})" if point else "")
-        table.append([f"``{row['name']}``", row.get("about", ""), limit, typical_text, number(worst_value, 5), where,
-                      row.get("unit", ""), ", ".join(sorted(source(row, netlist, drawn) for netlist in netlists))])
+        if key == "vdd" and (bench in SUPPLY_SWEPT or float(value) == corner["vdd"]):
+            continue
+        if key in ("temp", "vdd"):
+            return False
+    return True
 
-    lines = banner(f"the spec records of `signoff run {SPEC_CONFIG}` at commit {run}") + [
-        f"Every row of {SPEC_CONFIG} and of the specification's limits that it includes is listed below, from "
-        f"the spec records of `signoff run {SPEC_CONFIG}` at commit {run}. The typical figure is the one at "
-        f"{tt['name']}, at 27 C and 3.3 V where the row has that point, else its worst there with its point in "
-        "parentheses, and \"not run\" where the row is set at other corners only. The worst figure is the one "
-        "nearest a limit over every corner and point. Source "
-        "\"extracted core\" means that qc_array is simulated from its extracted layout and the other blocks "
-        "from their schematics. A stretch row gates nothing, and a pending row is on the project's open list.",
+
+def typical_text(row, entries, typical, corners):
+    at_corner = [(where, value) for where, value in entries if split_where(where)[0] == typical["name"]]
+    if not at_corner:
+        return "not run at tt"
+    own = [(where, value) for where, value in at_corner if nominal(row, where, typical)]
+    if len(own) == 1 and not split_where(own[0][0])[1].keys() - {"temp", "vdd"}:
+        return number(own[0][1], 5)
+    chosen = own or at_corner
+    if len(chosen) <= 2:
+        return ", ".join(f"{number(value, 5)} ({conditions(row, where, corners)})" for where, value in chosen)
+    return f"{span([value for _, value in chosen], 5)} (tt)"
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    return f"at most {row['max']:g}"
+
+
+class SignoffRun:
+    """The spec records of one `signoff run` of the sign-off configuration."""
+
+    def __init__(self, folder, run_commit):
+        self.folder = Path(folder)
+        self.commit = run_commit
+        self.corners, self.rows = configuration(SPEC_CONFIG)
+        record = self.folder / "spec" / "values.csv"
+        if not record.is_file():
+            raise DatasheetError(f"{record}: no such record. The characteristics are read from the spec records of "
+                                 f"`signoff run {SPEC_CONFIG}`, so run make test first, or name another run with "
+                                 "SIGNOFF_RUN and RUN_COMMIT")
+        self.values = read_values(self.folder)
+        names = {row["name"] for row in self.rows}
+        stray = sorted(set(self.values) - names)
+        if stray:
+            raise DatasheetError(f"{self.folder}: rows {', '.join(stray)} are not in {SPEC_CONFIG}, "
+                                 "so the records are of another configuration")
+        self.pending = read_pending(PENDING, Path(SPEC_CONFIG).stem)
+        self.drawn = any("layout" in cell for cell in config_cells(SPEC_CONFIG))
+        self.by_name = {corner["name"]: corner for corner in self.corners}
+        self.typical = next(corner for corner in self.corners if corner["process"] == "tt")
+        for row in self.rows:
+            if row["name"] not in self.values and pending_reason(row["name"], self.pending) is None:
+                raise DatasheetError(f"row {row['name']} has no figure in {self.folder} and is not pending")
+        self.locked = {row["name"] for row in configuration(LIMITS_CONFIG)[1]}
+
+    @property
+    def name(self):
+        # Only signoff run leaves a report, so a folder without one holds signoff sim records
+        command = "run" if (self.folder / "report.json").is_file() else "sim"
+        return f"`signoff {command} {SPEC_CONFIG}` at commit {self.commit}"
+
+    def row(self, name):
+        found = [row for row in self.rows if row["name"] == name]
+        if not found:
+            raise DatasheetError(f"{SPEC_CONFIG} has no row {name}")
+        return found[0]
+
+    def entries(self, name):
+        return [(where, value) for where, value, _, _ in self.values.get(name, [])]
+
+    def at(self, name, corner, **settings):
+        """The one figure of a row at a corner and settings, or None where the row has none there."""
+        found = []
+        for where, value in self.entries(name):
+            corner_name, point, _ = split_where(where)
+            if corner_name == corner and all(float(point.get(key, "nan")) == float(wanted)
+                                             for key, wanted in settings.items()):
+                found.append(value)
+        if len(found) > 1:
+            raise DatasheetError(f"row {name} has {len(found)} figures at {corner} {settings}")
+        return found[0] if found else None
+
+    def least(self, name):
+        entries = self.entries(name)
+        if not entries:
+            raise DatasheetError(f"row {name} has no figure in {self.folder}")
+        return min(entries, key=lambda entry: entry[1])
+
+    def greatest(self, name):
+        entries = self.entries(name)
+        if not entries:
+            raise DatasheetError(f"row {name} has no figure in {self.folder}")
+        return max(entries, key=lambda entry: entry[1])
+
+    def where(self, name, where):
+        return conditions(self.row(name), where, self.by_name)
+
+    def table_rows(self, rows):
+        table = []
+        for row in rows:
+            entries = self.entries(row["name"])
+            reason = pending_reason(row["name"], self.pending)
+            limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "") + \
+                (" (pending)" if reason is not None else "")
+            parameter = f"{row.get('about', row['name'])} (``{row['name']}``)"
+            if not entries:
+                state = "not built" if "not built" in reason else "pending"
+                table.append([parameter, state, state, state, row.get("unit", ""), limit, ""])
+                continue
+            low = min(entries, key=lambda entry: entry[1])
+            high = max(entries, key=lambda entry: entry[1])
+            netlists = {netlist for _, _, _, netlist in self.values[row["name"]]}
+            table.append([parameter,
+                          f"{number(low[1], 5)} ({conditions(row, low[0], self.by_name)})",
+                          typical_text(row, entries, self.typical, self.by_name),
+                          f"{number(high[1], 5)} ({conditions(row, high[0], self.by_name)})",
+                          row.get("unit", ""), limit,
+                          ", ".join(sorted(source(row, netlist, self.drawn) for netlist in netlists))])
+        return list_table(["Parameter", "Minimum", "Typical", "Maximum", "Unit", "Limit", "Source"], table,
+                          [28, 16, 13, 16, 6, 11, 10])
+
+
+def characteristics_section(run):
+    rows = [row for row in run.rows if row["name"] in run.locked]
+    lines = banner(f"the spec records of {run.name}") + [
+        f"The rows of the specification are given below from the spec records of {run.name}. Typical is "
+        f"{run.typical['process']}, {run.typical['temp']:g} C and {run.typical['vdd']:g} V, or the figures at "
+        f"{run.typical['process']} with their conditions where the row is taken elsewhere. Minimum and maximum "
+        "are taken over the four locked corners and every temperature, supply and load at which the row runs, "
+        "each with its conditions (process, temperature, supply and load). The process stands for its locked "
+        "corner, with that corner's resistors and capacitors, and VREF carries 10 pF unless a load is named. "
+        f"Source \"extracted core\" means {SOURCE}. A stretch row gates nothing, and a pending row is on the "
+        "project's open list.",
         "",
     ]
-    lines += list_table(["Row", "Description", "Limit", "Typical", "Worst", "Worst at", "Unit", "Source"], table,
-                        [14, 26, 12, 10, 9, 14, 6, 9])
+    return "\n".join(lines + run.table_rows(rows))
+
+
+def project_section(run):
+    rows = [row for row in run.rows if row["name"] not in run.locked]
+    lines = banner(f"the spec records of {run.name}") + [
+        f"The project's own rows, from the design review, are given below from the same records of {run.name}, "
+        "in the form of the table above.",
+        "",
+    ]
+    return "\n".join(lines + run.table_rows(rows))
+
+
+def line_regulation(run, corners):
+    """DC line regulation in ppm/V at each corner, from the line row and the untrimmed VREF of the same run."""
+    regulation = {}
+    for corner in corners:
+        rejection = run.at("line_rejection", corner["name"])
+        vref = run.at("vref_untrimmed", corner["name"], temp=27, vdd=3.3)
+        if rejection is None or vref is None:
+            raise DatasheetError(f"rows line_rejection and vref_untrimmed need a figure at {corner['name']}")
+        regulation[corner["name"]] = (rejection, 1e6 / (vref * 10 ** (rejection / 20)))
+    return regulation
+
+
+def startup_section(run, corners):
+    names = ("startup", "startup_fine", "startup_peak", "dip_peak", "supply_dip", "startup_pg_held")
+    lines = banner(f"the spec records of {run.name}") + [
+        f"The start-up figures at each locked corner, cold and hot, are given below from the spec records of "
+        f"{run.name}, with {SOURCE}. The supply ramps from 0 V in 20 us with the pins driven at code 1000, and the "
+        "dip takes the supply from 3.0 V to 1.5 V and back. Settling is taken against the operating-point VREF of "
+        "the same run, and the peak is the highest VREF of the record. The worst of PG held at 0 V and at VDD "
+        "until 30 us is given last.",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        for temp in (-40, 125):
+            cells = [corner["name"], f"{temp:g}"]
+            for name in names:
+                if name == "startup_pg_held":
+                    found = [run.at(name, corner["name"], temp=temp, pg_hold=hold) for hold in (0, 1)]
+                    found = [value for value in found if value is not None]
+                    value = max(found) if found else None
+                else:
+                    value = run.at(name, corner["name"], temp=temp)
+                cells.append("pending" if value is None else number(value, 4))
+            rows.append(cells)
+    lines += list_table(["Corner", "Temperature (C)", "1 % settling (us)", "0.05 % settling (us)",
+                         "Peak in the ramp (V)", "Peak through the dip (V)", "Recovery after the dip (us)",
+                         "Settling, PG held (us)"], rows, [18, 10, 12, 12, 12, 12, 12, 12])
     return "\n".join(lines)
 
 
-def config_cells(path):
-    data = tomllib.loads((ROOT / path).read_text())
-    cells = list(data.get("cell", []))
-    if "include" in data:
-        cells += config_cells(data["include"])
-    return cells
+# ---------------------------------------------------------------------------
+# Sections from the datasheet runs
+# ---------------------------------------------------------------------------
+
+def supply_section(run, corners, at):
+    supply = supply_records(corners)
+    regulation = line_regulation(run, corners)
+    lines = banner(f"{run_name('benches', corners, at)} and {run.name}") + [
+        f"The supply current below was simulated by the supply bench (bench/supply.sp) in "
+        f"{run_name('benches', corners, at)} at each corner's own temperature and supply, and at "
+        f"{TOP_SUPPLY_V:g} V in {run_name('supply_top', corners, at)}, with {SOURCE}. It is the mean current "
+        "from 200 to 250 us after a 20 us ramp, at code 1000 with the pins driven and VREF on 10 pF.",
+        "",
+    ]
+    rows = [[corner["name"], f"{number(supply[corner['name']][0])} ({corner['temp']:g} C, {corner['vdd']:g} V)",
+             f"{number(supply[corner['name']][1])} ({corner['temp']:g} C, {TOP_SUPPLY_V:g} V)"] for corner in corners]
+    lines += list_table(["Corner", "At the corner's own point (uA)", f"At {TOP_SUPPLY_V:g} V (uA)"], rows, [30, 35, 35])
+    highest = max(((corner, supply[corner["name"]][1]) for corner in corners), key=lambda entry: entry[1])
+    lines += [
+        f"The highest of these is {number(highest[1])} uA at {highest[0]['process']}, {highest[0]['temp']:g} C and "
+        f"{TOP_SUPPLY_V:g} V. The row ``supply_current`` holds the typical corner alone.",
+        "",
+        f"The DC line regulation below is the VREF change of the line bench (bench/line.sp) from "
+        f"{LINE_SPAN_V[0]:.1f} to {LINE_SPAN_V[1]:.1f} V, taken from the row ``line_rejection`` of {run.name} and "
+        "divided by the untrimmed VREF of the same corner and by the 2.5 V span.",
+        "",
+    ]
+    rows = [[corner["name"], number(regulation[corner["name"]][0], 4), number(regulation[corner["name"]][1], 3)]
+            for corner in corners]
+    lines += list_table(["Corner", "DC rejection (dB)", "Line regulation (ppm/V)"], rows, [30, 35, 35])
+    return "\n".join(lines)
+
+
+def load_section(corners, at):
+    records = bench_records("benches", "load", corners, LOAD_FIGURES)
+    lines = banner(run_name("benches", corners, at)) + [
+        f"The DC load regulation below comes from the load bench (bench/datasheet/load.sp) in "
+        f"{run_name('benches', corners, at)}, with {SOURCE}. A DC current is drawn out of VREF or pushed into it "
+        "from 0 to 10 uA in 0.5 uA steps at code 1000, VREF on 10 pF, at each corner's own temperature and "
+        "supply. Regulation is the VREF change from 10 uA drawn to 10 uA pushed in over the 20 uA between them, "
+        "and the bench fails unless the core is in its wanted state at both ends.",
+        "",
+    ]
+    rows = [[corner["name"]] + [number(records[corner["name"]][name], 7 if name.endswith("_v") else 3)
+                                 for name in LOAD_FIGURES] for corner in corners]
+    lines += list_table(["Corner", "VREF unloaded (V)", "VREF, 10 uA drawn (V)", "VREF, 10 uA pushed in (V)",
+                         "Regulation (mV/uA)", "Largest local slope (mV/uA)"], rows, [20, 16, 16, 16, 16, 16])
+    return "\n".join(lines), records
+
+
+def noise_section(corners, at):
+    wanted = NOISE_FIGURES + NOISE_SHARES + tuple(f"code1000_{name}" for name in NOISE_FIGURES + NOISE_SHARES)
+    wanted += tuple(f"share_{group}_pct" for group, _ in NOISE_BLOCKS)
+    records = bench_records("benches", "noise", corners, wanted)
+    lines = banner(run_name("benches", corners, at)) + [
+        f"The noise of VREF below comes from the .noise bench (bench/datasheet/noise.sp) in "
+        f"{run_name('benches', corners, at)}, with {SOURCE}, at code 1111, the bound that the datasheet quotes. "
+        f"Peak to peak is {PEAK_TO_PEAK:g} times the rms from 0.1 to 10 Hz, the usual crest factor of "
+        "Gaussian noise.",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        record = records[corner["name"]]
+        rows.append([corner["name"], number(record["density_10hz_nv"]), number(record["density_1khz_nv"]),
+                     number(record["rms_0p1_10hz_uv"]), number(PEAK_TO_PEAK * record["rms_0p1_10hz_uv"]),
+                     number(record["rms_10hz_100khz_uv"])])
+    lines += list_table(["Corner", "At 10 Hz (nV/rtHz)", "At 1 kHz (nV/rtHz)", "0.1 to 10 Hz (uV rms)",
+                         "0.1 to 10 Hz (uV peak to peak)", "10 Hz to 100 kHz (uV rms)"], rows,
+                        [20, 16, 16, 16, 16, 16])
+    lines += [
+        "The same run at code 1000 is given below as ngspice computes it, with the kit's negative thermal noise "
+        "in the three closed switches, beside the resistance from S3 to S0 in steps of the ladder (seven "
+        "resistor steps at code 1111, three closed switches at code 1000), the sum of the noise power that "
+        "the model gives as negative over the total from 0.1 Hz to 100 kHz, and the share of the poly "
+        "resistors in that total.",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        record = records[corner["name"]]
+        rows.append([corner["name"], number(record["code1000_rms_0p1_10hz_uv"]),
+                     number(record["code1000_rms_10hz_100khz_uv"]), number(record["lower_steps"]),
+                     number(record["code1000_lower_steps"]), number(record["negative_share_ppm"]),
+                     number(record["code1000_negative_share_ppm"]), number(record["poly_share_pct"]),
+                     number(record["code1000_poly_share_pct"])])
+    lines += list_table(["Corner", "1000, 0.1 to 10 Hz (uV rms)", "1000, 10 Hz to 100 kHz (uV rms)",
+                         "S3 to S0, 1111 (steps)", "S3 to S0, 1000 (steps)", "Negative, 1111 (ppm)",
+                         "Negative, 1000 (ppm)", "Poly resistors, 1111 (%)", "Poly resistors, 1000 (%)"], rows,
+                        [16, 11, 11, 10, 10, 10, 10, 11, 11])
+    lines += [
+        "The share of each block in the noise power from 0.1 Hz to 100 kHz at code 1111 is given below, from "
+        "every device's signed share that the same run writes, grouped by the block that holds the device.",
+        "",
+    ]
+    rows = [[label] + [number(records[corner["name"]][f"share_{group}_pct"], 3) for corner in corners]
+            for group, label in NOISE_BLOCKS]
+    lines += list_table(["Block"] + [f"{corner['name']} (%)" for corner in corners], rows)
+    return "\n".join(lines), records
+
+
+def line_step_section(corners, at):
+    records = bench_records("line_step", "line_step", corners, LINE_FIGURES + ("supply_low_v",))
+    for name, record in records.items():
+        if record["supply_low_v"] != LINE_FROM_V:
+            raise DatasheetError(f"line_step at {name} stepped from {record['supply_low_v']:g} V, not {LINE_FROM_V:g} V")
+    lines = banner(run_name("line_step", corners, at)) + [
+        f"The deviations of VREF below come from bench/datasheet/line_step.sp in "
+        f"{run_name('line_step', corners, at)}, with {SOURCE}. The supply steps from {LINE_FROM_V:.1f} to "
+        f"{LINE_FROM_V + 0.5:.1f} V in 1 us and back in 1 us at every corner, so the corner sets process and "
+        "temperature. Each deviation is taken from the settled VREF before its edge, and settling is to 0.1 % "
+        "of the new level.",
+        "",
+    ]
+    rows = [[corner["name"]] + [number(records[corner["name"]][name]) for name in LINE_FIGURES] for corner in corners]
+    lines += list_table(["Corner", "Rise, up (mV)", "Rise, down (mV)", "Rise, settling (us)", "Fall, up (mV)",
+                         "Fall, down (mV)", "Fall, settling (us)"], rows, [20, 13, 13, 13, 13, 13, 13])
+    return "\n".join(lines), records
+
+
+def trim_section(corners, at):
+    typical = next(corner for corner in corners if corner["process"] == "tt") if \
+        any(corner["process"] == "tt" for corner in corners) else corners[0]
+    # Every trim run chooses its code at 27 C and 3.3 V, whatever supply it sweeps at
+    record = figures(run_folder("trim", "trim", f"{typical['name']}_vdd_3.0"), "command.log",
+                     [f"vref_code_{code:04b}" for code in range(16)] + ["code"])
+    lines = banner(run_name("trim", corners, at)) + [
+        f"VREF of every code below was simulated by the trim bench (scripts/trim_search.py) at {typical['name']}, "
+        f"27 C and 3.3 V, in {run_name('trim', corners, at)}, with {SOURCE}. The bench chose code "
+        f"{int(record['code']):04b} there.",
+        "",
+    ]
+    rows = []
+    for code in range(16):
+        vref = record[f"vref_code_{code:04b}"]
+        step = "none" if code == 0 else number((vref - record[f"vref_code_{code - 1:04b}"]) * 1e3)
+        rows.append([f"{code:04b}", f"{vref:.4f}", step, number((vref - record["vref_code_1000"]) * 1e3)])
+    lines += list_table(["Code", "VREF (V)", "Step from the code below (mV)", "From code 1000 (mV)"], rows,
+                        [15, 20, 30, 25])
+    return "\n".join(lines)
+
+
+def trim_pin_section(corners, at):
+    records = pin_records(corners)
+    lines = banner(run_name("trim_pin", corners, at)) + [
+        f"The TRIM inputs below were simulated by the trim-pin bench (bench/datasheet/trim_pin.sp) in "
+        f"{run_name('trim_pin', corners, at)}, with {SOURCE}. TRIM2 is swept by DC from 0 V to VDD through "
+        "1 kOhm in 1 % steps, the other pins held at code 1000, at each corner's own temperature and at 3.0 "
+        "and 5.5 V. A DC sweep is the slow limit of a released pin drifting across mid-rail. The threshold is "
+        "the pin voltage, as a share of VDD, at which VREF has made half its step. The level errors are the "
+        "VREF offsets with the pin at 0.3 VDD against 0 V and at 0.7 VDD against VDD, and the pin current is "
+        "the pull-down's, with the pin at VDD.",
+        "",
+    ]
+    rows = []
+    for (name, supply), record in records.items():
+        rows.append([name, f"{supply:.1f}", number(record["threshold_share"], 3), number(record["low_level_error_mv"], 2),
+                     number(record["high_level_error_mv"], 2), number(record["idd_low_ua"]),
+                     number(record["idd_peak_ua"]), number(record["idd_peak_ua"] - record["idd_low_ua"]),
+                     number(record["pulldown_na"], 3)])
+    lines += list_table(["Corner", "VDD (V)", "Threshold (VDD)", "Error at 0.3 VDD (mV)", "Error at 0.7 VDD (mV)",
+                         "Supply, pin low (uA)", "Supply, peak (uA)", "Drawn by the pin's inverter (uA)",
+                         "Pin current at VDD (nA)"], rows, [18, 8, 10, 10, 10, 11, 11, 11, 11])
+    return "\n".join(lines), records
+
+
+# ---------------------------------------------------------------------------
+# Limits of use
+# ---------------------------------------------------------------------------
+
+def worst_of(records, name, pick=max):
+    corner = pick(records, key=lambda key: records[key][name])
+    return records[corner][name], corner
+
+
+def terms_table(root, corners, at, terms, supply_rating):
+    missing, _ = card_terms(root)
+    spread = capacitor_spread(root)
+    across, across_corner = worst_of(terms, "across_uv")
+    body, body_corner = worst_of(terms, "body_uv")
+    body_span, _ = worst_of(terms, "body_span_uv")
+    per_ppm, _ = worst_of(terms, "r1_per_ppm_uv")
+    rows = []
+    for device, term in missing:
+        if (device, term) == ("res_high_po", "voltage coefficient"):
+            rows.append([device, term,
+                         f"{number(across, 2)} uV at VREF for 1000 ppm/V across each strip, worst at {across_corner}. "
+                         f"{number(body, 3)} uV (a span of {number(body_span, 3)} uV over -40 to 125 C) for "
+                         f"1000 ppm/V of each strip's mean voltage to VSS, worst at {body_corner}",
+                         "By hand from the node voltages of the terms bench (bench/datasheet/terms.sp) over "
+                         "-40 to 125 C: each chain changes by the coefficient times its strips' voltages, and "
+                         "VREF moves by the first-order sensitivity of R1/R0, R1/Rb, R_F and the divider. The "
+                         "card holds a voltage-coefficient model in comments, marked as still to be verified."])
+        elif (device, term) == ("res_high_po", "flicker noise"):
+            rows.append([device, term,
+                         f"{number(per_ppm, 3)} uV at VREF for each ppm of R1's resistance moving against R0's",
+                         "By hand, from the voltage across R1 times the buffer gain in the same bench. The noise "
+                         "figures hold the resistors' thermal noise only."])
+        elif (device, term) in (("cap_mim_m3_1", "voltage coefficient"), ("cap_mim_m3_1", "temperature coefficient")):
+            rows.append([device, term,
+                         f"Covered while the capacitance stays within {number(spread['low'] * 100, 3)} to "
+                         f"+{number(spread['high'] * 100, 3)} % of its typical value, the kit's low and high "
+                         "capacitor corners, at which every row is run",
+                         "From the kit's capacitor corners (ss with high and ff with low capacitors). No "
+                         "capacitor sets a DC figure. The capacitors set the loops' margins, the filter's time "
+                         "constant and the start-up times."])
+        elif (device, term) == ("cap_mim_m3_1", "leakage"):
+            rows.append([device, term,
+                         "The buffer's input filter capacitor is the only one whose leakage reaches a DC figure: "
+                         "VREF moves by the buffer gain times the leakage times the filter's 1 MOhm and REF's own "
+                         "source resistance",
+                         "By hand from the circuit. A leakage into a Miller capacitor's node acts as an "
+                         "amplifier offset."])
+    if not rows:
+        return []
+    lines = [
+        f"The kit's cards of the block's devices lack the terms below, so no run can show their effect. Each is "
+        f"bounded by hand from the terms bench in {run_name('benches', corners, at)}, or from the kit's corners.",
+        "",
+    ]
+    return lines + list_table(["Device", "Term missing from the card", "Bound", "How it was reached"], rows,
+                              [14, 14, 38, 34])
+
+
+def limits_section(run, root, corners, at, noise, steps, load, pins, terms, supply_rating):
+    _, flicker = card_terms(root)
+    exponent = (flicker - 2) / 2
+    pnp = [noise[corner["name"]]["share_array_pnp_pct"] for corner in corners]
+    opamp = [noise[corner["name"]]["share_opamp_pct"] for corner in corners]
+    peak_to_peak = [PEAK_TO_PEAK * noise[corner["name"]]["rms_0p1_10hz_uv"] for corner in corners]
+    rise, rise_corner = worst_of(steps, "rise_up_mv")
+    fall, fall_corner = worst_of(steps, "fall_down_mv", min)
+    settle = max(max(record["rise_settle_us"], record["fall_settle_us"]) for record in steps.values())
+    regulation, regulation_corner = worst_of(load, "regulation_mv_ua")
+    peak_at = max(pins, key=lambda key: pins[key]["idd_peak_ua"] - pins[key]["idd_low_ua"])
+    crossing = pins[peak_at]["idd_peak_ua"] - pins[peak_at]["idd_low_ua"]
+    pulldown = [record["pulldown_na"] for record in pins.values()]
+    threshold = [record["threshold_share"] for record in pins.values()]
+
+    def row_span(name):
+        entries = run.entries(name)
+        return span([value for _, value in entries], 4) if entries else "pending"
+
+    ramp = run.greatest("startup_peak") if run.entries("startup_peak") else None
+    dip = run.greatest("dip_peak") if run.entries("dip_peak") else None
+    peak_limit = run.row("startup_peak").get("max")
+    lines = banner(f"{run.name}, {run_name('benches', corners, at)}, "
+                   f"{run_name('line_step', corners, at)} and {run_name('trim_pin', corners, at)}") + [
+        "The limits below follow from the figures of sections 5 to 8 and from the kit's cards. Each names the "
+        "run that shows it.",
+        "",
+        "**Noise.** VREF carries " + span(peak_to_peak, 3) + " uV peak to peak from 0.1 to 10 Hz at the locked "
+        f"corners ({PEAK_TO_PEAK:g} times the rms, code 1111, {run_name('benches', corners, at)}). Most of it is "
+        "the flicker noise of the substrate PNPs of the core, which give " + span(pnp, 2) + " % of the noise "
+        "power from 0.1 Hz to 100 kHz, and the op-amp gives " + span(opamp, 2) + " %. Chopping the op-amp would "
+        "remove its own share only, not the PNPs'. The card's base-current flicker (AF of "
+        f"{number(flicker, 3)}) makes a PNP's noise voltage fall only as the current to the power "
+        f"{number(exponent, 2)}, so halving the noise would take about {number(2 ** (1 / abs(exponent)), 2)} "
+        "times the core current. A converter that needs less noise must filter VREF or average its samples.",
+        "",
+        f"**Supply steps.** A 0.5 V supply step in 1 us moves VREF by up to {number(rise, 3)} mV on the rising "
+        f"edge ({rise_corner}) and {number(abs(fall), 3)} mV downward on the falling edge ({fall_corner}), and VREF settles "
+        f"within {number(settle, 2)} us ({run_name('line_step', corners, at)}). The supply must be filtered "
+        "where VREF feeds a converter that samples during supply steps.",
+        "",
+        "**Supply rejection.** The rejection is " + row_span("psrr_1k") + " dB at 1 kHz and " +
+        row_span("psrr_100k_stretch") + " dB at 100 kHz at the locked corners (rows ``psrr_1k`` and "
+        f"``psrr_100k_stretch`` of {run.name}), against the 60 dB and 25 dB that those rows ask. Ripple on the "
+        "supply above a few kHz reaches VREF with little attenuation.",
+        "",
+        "**Loads.** VREF is specified for up to 10 pF and for a DC load from 10 uA drawn to 10 uA pushed in. "
+        f"Across that range VREF moves by up to {number(regulation, 2)} mV/uA ({regulation_corner}, section 5.3), "
+        "and the buffer keeps its margins (rows ``pm_buffer_load``, ``pm_buffer_light`` and ``gm_buffer``). "
+        "Larger or resistive loads are not verified. VREF is referred to VSS: the buffer holds it against the "
+        "block's own VSS, so a voltage between that VSS and the load's ground reaches the load 1:1. The load's "
+        "reference ground must be joined to VSS at the block, and no load current may share that return.",
+        "",
+    ]
+    startup = "**Start-up.** VREF settles to 1 % within " + span([value for _, value in run.entries("startup")], 3) + \
+        " us of the start of a 20 us supply ramp (row ``startup``)"
+    if ramp and dip:
+        over = [f"{number(value, 4)} V in the {what} at {run.where(name, where)}"
+                for what, name, (where, value) in (("ramp", "startup_peak", ramp), ("dip", "dip_peak", dip))]
+        startup += f", but it can rise to {over[0]} and to {over[1]} (rows ``startup_peak`` and ``dip_peak``"
+        if peak_limit is not None and max(ramp[1], dip[1]) > peak_limit:
+            startup += f", which ask at most {number(peak_limit)} V and are open)."
+            startup += " A load that VREF could harm above that level must be held off until VREF has settled."
+        else:
+            startup += f", at most {number(peak_limit)} V)."
+    else:
+        startup += ". The peak rows are pending."
+    lines += [startup + " The settling to 0.05 % takes " +
+              span([value for _, value in run.entries("startup_fine")], 3) + " us (row ``startup_fine``).", ""]
+    lines += [
+        f"**TRIM pins.** The pins are CMOS inputs referred to VDD and must be driven: low below 0.3 VDD and high "
+        f"above 0.7 VDD, where VREF lies within {number(max(max(record['low_level_error_mv'], record['high_level_error_mv']) for record in pins.values()), 2)} mV "
+        f"of its settled level (thresholds at {span(threshold, 3)} VDD). Each pin's pull-down holds only "
+        f"{span(pulldown, 2)} nA with the pin at VDD, enough to read a floating pin as 0 but not to hold it "
+        "against leakage or coupling. A released pin that drifts through mid-rail sets its switch half on and "
+        f"draws up to {number(crossing, 3)} uA of supply current beyond the block's own through the pin's "
+        f"inverter ({peak_at[0]}, {peak_at[1]:.1f} V, {run_name('trim_pin', corners, at)}). The pins' levels must not "
+        f"exceed VDD or the {number(supply_rating)} V rating of section 3.",
+        "",
+    ]
+    lines += terms_table(root, corners, at, terms, supply_rating)
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------
@@ -386,7 +957,7 @@ def pyplot():
     return matplotlib.pyplot
 
 
-def plot_psrr(corners, run):
+def plot_psrr(corners, at):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in corners:
@@ -394,7 +965,7 @@ def plot_psrr(corners, run):
         axes.semilogx(frequency, -gain_db, label=corner["name"])
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Supply rejection (dB)")
-    axes.set_title(f"bench/psrr.sp, extracted core, commit {run}", fontsize=8)
+    axes.set_title(f"bench/psrr.sp, extracted core, commit {at}", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -402,7 +973,7 @@ def plot_psrr(corners, run):
     plt.close(figure)
 
 
-def plot_startup(corners, run):
+def plot_startup(corners, at):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in corners:
@@ -412,7 +983,7 @@ def plot_startup(corners, run):
     axes.axvline(20, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("Time from the start of the supply ramp (us)")
     axes.set_ylabel("VREF (V)")
-    axes.set_title(f"bench/startup.sp, 20 us ramp, extracted core, commit {run}", fontsize=8)
+    axes.set_title(f"bench/startup.sp, 20 us ramp, extracted core, commit {at}", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -420,9 +991,9 @@ def plot_startup(corners, run):
     plt.close(figure)
 
 
-def plot_temperature(run):
+def plot_temperature(at):
     command = [sys.executable, str(ROOT / "scripts/plot_vref.py"), "--runs", str(OUT / "trim/spec/trim"),
-               "--out", str(PLOTS / "datasheet_vref.png"), "--title", f"scripts/trim_search.py, extracted core, commit {run}"]
+               "--out", str(PLOTS / "datasheet_vref.png"), "--title", f"scripts/trim_search.py, extracted core, commit {at}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
         raise DatasheetError(f"{' '.join(command)} failed: {done.stderr.strip() or done.stdout.strip()}")
@@ -432,41 +1003,66 @@ def plot_temperature(run):
 # Main
 # ---------------------------------------------------------------------------
 
+def sections(run, corners, at):
+    root = kit_root()
+    ratings, supply_rating = ratings_section(root, run.corners)
+    noise, noise_records = noise_section(corners, at)
+    line_step, step_records = line_step_section(corners, at)
+    load, load_records = load_section(corners, at)
+    trim_pin, pin_records_ = trim_pin_section(corners, at)
+    terms = bench_records("benches", "terms", corners, TERM_FIGURES)
+    return {
+        "ratings": ratings,
+        "characteristics": characteristics_section(run),
+        "supply": supply_section(run, corners, at),
+        "load": load,
+        "startup": startup_section(run, run.corners),
+        "project": project_section(run),
+        "trim": trim_section(corners, at),
+        "trim_pin": trim_pin,
+        "noise": noise,
+        "line_step": line_step,
+        "limits": limits_section(run, root, corners, at, noise_records, step_records, load_records, pin_records_,
+                                 terms, supply_rating),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--run", default="build/signoff/quellcurve",
                         help="folder of a `signoff run signoff/quellcurve.toml`, holding spec/values.csv")
     parser.add_argument("--commit", required=True, help="commit of that run")
+    parser.add_argument("--corner", help="run the datasheet benches at these locked corners only, with commas")
     parser.add_argument("--no-run", action="store_true", help="write from the records of the last datasheet run")
+    parser.add_argument("--cores", type=int, default=CORES, help="cores for each signoff sim")
+    parser.add_argument("--document", default=str(DOCUMENT))
     arguments = parser.parse_args()
     run_path = Path(arguments.run)
     if not run_path.is_absolute():
         run_path = ROOT / run_path
 
     try:
-        # The spec records are checked first, so a missing run stops before the benches
-        table = characteristics(run_path, arguments.commit)
-        corners = locked_corners()
+        # The records and the document are checked first, so a missing one stops before the benches
+        run = SignoffRun(run_path, arguments.commit)
+        corners = locked_corners(arguments.corner.split(",") if arguments.corner else None)
+        document = Path(arguments.document)
+        if not document.is_file():
+            raise DatasheetError(f"{document}: no such document")
+        kit_root()
         start = time.monotonic()
         if not arguments.no_run:
-            run_all(corners)
-        run = commit()
-        outputs = {
-            "characteristics.rst": table,
-            "noise.rst": noise_table(corners, run),
-            "line_step.rst": line_step_table(corners, run),
-            "trim.rst": trim_table(corners, run),
-        }
-        plot_psrr(corners, run)
-        plot_startup(corners, run)
-        plot_temperature(run)
-    except (DatasheetError, ReportError, MeasureError, KeyError, ValueError) as error:
+            run_all(corners, arguments.cores)
+        at = commit()
+        text = replace_sections(document.read_text(), sections(run, corners, at), document)
+        plot_psrr(corners, at)
+        plot_startup(corners, at)
+        plot_temperature(at)
+    except (DatasheetError, DocumentError, ReportError, MeasureError, KeyError, ValueError) as error:
         raise SystemExit(f"datasheet: {error}")
 
-    TABLES.mkdir(parents=True, exist_ok=True)
-    for name, text in outputs.items():
-        (TABLES / name).write_text(text)
-    print(f"datasheet: wrote doc/datasheet/ and the plots in {time.monotonic() - start:.0f} s")
+    document.write_text(text)
+    print(f"datasheet: wrote {document.relative_to(ROOT) if document.is_relative_to(ROOT) else document} "
+          f"and the plots in {time.monotonic() - start:.0f} s")
 
 
 if __name__ == "__main__":

@@ -68,7 +68,7 @@ def simulate(bench, cores):
 # Records that make model and make mc write. make mc rewrites the first four
 # before its own runs, so they are left out of the check for uncommitted
 # changes, which asks whether the simulated files are those of the commit.
-RECORDS = ("doc/datasheet/model.rst", "doc/model_agreement.png", "model/quellcurve_*.spice", "doc/mismatch.md",
+RECORDS = ("doc/datasheet.rst", "doc/model_agreement.png", "model/quellcurve_*.spice", "doc/mismatch.md",
            "doc/tc_histogram.png")
 
 

@@ -4,8 +4,8 @@
 # ---------------------------------------------------------------------------
 """Reads the model bench runs of `make model` at the locked corners, writes
 each corner's parameter card under model/, prints the agreement at each, and
-writes the plot of model against transistors and the datasheet's tables from
-the typical run. Fails when the typical agreement misses its row."""
+writes the plot of model against transistors and the datasheet's model section
+from the typical run. Fails when the typical agreement misses its row."""
 
 import argparse
 import shutil
@@ -22,6 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from qc.document import DocumentError, replace_sections  # noqa: E402
 from qc.mc import read_figures  # noqa: E402
 from qc.measure import MeasureError  # noqa: E402
 from qc.model import read_card  # noqa: E402
@@ -196,7 +197,7 @@ def main():
     parser.add_argument("--records", default=str(ROOT / "build/model"))
     parser.add_argument("--cards", default=str(ROOT / "model"))
     parser.add_argument("--plot", default=str(ROOT / "doc/model_agreement.png"))
-    parser.add_argument("--table", default=str(ROOT / "doc/datasheet/model.rst"))
+    parser.add_argument("--document", default=str(ROOT / "doc/datasheet.rst"))
     arguments = parser.parse_args()
     folder, records_folder, cards = Path(arguments.run), Path(arguments.records), Path(arguments.cards)
     try:
@@ -215,17 +216,22 @@ def main():
         for name in ("command.log", "comparison.data", CARD):
             shutil.copy(typical / name, records_folder / name)
         figures = read_figures(typical / "command.log")
-        text = table(figures, f"`{run}`", typical / "command.log", corners)
+        document = Path(arguments.document)
+        if not document.is_file():
+            raise MeasureError(f"{document}: no such document")
+        text = replace_sections(document.read_text(),
+                                {"model": table(figures, f"`{run}`", typical / "command.log", corners)}, document)
         plot(typical / "comparison.data", arguments.plot, run.split(" at ")[-1])
-    except MeasureError as error:
+    except (MeasureError, DocumentError) as error:
         raise SystemExit(f"model_report: {error}") from None
-    Path(arguments.table).write_text(text)
+    document.write_text(text)
 
     print(f"{'corner':<14} {'max error':>10} {'model VREF':>11} {'circuit VREF':>13} {'model TC':>9}")
     for corner, values in corners.items():
         print(f"{corner:<14} {values['max_error_mv']:>7.4f} mV {values['vref_v']:>9.6f} V {values['circuit_vref_v']:>11.6f} V "
               f"{values['tc_trimmed_ppm']:>5.2f} ppm/C")
-    print(f"model_report: wrote the cards of {', '.join(CORNERS)} under {cards}, {arguments.plot} and {arguments.table}")
+    print(f"model_report: wrote the cards of {', '.join(CORNERS)} under {cards}, {arguments.plot} and the model "
+          f"section of {arguments.document}")
     if corners[TYPICAL]["max_error_mv"] > limit:
         raise SystemExit(f"model_report: the model misses the agreement row at {TYPICAL}, "
                          f"{corners[TYPICAL]['max_error_mv']:.4f} mV against {limit:g} mV")

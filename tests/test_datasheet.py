@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_datasheet.py: characteristics table from signoff records
+# test_datasheet.py: datasheet sections from signoff records
 # ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -10,41 +10,50 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import datasheet  # noqa: E402
 from corners_report import ReportError  # noqa: E402
-from datasheet import DatasheetError, characteristics, number, pending_reason, typical, worst  # noqa: E402
+from datasheet import (DatasheetError, SignoffRun, characteristics_section, conditions, number,  # noqa: E402
+                       pending_reason, project_section, typical_text)
+from qc.document import DocumentError, replace_sections  # noqa: E402
 
-TT = {"name": "tt_027C_3v30", "process": "tt", "vdd": 3.3, "temp": 27}
-MAX_ROW = {"name": "startup", "max": 100}
-MIN_ROW = {"name": "pm_core", "min": 45}
-WINDOW_ROW = {"name": "vref_untrimmed", "min": 1.21, "max": 1.27}
+CORNERS = {corner["name"]: corner for corner in datasheet.configuration(datasheet.SPEC_CONFIG)[0]}
+TT = CORNERS["tt_027C_3v30"]
+
+
+def row(name):
+    return next(row for row in datasheet.configuration(datasheet.SPEC_CONFIG)[1] if row["name"] == name)
 
 
 # ---------------------------------------------------------------------------
-# Worst and typical figures
+# Conditions and typical figures
 # ---------------------------------------------------------------------------
 
-def test_worst_of_unequal_values_in_both_orders():
-    entries = [("tt_027C_3v30 temp=-40", 38.2), ("ss_n40C_3v00 temp=-40", 47.0)]
-    assert worst(MAX_ROW, entries) == entries[1]
-    assert worst(MAX_ROW, entries[::-1]) == entries[1]
-    entries = [("tt_027C_3v30", 58.1), ("ff_125C_5v50 temp=-40", 52.0)]
-    assert worst(MIN_ROW, entries) == entries[1]
-    assert worst(MIN_ROW, entries[::-1]) == entries[1]
+def test_conditions_name_process_temperature_supply_and_load():
+    assert conditions(row("vref_untrimmed"), "ff_125C_5v50 temp=27 vdd=3.3", CORNERS) == "ff, 27 C, 3.3 V"
+    assert conditions(row("startup"), "ss_n40C_3v00 temp=125", CORNERS) == "ss, 125 C, 3.0 V"
+    assert conditions(row("pm_buffer_load"), "ff_125C_5v50 iload=-10u temp=-40", CORNERS) == \
+        "ff, -40 C, 5.5 V, 10 uA pushed in"
+    assert conditions(row("pm_buffer_light"), "tt_027C_3v30 cload=1p iload=10u temp=27", CORNERS) == \
+        "tt, 27 C, 3.3 V, 1pF on VREF, 10 uA drawn"
+    assert conditions(row("startup_pg_held"), "sf_n40C_3v00 pg_hold=1 temp=125", CORNERS) == \
+        "sf, 125 C, 3.0 V, PG held at VDD"
 
 
-def test_worst_of_a_window_is_nearest_either_limit():
-    low, high = ("sf_n40C_3v00", 1.2246), ("ff_125C_5v50", 1.2660)
-    assert worst(WINDOW_ROW, [low, high]) == high
-    assert worst(WINDOW_ROW, [high, low]) == high
-    assert worst(WINDOW_ROW, [("tt_027C_3v30", 1.2316), low]) == low
+def test_conditions_of_swept_benches_and_statistics():
+    # the trim bench sweeps temperature and the line bench the supply
+    assert conditions(row("tc_trimmed"), "sf_n40C_3v00 vdd=5.5", CORNERS) == "sf, -40 to 125 C, 5.5 V"
+    assert conditions(row("line_rejection"), "ff_125C_5v50", CORNERS) == "ff, 125 C, 3.0 to 5.5 V"
+    assert conditions(row("vref_sigma"), "tt_027C_3v30 temp=27 vdd=3.3, sigma of 60 samples", CORNERS) == \
+        "tt, 27 C, 3.3 V, sigma of 60 samples"
+    with pytest.raises(DatasheetError, match="names no locked corner"):
+        conditions(row("startup"), "xx_000C_1v00 temp=125", CORNERS)
 
 
 def test_typical_takes_the_corners_own_point():
     entries = [("tt_027C_3v30 temp=-40", 57.6), ("tt_027C_3v30 temp=27", 58.1), ("ff_125C_5v50 temp=-40", 52.0)]
-    assert typical(MIN_ROW, entries, TT) == (58.1, "")
-    # no own point: the worst at the corner, with its point
-    entries = [("tt_027C_3v30 vdd=3.0", 24.13), ("tt_027C_3v30 vdd=5.5", 24.07)]
-    assert typical({"name": "tc", "max": 35}, entries, TT) == (24.13, "vdd=3.0")
-    assert typical(MIN_ROW, [("sf_n40C_3v00", 1.0)], TT) == (None, "")
+    assert typical_text(row("pm_core"), entries, TT, CORNERS) == "58.1"
+    # no own point: the figures at tt with their conditions
+    entries = [("tt_027C_3v30 temp=-40", 51.46), ("tt_027C_3v30 temp=125", 50.67), ("ss_n40C_3v00 temp=-40", 62.0)]
+    assert typical_text(row("startup"), entries, TT, CORNERS) == "51.46 (tt, -40 C, 3.3 V), 50.67 (tt, 125 C, 3.3 V)"
+    assert typical_text(row("startup"), [("sf_n40C_3v00 temp=125", 1.0)], TT, CORNERS) == "not run at tt"
 
 
 def test_number_keeps_significant_digits():
@@ -55,7 +64,7 @@ def test_number_keeps_significant_digits():
 
 
 # ---------------------------------------------------------------------------
-# Records
+# Spec records
 # ---------------------------------------------------------------------------
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -73,11 +82,35 @@ def every_row(skip=()):
                             for row in rows if row["name"] not in skip)
 
 
-def test_missing_or_garbled_run_fails(tmp_path):
+def pending_list(tmp_path, monkeypatch, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    monkeypatch.setattr(datasheet, "PENDING", path)
+
+
+def test_missing_record_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no such record.*run make test first"):
-        characteristics(tmp_path, "abc1234")
+        SignoffRun(tmp_path, "abc1234")
+
+
+def test_garbled_record_fails(tmp_path):
     with pytest.raises(ReportError, match="no number"):
-        characteristics(run_folder(tmp_path, HEADER + "startup,tt_027C_3v30,abc,us,schematic\n"), "abc1234")
+        SignoffRun(run_folder(tmp_path, HEADER + "startup,tt_027C_3v30,abc,us,schematic\n"), "abc1234")
+    with pytest.raises(ReportError, match="unexpected columns"):
+        SignoffRun(run_folder(tmp_path, "row,where,value\nstartup,tt_027C_3v30,1\n"), "abc1234")
+    with pytest.raises(ReportError, match="holds no figure"):
+        SignoffRun(run_folder(tmp_path, HEADER), "abc1234")
+
+
+def test_records_of_another_configuration_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="not in signoff/quellcurve.toml"):
+        SignoffRun(run_folder(tmp_path, every_row() + "array_ratio,tt_027C_3v30,1e-11,%,layout\n"), "abc1234")
+
+
+def test_unpending_row_without_a_figure_fails(tmp_path, monkeypatch):
+    pending_list(tmp_path, monkeypatch, "quellcurve:spec:model_agreement   the model bench is not built yet\n")
+    with pytest.raises(DatasheetError, match="row startup has no figure"):
+        SignoffRun(run_folder(tmp_path, every_row(skip=("model_agreement", "startup"))), "abc1234")
 
 
 def test_pending_row_without_a_figure_is_marked():
@@ -87,27 +120,48 @@ def test_pending_row_without_a_figure_is_marked():
     assert pending_reason("startup", pending) is None
 
 
-def pending_list(tmp_path, monkeypatch, text):
-    path = tmp_path / "pending"
-    path.write_text(text)
-    monkeypatch.setattr(datasheet, "PENDING", path)
-
-
-def test_table_names_the_commit_and_marks_rows(tmp_path, monkeypatch):
+def test_tables_name_the_run_and_split_the_rows(tmp_path, monkeypatch):
     pending_list(tmp_path, monkeypatch, "quellcurve:spec:model_agreement   the model bench is not built yet\n")
-    text = characteristics(run_folder(tmp_path, every_row(skip=("model_agreement",))), "abc1234")
-    assert text.splitlines()[0].startswith(".. Generated by scripts/datasheet.py")
-    assert "commit abc1234" in text
-    assert "at most 15 (stretch)" in text
-    assert "not built" in text
+    text = every_row(skip=("model_agreement",)) + "startup,ss_n40C_3v00 temp=125,62.07,us,schematic\n"
+    run = SignoffRun(run_folder(tmp_path, text), "abc1234")
+    specification = characteristics_section(run)
+    project = project_section(run)
+    assert specification.splitlines()[0].startswith(".. Generated by scripts/datasheet.py")
+    assert "`signoff sim signoff/quellcurve.toml` at commit abc1234" in specification
+    (tmp_path / "report.json").write_text("{}")
+    assert "`signoff run signoff/quellcurve.toml` at commit abc1234" in characteristics_section(run)
+    assert "at most 15 (stretch)" in specification and "not built" in specification
+    # the limits' rows stand in the first table, the project's own in the second
+    assert "``startup``" in specification and "``startup``" not in project
+    assert "``startup_fine``" in project and "``startup_fine``" not in specification
+    assert "62.07 (ss, 125 C, 3.0 V)" in specification
 
 
-def test_unpending_row_without_a_figure_fails(tmp_path, monkeypatch):
-    pending_list(tmp_path, monkeypatch, "quellcurve:spec:model_agreement   the model bench is not built yet\n")
-    with pytest.raises(DatasheetError, match="row startup has no figure"):
-        characteristics(run_folder(tmp_path, every_row(skip=("model_agreement", "startup"))), "abc1234")
+# ---------------------------------------------------------------------------
+# Generated sections
+# ---------------------------------------------------------------------------
+
+DOCUMENT = "Title\n\n.. begin generated: one\nold\n.. end generated: one\n\nProse.\n"
 
 
-def test_records_of_another_configuration_fail(tmp_path):
-    with pytest.raises(DatasheetError, match="not in signoff/quellcurve.toml"):
-        characteristics(run_folder(tmp_path, every_row() + "array_ratio,tt_027C_3v30,1e-11,%,layout\n"), "abc1234")
+def test_section_is_replaced_between_its_markers():
+    text = replace_sections(DOCUMENT, {"one": "new table"})
+    assert text == "Title\n\n.. begin generated: one\n\nnew table\n\n.. end generated: one\n\nProse.\n"
+    assert replace_sections(text, {"one": "new table"}) == text
+
+
+def test_missing_or_doubled_section_fails():
+    with pytest.raises(DocumentError, match="0 lines '.. begin generated: two'"):
+        replace_sections(DOCUMENT, {"two": "table"})
+    doubled = DOCUMENT + ".. begin generated: one\n.. end generated: one\n"
+    with pytest.raises(DocumentError, match="2 lines"):
+        replace_sections(doubled, {"one": "table"})
+    with pytest.raises(DocumentError, match="ends before it begins"):
+        replace_sections(".. end generated: one\n.. begin generated: one\n", {"one": "table"})
+
+
+def test_document_holds_every_section_of_its_generators():
+    text = datasheet.DOCUMENT.read_text()
+    for name in ("ratings", "characteristics", "supply", "load", "startup", "project", "trim", "trim_pin", "noise",
+                 "line_step", "limits", "area", "model"):
+        assert replace_sections(text, {name: "table"})

@@ -143,9 +143,11 @@ the correction, the op-amp, the buffer and the trim switches at the corner,
 and never from the whole circuit's VREF, with which it is then compared.
 `make model` fits it at the four locked corners (0.051 to 0.056 mV, commit
 4c6c6b1) and commits their cards as model/quellcurve_CORNER.spice. The
-datasheet, doc/datasheet.rst, gives every row with its source and run, the
-typical curves, the noise and line transient, the layout and area, the model
-and the planted faults.
+datasheet, doc/datasheet.rst, gives the kit's absolute ratings, every row
+with its minimum, typical and maximum, conditions, source and run, the supply
+current and load regulation at every locked corner, the start-up peaks, the
+trim inputs, the noise and line transient, the limits of use, the layout and
+area, the model and the planted faults.
 
 quellcurve has no digital logic. The trim bits are static pins that set the
 segment switches through inverters, so no logic bench, Icarus test or
@@ -159,7 +161,7 @@ The top cell's ports are listed below.
 |---|---|---|
 | VDD | supply | 3.0 to 5.5 V |
 | VSS | supply | ground, the only substrate tie |
-| TRIM0 to TRIM3 | input | trim code, TRIM3 the most significant; CMOS levels referred to VDD, a floating pin reads 0 |
+| TRIM0 to TRIM3 | input | trim code, TRIM3 the most significant; CMOS inputs referred to VDD, which must be driven |
 | VREF | output | 1.24 V nominal, for up to 10 pF |
 
 Code 1000 is the untrimmed code. Each code step moves VREF by 8 mV at 27 C, and
@@ -170,13 +172,20 @@ every supply.
 
 ## 4. Use
 
-On a fresh machine with the tools below, these two commands set up the Python
-environment and run the design:
+On a fresh machine with the tools below and PDK_ROOT set, these two commands
+set up the Python environment and run the design:
 
 ```
-make sim CORNER=tt TEMP=-40     # VREF, supply current and trimmed code at one corner
+make sim CORNER=ss TEMP=-40     # rows of VREF, supply current and trimmed drift at one corner
 make test                       # pytest, then signoff run on each configuration, then the pending list
 ```
+
+`make sim` runs the vref, supply and trim benches at one locked corner (tt,
+ss, ff or sf) and one temperature from -40 to 125 C. It prints each row with
+its figure, its conditions (process, temperature and supply), its limit and
+its verdict, and the code that the trim bench chose at 27 C and 3.3 V. It
+draws no mismatch samples unless SAMPLES asks for them (SAMPLES=60 adds the
+rows of VREF sigma and of the trimmed drift under mismatch).
 
 The longer records are make targets whose results are committed.
 
@@ -186,37 +195,43 @@ make extract                    # build/extracted/qc_array.spice, through signof
 make corners                    # every row at the locked corners and the crossings, doc/corners.md
 make model                      # model fitted at the four locked corners, cards in model/
 make mc                         # mismatch records and 10,000 model parts, doc/mismatch.md
-make datasheet                  # datasheet benches and plots, tables of doc/datasheet.rst
+make datasheet                  # datasheet benches, plots and the generated sections of doc/datasheet.rst
 ```
 
-`make datasheet` reads its characteristics table from the spec records of
+`make datasheet` reads the characteristics from the spec records of
 `make test` (build/signoff/quellcurve), so `make test` must run first, or
-SIGNOFF_RUN and RUN_COMMIT must name the folder and commit of another run.
+SIGNOFF_RUN and RUN_COMMIT must name the folder and commit of another run. It
+runs its own benches at the four locked corners, or at those that
+DATASHEET_CORNER names with commas, and reads the kit's device list and model
+cards under PDK_ROOT for the ratings and the limits of use. The generated
+sections stand between marker comments in doc/datasheet.rst, and
+`make model` and the area script write theirs the same way.
 
-`make corners` took 20.6 minutes on 6 cores, `make mc` 18.1 minutes of
-transistor simulation on 6 cores and `make datasheet` 5.4 minutes on 2 cores.
-`make target`, which sweeps every code at tt to find the trim target, took
-9.5 minutes on one core. `python scripts/mc.py --model` runs the model parts
-alone on the transistor records in build/mc, and `--report` rewrites
-doc/mismatch.md from the records without simulating.
+`make corners` took 20.6 minutes on 6 cores and `make mc` 18.1 minutes of
+transistor simulation on 6 cores. `make target`, which sweeps every code at
+tt to find the trim target, took 9.5 minutes on one core.
+`python scripts/mc.py --model` runs the model parts alone on the transistor
+records in build/mc, and `--report` rewrites doc/mismatch.md from the records
+without simulating.
 
-`make sim` accepts the corners tt, ss, ff and sf, at a temperature from -40 to
-125 C. `make tables` writes the gm/ID tables of both transistors to
-build/tables/, and `make models` writes the kit sections that the block
-testbenches in bench/blocks/ include.
+`make tables` writes the gm/ID tables of both transistors to build/tables/,
+and `make models` writes the kit sections that the block testbenches in
+bench/blocks/ include.
 
 ## 5. Dependencies
 
 - ngspice (45 is used here), on PATH.
 - OpenVAF on PATH, which compiles the behavioural model model/quellcurve.va
   for ngspice.
-- The SKY130 PDK (sky130A) under PDK_ROOT.
+- The SKY130 PDK (sky130A) under PDK_ROOT. make stops with a message when
+  PDK_ROOT is unset or holds no sky130A.
 - Python 3 with venv. `make` installs numpy, scipy, pytest, matplotlib and
   gdstk at the versions in requirements.txt into build/venv.
 - Magic, netgen and KLayout on PATH, which signoff runs for the drawn core's
   DRC, LVS and extraction.
-- KLayout's Python module, for the layout picture of `make layout` only
-  (found through PYTHON_EXE, else /opt/eda/bin/python3).
+- A Python interpreter with KLayout's module, named by PYTHON_EXE, for the
+  layout picture of `make layout`. `make layout` stops with a message when
+  PYTHON_EXE is unset.
 - `signoff`, the sign-off tool that the project needs. It runs the benches at
   every corner and judges each row. Only a last line of SIGNOFF PASS means
   signed off. SIGNOFF OPEN means that everything that failed is listed in
