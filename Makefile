@@ -4,6 +4,7 @@
 
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
+GDS     := build/gds/qc_array.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -52,18 +53,23 @@ target: venv
 	$(PYTHON) scripts/find_target.py
 
 # Rows of the vref, supply and trim benches at one corner and temperature, with
-# their limits and verdicts. SAMPLES=30 adds the mismatch rows.
-sim: gds
+# their limits and verdicts. The trim bench sweeps temperature itself, so it
+# runs at the two supplies of its rows. SAMPLES=60 adds the mismatch rows.
+sim: $(GDS)
 	@case "$(CORNER)" in tt|ss|ff|sf) ;; \
 	  *) echo "make sim: unknown CORNER '$(CORNER)', allowed are tt, ss, ff and sf" >&2; exit 2 ;; esac
 	@$(PYTHON) -c "import sys; t = float('$(TEMP)'); sys.exit(0 if -40 <= t <= 125 else 1)" 2>/dev/null || \
 	  { echo "make sim: TEMP '$(TEMP)' is outside the allowed range of -40 to 125 C" >&2; exit 2; }
 	@$(PYTHON) -c "import sys; sys.exit(0 if '$(SAMPLES)'.isdigit() else 1)" || \
 	  { echo "make sim: SAMPLES '$(SAMPLES)' is not a count" >&2; exit 2; }
-	@status=0; signoff sim signoff/quellcurve.toml vref supply trim --corner $(corner_$(CORNER)) --at temp=$(TEMP) \
-	  --samples $(SAMPLES) -j 2 --out build/sim > build/sim.txt 2>&1 || status=$$?; \
-	  [ $$status -le 1 ] || { cat build/sim.txt; echo "make sim: signoff ended with status $$status" >&2; exit 1; }
-	@$(PYTHON) scripts/sim_summary.py build/sim build/sim.txt
+	@mkdir -p build/sim
+	@for run in "rows vref supply --at temp=$(TEMP)" "trim trim --at vdd=3.0,5.5"; do \
+	  set -- $$run; name=$$1; shift; status=0; \
+	  signoff sim signoff/quellcurve.toml "$$@" --corner $(corner_$(CORNER)) --samples $(SAMPLES) -j 2 \
+	    --out build/sim/$$name > build/sim/$$name.txt 2>&1 || status=$$?; \
+	  [ $$status -le 1 ] || { cat build/sim/$$name.txt; echo "make sim: signoff ended with status $$status" >&2; exit 1; }; \
+	done
+	@$(PYTHON) scripts/sim_summary.py build/sim/rows build/sim/trim
 
 # Whole-circuit rows at the locked corners and the range crossings, outside CI.
 # A row missed at a crossing still writes its record; only an error stops here.
@@ -110,8 +116,11 @@ datasheet: gds
 # Layout of the core
 # ---------------------------------------------------------------------------
 
-gds: venv kit
+# The GDS is rebuilt when the layout script changes
+$(GDS): scripts/layout_array.py $(VENV)/done | kit
 	$(PYTHON) scripts/layout_array.py
+
+gds: $(GDS)
 
 # KLayout's Python module comes with the interpreter that PYTHON_EXE names
 layout: gds

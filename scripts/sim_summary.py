@@ -2,9 +2,10 @@
 # ---------------------------------------------------------------------------
 # sim_summary.py: rows of a make sim run with limits and verdicts
 # ---------------------------------------------------------------------------
-"""Prints every row of a `signoff sim` run of signoff/quellcurve.toml with its
+"""Prints every row of `signoff sim` runs of signoff/quellcurve.toml with its
 figure, conditions, limit and verdict, and the trim code that the trim bench
-chose. Usage: sim_summary.py RUN_FOLDER SIGNOFF_OUTPUT"""
+chose. Each run folder FOLDER has the output of its signoff sim in FOLDER.txt.
+Usage: sim_summary.py FOLDER..."""
 
 import re
 import sys
@@ -17,7 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from corners_report import ReportError, configuration, read_values  # noqa: E402
 from datasheet import PENDING, SPEC_CONFIG, conditions, limit_text, number, pending_reason, read_pending  # noqa: E402
 
-TRIM_LINE = re.compile(r"^trim (\S+)(?: [^:]*?)?(?: vdd=([\d.]+))?: (.*)$")
+TRIM_LINE = re.compile(r"^trim (\S+)((?: [\w.]+=[^\s:]+)*): (.*)$")
 
 
 def verdict(row, value, pending):
@@ -31,12 +32,15 @@ def verdict(row, value, pending):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) < 2:
         raise SystemExit(__doc__.split("\n")[-1].strip())
-    folder, output = Path(argv[1]), Path(argv[2])
+    folders = [Path(argument) for argument in argv[1:]]
+    values = {}
     try:
         corners, rows = configuration(SPEC_CONFIG)
-        values = read_values(folder)
+        for folder in folders:
+            for name, entries in read_values(folder).items():
+                values.setdefault(name, []).extend(entries)
     except ReportError as error:
         raise SystemExit(f"sim_summary: {error}")
     by_name = {corner["name"]: corner for corner in corners}
@@ -53,12 +57,15 @@ def main(argv):
 
     # The code is chosen at 27 C and 3.3 V in every trim run, and held at the supply it sweeps
     printed = set()
-    for line in output.read_text(errors="replace").splitlines() if output.is_file() else []:
+    lines = [line for folder in folders if folder.with_suffix(".txt").is_file()
+             for line in folder.with_suffix(".txt").read_text(errors="replace").splitlines()]
+    for line in lines:
         found = TRIM_LINE.match(line)
         if not found:
             continue
         figures = dict(item.split("=", 1) for item in found[3].split(", ") if "=" in item)
-        supply = float(found[2] or by_name[found[1]]["vdd"])
+        settings = dict(word.split("=", 1) for word in found[2].split())
+        supply = float(settings.get("vdd", by_name[found[1]]["vdd"]))
         if "code" in figures and "vref_trimmed" in figures and (found[1], supply) not in printed:
             printed.add((found[1], supply))
             print(f"trim at {found[1]}: code {int(float(figures['code'])):04b}, chosen at 27 C and 3.3 V, "
