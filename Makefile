@@ -20,6 +20,7 @@ corner_sf := sf_n40C_3v00
 SIGNOFF_RUN      ?= build/signoff/quellcurve
 RUN_COMMIT       ?= $(shell git rev-parse --short HEAD)
 DATASHEET_CORNER ?=
+DATASHEET_CORES  ?= 3
 
 .PHONY: venv kit models tables sim target corners mc model datasheet gds layout extract test
 
@@ -107,10 +108,12 @@ mc: model
 # Datasheet benches at the locked corners, the generated sections of
 # doc/datasheet.rst and its plots. The characteristics come from SIGNOFF_RUN,
 # a run of `make test` at RUN_COMMIT. DATASHEET_CORNER narrows the benches to
-# some locked corners, with commas.
+# some locked corners, with commas, and DATASHEET_CORES sets the cores of each
+# signoff sim.
 datasheet: gds
 	$(PYTHON) scripts/block_area.py
-	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --commit $(RUN_COMMIT) $(if $(DATASHEET_CORNER),--corner $(DATASHEET_CORNER))
+	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN) --commit $(RUN_COMMIT) --cores $(DATASHEET_CORES) \
+	  $(if $(DATASHEET_CORNER),--corner $(DATASHEET_CORNER))
 
 # ---------------------------------------------------------------------------
 # Layout of the core
