@@ -185,7 +185,9 @@ ss, ff or sf) and one temperature from -40 to 125 C. It prints each row with
 its figure, its conditions (process, temperature and supply), its limit and
 its verdict, and the code that the trim bench chose at 27 C and 3.3 V. It
 draws no mismatch samples unless SAMPLES asks for them (SAMPLES=60 adds the
-rows of VREF sigma and of the trimmed drift under mismatch).
+rows of VREF sigma and of the trimmed drift under mismatch). `make sim
+CORNER=ss TEMP=-40` took 63 s on 2 cores at commit 51e0ef8, with the GDS
+already built.
 
 The longer records are make targets whose results are committed.
 
@@ -208,7 +210,8 @@ sections stand between marker comments in doc/datasheet.rst, and
 `make model` and the area script write theirs the same way.
 
 `make corners` took 20.6 minutes on 6 cores and `make mc` 18.1 minutes of
-transistor simulation on 6 cores. `make target`, which sweeps every code at
+transistor simulation on 6 cores. `make datasheet DATASHEET_CORES=2` took 15.9
+minutes at commit 5746d05, and 4.4 minutes with DATASHEET_CORNER=tt_027C_3v30. `make target`, which sweeps every code at
 tt to find the trim target, took 9.5 minutes on one core.
 `python scripts/mc.py --model` runs the model parts alone on the transistor
 records in build/mc, and `--report` rewrites doc/mismatch.md from the records
