@@ -410,7 +410,7 @@ def parameter_text(name, value):
     if name == "iload":
         return LOADS.get(value, f"{value}A drawn")
     if name == "cload":
-        return f"{value}F on VREF"
+        return f"{value[:-1]} {value[-1]}F on VREF" if value[-1:].isalpha() else f"{value} F on VREF"
     if name == "pg_hold":
         return HOLDS.get(value, f"pg_hold={value}")
     return f"{name}={value}"

@@ -32,7 +32,7 @@ def test_conditions_name_process_temperature_supply_and_load():
     assert conditions(row("pm_buffer_load"), "ff_125C_5v50 iload=-10u temp=-40", CORNERS) == \
         "ff, -40 C, 5.5 V, 10 uA pushed in"
     assert conditions(row("pm_buffer_light"), "tt_027C_3v30 cload=1p iload=10u temp=27", CORNERS) == \
-        "tt, 27 C, 3.3 V, 1pF on VREF, 10 uA drawn"
+        "tt, 27 C, 3.3 V, 1 pF on VREF, 10 uA drawn"
     assert conditions(row("startup_pg_held"), "sf_n40C_3v00 pg_hold=1 temp=125", CORNERS) == \
         "sf, 125 C, 3.0 V, PG held at VDD"
 
