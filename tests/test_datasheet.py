@@ -13,6 +13,7 @@ from corners_report import ReportError  # noqa: E402
 from datasheet import (DatasheetError, SignoffRun, characteristics_section, conditions, number,  # noqa: E402
                        pending_reason, project_section, typical_text)
 from qc.document import DocumentError, replace_sections  # noqa: E402
+from qc.measure import MeasureError  # noqa: E402
 
 CORNERS = {corner["name"]: corner for corner in datasheet.configuration(datasheet.SPEC_CONFIG)[0]}
 TT = CORNERS["tt_027C_3v30"]
@@ -165,3 +166,17 @@ def test_document_holds_every_section_of_its_generators():
     for name in ("ratings", "characteristics", "supply", "load", "startup", "project", "trim", "trim_pin", "noise",
                  "line_step", "limits", "area", "model"):
         assert replace_sections(text, {name: "table"})
+
+
+def test_missing_or_garbled_bench_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "OUT", tmp_path)
+    corners = datasheet.locked_corners(["tt_027C_3v30"])
+    with pytest.raises(DatasheetError, match="0 run folders for tt_027C_3v30"):
+        datasheet.load_section(corners, "abc1234")
+    folder = tmp_path / "benches" / "spec" / "load" / "tt_027C_3v30"
+    folder.mkdir(parents=True)
+    with pytest.raises(MeasureError, match="no such run log"):
+        datasheet.load_section(corners, "abc1234")
+    (folder / "post.log").write_text("vref_unloaded_v = 1.2396\nvref_drawn_v = abc\n")
+    with pytest.raises(DatasheetError, match="no figure vref_drawn_v"):
+        datasheet.load_section(corners, "abc1234")
