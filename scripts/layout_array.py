@@ -15,7 +15,7 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
+KIT_GDS = "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
 # ---------------------------------------------------------------------------
@@ -453,8 +453,11 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build/gds/qc_array.gds"))
     arguments = parser.parse_args()
 
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise SystemExit("layout_array: PDK_ROOT is not set, so the kit's PNP cell can't be read")
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    pnp = gdstk.read_rawcells(str(KIT_GDS))[PNP]
+    pnp = gdstk.read_rawcells(str(Path(kit) / KIT_GDS))[PNP]
     library.add(pnp)
     top = library.new_cell("qc_array")
     buses, spans = draw_array(top, pnp)
@@ -463,7 +466,10 @@ def main():
 
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(arguments.out)
-    (x0, y0), (x1, y1) = top.bounding_box()
+
+    # The kit's PNP enters as a raw cell, whose extent only the written file holds
+    written = next(cell for cell in gdstk.read_gds(arguments.out).top_level() if cell.name == "qc_array")
+    (x0, y0), (x1, y1) = written.bounding_box()
     print(f"qc_array: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {arguments.out}")
 
     # The ratio moves by the difference of the metal per unit, the heads
