@@ -81,6 +81,29 @@ xnxd    nxd   nxd   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as
 xnxm    CE    nxd   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sinks dV/Rb from CE, so QF carries VBE/R_F alone
 
 * ===========================================================================
+* Start aid of the dV/Rb loop
+* ===========================================================================
+* Cold, the pair sees only dV while xn2o is off, and o2 would take about
+* 90 us to reach the second stage's VGS. Until the load mirror runs, o2 is
+* tied to hm, a copy of that VGS, which also takes the pair's output current
+* while d2 charges. The mirror releases the tie, because the loop already
+* conducts through it long before the mirror is up.
+xpas    sup   pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.45 uA into hm while held
+xnae    sup   hold  hm    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cuts that current on release
+xnhm    hm    hm    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ eight second stages
+xnas    o2    hold  hm    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ narrow and long, 4 pA left in o2 at ff, 125 C
+
+* release on the load mirror
+* Four in series pull hold up with 23 to 46 nA. The sense carries 2.8 to 4.1
+* times that with the mirror fully on, so hold falls when the mirror reaches
+* about a third of its current.
+xphr1   hr1   pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphr2   hr2   pbc   hr1   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphr3   hr3   pbc   hr2   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphr4   hold  pbc   hr3   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnhs    hold  d2    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ===========================================================================
 * QF base-current return
 * ===========================================================================
 * The replica's base current (0.10 uA at 27 C) is returned 1:1 at QF and at
@@ -98,5 +121,7 @@ cwfg    FG    VSS 40f
 cwo2    o2    VSS 20f
 cwxg    XG    VSS 30f
 cwnfr   nfr   VSS 20f
+cwhold  hold  VSS 20f
+cwhm    hm    VSS 20f
 
 .ends qc_curvature
