@@ -56,6 +56,7 @@ btemp celsius 0 v=temper
 
 .control
 save v(VREF) v(A1) v(B1) v(celsius) i(vpg) i(va1) i(vibo)
+save @m.xcurv.xnas.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xcurv.xnas.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xcurv.xnas.msky130_fd_pr__nfet_g5v0d10v5[vds]
 tran 0.1u 300u
 wrdata startup.data v(VREF)
 
@@ -66,7 +67,15 @@ meas tran residual_bias avg i(vibo) from=280u to=300u
 let injection_pg_na = abs(residual_pg) * 1e9
 let injection_a1_na = abs(residual_a1) * 1e9
 let bias_ua = residual_bias * 1e6
-print injection_pg_na injection_a1_na bias_ua
+
+* start aid of the correction, settled
+* The aid's switch has no port, so its channel and drain junction currents
+* are read from the device. The channel current is reported in the
+* direction of conduction, so it takes the sign of vds.
+let aid_o2 = @m.xcurv.xnas.msky130_fd_pr__nfet_g5v0d10v5[ibd] - (2 * (@m.xcurv.xnas.msky130_fd_pr__nfet_g5v0d10v5[vds] gt 0) - 1) * @m.xcurv.xnas.msky130_fd_pr__nfet_g5v0d10v5[id]
+meas tran residual_o2 avg aid_o2 from=250u to=300u
+let injection_o2_pa = abs(residual_o2) * 1e12
+print injection_pg_na injection_a1_na injection_o2_pa bias_ua
 
 * operating point at the final supply
 op
