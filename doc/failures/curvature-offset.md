@@ -39,3 +39,25 @@ the block records. The remedy is a larger signal rather than more area: a
 two-level dV, as the core's stacks are, would halve R1/Rb and the offset's
 weight. The VBE/R_F loop's own offset (4.1 mV sigma, rf_offset_27_mv of the
 same run) moves dV by only VT/VBE of it, about 0.15 mV at V(REF).
+
+The pair was later split into w=20 l=20 units, four a side in two common-
+centroid rows with the same 1,600 um2 a side, so that every device stays
+within the kit's library bins. Each unit's threshold draw scales as
+1/sqrt(WL), so the expected sigma is that of the two w=40 devices, but the
+200 fixed-seed samples draw differently. The table below gives
+offset_27_mv's sigma from `signoff sim mc/quellcurve_mc.toml
+curvature_offset --corner tt_027C_3v30 --seed S` for seeds 1 to 5, with the
+circuit of commit 7510e1a against that of 03ceb98.
+
+| Pair | Seed 1 | 2 | 3 | 4 | 5 | Mean |
+|---|---|---|---|---|---|---|
+| two w=40 a side | 0.430 | 0.429 | 0.475 | 0.476 | 0.453 | 0.453 mV |
+| four w=20 a side | 0.528 | 0.497 | 0.503 | 0.479 | 0.492 | 0.500 mV |
+
+Scratch copies of the bench with only the PMOS or only the NMOS draws left
+on gave 0.421 and 0.228 mV for the w=40 pair and 0.435 and 0.227 mV for the
+w=20 units at seed 1, about 0.48 and 0.49 mV in quadrature. The w=40 run
+reads less than that because its pair and load offsets correlate at -0.23
+over those 200 samples. A w=40 nf=2 form of the old devices keeps 0.430 mV,
+because each device keeps its one draw. The start aid added later leaves the
+figure at 0.528 mV (commit c3b3cd8), and the row stays missed.
