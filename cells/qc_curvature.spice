@@ -52,10 +52,15 @@ xpr4    CR    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=
 * XN and XG are joined in the top cell, as FN and FG are. Every path of the
 * loop, the one through REF and QO back to S0 too, passes between them.
 xpt2    t2    pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.45 uA tail
-xp2a1   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ gm/ID 18, 1,600 um2 a side, 0.43 mV sigma
-xp2a2   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp2b1   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp2b2   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* pair units in two rows, ABBA over BAAB
+xp2a1   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 18, w=80 a side in four units, 1,600 um2 a side, 0.5 mV sigma
+xp2b1   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2b2   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2a2   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2b3   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2a3   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2a4   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2b4   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Four in series put the load in strong inversion, so its own mismatch
 * counts for less at the input.
 xn2a1   d2    d2    n2a1  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -76,6 +81,29 @@ xnxd    nxd   nxd   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as
 xnxm    CE    nxd   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sinks dV/Rb from CE, so QF carries VBE/R_F alone
 
 * ===========================================================================
+* Start aid of the dV/Rb loop
+* ===========================================================================
+* Cold, the pair sees only dV while xn2o is off, and o2 would take about
+* 90 us to reach the second stage's VGS. Until the load mirror runs, o2 is
+* tied to hm, a copy of that VGS, which also takes the pair's output current
+* while d2 charges. The mirror releases the tie, because the loop already
+* conducts through it long before the mirror is up.
+xpas    sup   pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.45 uA into hm while held
+xnae    sup   hold  hm    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cuts that current on release
+xnhm    hm    hm    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ eight second stages
+xnas    o2    hold  hm    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ narrow and long, 4 pA left in o2 at ff, 125 C
+
+* release on the load mirror
+* Four in series pull hold up with 23 to 46 nA. The sense carries 2.8 to 4.1
+* times that with the mirror fully on, so hold falls when the mirror reaches
+* about a third of its current.
+xphr1   hr1   pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphr2   hr2   pbc   hr1   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphr3   hr3   pbc   hr2   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphr4   hold  pbc   hr3   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnhs    hold  d2    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ===========================================================================
 * QF base-current return
 * ===========================================================================
 * The replica's base current (0.10 uA at 27 C) is returned 1:1 at QF and at
@@ -93,5 +121,7 @@ cwfg    FG    VSS 40f
 cwo2    o2    VSS 20f
 cwxg    XG    VSS 30f
 cwnfr   nfr   VSS 20f
+cwhold  hold  VSS 20f
+cwhm    hm    VSS 20f
 
 .ends qc_curvature
