@@ -52,15 +52,11 @@ xpr4    CR    FG    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=
 * XN and XG are joined in the top cell, as FN and FG are. Every path of the
 * loop, the one through REF and QO back to S0 too, passes between them.
 xpt2    t2    pbc   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.45 uA tail
-* pair units in two rows, ABBA over BAAB
-xp2a1   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 18, w=80 a side in four units, 1,600 um2 a side, 0.5 mV sigma
-xp2b1   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp2b2   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp2a2   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp2b3   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp2a3   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp2a4   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp2b4   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pair as two fingers of w=20 a device, two devices a side, common centroid
+xp2a1   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ gm/ID 18, W 80 a side in four fingers, 1,600 um2 a side, 0.43 mV sigma
+xp2a2   d2    S0    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xp2b1   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xp2b2   o2    CX    t2    t2    sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 * Four in series put the load in strong inversion, so its own mismatch
 * counts for less at the input.
 xn2a1   d2    d2    n2a1  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -19,18 +19,12 @@
 * nearly constant and the trim turns it into tilt. Four times the gate area
 * halves it. The A1 source takes the same pair as the R0 source, because
 * their ratio enters 2dVBE and a pair of another length misses by 0.8 %.
-xms_vb1a ns_vb1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 4x area, reference of the ratios, two w=16 units
-xms_vb1b ns_vb1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_vb2a ns_vb   PG ns_vb1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_vb2b ns_vb   PG ns_vb1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_ref1a ns_ref1 PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 4x area, 0.27 % sigma against R0 at 27 C, two w=16 units
-xms_ref1b ns_ref1 PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_ref2a ns_ref  PG ns_ref1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_ref2b ns_ref  PG ns_ref1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_a11a ns_a11  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ same pair as the R0 source, 0.27 % sigma against it, two w=16 units
-xms_a11b ns_a11  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_a12a ns_a1   PG ns_a11  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_a12b ns_a1   PG ns_a11  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xms_vb1  ns_vb1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2  $ 4x area, reference of the ratios, two fingers of w=16
+xms_vb2  ns_vb   PG ns_vb1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2
+xms_ref1 ns_ref1 PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2  $ 4x area, 0.27 % sigma against R0 at 27 C, two fingers of w=16
+xms_ref2 ns_ref  PG ns_ref1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2
+xms_a11  ns_a11  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2  $ same pair as the R0 source, 0.27 % sigma against it, two fingers of w=16
+xms_a12  ns_a1   PG ns_a11  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2
 
 * Lower stack sources
 * A0 against B0 sets the lower level's 1:8, so these two match each other
@@ -52,14 +46,10 @@ xmc_ref REF PC ns_ref VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 
 * Each replica copies its stack with the R0 source's own pair, because a
 * narrow or single device of another geometry carries 6 to 24 % more at sf,
 * -40 C, and the returns then over-compensate by a beta-dependent share.
-xms_ra1a ns_ra1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ R0 source's pair, I, two w=16 units
-xms_ra1b ns_ra1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_ra2a ns_ra   PG ns_ra1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_ra2b ns_ra   PG ns_ra1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_rb1a ns_rb1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ R0 source's pair, I into 16 units, two w=16 units
-xms_rb1b ns_rb1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_rb2a ns_rb   PG ns_rb1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xms_rb2b ns_rb   PG ns_rb1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=18 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xms_ra1  ns_ra1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2  $ R0 source's pair, I, two fingers of w=16
+xms_ra2  ns_ra   PG ns_ra1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2
+xms_rb1  ns_rb1  PG VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2  $ R0 source's pair, I into 16 units, two fingers of w=16
+xms_rb2  ns_rb   PG ns_rb1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=18 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2
 xmc_ra  RA PC ns_ra VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
 xmc_rb  RB PC ns_rb VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ gm/ID 17, low VSG
 

@@ -58,6 +58,11 @@ Scratch copies of the bench with only the PMOS or only the NMOS draws left
 on gave 0.421 and 0.228 mV for the w=40 pair and 0.435 and 0.227 mV for the
 w=20 units at seed 1, about 0.48 and 0.49 mV in quadrature. The w=40 run
 reads less than that because its pair and load offsets correlate at -0.23
-over those 200 samples. A w=40 nf=2 form of the old devices keeps 0.430 mV,
-because each device keeps its one draw. The start aid added later leaves the
-figure at 0.528 mV (commit c3b3cd8), and the row stays missed.
+over those 200 samples. The start aid added later left the figure at
+0.528 mV (commit c3b3cd8).
+
+The kit's binned cards end at 100 um of width, so the w=40 devices loaded
+on the standard library as they were. The pair is therefore drawn as the
+two w=40 devices a side again, each as two fingers of w=20 (nf=2), which
+keeps one draw a device and the record at 0.4297 mV (the same bench at
+seed 1, after the change). The row stays missed.

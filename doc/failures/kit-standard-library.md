@@ -22,11 +22,17 @@ failed at nf=8 as well (scratch deck, one device at tt).
 ## Fix
 
 The input pair is seven parallel units of w=16 l=7 a side, 112 um in all.
-The matched sources of qc_mirrors are two parallel w=16 units each, and the
-wide pairs of the buffer and of the correction are split the same way, so
-that every device lies within 20 um a finger, which also suits the layout.
 The core loop kept its margins (60.7 degrees and 12.3 dB at ff, 5.5 V, from
-`signoff sim signoff/quellcurve.toml loop_core --corner ff_125C_5v50`).
+`signoff sim signoff/quellcurve.toml loop_core --corner ff_125C_5v50`), and
+the op-amp's offset record moved from 0.486 to 0.493 mV sigma (`signoff sim
+mc/quellcurve_mc.toml opamp_offset --corner tt_027C_3v30`, 200 samples).
+
+The other wide devices load as they are, but are drawn as fingers of at
+most 20 um (the matched sources w=32 nf=2, the dV/Rb pair w=40 nf=2, the
+buffer's pair nf=4), which also suits the layout. Fingers keep one mismatch
+draw a device. Parallel units of w=20 in the dV/Rb pair took its offset
+record from 0.430 to 0.528 mV sigma at the same seed (0.453 against 0.500 mV
+over five seeds, doc/failures/curvature-offset.md), so they were not kept.
 
 The bench kit_library loads the hand-written cells on the standard library
 and the signoff netlist on the combined models, and prints both VREF at
