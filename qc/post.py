@@ -169,7 +169,7 @@ def noise():
 
 LINE_STEP_V = 0.5
 LINE_TOP_V = 5.5
-LINE_EDGES = (("rise", 250e-6, LINE_STEP_V), ("fall", 400e-6, 0.0))
+LINE_EDGES = (("rise", 150e-6, LINE_STEP_V), ("fall", 300e-6, 0.0))
 LINE_EDGE_S = 1e-6
 LINE_WINDOW_S = 20e-6
 LINE_SPREAD_V = 0.1e-3

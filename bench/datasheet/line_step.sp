@@ -6,12 +6,9 @@
 * most so that it stays within 5.5 V. make datasheet runs the bench at vdd =
 * 3.0 at every corner, so the corner sets process and temperature. The DC
 * value is the final supply, for the operating point after the run.
-* qc.post line_step reads the edges at 250 and 400 us from the supply record.
-* The first edge waits for the curvature correction, whose dV/Rb loop still
-* moved VREF by 0.7 mV from 130 to 150 us at ss, -40 C in the datasheet run at
-* commit 03ceb98, and by 0.015 mV from 200 to 250 us.
+* qc.post line_step reads the edges at 150 and 300 us from the supply record.
 .param low = {min(vdd, 5.0)}
-vsup  sup   0 dc {low} pwl(0 0 20u {low} 250u {low} 251u {low + 0.5} 400u {low + 0.5} 401u {low})
+vsup  sup   0 dc {low} pwl(0 0 20u {low} 150u {low} 151u {low + 0.5} 300u {low + 0.5} 301u {low})
 rsup  sup   VDD 2
 vtlo  tlo   0 0
 rt0   tlo   T0 1k
@@ -34,7 +31,7 @@ save v(VREF) v(VDD) v(xdut.A1) v(xdut.B1) v(celsius)
 
 * The peaks moved by under 0.3 mV between a 0.1 and a 0.02 us step at ss, -40 C
 * at commit 03ceb98
-tran 0.05u 550u 0 0.05u
+tran 0.05u 450u 0 0.05u
 wrdata line_step.data v(VREF) v(VDD)
 
 * operating point at the final supply
