@@ -602,16 +602,24 @@ The table gives each finding with the run that covers it.
      - The noise bench's shares by block at every locked corner (``make
        datasheet``, section 8.1 and section 9 of the datasheet).
    * - R5.7
-     - The block does not load on the kit's standard ngspice library: its
-       binned cards for nfet_g5v0d10v5 and pfet_g5v0d10v5 end at 20 um a
-       finger, and 18 devices are wider (the op-amp pair at w=112, the
-       buffer pair at w=64 with nf=2, the dV/Rb pair at w=40 and the
-       matched sources at w=32). signoff simulates on the kit's combined
-       cards, where they load, so every row passed.
+     - The block does not load on the kit's standard ngspice library
+       (libs.tech/ngspice/sky130.lib.spice): an operating point at tt stops
+       with "could not find a valid modelname" at the op-amp's input pair
+       (nfet_g5v0d10v5 w=112 l=7). signoff simulates on the kit's combined
+       cards, where it loads, so every row passed. The finding put the end
+       of the binned cards at 20 um a finger and counted 18 devices beyond
+       it. The kit's tt, ss, ff, sf and fs cards of nfet_g5v0d10v5 and
+       pfet_g5v0d10v5, read here, end at 100 um of width and of length, and
+       ngspice picks the bin by the whole width, so the two devices of the
+       op-amp pair were the only ones beyond a bin.
      - Medium
-     - Every device within the binned ranges, by fingers or parallel units
-       of at most 20 um a finger, with the sizing comments giving the total
-       W, and a bench that loads the top cell on the kit's standard ngspice
-       library.
-     - That bench at tt, printing VREF beside the combined cards' figure,
-       and every row at every corner with the devices split.
+     - The op-amp pair is seven parallel units of w=16 a side, 112 um in
+       all. The other wide devices (the matched sources w=32, the dV/Rb pair
+       w=40, the buffer's pair w=64) are drawn as fingers of at most 20 um,
+       which keeps one mismatch draw a device and the offset records
+       (The block on the kit's standard ngspice library). A bench loads the
+       hand-written cells on the standard library.
+     - Bench ``kit_library`` and project row ``kit_library_vref`` at tt:
+       1.2404 V on the standard library against 1.2396 V on the combined
+       cards (``signoff sim`` at commit e2571b5); every row at every corner
+       with the devices split.
