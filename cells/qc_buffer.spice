@@ -94,13 +94,16 @@ xmo19  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad
 xmo20  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---- compensation ------------------------------------------------------------
-* Cc returns through the output-side cascode, so x carries no capacitor to OUT
-* and follows VDD. The series R-C from x to VDD damps the pole pair of x and OUT,
-* which otherwise sustains a limit cycle whenever the boost amplifiers saturate.
+* Cc returns through the output-side cascode, so x carries only a small Miller
+* capacitor to OUT and follows VDD. The series R-C from x to VDD and xcm damp the
+* pole pair of x and OUT, which otherwise sustains a limit cycle whenever the
+* boost amplifiers saturate. xcm also keeps the output-side boost loop stable
+* into 1 pF, at about 7 dB of rejection at 100 kHz.
 xrz    s2     zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=30  $ 7.2 kOhm, zero of Cc at 2.8 MHz, below the boost loop's crossover
 xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1   $ 8 pF, crossover 0.4 to 0.75 MHz
 xrv    x      xv     VSS   sky130_fd_pr__res_high_po w=1.41 l=129  $ 30 kOhm
 xcv    xv     VDD          sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85   $ 5 pF
+xcm    x      OUT          sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7   $ 0.5 pF
 
 * ---- start-up and supply recovery -------------------------------------------
 * x is held at VDD until the bias flows: run starts on its capacitor at VSS and
