@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* qc_buffer.spice: VREF buffer with gain, two-stage Miller
+* qc_buffer.spice: VREF buffer with gain, regulated-cascode compensation
 * ---------------------------------------------------------------------------
 
 * The amplifier is its own subcircuit with INN brought out, so the loop-gain
@@ -37,9 +37,29 @@ xms18  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad
 xms19  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 xms20  OUT    IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58
 
+* boost bias
+xmn    pbias  IB     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=4       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 1 uA into the PMOS unit of the boost loads
+xpb    pbias  pbias  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=8       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ same unit as each boost load and the release source
+
 * ---- input pair --------------------------------------------------------------
-xm1    diode  INN    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ gm/ID 17, 512 um2, offset stays as tilt after trim
-xm2    x      INP    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xm1    s1     INN    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=4 ad=9.28  as=13.92 pd=65.16  ps=97.74  $ W 64 in 4 fingers of 16, gm/ID 17, 512 um2, offset stays as tilt after trim
+xm2    s2     INP    tail  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=64  l=8  nf=4 ad=9.28  as=13.92 pd=65.16  ps=97.74
+
+* ---- regulated cascodes ------------------------------------------------------
+* The same on both sides, so both pair drains sit at a boost device's VGS.
+xmc1   diode  b1     s1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8   l=0.5     ad=2.32  as=2.32  pd=16.58  ps=16.58  $ gm/ID 15 to 25 at 2 uA, 0.55 V above VDSAT at ss, -40 C, 3.0 V with 10 uA drawn
+xmc2   x      b2     s2    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8   l=0.5     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmg1   b1     s1     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2 uA, 51 to 54 dB, VGS 0.81 V at ff, 125 C leaves the pair 0.35 V above VDSAT
+xmg2   b2     s2     VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2       ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* boost loads, 2 units a side
+xpl1   b1     pbias  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=8       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2 uA a side
+xpl2   b1     pbias  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=8       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpl3   b2     pbias  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=8       ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpl4   b2     pbias  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=8       ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* The input side's boost is slowed, since only its DC level matters there.
+xcb    b1     VSS          sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ 0.15 pF
 
 * ---- mirror load -------------------------------------------------------------
 * 2 units a side
@@ -74,14 +94,41 @@ xmo19  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad
 xmo20  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---- compensation ------------------------------------------------------------
-xrz    x      zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=95  $ 22 kOhm, LHP zero near the output pole at 15 uA
-xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=55 l=55   $ 6 pF, crossover 0.5 to 0.9 MHz with the pair gm of 34 uS and the loop factor 1/G
+* Cc returns through the output-side cascode, so x carries only a small Miller
+* capacitor to OUT and follows VDD. The series R-C from x to VDD and xcm damp the
+* pole pair of x and OUT, which otherwise sustains a limit cycle whenever the
+* boost amplifiers saturate. xcm also keeps the output-side boost loop stable
+* into 1 pF, at about 7 dB of rejection at 100 kHz.
+xrz    s2     zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=30  $ 7.2 kOhm, zero of Cc at 2.8 MHz, below the boost loop's crossover
+xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1   $ 8 pF, crossover 0.4 to 0.75 MHz
+xrv    x      xv     VSS   sky130_fd_pr__res_high_po w=1.41 l=129  $ 30 kOhm
+xcv    xv     VDD          sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85   $ 5 pF
+xcm    x      OUT          sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7   $ 0.5 pF
+
+* ---- start-up and supply recovery -------------------------------------------
+* x is held at VDD until the bias flows: run starts on its capacitor at VSS and
+* the first bias current lifts it to VDD, after which xpk carries nothing.
+xpk    run    pbias  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4   l=8       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ release source
+xmh    x      run    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1       ad=0.29  as=0.29  pd=2.58   ps=2.58   $ output gate hold
+xch    run    VSS          sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9   $ 0.1 pF
+
+* When VDD falls below the cascode's headroom, x is driven near VSS and b2
+* rises to VDD. xmq then connects the diode xpd to x, which limits the output
+* device's VSG to that of about 40 uA, so OUT is not overdriven as VDD returns.
+* In regulation b2 stays below x + VT and xmq is off.
+xmq    dq     b2     x     VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=1       ad=1.16  as=1.16  pd=8.58   ps=8.58   $ VGS at most 0.53 V in regulation (ss, -40 C, 10 uA drawn)
+xpd    dq     dq     VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16  l=6       ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 2 output units' W, 4 uA here sets about 40 uA in the output
 
 * ---- wire load estimate ------------------------------------------------------
 cw1    tail   VSS   30f
 cw2    diode  VSS   30f
 cw3    x      VSS   50f
 cw4    IB     VSS   50f
+cw5    s1     VSS   20f
+cw6    s2     VSS   20f
+cw7    b1     VSS   20f
+cw8    b2     VSS   20f
+cw9    pbias  VSS   20f
 .ends qc_buffer_amp
 
 * ---- feedback divider --------------------------------------------------------
