@@ -903,8 +903,9 @@ def limits_section(run, root, corners, at, noise, steps, load, pins, terms, supp
         "",
         "**Supply rejection.** The rejection is " + row_span("psrr_1k") + " dB at 1 kHz and " +
         row_span("psrr_100k_stretch") + " dB at 100 kHz at the locked corners (rows ``psrr_1k`` and "
-        f"``psrr_100k_stretch`` of {run.name}), against the 60 dB and 25 dB that those rows ask. Ripple on the "
-        "supply above a few kHz reaches VREF with little attenuation.",
+        f"``psrr_100k_stretch`` of {run.name}), against the 60 dB and 25 dB that those rows ask. The rejection "
+        "falls with frequency above a few kHz, because the buffer's loop gain falls, so supply ripple above "
+        "100 kHz must be filtered where VREF feeds a converter.",
         "",
         "**Loads.** VREF is specified for up to 10 pF and for a DC load from 10 uA drawn to 10 uA pushed in. "
         f"Across that range VREF moves by up to {number(regulation, 2)} mV/uA ({regulation_corner}, section 5.3), "

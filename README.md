@@ -27,6 +27,14 @@ does. The correction lowers the least-TC voltage at REF to about 1.166 V,
 and the buffer is a non-inverting stage with a gain of 17/16, set by unit
 count of its res_high_po divider, so the least-TC VREF is 1.2393 V.
 
+The buffer takes REF through a low-pass of 1 MOhm and 4.9 pF. Its
+compensation capacitor returns through a regulated cascode on the output
+side of its input pair, matched by one on the other side, so the gate of
+its output PMOS follows VDD and VREF rejects the supply at high frequency.
+That gate is held at VDD until the bias current flows, so VREF does not
+follow the rising supply at start-up, and a replica of the output device
+limits its drive as the supply returns from a dip.
+
 The core qc_array (the PNP array, R0, R1, the trim segments and the
 correction's PNPs and resistors) is drawn by scripts/layout_array.py and
 simulated from its extracted netlist. The other blocks are schematics.
@@ -53,7 +61,7 @@ The blocks below are one subcircuit each in `cells/`, wired by the top cell
  INP=VB,  │     └──► qc_curvature: VBE/R_F and dV/Rb loops,  ▲
  INM=A1,  │          dV/Rb into REF              qc_trim ◄── TRIM0..TRIM3
  OUT=PG   │
-          └─────► qc_buffer (gain 17/16, divider to INN) ◄── REF ──► VREF (10 pF)
+          └─────► qc_buffer (filter, gain 17/16, regulated cascodes) ◄── REF ──► VREF (10 pF)
 ```
 
 ## 2. Results

@@ -129,7 +129,11 @@ dB at 1 kHz at least (ss, -40 C, 5.5 V).
 
 Fixed. The boost loop's margin falls as the capacitance at b2 grows: 20 fF
 of wire is estimated there, and the drawn wire must stay short. The settling
-to 0.05 % (startup_fine) moves by 0.1 to 0.2 us at the corners where it is
-slow (139.7 against 139.6 us at ss, -40 C). The final VREF moves by a few
-microvolts with the buffer's systematic offset, which most likely shifts
-where the slow tail set by the correction's loop enters the 0.62 mV band.
+to 0.05 % (startup_fine) moved by 0.1 to 0.2 us at the corners where it is
+slow (139.7 against 139.6 us at ss, -40 C, before the correction's start
+aid). With the aid merged, startup_fine reads 44.0 to 88.3 us at the locked
+corners, cold and hot (`signoff sim signoff/quellcurve.toml startup` at
+commit 7b30751). The loop bench cannot see an unstable boost loop, because
+the loop that it opens is then unstable itself, but a limit cycle at the end
+of a start-up run leaves VREF outside the 0.05 % band of startup_fine, so
+that row fails on it.
