@@ -451,7 +451,11 @@ extracted core equals the schematic's.
        one whose phase never reaches -180 degrees. For the output stage,
        stretch row ``psrr_100k_stretch`` and project rows ``psrr_1k``,
        ``pm_buffer_load``, ``pm_buffer_light`` and ``gm_buffer`` at every
-       corner.
+       corner. The study's stage as given oscillated at the end of every
+       start-up run, because its output-side boost loop had no phase margin
+       (qc_buffer: output stage with regulated cascodes). In the CI run at
+       commit a39b454: 34.0 dB or more at 100 kHz, 65.2 dB or more at 1 kHz,
+       69.7 degrees and 17.1 dB or more.
    * - DR19
      - REF's own 215 kOhm adds to the input filter's resistance, so at ss,
        -40 C its time constant is 29.8 us at 20 pF and 7.4 us at 5 pF, and
@@ -464,7 +468,8 @@ extracted core equals the schematic's.
        85 us. A larger filter needs a bypass switch until the release.
      - ``startup`` and project rows ``startup_fine``, ``startup_pg_held``
        and ``supply_dip`` at every corner, cold and hot, with the filter in
-       place.
+       place. In the CI run at commit a39b454: 62.1, 88.3, 71.1 and 27.1 us
+       at worst.
    * - DR20
      - A cascode in the buffer's output branch alone pins that drain at 0.78
        to 0.97 V while the diode side follows VDD, and the pair's offset of
@@ -474,7 +479,7 @@ extracted core equals the schematic's.
      - Matched cascodes on both sides of the pair, of the same W/L and on
        the same gate drive, as the regulated cascode of DR18 places them.
      - ``line_rejection`` at every corner, ff, 125 C and ss, -40 C among
-       them.
+       them: 72.2 dB at worst (ff, 125 C) in the CI run at commit a39b454.
    * - R4.5
      - The records quoted figures of earlier runs (the layout notes' VREF,
        sigma and box, the review's trim target and release limit), README
@@ -556,7 +561,8 @@ The table gives each finding with the run that covers it.
        slows REF's step into the buffer.
      - Project rows ``startup_peak`` and ``dip_peak`` (at most 1.36 V, 10 %
        above VREF) at every corner at -40 and 125 C, and at the crossings
-       of ``make corners``.
+       of ``make corners``. In the CI run at commit a39b454: 1.242 V and
+       1.270 V at worst.
    * - R5.2
      - ``startup_fine`` (0.05 % within 100 us) read 120.2 us at ss, -40 C,
        3.0 V: the first stage of the correction's dV/Rb loop starts at 0 V
@@ -568,8 +574,11 @@ The table gives each finding with the run that covers it.
        until the loop conducts and leaves no current in its output
        afterwards, since any leakage there is an offset times R1/Rb.
      - Project rows ``startup_fine`` and ``startup`` at every corner, cold
-       and hot, and at the crossings; the dV/Rb loop's offset record
-       ``mc_curvature_offset`` unchanged.
+       and hot, and at the crossings; project row ``startup_release_o2``
+       (the aid's current into the loop, 10 pA at ff, 125 C); the dV/Rb
+       loop's offset record ``mc_curvature_offset`` unchanged (0.4297 mV,
+       ``signoff sim mc/quellcurve_mc.toml curvature_offset`` at commit
+       5d06379). In the CI run at commit a39b454: 88.3 us and 4.39 pA.
    * - R5.3
      - A batch of 20 parts at tt with seeds the project never ran, each
        trimmed once at 27 C and 3.3 V, gave a mean of 12.0, a sigma of 8.26

@@ -68,9 +68,7 @@ The blocks below are one subcircuit each in `cells/`, wired by the top cell
 
 The table below is taken from spec/table.md of `signoff run
 signoff/quellcurve.toml`, run by `make test` through `bash .ci/run` in a clean
-clone at commit 14ea2fc (CI=true and an empty HOME, 11.3 minutes on 8 cores).
-The run at commit e9293eb, before the documents were brought up to date, gave
-the same figures.
+clone at commit a39b454 (CI=true and an empty HOME, 11.9 minutes on 8 cores).
 qc_array is its extracted layout in every run, capacitance only, so its DC
 figures equal the schematic's. signoff says "on the schematic" because the
 other blocks are still schematics. The model rows compare the Verilog-A model
@@ -82,13 +80,13 @@ with the whole circuit of the same run.
 | Box TC -40 to 125 C after trim at 27 C, extracted core | at most 35 | 6.03 | ppm/C | sf, 5.5 V | met |
 | Box TC after trim at typical (stretch) | at most 15 | 3.59 | ppm/C | tt | met (stretch) |
 | 2dVBE against 2 VT ln 8, -40 to 125 C | at most 1.5 | 1.275 | % | tt | met |
-| VREF sigma before trim, 60 samples | at most 10 | 3.73 | mV | tt, 27 C | met |
-| DC supply rejection 3.0 to 5.5 V | at least 55 | 72.0 | dB | ff | met |
-| Supply rejection at 100 kHz (stretch) | at least 25 | 14.5 | dB | ss | missed (stretch) |
-| Supply current | at most 120 | 78.5 | uA | tt, 3.3 V, 27 C | met |
+| VREF sigma before trim, 60 samples | at most 10 | 3.23 | mV | tt, 27 C | met |
+| DC supply rejection 3.0 to 5.5 V | at least 55 | 72.2 | dB | ff | met |
+| Supply rejection at 100 kHz (stretch) | at least 25 | 34.0 | dB | ss | met (stretch) |
+| Supply current | at most 120 | 83.4 | uA | tt, 3.3 V, 27 C | met |
 | Phase margin, core loop | at least 45 | 60.7 | deg | ff, -40 C | met |
-| Phase margin, buffer into 10 pF | at least 45 | 62.7 | deg | ff, -40 C | met |
-| Settling to 1 % from a 20 us ramp | at most 100 | 42.6 | us | ss, 125 C | met |
+| Phase margin, buffer into 10 pF | at least 45 | 73.1 | deg | ff, -40 C | met |
+| Settling to 1 % from a 20 us ramp | at most 100 | 62.1 | us | ss, 125 C | met |
 | Whole circuit, typical | 1.21 to 1.27 | 1.2396 | V | tt | met |
 | Whole circuit, every corner | 1.21 to 1.27 | 1.2395 | V | ff | met |
 | Model against extracted VREF(T) | at most 1.5 | 0.0536 | mV | tt | met |
@@ -96,39 +94,49 @@ with the whole circuit of the same run.
 All three planted faults were caught in the same run: the stack-B return
 left off B1 by dvbe_error (3.71 %), the output-source fault by model_vref
 (the model's VREF rose to 1.3078 V), and in signoff/qc_array.toml the layout
-fault by array_ratio.
+fault by array_ratio (68.7 %).
 
 The project's own rows come from the same run, and all are met but the
-mismatch row below and startup_fine, which is described with the corners. The
-drift after trim is 6.0 ppm/C or less at every locked corner (row
-tc_trimmed_budget, 20 ppm/C), and the least-TC VREF of each corner lies
-within 0.53 mV of tt's (least_tc_shift, 2 mV). Each replica carries its
-stack's current within 0.0073 % (replica_current, 1 %). The core loop keeps
-12.3 dB of gain margin and the two loops of the correction 61.5 degrees and
-14.1 dB or more. The buffer keeps 55.5 degrees into 10 pF with 10 uA drawn
-from VREF or pushed into it, 74.7 degrees into 1 pF, and 16.6 dB of gain
-margin. With PG held at 0 V or at VDD until 30 us, VREF settles within
-55.5 us at every corner, measured against the operating-point VREF of the
+mismatch row below. The buffer rejects the supply by 65.2 dB or more at
+1 kHz (psrr_1k, 60 dB) and 34.0 dB or more at 100 kHz. VREF never rises
+above 1.242 V during the 20 us supply ramp (startup_peak, 1.36 V) and
+1.270 V through the supply dip (dip_peak, 1.36 V), and it settles to
+0.05 % within 88.3 us (startup_fine, 100 us), to 1 % within 71.1 us with PG
+first held at 0 V or at VDD, and within 27.1 us after the dip. The start
+aid of the correction leaves 4.39 pA in its loop at ff, 125 C
+(startup_release_o2, 10 pA). The drift after trim is 6.0 ppm/C or less at
+every locked corner (tc_trimmed_budget, 20 ppm/C), and the least-TC VREF of
+each corner lies within 0.54 mV of tt's (least_tc_shift, 2 mV). Each replica
+carries its stack's current within 0.0073 % (replica_current, 1 %). The core
+loop keeps 12.3 dB of gain margin and the two loops of the correction 61.5
+degrees and 14.1 dB or more. The buffer keeps 69.7 degrees into 10 pF with
+10 uA drawn from VREF or pushed into it, 77.5 degrees into 1 pF, and 17.1 dB
+of gain margin. On the kit's standard ngspice library the block gives
+1.2404 V at tt (kit_library_vref), against 1.2396 V on the combined models.
+Every start-up figure is measured against the operating-point VREF of the
 same run, which must be the wanted state, and the line bench fails unless
 both ends of its sweep are that state too.
 
 The row that is missed is the box TC under mismatch. Each of 30 fixed-seed
 parts at tt is trimmed once at 27 C and 3.3 V, and the mean plus three sigma
-of the box TC is 36.1 ppm/C against 35 ppm/C (mean 10.6, sigma 8.51, all
-30 parts within 35 ppm/C). The correction removed the bow, and what remains
-is the tilt that the 27 C trim makes of each part's constant errors, led by
-the op-amp offset, with the trim's quantisation. The attempts and the remedy,
-op-amp chopping, are in doc/failures/trimmed-tc-mismatch.md.
+of the box TC is 36.0 ppm/C against 35 ppm/C (mean 11.5, sigma 8.18, 29 of
+30 parts within 35 ppm/C, the highest 37.0). The correction removed the bow,
+and what remains is the tilt that the 27 C trim makes of each part's
+constant errors, led by the op-amp offset, with the trim's quantisation. The
+attempts and the remedy, op-amp chopping, are in
+doc/failures/trimmed-tc-mismatch.md.
 
 `make mc` (doc/mismatch.md, commit 4c6c6b1) holds the transistor-level
 mismatch records of each block and the tilt that each leaves after the trim,
 and trims 10,000 parts of the behavioural model drawn from them: 99.6 % hold
 35 ppm/C at the worse of 3.0 and 5.5 V, with a mean of 10.7, a sigma of 7.85
-and a 99.9th percentile of 38.3 ppm/C. The model is slightly narrower than
-the transistors, by 0.9 standard errors, and section 7 of the mismatch
-records gives the comparison. The figure doc/tc_histogram.png shows both
-distributions from the same runs. The dV loop of the correction has an offset
-of 0.430 mV sigma against its 0.3 mV budget (record row mc_curvature_offset).
+and a 99.9th percentile of 38.3 ppm/C. It was not run again on the present
+buffer and op-amp pair. The model is slightly narrower than the
+transistors, by 0.9 standard errors, and section 7 of the mismatch records
+gives the comparison. The figure doc/tc_histogram.png shows both
+distributions from the same runs. The dV loop of the correction has an
+offset of 0.430 mV sigma against its 0.3 mV budget (record row
+mc_curvature_offset).
 
 `make corners` ran every row at the four locked corners and at six crossings
 of the supply, temperature and passive ranges (doc/corners.md, commit
