@@ -140,17 +140,16 @@ mc_curvature_offset).
 
 `make corners` ran every row at the four locked corners and at six crossings
 of the supply, temperature and passive ranges (doc/corners.md, commit
-1a48525, whose circuit is that of e9293eb). Every built row is met there too
-but the mismatch row: the drift after trim is 6.0 ppm/C or less, the worst
-core loop margin is 60.2 degrees and 12.3 dB, and the buffer keeps 54.8
-degrees with 10 uA pushed in (ss, -40 C with low passives). The run came
-before the row startup_fine, which holds the start-up settling to 0.05 %
-within 100 us. That row misses at ss, -40 C (120.2 us in the CI run at
-14ea2fc, 103.7 us at ss, -40 C, 5.5 V of `signoff sim corners/quellcurve_corners.toml startup`
-at the crossings at commit 37afbe0), because the correction's dV/Rb loop
-starts from a dead zone of its second stage cold (doc/failures/curvature-loop-start.md).
-The start-up also overshoots, to 1.81 V at ss, 125 C, 5.5 V in the same
-run. Every row not met is listed with its reason in signoff/pending.
+80f59af, whose circuit is that of a39b454, 16.3 minutes on 8 cores). Every
+built row is met there too but the mismatch row. VREF never rises above
+1.249 V in the supply ramp and 1.297 V in the dip (ss, -40 C and 125 C
+with low passives), settles to 0.05 % within 88.3 us, and with PG first
+held settles within 81.5 us (ff, 125 C, 5.5 V with high passives). The
+rejection at 1 kHz is 61.9 dB or more (ss, -40 C, 5.5 V). The drift after
+trim is 6.0 ppm/C or less, the worst core loop margin is 60.1 degrees and
+12.3 dB, and the buffer keeps 69.2 degrees with 10 uA pushed in and 17.0 dB
+of gain margin. Every row not met is listed with its reason in
+signoff/pending.
 
 The behavioural model model/quellcurve.va (Verilog-A, compiled by OpenVAF)
 gives VREF against temperature, supply and trim code. The model bench

@@ -2,7 +2,7 @@
 
 # quellcurve at the corners and the range crossings
 
-`signoff run corners/quellcurve_corners.toml --only spec` ran every row of signoff/quellcurve.toml at the four locked corners and the crossings below, at commit 1a48525 on 2026-12-25. The run ended SIGNOFF FAIL with exit status 1. Rows whose keys stand in signoff/pending are still open under the configuration quellcurve, and this configuration has no pending list of its own, so such rows show as failed here. Every block runs inside each whole-circuit bench, with its real neighbours as loads, so these benches stand for the blocks' own benches at the crossings. The block testbenches in bench/blocks carry a fixed corner of their own and were not run here.
+`signoff run corners/quellcurve_corners.toml --only spec` ran every row of signoff/quellcurve.toml at the four locked corners and the crossings below, at commit 80f59af on 2026-12-25. The run ended SIGNOFF FAIL with exit status 1. Rows whose keys stand in signoff/pending are still open under the configuration quellcurve, and this configuration has no pending list of its own, so such rows show as failed here. Every block runs inside each whole-circuit bench, with its real neighbours as loads, so these benches stand for the blocks' own benches at the crossings. The block testbenches in bench/blocks carry a fixed corner of their own and were not run here.
 
 ## 1. Corners
 
@@ -27,7 +27,7 @@ Each row below gives its limit, the status that signoff gave it over all corners
 
 ### vref_untrimmed
 
-VREF at 27 C and 3.3 V before trim, extracted core. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239464 V (at least 1.21, at most 1.27) at ff_125C_5v50 temp=27 vdd=3.3; 10 values from 1.2395 to 1.2399
+VREF at 27 C and 3.3 V before trim, extracted core. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.23947 V (at least 1.21, at most 1.27) at ff_125C_5v50 temp=27 vdd=3.3; 10 values from 1.2395 to 1.2399
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
@@ -44,30 +44,30 @@ VREF at 27 C and 3.3 V before trim, extracted core. Limit at least 1.21 and at m
 
 ### tc_trimmed
 
-Box TC from -40 to 125 C after trim at 27 C, extracted core. Limit at most 35 ppm/C. Status: pass. 6.0337 ppm/C (at most 35) at sf_n40C_3v00 vdd=5.5; 20 values from 3.5688 to 6.0337
+Box TC from -40 to 125 C after trim at 27 C, extracted core. Limit at most 35 ppm/C. Status: pass. 6.0259 ppm/C (at most 35) at sf_n40C_3v00 vdd=5.5; 20 values from 3.5714 to 6.0259
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | vdd=3.0 | 3.6329 | schematic |
-| tt_027C_3v30 | vdd=5.5 | 4.8195 | schematic |
-| ss_n40C_3v00 | vdd=3.0 | 3.6881 | schematic |
-| ss_n40C_3v00 | vdd=5.5 | 4.8228 | schematic |
-| ff_125C_5v50 | vdd=3.0 | 3.8805 | schematic |
-| ff_125C_5v50 | vdd=5.5 | 4.292 | schematic |
-| sf_n40C_3v00 | vdd=3.0 | 3.9038 | schematic |
-| sf_n40C_3v00 | vdd=5.5 | 6.0337 | schematic |
-| ff_125C_3v00 | vdd=3.0 | 3.8805 | schematic |
-| ff_125C_3v00 | vdd=5.5 | 4.292 | schematic |
-| ss_n40C_5v50 | vdd=3.0 | 3.6881 | schematic |
-| ss_n40C_5v50 | vdd=5.5 | 4.8228 | schematic |
-| ff_125C_5v50_rc_high | vdd=3.0 | 3.6317 | schematic |
-| ff_125C_5v50_rc_high | vdd=5.5 | 5.5774 | schematic |
-| ss_n40C_3v00_rc_low | vdd=3.0 | 4.325 | schematic |
-| ss_n40C_3v00_rc_low | vdd=5.5 | 3.5688 | schematic |
-| fs_n40C_3v00 | vdd=3.0 | 3.7754 | schematic |
-| fs_n40C_3v00 | vdd=5.5 | 4.4857 | schematic |
-| fs_125C_5v50 | vdd=3.0 | 3.7754 | schematic |
-| fs_125C_5v50 | vdd=5.5 | 4.4857 | schematic |
+| tt_027C_3v30 | vdd=3.0 | 3.633 | schematic |
+| tt_027C_3v30 | vdd=5.5 | 4.8078 | schematic |
+| ss_n40C_3v00 | vdd=3.0 | 3.6892 | schematic |
+| ss_n40C_3v00 | vdd=5.5 | 4.8086 | schematic |
+| ff_125C_5v50 | vdd=3.0 | 3.8793 | schematic |
+| ff_125C_5v50 | vdd=5.5 | 4.2828 | schematic |
+| sf_n40C_3v00 | vdd=3.0 | 3.8971 | schematic |
+| sf_n40C_3v00 | vdd=5.5 | 6.0259 | schematic |
+| ff_125C_3v00 | vdd=3.0 | 3.8793 | schematic |
+| ff_125C_3v00 | vdd=5.5 | 4.2828 | schematic |
+| ss_n40C_5v50 | vdd=3.0 | 3.6892 | schematic |
+| ss_n40C_5v50 | vdd=5.5 | 4.8086 | schematic |
+| ff_125C_5v50_rc_high | vdd=3.0 | 3.6268 | schematic |
+| ff_125C_5v50_rc_high | vdd=5.5 | 5.578 | schematic |
+| ss_n40C_3v00_rc_low | vdd=3.0 | 4.3291 | schematic |
+| ss_n40C_3v00_rc_low | vdd=5.5 | 3.5714 | schematic |
+| fs_n40C_3v00 | vdd=3.0 | 3.7764 | schematic |
+| fs_n40C_3v00 | vdd=5.5 | 4.4747 | schematic |
+| fs_125C_5v50 | vdd=3.0 | 3.7764 | schematic |
+| fs_125C_5v50 | vdd=5.5 | 4.4747 | schematic |
 
 ### tc_typical_stretch
 
@@ -75,40 +75,40 @@ Box TC after trim at typical (stretch). Limit at most 15 ppm/C (stretch). Status
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 3.5941 | schematic |
+| tt_027C_3v30 | - | 3.5936 | schematic |
 
 ### dvbe_error
 
-Compensated core 2dVBE against 2 VT ln 8 from -40 to 125 C, schematic. Limit at most 1.5 %. Status: pass. 1.275309 % (at most 1.5) at tt_027C_3v30
+Compensated core 2dVBE against 2 VT ln 8 from -40 to 125 C, schematic. Limit at most 1.5 %. Status: pass. 1.275069 % (at most 1.5) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 1.2753 | schematic |
+| tt_027C_3v30 | - | 1.2751 | schematic |
 
 ### vref_sigma
 
-VREF sigma before trim, fixed-seed mismatch at 27 C, schematic. Limit at most 0.01 V. Status: pass. 0.003725014 V (at most 0.01) at tt_027C_3v30 temp=27 vdd=3.3, sigma of 60 samples
+VREF sigma before trim, fixed-seed mismatch at 27 C, schematic. Limit at most 0.01 V. Status: pass. 0.003233815 V (at most 0.01) at tt_027C_3v30 temp=27 vdd=3.3, sigma of 60 samples
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 vdd=3.3, sigma of 60 samples | 0.003725 | schematic |
+| tt_027C_3v30 | temp=27 vdd=3.3, sigma of 60 samples | 0.0032338 | schematic |
 
 ### line_rejection
 
-DC supply rejection from 3.0 to 5.5 V. Limit at least 55 dB. Status: pass. 72.0185 dB (at least 55) at ff_125C_5v50; 10 values from 72.019 to 82.279
+DC supply rejection from 3.0 to 5.5 V. Limit at least 55 dB. Status: pass. 72.1569 dB (at least 55) at ff_125C_5v50; 10 values from 72.157 to 82.537
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 78.513 | schematic |
-| ss_n40C_3v00 | - | 82.199 | schematic |
-| ff_125C_5v50 | - | 72.019 | schematic |
-| sf_n40C_3v00 | - | 80.593 | schematic |
-| ff_125C_3v00 | - | 72.019 | schematic |
-| ss_n40C_5v50 | - | 82.199 | schematic |
-| ff_125C_5v50_rc_high | - | 72.345 | schematic |
-| ss_n40C_3v00_rc_low | - | 80.74 | schematic |
-| fs_n40C_3v00 | - | 82.279 | schematic |
-| fs_125C_5v50 | - | 72.464 | schematic |
+| tt_027C_3v30 | - | 78.816 | schematic |
+| ss_n40C_3v00 | - | 81.89 | schematic |
+| ff_125C_5v50 | - | 72.157 | schematic |
+| sf_n40C_3v00 | - | 80.67 | schematic |
+| ff_125C_3v00 | - | 72.157 | schematic |
+| ss_n40C_5v50 | - | 81.89 | schematic |
+| ff_125C_5v50_rc_high | - | 72.397 | schematic |
+| ss_n40C_3v00_rc_low | - | 80.924 | schematic |
+| fs_n40C_3v00 | - | 82.537 | schematic |
+| fs_125C_5v50 | - | 72.657 | schematic |
 
 ### psrr_100k_stretch
 
@@ -116,129 +116,129 @@ Supply rejection at 100 kHz (stretch). Limit at least 25 dB (stretch). Status: n
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 16.307 | schematic |
-| ss_n40C_3v00 | - | 14.501 | schematic |
-| ff_125C_5v50 | - | 17.928 | schematic |
-| sf_n40C_3v00 | - | 16.641 | schematic |
-| ff_125C_3v00 | - | 17.847 | schematic |
-| ss_n40C_5v50 | - | 15.101 | schematic |
-| ff_125C_5v50_rc_high | - | 13.854 | schematic |
-| ss_n40C_3v00_rc_low | - | 19.032 | schematic |
-| fs_n40C_3v00 | - | 16.386 | schematic |
-| fs_125C_5v50 | - | 15.774 | schematic |
+| tt_027C_3v30 | - | 35.31 | schematic |
+| ss_n40C_3v00 | - | 33.98 | schematic |
+| ff_125C_5v50 | - | 36.377 | schematic |
+| sf_n40C_3v00 | - | 35.295 | schematic |
+| ff_125C_3v00 | - | 36.273 | schematic |
+| ss_n40C_5v50 | - | 34.588 | schematic |
+| ff_125C_5v50_rc_high | - | 34.008 | schematic |
+| ss_n40C_3v00_rc_low | - | 36.793 | schematic |
+| fs_n40C_3v00 | - | 35.087 | schematic |
+| fs_125C_5v50 | - | 35.163 | schematic |
 
 ### supply_current
 
-Supply current at typical, 3.3 V, 27 C. Limit at most 120 uA. Status: pass. 78.48635 uA (at most 120) at tt_027C_3v30
+Supply current at typical, 3.3 V, 27 C. Limit at most 120 uA. Status: pass. 83.44269 uA (at most 120) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 78.486 | schematic |
+| tt_027C_3v30 | - | 83.443 | schematic |
 
 ### pm_core
 
-Phase margin of the core loop. Limit at least 45 deg. Status: pass. 60.1682 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 60.168 to 73.905
+Phase margin of the core loop. Limit at least 45 deg. Status: pass. 60.107 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 60.107 to 73.832
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 66.555 | schematic |
-| tt_027C_3v30 | temp=27 | 67.382 | schematic |
-| tt_027C_3v30 | temp=125 | 67.921 | schematic |
-| ss_n40C_3v00 | temp=-40 | 71.643 | schematic |
-| ss_n40C_3v00 | temp=27 | 72.451 | schematic |
-| ss_n40C_3v00 | temp=125 | 72.941 | schematic |
-| ff_125C_5v50 | temp=-40 | 60.747 | schematic |
-| ff_125C_5v50 | temp=27 | 61.584 | schematic |
-| ff_125C_5v50 | temp=125 | 62.173 | schematic |
-| sf_n40C_3v00 | temp=-40 | 66.412 | schematic |
-| sf_n40C_3v00 | temp=27 | 67.254 | schematic |
-| sf_n40C_3v00 | temp=125 | 67.936 | schematic |
-| ff_125C_3v00 | temp=-40 | 60.742 | schematic |
-| ff_125C_3v00 | temp=27 | 61.542 | schematic |
-| ff_125C_3v00 | temp=125 | 62.227 | schematic |
-| ss_n40C_5v50 | temp=-40 | 72.046 | schematic |
-| ss_n40C_5v50 | temp=27 | 72.759 | schematic |
-| ss_n40C_5v50 | temp=125 | 73.162 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 72.598 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 73.338 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 73.905 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 60.168 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 60.897 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 61.576 | schematic |
-| fs_n40C_3v00 | temp=-40 | 66.712 | schematic |
-| fs_n40C_3v00 | temp=27 | 67.527 | schematic |
-| fs_n40C_3v00 | temp=125 | 68.023 | schematic |
-| fs_125C_5v50 | temp=-40 | 66.95 | schematic |
-| fs_125C_5v50 | temp=27 | 67.677 | schematic |
-| fs_125C_5v50 | temp=125 | 68.135 | schematic |
+| tt_027C_3v30 | temp=-40 | 66.487 | schematic |
+| tt_027C_3v30 | temp=27 | 67.312 | schematic |
+| tt_027C_3v30 | temp=125 | 67.852 | schematic |
+| ss_n40C_3v00 | temp=-40 | 71.584 | schematic |
+| ss_n40C_3v00 | temp=27 | 72.389 | schematic |
+| ss_n40C_3v00 | temp=125 | 72.882 | schematic |
+| ff_125C_5v50 | temp=-40 | 60.662 | schematic |
+| ff_125C_5v50 | temp=27 | 61.498 | schematic |
+| ff_125C_5v50 | temp=125 | 62.086 | schematic |
+| sf_n40C_3v00 | temp=-40 | 66.338 | schematic |
+| sf_n40C_3v00 | temp=27 | 67.179 | schematic |
+| sf_n40C_3v00 | temp=125 | 67.866 | schematic |
+| ff_125C_3v00 | temp=-40 | 60.661 | schematic |
+| ff_125C_3v00 | temp=27 | 61.46 | schematic |
+| ff_125C_3v00 | temp=125 | 62.144 | schematic |
+| ss_n40C_5v50 | temp=-40 | 71.98 | schematic |
+| ss_n40C_5v50 | temp=27 | 72.694 | schematic |
+| ss_n40C_5v50 | temp=125 | 73.096 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 72.525 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 73.264 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 73.832 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 60.107 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 60.837 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 61.526 | schematic |
+| fs_n40C_3v00 | temp=-40 | 66.651 | schematic |
+| fs_n40C_3v00 | temp=27 | 67.465 | schematic |
+| fs_n40C_3v00 | temp=125 | 67.962 | schematic |
+| fs_125C_5v50 | temp=-40 | 66.886 | schematic |
+| fs_125C_5v50 | temp=27 | 67.61 | schematic |
+| fs_125C_5v50 | temp=125 | 68.072 | schematic |
 
 ### pm_buffer
 
-Phase margin of the buffer into 10 pF. Limit at least 45 deg. Status: pass. 61.983 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 61.983 to 76.166
+Phase margin of the buffer into 10 pF. Limit at least 45 deg. Status: pass. 72.5787 deg (at least 45) at ss_n40C_3v00_rc_low temp=-40; 30 values from 72.579 to 80.358
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 68.903 | schematic |
-| tt_027C_3v30 | temp=27 | 69.151 | schematic |
-| tt_027C_3v30 | temp=125 | 70.017 | schematic |
-| ss_n40C_3v00 | temp=-40 | 74.234 | schematic |
-| ss_n40C_3v00 | temp=27 | 74.539 | schematic |
-| ss_n40C_3v00 | temp=125 | 75.422 | schematic |
-| ff_125C_5v50 | temp=-40 | 62.658 | schematic |
-| ff_125C_5v50 | temp=27 | 62.839 | schematic |
-| ff_125C_5v50 | temp=125 | 63.745 | schematic |
-| sf_n40C_3v00 | temp=-40 | 68.312 | schematic |
-| sf_n40C_3v00 | temp=27 | 68.585 | schematic |
-| sf_n40C_3v00 | temp=125 | 69.502 | schematic |
-| ff_125C_3v00 | temp=-40 | 62.458 | schematic |
-| ff_125C_3v00 | temp=27 | 62.63 | schematic |
-| ff_125C_3v00 | temp=125 | 63.505 | schematic |
-| ss_n40C_5v50 | temp=-40 | 74.728 | schematic |
-| ss_n40C_5v50 | temp=27 | 74.987 | schematic |
-| ss_n40C_5v50 | temp=125 | 75.817 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 75.083 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 75.342 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 76.166 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 61.983 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 62.119 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 62.985 | schematic |
-| fs_n40C_3v00 | temp=-40 | 69.429 | schematic |
-| fs_n40C_3v00 | temp=27 | 69.651 | schematic |
-| fs_n40C_3v00 | temp=125 | 70.48 | schematic |
-| fs_125C_5v50 | temp=-40 | 69.773 | schematic |
-| fs_125C_5v50 | temp=27 | 69.972 | schematic |
-| fs_125C_5v50 | temp=125 | 70.815 | schematic |
+| tt_027C_3v30 | temp=-40 | 76.459 | schematic |
+| tt_027C_3v30 | temp=27 | 76.695 | schematic |
+| tt_027C_3v30 | temp=125 | 77.205 | schematic |
+| ss_n40C_3v00 | temp=-40 | 79.143 | schematic |
+| ss_n40C_3v00 | temp=27 | 79.388 | schematic |
+| ss_n40C_3v00 | temp=125 | 79.876 | schematic |
+| ff_125C_5v50 | temp=-40 | 73.094 | schematic |
+| ff_125C_5v50 | temp=27 | 73.339 | schematic |
+| ff_125C_5v50 | temp=125 | 73.94 | schematic |
+| sf_n40C_3v00 | temp=-40 | 76.246 | schematic |
+| sf_n40C_3v00 | temp=27 | 76.471 | schematic |
+| sf_n40C_3v00 | temp=125 | 76.891 | schematic |
+| ff_125C_3v00 | temp=-40 | 73.009 | schematic |
+| ff_125C_3v00 | temp=27 | 73.225 | schematic |
+| ff_125C_3v00 | temp=125 | 73.762 | schematic |
+| ss_n40C_5v50 | temp=-40 | 79.363 | schematic |
+| ss_n40C_5v50 | temp=27 | 79.603 | schematic |
+| ss_n40C_5v50 | temp=125 | 80.111 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 79.696 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 79.921 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 80.358 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 72.579 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 72.788 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 73.386 | schematic |
+| fs_n40C_3v00 | temp=-40 | 76.628 | schematic |
+| fs_n40C_3v00 | temp=27 | 76.867 | schematic |
+| fs_n40C_3v00 | temp=125 | 77.405 | schematic |
+| fs_125C_5v50 | temp=-40 | 76.77 | schematic |
+| fs_125C_5v50 | temp=27 | 77.032 | schematic |
+| fs_125C_5v50 | temp=125 | 77.609 | schematic |
 
 ### startup
 
-Settling of VREF to 1% from the start of a 20 us supply ramp. Limit at most 100 us. Status: pass. 42.6436 us (at most 100) at ss_n40C_3v00 temp=125; 20 values from 21.353 to 42.644
+Settling of VREF to 1% from the start of a 20 us supply ramp. Limit at most 100 us. Status: pass. 62.1032 us (at most 100) at ss_n40C_3v00 temp=125; 20 values from 33.797 to 62.103
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 23.757 | schematic |
-| tt_027C_3v30 | temp=125 | 36.398 | schematic |
-| ss_n40C_3v00 | temp=-40 | 27.206 | schematic |
-| ss_n40C_3v00 | temp=125 | 42.644 | schematic |
-| ff_125C_5v50 | temp=-40 | 21.353 | schematic |
-| ff_125C_5v50 | temp=125 | 25.494 | schematic |
-| sf_n40C_3v00 | temp=-40 | 25.594 | schematic |
-| sf_n40C_3v00 | temp=125 | 38.476 | schematic |
-| ff_125C_3v00 | temp=-40 | 23.088 | schematic |
-| ff_125C_3v00 | temp=125 | 33.181 | schematic |
-| ss_n40C_5v50 | temp=-40 | 21.852 | schematic |
-| ss_n40C_5v50 | temp=125 | 33.261 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 21.953 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 31.65 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 24.198 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 35.503 | schematic |
-| fs_n40C_3v00 | temp=-40 | 25.472 | schematic |
-| fs_n40C_3v00 | temp=125 | 37.395 | schematic |
-| fs_125C_5v50 | temp=-40 | 21.615 | schematic |
-| fs_125C_5v50 | temp=125 | 29.127 | schematic |
+| tt_027C_3v30 | temp=-40 | 45.003 | schematic |
+| tt_027C_3v30 | temp=125 | 51.308 | schematic |
+| ss_n40C_3v00 | temp=-40 | 54.65 | schematic |
+| ss_n40C_3v00 | temp=125 | 62.103 | schematic |
+| ff_125C_5v50 | temp=-40 | 33.797 | schematic |
+| ff_125C_5v50 | temp=125 | 37.604 | schematic |
+| sf_n40C_3v00 | temp=-40 | 45.129 | schematic |
+| sf_n40C_3v00 | temp=125 | 52.551 | schematic |
+| ff_125C_3v00 | temp=-40 | 37.535 | schematic |
+| ff_125C_3v00 | temp=125 | 43.393 | schematic |
+| ss_n40C_5v50 | temp=-40 | 50.201 | schematic |
+| ss_n40C_5v50 | temp=125 | 55.456 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 49.965 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 55.175 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 38.949 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 44.503 | schematic |
+| fs_n40C_3v00 | temp=-40 | 46.63 | schematic |
+| fs_n40C_3v00 | temp=125 | 52.095 | schematic |
+| fs_125C_5v50 | temp=-40 | 42.386 | schematic |
+| fs_125C_5v50 | temp=125 | 46.307 | schematic |
 
 ### function_typical
 
-Whole circuit from a supply ramp with driven trim pins, VREF on 10 pF. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239568 V (at least 1.21, at most 1.27) at tt_027C_3v30
+Whole circuit from a supply ramp with driven trim pins, VREF on 10 pF. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239574 V (at least 1.21, at most 1.27) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
@@ -246,7 +246,7 @@ Whole circuit from a supply ramp with driven trim pins, VREF on 10 pF. Limit at 
 
 ### function_corners
 
-Whole circuit from a supply ramp with driven trim pins, every corner. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239287 V (at least 1.21, at most 1.27) at ff_125C_5v50_rc_high; 10 values from 1.2393 to 1.2402
+Whole circuit from a supply ramp with driven trim pins, every corner. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239296 V (at least 1.21, at most 1.27) at ff_125C_5v50_rc_high; 10 values from 1.2393 to 1.2402
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
@@ -275,233 +275,316 @@ Compensated core 2dVBE against 2 VT ln 8, printed at every corner. Limit at most
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 1.2753 | schematic |
-| ss_n40C_3v00 | - | 1.245 | schematic |
-| ff_125C_5v50 | - | 1.31 | schematic |
-| sf_n40C_3v00 | - | 1.297 | schematic |
-| ff_125C_3v00 | - | 1.3154 | schematic |
+| tt_027C_3v30 | - | 1.2751 | schematic |
+| ss_n40C_3v00 | - | 1.2449 | schematic |
+| ff_125C_5v50 | - | 1.3096 | schematic |
+| sf_n40C_3v00 | - | 1.2969 | schematic |
+| ff_125C_3v00 | - | 1.315 | schematic |
 | ss_n40C_5v50 | - | 1.2352 | schematic |
-| ff_125C_5v50_rc_high | - | 1.2477 | schematic |
-| ss_n40C_3v00_rc_low | - | 1.3049 | schematic |
-| fs_n40C_3v00 | - | 1.2543 | schematic |
-| fs_125C_5v50 | - | 1.2469 | schematic |
+| ff_125C_5v50_rc_high | - | 1.2473 | schematic |
+| ss_n40C_3v00_rc_low | - | 1.3048 | schematic |
+| fs_n40C_3v00 | - | 1.254 | schematic |
+| fs_125C_5v50 | - | 1.2466 | schematic |
 
 ### replica_current
 
-Replica emitter current against its stack's, worst of stacks A and B from -40 to 125 C. Limit at most 1 %. Status: pass. 0.01633479 % (at most 1) at ss_n40C_5v50; 10 values from 0.001921 to 0.016335
+Replica emitter current against its stack's, worst of stacks A and B from -40 to 125 C. Limit at most 1 %. Status: pass. 0.01635595 % (at most 1) at ss_n40C_5v50; 10 values from 0.0019291 to 0.016356
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 0.001921 | schematic |
-| ss_n40C_3v00 | - | 0.0024096 | schematic |
-| ff_125C_5v50 | - | 0.007258 | schematic |
-| sf_n40C_3v00 | - | 0.0048255 | schematic |
-| ff_125C_3v00 | - | 0.0024206 | schematic |
-| ss_n40C_5v50 | - | 0.016335 | schematic |
-| ff_125C_5v50_rc_high | - | 0.011876 | schematic |
-| ss_n40C_3v00_rc_low | - | 0.0023181 | schematic |
-| fs_n40C_3v00 | - | 0.0023682 | schematic |
-| fs_125C_5v50 | - | 0.010584 | schematic |
+| tt_027C_3v30 | - | 0.0019291 | schematic |
+| ss_n40C_3v00 | - | 0.0024181 | schematic |
+| ff_125C_5v50 | - | 0.0073104 | schematic |
+| sf_n40C_3v00 | - | 0.0048797 | schematic |
+| ff_125C_3v00 | - | 0.0024317 | schematic |
+| ss_n40C_5v50 | - | 0.016356 | schematic |
+| ff_125C_5v50_rc_high | - | 0.011957 | schematic |
+| ss_n40C_3v00_rc_low | - | 0.0023226 | schematic |
+| fs_n40C_3v00 | - | 0.0023769 | schematic |
+| fs_125C_5v50 | - | 0.010629 | schematic |
 
 ### pm_curvature_vbe
 
-Phase margin of the VBE/R_F loop of the curvature correction. Limit at least 45 deg. Status: pass. 60.9199 deg (at least 45) at ff_125C_5v50_rc_high temp=-40; 30 values from 60.92 to 72.343
+Phase margin of the VBE/R_F loop of the curvature correction. Limit at least 45 deg. Status: pass. 60.9196 deg (at least 45) at ff_125C_5v50_rc_high temp=-40; 30 values from 60.92 to 72.342
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 62.731 | schematic |
-| tt_027C_3v30 | temp=27 | 66.965 | schematic |
-| tt_027C_3v30 | temp=125 | 71.243 | schematic |
+| tt_027C_3v30 | temp=-40 | 62.73 | schematic |
+| tt_027C_3v30 | temp=27 | 66.963 | schematic |
+| tt_027C_3v30 | temp=125 | 71.241 | schematic |
 | ss_n40C_3v00 | temp=-40 | 63.747 | schematic |
-| ss_n40C_3v00 | temp=27 | 67.752 | schematic |
-| ss_n40C_3v00 | temp=125 | 71.838 | schematic |
+| ss_n40C_3v00 | temp=27 | 67.751 | schematic |
+| ss_n40C_3v00 | temp=125 | 71.837 | schematic |
 | ff_125C_5v50 | temp=-40 | 61.514 | schematic |
-| ff_125C_5v50 | temp=27 | 66.079 | schematic |
-| ff_125C_5v50 | temp=125 | 70.548 | schematic |
+| ff_125C_5v50 | temp=27 | 66.078 | schematic |
+| ff_125C_5v50 | temp=125 | 70.545 | schematic |
 | sf_n40C_3v00 | temp=-40 | 63.076 | schematic |
-| sf_n40C_3v00 | temp=27 | 67.183 | schematic |
-| sf_n40C_3v00 | temp=125 | 71.364 | schematic |
+| sf_n40C_3v00 | temp=27 | 67.181 | schematic |
+| sf_n40C_3v00 | temp=125 | 71.362 | schematic |
 | ff_125C_3v00 | temp=-40 | 62.325 | schematic |
-| ff_125C_3v00 | temp=27 | 66.636 | schematic |
-| ff_125C_3v00 | temp=125 | 71.079 | schematic |
+| ff_125C_3v00 | temp=27 | 66.634 | schematic |
+| ff_125C_3v00 | temp=125 | 71.077 | schematic |
 | ss_n40C_5v50 | temp=-40 | 62.914 | schematic |
-| ss_n40C_5v50 | temp=27 | 67.225 | schematic |
-| ss_n40C_5v50 | temp=125 | 71.29 | schematic |
+| ss_n40C_5v50 | temp=27 | 67.223 | schematic |
+| ss_n40C_5v50 | temp=125 | 71.288 | schematic |
 | ff_125C_5v50_rc_high | temp=-40 | 60.92 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 65.472 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 69.82 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 65.47 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 69.817 | schematic |
 | ss_n40C_3v00_rc_low | temp=-40 | 64.066 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 68.108 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 72.343 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 68.106 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 72.342 | schematic |
 | fs_n40C_3v00 | temp=-40 | 62.79 | schematic |
-| fs_n40C_3v00 | temp=27 | 67.009 | schematic |
-| fs_n40C_3v00 | temp=125 | 71.487 | schematic |
+| fs_n40C_3v00 | temp=27 | 67.008 | schematic |
+| fs_n40C_3v00 | temp=125 | 71.485 | schematic |
 | fs_125C_5v50 | temp=-40 | 61.892 | schematic |
-| fs_125C_5v50 | temp=27 | 66.423 | schematic |
-| fs_125C_5v50 | temp=125 | 70.871 | schematic |
+| fs_125C_5v50 | temp=27 | 66.421 | schematic |
+| fs_125C_5v50 | temp=125 | 70.869 | schematic |
 
 ### pm_curvature_dv
 
-Phase margin of the dV/Rb loop of the curvature correction. Limit at least 45 deg. Status: pass. 64.7553 deg (at least 45) at ff_125C_5v50 temp=125; 30 values from 64.755 to 87.448
+Phase margin of the dV/Rb loop of the curvature correction. Limit at least 45 deg. Status: pass. 64.4864 deg (at least 45) at ff_125C_5v50 temp=125; 30 values from 64.486 to 87.557
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 86.307 | schematic |
-| tt_027C_3v30 | temp=27 | 75.068 | schematic |
-| tt_027C_3v30 | temp=125 | 67.901 | schematic |
-| ss_n40C_3v00 | temp=-40 | 87.448 | schematic |
-| ss_n40C_3v00 | temp=27 | 76.938 | schematic |
-| ss_n40C_3v00 | temp=125 | 70.138 | schematic |
-| ff_125C_5v50 | temp=-40 | 84.356 | schematic |
-| ff_125C_5v50 | temp=27 | 72.094 | schematic |
-| ff_125C_5v50 | temp=125 | 64.755 | schematic |
-| sf_n40C_3v00 | temp=-40 | 86.076 | schematic |
-| sf_n40C_3v00 | temp=27 | 75.1 | schematic |
-| sf_n40C_3v00 | temp=125 | 67.894 | schematic |
-| ff_125C_3v00 | temp=-40 | 85.017 | schematic |
-| ff_125C_3v00 | temp=27 | 73.137 | schematic |
-| ff_125C_3v00 | temp=125 | 65.733 | schematic |
-| ss_n40C_5v50 | temp=-40 | 86.874 | schematic |
-| ss_n40C_5v50 | temp=27 | 76.008 | schematic |
-| ss_n40C_5v50 | temp=125 | 69.177 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 86.725 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 75.591 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 68.525 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 85.255 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 73.6 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 66.372 | schematic |
-| fs_n40C_3v00 | temp=-40 | 86.542 | schematic |
-| fs_n40C_3v00 | temp=27 | 75.226 | schematic |
-| fs_n40C_3v00 | temp=125 | 68.567 | schematic |
-| fs_125C_5v50 | temp=-40 | 85.848 | schematic |
-| fs_125C_5v50 | temp=27 | 74.188 | schematic |
-| fs_125C_5v50 | temp=125 | 67.488 | schematic |
+| tt_027C_3v30 | temp=-40 | 86.397 | schematic |
+| tt_027C_3v30 | temp=27 | 74.998 | schematic |
+| tt_027C_3v30 | temp=125 | 67.674 | schematic |
+| ss_n40C_3v00 | temp=-40 | 87.557 | schematic |
+| ss_n40C_3v00 | temp=27 | 76.908 | schematic |
+| ss_n40C_3v00 | temp=125 | 69.928 | schematic |
+| ff_125C_5v50 | temp=-40 | 84.424 | schematic |
+| ff_125C_5v50 | temp=27 | 71.961 | schematic |
+| ff_125C_5v50 | temp=125 | 64.486 | schematic |
+| sf_n40C_3v00 | temp=-40 | 86.145 | schematic |
+| sf_n40C_3v00 | temp=27 | 75.022 | schematic |
+| sf_n40C_3v00 | temp=125 | 67.666 | schematic |
+| ff_125C_3v00 | temp=-40 | 85.08 | schematic |
+| ff_125C_3v00 | temp=27 | 73.034 | schematic |
+| ff_125C_3v00 | temp=125 | 65.491 | schematic |
+| ss_n40C_5v50 | temp=-40 | 86.987 | schematic |
+| ss_n40C_5v50 | temp=27 | 75.946 | schematic |
+| ss_n40C_5v50 | temp=125 | 68.948 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 86.834 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 75.517 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 68.279 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 85.323 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 73.506 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 66.132 | schematic |
+| fs_n40C_3v00 | temp=-40 | 86.64 | schematic |
+| fs_n40C_3v00 | temp=27 | 75.163 | schematic |
+| fs_n40C_3v00 | temp=125 | 68.353 | schematic |
+| fs_125C_5v50 | temp=-40 | 85.95 | schematic |
+| fs_125C_5v50 | temp=27 | 74.091 | schematic |
+| fs_125C_5v50 | temp=125 | 67.242 | schematic |
 
 ### gm_curvature_vbe
 
-Gain margin of the VBE/R_F loop of the curvature correction. Limit at least 10 dB. Status: pass. 14.1054 dB (at least 10) at ff_125C_5v50 temp=-40; 30 values from 14.105 to 18.421
+Gain margin of the VBE/R_F loop of the curvature correction. Limit at least 10 dB. Status: pass. 14.1024 dB (at least 10) at ff_125C_5v50 temp=-40; 30 values from 14.102 to 18.418
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 14.746 | schematic |
-| tt_027C_3v30 | temp=27 | 16.206 | schematic |
-| tt_027C_3v30 | temp=125 | 18.007 | schematic |
-| ss_n40C_3v00 | temp=-40 | 15.349 | schematic |
-| ss_n40C_3v00 | temp=27 | 16.728 | schematic |
-| ss_n40C_3v00 | temp=125 | 18.421 | schematic |
-| ff_125C_5v50 | temp=-40 | 14.105 | schematic |
-| ff_125C_5v50 | temp=27 | 15.709 | schematic |
-| ff_125C_5v50 | temp=125 | 17.619 | schematic |
-| sf_n40C_3v00 | temp=-40 | 14.85 | schematic |
-| sf_n40C_3v00 | temp=27 | 16.294 | schematic |
-| sf_n40C_3v00 | temp=125 | 18.089 | schematic |
-| ff_125C_3v00 | temp=-40 | 14.411 | schematic |
-| ff_125C_3v00 | temp=27 | 15.924 | schematic |
-| ff_125C_3v00 | temp=125 | 17.824 | schematic |
-| ss_n40C_5v50 | temp=-40 | 15.015 | schematic |
-| ss_n40C_5v50 | temp=27 | 16.485 | schematic |
-| ss_n40C_5v50 | temp=125 | 18.178 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 14.422 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 15.883 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 17.561 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 14.946 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 16.465 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 18.385 | schematic |
-| fs_n40C_3v00 | temp=-40 | 14.784 | schematic |
-| fs_n40C_3v00 | temp=27 | 16.225 | schematic |
-| fs_n40C_3v00 | temp=125 | 18.021 | schematic |
-| fs_125C_5v50 | temp=-40 | 14.446 | schematic |
-| fs_125C_5v50 | temp=27 | 15.982 | schematic |
-| fs_125C_5v50 | temp=125 | 17.785 | schematic |
+| tt_027C_3v30 | temp=-40 | 14.743 | schematic |
+| tt_027C_3v30 | temp=27 | 16.203 | schematic |
+| tt_027C_3v30 | temp=125 | 18.005 | schematic |
+| ss_n40C_3v00 | temp=-40 | 15.346 | schematic |
+| ss_n40C_3v00 | temp=27 | 16.725 | schematic |
+| ss_n40C_3v00 | temp=125 | 18.418 | schematic |
+| ff_125C_5v50 | temp=-40 | 14.102 | schematic |
+| ff_125C_5v50 | temp=27 | 15.706 | schematic |
+| ff_125C_5v50 | temp=125 | 17.616 | schematic |
+| sf_n40C_3v00 | temp=-40 | 14.847 | schematic |
+| sf_n40C_3v00 | temp=27 | 16.292 | schematic |
+| sf_n40C_3v00 | temp=125 | 18.086 | schematic |
+| ff_125C_3v00 | temp=-40 | 14.408 | schematic |
+| ff_125C_3v00 | temp=27 | 15.921 | schematic |
+| ff_125C_3v00 | temp=125 | 17.821 | schematic |
+| ss_n40C_5v50 | temp=-40 | 15.012 | schematic |
+| ss_n40C_5v50 | temp=27 | 16.482 | schematic |
+| ss_n40C_5v50 | temp=125 | 18.176 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 14.419 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 15.88 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 17.558 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 14.942 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 16.462 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 18.382 | schematic |
+| fs_n40C_3v00 | temp=-40 | 14.781 | schematic |
+| fs_n40C_3v00 | temp=27 | 16.222 | schematic |
+| fs_n40C_3v00 | temp=125 | 18.018 | schematic |
+| fs_125C_5v50 | temp=-40 | 14.443 | schematic |
+| fs_125C_5v50 | temp=27 | 15.979 | schematic |
+| fs_125C_5v50 | temp=125 | 17.783 | schematic |
 
 ### gm_curvature_dv
 
-Gain margin of the dV/Rb loop of the curvature correction. Limit at least 10 dB. Status: pass. 22.0544 dB (at least 10) at ff_125C_5v50 temp=125; 30 values from 22.054 to 31.926
+Gain margin of the dV/Rb loop of the curvature correction. Limit at least 10 dB. Status: pass. 21.9255 dB (at least 10) at ff_125C_5v50 temp=125; 30 values from 21.925 to 31.812
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 30.686 | schematic |
-| tt_027C_3v30 | temp=27 | 26.056 | schematic |
-| tt_027C_3v30 | temp=125 | 23.532 | schematic |
-| ss_n40C_3v00 | temp=-40 | 31.926 | schematic |
-| ss_n40C_3v00 | temp=27 | 27.139 | schematic |
-| ss_n40C_3v00 | temp=125 | 24.53 | schematic |
-| ff_125C_5v50 | temp=-40 | 28.478 | schematic |
-| ff_125C_5v50 | temp=27 | 24.194 | schematic |
-| ff_125C_5v50 | temp=125 | 22.054 | schematic |
-| sf_n40C_3v00 | temp=-40 | 30.651 | schematic |
-| sf_n40C_3v00 | temp=27 | 26.066 | schematic |
-| sf_n40C_3v00 | temp=125 | 23.57 | schematic |
-| ff_125C_3v00 | temp=-40 | 29.633 | schematic |
-| ff_125C_3v00 | temp=27 | 25.146 | schematic |
-| ff_125C_3v00 | temp=125 | 22.678 | schematic |
-| ss_n40C_5v50 | temp=-40 | 30.649 | schematic |
-| ss_n40C_5v50 | temp=27 | 26.087 | schematic |
-| ss_n40C_5v50 | temp=125 | 23.816 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 30.575 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 25.961 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 23.622 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 29.658 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 25.203 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 22.82 | schematic |
-| fs_n40C_3v00 | temp=-40 | 30.923 | schematic |
-| fs_n40C_3v00 | temp=27 | 26.255 | schematic |
-| fs_n40C_3v00 | temp=125 | 23.463 | schematic |
-| fs_125C_5v50 | temp=-40 | 29.637 | schematic |
-| fs_125C_5v50 | temp=27 | 25.21 | schematic |
-| fs_125C_5v50 | temp=125 | 22.856 | schematic |
+| tt_027C_3v30 | temp=-40 | 30.581 | schematic |
+| tt_027C_3v30 | temp=27 | 25.929 | schematic |
+| tt_027C_3v30 | temp=125 | 23.4 | schematic |
+| ss_n40C_3v00 | temp=-40 | 31.812 | schematic |
+| ss_n40C_3v00 | temp=27 | 27.006 | schematic |
+| ss_n40C_3v00 | temp=125 | 24.391 | schematic |
+| ff_125C_5v50 | temp=-40 | 28.373 | schematic |
+| ff_125C_5v50 | temp=27 | 24.075 | schematic |
+| ff_125C_5v50 | temp=125 | 21.925 | schematic |
+| sf_n40C_3v00 | temp=-40 | 30.567 | schematic |
+| sf_n40C_3v00 | temp=27 | 25.959 | schematic |
+| sf_n40C_3v00 | temp=125 | 23.451 | schematic |
+| ff_125C_3v00 | temp=-40 | 29.541 | schematic |
+| ff_125C_3v00 | temp=27 | 25.031 | schematic |
+| ff_125C_3v00 | temp=125 | 22.555 | schematic |
+| ss_n40C_5v50 | temp=-40 | 30.522 | schematic |
+| ss_n40C_5v50 | temp=27 | 25.946 | schematic |
+| ss_n40C_5v50 | temp=125 | 23.668 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 30.458 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 25.83 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 23.48 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 29.555 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 25.079 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 22.691 | schematic |
+| fs_n40C_3v00 | temp=-40 | 30.812 | schematic |
+| fs_n40C_3v00 | temp=27 | 26.12 | schematic |
+| fs_n40C_3v00 | temp=125 | 23.333 | schematic |
+| fs_125C_5v50 | temp=-40 | 29.515 | schematic |
+| fs_125C_5v50 | temp=27 | 25.07 | schematic |
+| fs_125C_5v50 | temp=125 | 22.718 | schematic |
 
 ### base_current_ratio
 
-R0 current against R1 current from -40 to 125 C at sf. Limit at most 0.1 %. Status: pass. 0.003356521 % (at most 0.1) at sf_n40C_3v00
+R0 current against R1 current from -40 to 125 C at sf. Limit at most 0.1 %. Status: pass. 0.003370889 % (at most 0.1) at sf_n40C_3v00
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| sf_n40C_3v00 | - | 0.0033565 | schematic |
+| sf_n40C_3v00 | - | 0.0033709 | schematic |
 
 ### startup_fine
 
-Settling of VREF to 0.05 % from the start of a 20 us supply ramp. Limit at most 100 us. Status: not judged.
+Settling of VREF to 0.05 % from the start of a 20 us supply ramp. Limit at most 100 us. Status: pass. 88.2833 us (at most 100) at ss_n40C_3v00 temp=125; 20 values from 44.032 to 88.283
 
-No figure was recorded.
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | temp=-40 | 54.256 | schematic |
+| tt_027C_3v30 | temp=125 | 72.319 | schematic |
+| ss_n40C_3v00 | temp=-40 | 67.905 | schematic |
+| ss_n40C_3v00 | temp=125 | 88.283 | schematic |
+| ff_125C_5v50 | temp=-40 | 44.032 | schematic |
+| ff_125C_5v50 | temp=125 | 53.87 | schematic |
+| sf_n40C_3v00 | temp=-40 | 74.418 | schematic |
+| sf_n40C_3v00 | temp=125 | 73.562 | schematic |
+| ff_125C_3v00 | temp=-40 | 61.17 | schematic |
+| ff_125C_3v00 | temp=125 | 59.645 | schematic |
+| ss_n40C_5v50 | temp=-40 | 70.913 | schematic |
+| ss_n40C_5v50 | temp=125 | 81.618 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 71.01 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 82.089 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 63.518 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 60.329 | schematic |
+| fs_n40C_3v00 | temp=-40 | 56.224 | schematic |
+| fs_n40C_3v00 | temp=125 | 73.128 | schematic |
+| fs_125C_5v50 | temp=-40 | 59.079 | schematic |
+| fs_125C_5v50 | temp=125 | 67.336 | schematic |
+
+### startup_peak
+
+Highest VREF during and after a 20 us supply ramp, 10 % above VREF. Limit at most 1.36 V. Status: pass. 1.24921 V (at most 1.36) at ss_n40C_3v00_rc_low temp=-40; 20 values from 1.2393 to 1.2492
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | temp=-40 | 1.2404 | schematic |
+| tt_027C_3v30 | temp=125 | 1.24 | schematic |
+| ss_n40C_3v00 | temp=-40 | 1.2406 | schematic |
+| ss_n40C_3v00 | temp=125 | 1.2405 | schematic |
+| ff_125C_5v50 | temp=-40 | 1.2398 | schematic |
+| ff_125C_5v50 | temp=125 | 1.2395 | schematic |
+| sf_n40C_3v00 | temp=-40 | 1.2418 | schematic |
+| sf_n40C_3v00 | temp=125 | 1.24 | schematic |
+| ff_125C_3v00 | temp=-40 | 1.2427 | schematic |
+| ff_125C_3v00 | temp=125 | 1.2401 | schematic |
+| ss_n40C_5v50 | temp=-40 | 1.2402 | schematic |
+| ss_n40C_5v50 | temp=125 | 1.2398 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 1.2399 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 1.2393 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 1.2492 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 1.2407 | schematic |
+| fs_n40C_3v00 | temp=-40 | 1.2403 | schematic |
+| fs_n40C_3v00 | temp=125 | 1.2401 | schematic |
+| fs_125C_5v50 | temp=-40 | 1.2398 | schematic |
+| fs_125C_5v50 | temp=125 | 1.2395 | schematic |
+
+### dip_peak
+
+Highest VREF through a dip of the supply from 3.0 V to 1.5 V and back, 10 % above VREF. Limit at most 1.36 V. Status: pass. 1.29732 V (at most 1.36) at ss_n40C_3v00_rc_low temp=125; 20 values from 1.2397 to 1.2973
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | temp=-40 | 1.24 | schematic |
+| tt_027C_3v30 | temp=125 | 1.2669 | schematic |
+| ss_n40C_3v00 | temp=-40 | 1.2404 | schematic |
+| ss_n40C_3v00 | temp=125 | 1.2667 | schematic |
+| ff_125C_5v50 | temp=-40 | 1.2397 | schematic |
+| ff_125C_5v50 | temp=125 | 1.2701 | schematic |
+| sf_n40C_3v00 | temp=-40 | 1.2403 | schematic |
+| sf_n40C_3v00 | temp=125 | 1.24 | schematic |
+| ff_125C_3v00 | temp=-40 | 1.2401 | schematic |
+| ff_125C_3v00 | temp=125 | 1.2676 | schematic |
+| ss_n40C_5v50 | temp=-40 | 1.2403 | schematic |
+| ss_n40C_5v50 | temp=125 | 1.2759 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 1.2399 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 1.2692 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 1.2405 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 1.2973 | schematic |
+| fs_n40C_3v00 | temp=-40 | 1.24 | schematic |
+| fs_n40C_3v00 | temp=125 | 1.2731 | schematic |
+| fs_125C_5v50 | temp=-40 | 1.2497 | schematic |
+| fs_125C_5v50 | temp=125 | 1.2878 | schematic |
 
 ### startup_release
 
-Start-up current into A1 after release, hot. Limit at most 3 nA. Status: pass. 0.004882237 nA (at most 3) at fs_125C_5v50 temp=125; 10 values from 0.0021626 to 0.0048822
+Start-up current into A1 after release, hot. Limit at most 3 nA. Status: pass. 0.004882519 nA (at most 3) at fs_125C_5v50 temp=125; 10 values from 0.0021627 to 0.0048825
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=125 | 0.0024966 | schematic |
+| tt_027C_3v30 | temp=125 | 0.0024967 | schematic |
 | ss_n40C_3v00 | temp=125 | 0.0021665 | schematic |
-| ff_125C_5v50 | temp=125 | 0.0048039 | schematic |
-| sf_n40C_3v00 | temp=125 | 0.0021626 | schematic |
-| ff_125C_3v00 | temp=125 | 0.0022632 | schematic |
+| ff_125C_5v50 | temp=125 | 0.0048042 | schematic |
+| sf_n40C_3v00 | temp=125 | 0.0021627 | schematic |
+| ff_125C_3v00 | temp=125 | 0.0022635 | schematic |
 | ss_n40C_5v50 | temp=125 | 0.0046773 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 0.0047812 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 0.0047815 | schematic |
 | ss_n40C_3v00_rc_low | temp=125 | 0.002171 | schematic |
-| fs_n40C_3v00 | temp=125 | 0.0023237 | schematic |
-| fs_125C_5v50 | temp=125 | 0.0048822 | schematic |
+| fs_n40C_3v00 | temp=125 | 0.0023239 | schematic |
+| fs_125C_5v50 | temp=125 | 0.0048825 | schematic |
 
 ### startup_release_pg
 
-Start-up current out of PG after release, hot. Limit at most 10 nA. Status: pass. 0.01255774 nA (at most 10) at ff_125C_5v50_rc_high temp=125; 10 values from 0.0084863 to 0.012558
+Start-up current out of PG after release, hot. Limit at most 10 nA. Status: pass. 0.01255873 nA (at most 10) at ff_125C_5v50_rc_high temp=125; 10 values from 0.0084868 to 0.012559
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=125 | 0.0093455 | schematic |
+| tt_027C_3v30 | temp=125 | 0.009346 | schematic |
 | ss_n40C_3v00 | temp=125 | 0.0086127 | schematic |
-| ff_125C_5v50 | temp=125 | 0.012468 | schematic |
+| ff_125C_5v50 | temp=125 | 0.012469 | schematic |
 | sf_n40C_3v00 | temp=125 | 0.011618 | schematic |
-| ff_125C_3v00 | temp=125 | 0.0098702 | schematic |
-| ss_n40C_5v50 | temp=125 | 0.011137 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 0.012558 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 0.0085283 | schematic |
-| fs_n40C_3v00 | temp=125 | 0.0084863 | schematic |
-| fs_125C_5v50 | temp=125 | 0.010999 | schematic |
+| ff_125C_3v00 | temp=125 | 0.0098712 | schematic |
+| ss_n40C_5v50 | temp=125 | 0.011138 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 0.012559 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 0.0085285 | schematic |
+| fs_n40C_3v00 | temp=125 | 0.0084868 | schematic |
+| fs_125C_5v50 | temp=125 | 0.011 | schematic |
+
+### startup_release_o2
+
+Start aid current into o2 of the correction's dV/Rb loop after release, hot. Limit at most 10 pA. Status: pass. 4.390067 pA (at most 10) at ff_125C_5v50 temp=125
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| ff_125C_5v50 | temp=125 | 4.3901 | schematic |
 
 ### startup_bias
 
-Bias cell current into the op-amp after the supply ramp. Limit at least 0.4 and at most 2.5 uA. Status: pass. 0.6766214 uA (at least 0.4, at most 2.5) at ss_n40C_3v00 temp=-40; 20 values from 0.67662 to 1.5183
+Bias cell current into the op-amp after the supply ramp. Limit at least 0.4 and at most 2.5 uA. Status: pass. 0.6766212 uA (at least 0.4, at most 2.5) at ss_n40C_3v00 temp=-40; 20 values from 0.67662 to 1.5183
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
@@ -513,7 +596,7 @@ Bias cell current into the op-amp after the supply ramp. Limit at least 0.4 and 
 | ff_125C_5v50 | temp=125 | 1.5183 | schematic |
 | sf_n40C_3v00 | temp=-40 | 0.76707 | schematic |
 | sf_n40C_3v00 | temp=125 | 1.2283 | schematic |
-| ff_125C_3v00 | temp=-40 | 0.90037 | schematic |
+| ff_125C_3v00 | temp=-40 | 0.90036 | schematic |
 | ff_125C_3v00 | temp=125 | 1.4516 | schematic |
 | ss_n40C_5v50 | temp=-40 | 0.72998 | schematic |
 | ss_n40C_5v50 | temp=125 | 1.1349 | schematic |
@@ -528,77 +611,77 @@ Bias cell current into the op-amp after the supply ramp. Limit at least 0.4 and 
 
 ### startup_pg_held
 
-Settling of VREF from a supply ramp with PG first held at 0 V or at VDD. Limit at most 100 us. Status: pass. 56.3452 us (at most 100) at ss_n40C_5v50 pg_hold=1 temp=125; 40 values from 34.73 to 56.345
+Settling of VREF from a supply ramp with PG first held at 0 V or at VDD. Limit at most 100 us. Status: pass. 81.4558 us (at most 100) at ff_125C_5v50_rc_high pg_hold=0 temp=125; 40 values from 46.898 to 81.456
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | pg_hold=0 temp=-40 | 35.809 | schematic |
-| tt_027C_3v30 | pg_hold=0 temp=125 | 36.609 | schematic |
-| tt_027C_3v30 | pg_hold=1 temp=-40 | 36.397 | schematic |
-| tt_027C_3v30 | pg_hold=1 temp=125 | 52.375 | schematic |
-| ss_n40C_3v00 | pg_hold=0 temp=-40 | 36.067 | schematic |
-| ss_n40C_3v00 | pg_hold=0 temp=125 | 43.071 | schematic |
-| ss_n40C_3v00 | pg_hold=1 temp=-40 | 37.29 | schematic |
-| ss_n40C_3v00 | pg_hold=1 temp=125 | 55.537 | schematic |
-| ff_125C_5v50 | pg_hold=0 temp=-40 | 38.397 | schematic |
-| ff_125C_5v50 | pg_hold=0 temp=125 | 45.412 | schematic |
-| ff_125C_5v50 | pg_hold=1 temp=-40 | 35.027 | schematic |
-| ff_125C_5v50 | pg_hold=1 temp=125 | 46.348 | schematic |
-| sf_n40C_3v00 | pg_hold=0 temp=-40 | 34.73 | schematic |
-| sf_n40C_3v00 | pg_hold=0 temp=125 | 38.782 | schematic |
-| sf_n40C_3v00 | pg_hold=1 temp=-40 | 36.815 | schematic |
-| sf_n40C_3v00 | pg_hold=1 temp=125 | 50.937 | schematic |
-| ff_125C_3v00 | pg_hold=0 temp=-40 | 42.439 | schematic |
-| ff_125C_3v00 | pg_hold=0 temp=125 | 36.547 | schematic |
-| ff_125C_3v00 | pg_hold=1 temp=-40 | 35.595 | schematic |
-| ff_125C_3v00 | pg_hold=1 temp=125 | 47.545 | schematic |
-| ss_n40C_5v50 | pg_hold=0 temp=-40 | 43.379 | schematic |
-| ss_n40C_5v50 | pg_hold=0 temp=125 | 51.737 | schematic |
-| ss_n40C_5v50 | pg_hold=1 temp=-40 | 36.373 | schematic |
-| ss_n40C_5v50 | pg_hold=1 temp=125 | 56.345 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=0 temp=-40 | 43.77 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=0 temp=125 | 51.221 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=1 temp=-40 | 36.081 | schematic |
-| ff_125C_5v50_rc_high | pg_hold=1 temp=125 | 55.197 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=0 temp=-40 | 43.983 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=0 temp=125 | 35.709 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=1 temp=-40 | 35.761 | schematic |
-| ss_n40C_3v00_rc_low | pg_hold=1 temp=125 | 47.818 | schematic |
-| fs_n40C_3v00 | pg_hold=0 temp=-40 | 35.391 | schematic |
-| fs_n40C_3v00 | pg_hold=0 temp=125 | 37.247 | schematic |
-| fs_n40C_3v00 | pg_hold=1 temp=-40 | 36.186 | schematic |
-| fs_n40C_3v00 | pg_hold=1 temp=125 | 53.06 | schematic |
-| fs_125C_5v50 | pg_hold=0 temp=-40 | 41.418 | schematic |
-| fs_125C_5v50 | pg_hold=0 temp=125 | 53.712 | schematic |
-| fs_125C_5v50 | pg_hold=1 temp=-40 | 35.509 | schematic |
-| fs_125C_5v50 | pg_hold=1 temp=125 | 51.621 | schematic |
+| tt_027C_3v30 | pg_hold=0 temp=-40 | 64.046 | schematic |
+| tt_027C_3v30 | pg_hold=0 temp=125 | 64.889 | schematic |
+| tt_027C_3v30 | pg_hold=1 temp=-40 | 55.726 | schematic |
+| tt_027C_3v30 | pg_hold=1 temp=125 | 64.81 | schematic |
+| ss_n40C_3v00 | pg_hold=0 temp=-40 | 71.092 | schematic |
+| ss_n40C_3v00 | pg_hold=0 temp=125 | 70.775 | schematic |
+| ss_n40C_3v00 | pg_hold=1 temp=-40 | 60.169 | schematic |
+| ss_n40C_3v00 | pg_hold=1 temp=125 | 70.264 | schematic |
+| ff_125C_5v50 | pg_hold=0 temp=-40 | 58.62 | schematic |
+| ff_125C_5v50 | pg_hold=0 temp=125 | 61.893 | schematic |
+| ff_125C_5v50 | pg_hold=1 temp=-40 | 48.18 | schematic |
+| ff_125C_5v50 | pg_hold=1 temp=125 | 56.775 | schematic |
+| sf_n40C_3v00 | pg_hold=0 temp=-40 | 64.015 | schematic |
+| sf_n40C_3v00 | pg_hold=0 temp=125 | 64.075 | schematic |
+| sf_n40C_3v00 | pg_hold=1 temp=-40 | 50.896 | schematic |
+| sf_n40C_3v00 | pg_hold=1 temp=125 | 62.553 | schematic |
+| ff_125C_3v00 | pg_hold=0 temp=-40 | 56.185 | schematic |
+| ff_125C_3v00 | pg_hold=0 temp=125 | 56.435 | schematic |
+| ff_125C_3v00 | pg_hold=1 temp=-40 | 49.82 | schematic |
+| ff_125C_3v00 | pg_hold=1 temp=125 | 57.267 | schematic |
+| ss_n40C_5v50 | pg_hold=0 temp=-40 | 74.627 | schematic |
+| ss_n40C_5v50 | pg_hold=0 temp=125 | 79.14 | schematic |
+| ss_n40C_5v50 | pg_hold=1 temp=-40 | 64.118 | schematic |
+| ss_n40C_5v50 | pg_hold=1 temp=125 | 73.662 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=0 temp=-40 | 76.148 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=0 temp=125 | 81.456 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=1 temp=-40 | 65.678 | schematic |
+| ff_125C_5v50_rc_high | pg_hold=1 temp=125 | 74.068 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=0 temp=-40 | 55.561 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=0 temp=125 | 55.276 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=1 temp=-40 | 46.898 | schematic |
+| ss_n40C_3v00_rc_low | pg_hold=1 temp=125 | 56.108 | schematic |
+| fs_n40C_3v00 | pg_hold=0 temp=-40 | 63.139 | schematic |
+| fs_n40C_3v00 | pg_hold=0 temp=125 | 63.023 | schematic |
+| fs_n40C_3v00 | pg_hold=1 temp=-40 | 56.214 | schematic |
+| fs_n40C_3v00 | pg_hold=1 temp=125 | 64.286 | schematic |
+| fs_125C_5v50 | pg_hold=0 temp=-40 | 65.398 | schematic |
+| fs_125C_5v50 | pg_hold=0 temp=125 | 68.756 | schematic |
+| fs_125C_5v50 | pg_hold=1 temp=-40 | 57.161 | schematic |
+| fs_125C_5v50 | pg_hold=1 temp=125 | 65.329 | schematic |
 
 ### supply_dip
 
-Recovery of VREF to 1% after a dip of the supply from 3.0 V to 1.5 V. Limit at most 100 us. Status: pass. 12.1299 us (at most 100) at ff_125C_5v50_rc_high temp=125; 20 values from 10.108 to 12.13
+Recovery of VREF to 1% after a dip of the supply from 3.0 V to 1.5 V. Limit at most 100 us. Status: pass. 27.0992 us (at most 100) at ss_n40C_3v00 temp=-40; 20 values from 10.701 to 27.099
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 10.211 | schematic |
-| tt_027C_3v30 | temp=125 | 10.446 | schematic |
-| ss_n40C_3v00 | temp=-40 | 10.305 | schematic |
-| ss_n40C_3v00 | temp=125 | 11.013 | schematic |
-| ff_125C_5v50 | temp=-40 | 10.238 | schematic |
-| ff_125C_5v50 | temp=125 | 11.709 | schematic |
-| sf_n40C_3v00 | temp=-40 | 10.177 | schematic |
-| sf_n40C_3v00 | temp=125 | 10.405 | schematic |
-| ff_125C_3v00 | temp=-40 | 10.112 | schematic |
-| ff_125C_3v00 | temp=125 | 10.249 | schematic |
-| ss_n40C_5v50 | temp=-40 | 11.904 | schematic |
-| ss_n40C_5v50 | temp=125 | 11.79 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 11.868 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 12.13 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 10.108 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 10.449 | schematic |
-| fs_n40C_3v00 | temp=-40 | 10.213 | schematic |
-| fs_n40C_3v00 | temp=125 | 11.132 | schematic |
-| fs_125C_5v50 | temp=-40 | 11.484 | schematic |
-| fs_125C_5v50 | temp=125 | 11.651 | schematic |
+| tt_027C_3v30 | temp=-40 | 21.858 | schematic |
+| tt_027C_3v30 | temp=125 | 14.452 | schematic |
+| ss_n40C_3v00 | temp=-40 | 27.099 | schematic |
+| ss_n40C_3v00 | temp=125 | 17.361 | schematic |
+| ff_125C_5v50 | temp=-40 | 16.218 | schematic |
+| ff_125C_5v50 | temp=125 | 11.355 | schematic |
+| sf_n40C_3v00 | temp=-40 | 20.85 | schematic |
+| sf_n40C_3v00 | temp=125 | 12.912 | schematic |
+| ff_125C_3v00 | temp=-40 | 17.069 | schematic |
+| ff_125C_3v00 | temp=125 | 13.189 | schematic |
+| ss_n40C_5v50 | temp=-40 | 24.666 | schematic |
+| ss_n40C_5v50 | temp=125 | 13.249 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 24.771 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 10.701 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 17.441 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 16.634 | schematic |
+| fs_n40C_3v00 | temp=-40 | 22.696 | schematic |
+| fs_n40C_3v00 | temp=125 | 17.837 | schematic |
+| fs_125C_5v50 | temp=-40 | 22.188 | schematic |
+| fs_125C_5v50 | temp=125 | 13.748 | schematic |
 
 ### floating_trim_pin
 
@@ -619,465 +702,490 @@ VREF with TRIM2 floating against TRIM2 driven low. Limit at most 0.5 mV. Status:
 
 ### trim_step_min
 
-Smallest VREF step between adjacent trim codes at the trim temperature. Limit at least 6.5 mV. Status: pass. 7.794 mV (at least 6.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 7.794 to 7.922
+Smallest VREF step between adjacent trim codes at the trim temperature. Limit at least 6.5 mV. Status: pass. 7.668 mV (at least 6.5) at ff_125C_5v50_rc_high temp=27; 10 values from 7.668 to 7.894
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 7.856 | schematic |
-| ss_n40C_3v00 | temp=27 | 7.833 | schematic |
-| ff_125C_5v50 | temp=27 | 7.912 | schematic |
-| sf_n40C_3v00 | temp=27 | 7.846 | schematic |
-| ff_125C_3v00 | temp=27 | 7.829 | schematic |
-| ss_n40C_5v50 | temp=27 | 7.912 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 7.922 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 7.794 | schematic |
-| fs_n40C_3v00 | temp=27 | 7.813 | schematic |
-| fs_125C_5v50 | temp=27 | 7.906 | schematic |
+| tt_027C_3v30 | temp=27 | 7.8 | schematic |
+| ss_n40C_3v00 | temp=27 | 7.688 | schematic |
+| ff_125C_5v50 | temp=27 | 7.894 | schematic |
+| sf_n40C_3v00 | temp=27 | 7.796 | schematic |
+| ff_125C_3v00 | temp=27 | 7.82 | schematic |
+| ss_n40C_5v50 | temp=27 | 7.689 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 7.668 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 7.789 | schematic |
+| fs_n40C_3v00 | temp=27 | 7.763 | schematic |
+| fs_125C_5v50 | temp=27 | 7.821 | schematic |
 
 ### trim_step_max
 
-Largest VREF step between adjacent trim codes at the trim temperature. Limit at most 9.5 mV. Status: pass. 8.572 mV (at most 9.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 8.239 to 8.572
+Largest VREF step between adjacent trim codes at the trim temperature. Limit at most 9.5 mV. Status: pass. 8.575 mV (at most 9.5) at ss_n40C_3v00_rc_low temp=27; 10 values from 8.344 to 8.575
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 8.406 | schematic |
-| ss_n40C_3v00 | temp=27 | 8.421 | schematic |
-| ff_125C_5v50 | temp=27 | 8.333 | schematic |
-| sf_n40C_3v00 | temp=27 | 8.429 | schematic |
-| ff_125C_3v00 | temp=27 | 8.505 | schematic |
-| ss_n40C_5v50 | temp=27 | 8.255 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 8.239 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 8.572 | schematic |
-| fs_n40C_3v00 | temp=27 | 8.481 | schematic |
-| fs_125C_5v50 | temp=27 | 8.29 | schematic |
+| tt_027C_3v30 | temp=27 | 8.422 | schematic |
+| ss_n40C_3v00 | temp=27 | 8.452 | schematic |
+| ff_125C_5v50 | temp=27 | 8.348 | schematic |
+| sf_n40C_3v00 | temp=27 | 8.441 | schematic |
+| ff_125C_3v00 | temp=27 | 8.509 | schematic |
+| ss_n40C_5v50 | temp=27 | 8.38 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 8.382 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 8.575 | schematic |
+| fs_n40C_3v00 | temp=27 | 8.494 | schematic |
+| fs_125C_5v50 | temp=27 | 8.344 | schematic |
 
 ### trim_range_low
 
-VREF at code 0000 below the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 59.8445 mV (at least 52, at most 68) at fs_n40C_3v00 temp=27; 10 values from 59.844 to 60.126
+VREF at code 0000 below the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 59.693 mV (at least 52, at most 68) at ss_n40C_3v00 temp=27; 10 values from 59.693 to 60.106
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 59.938 | schematic |
-| ss_n40C_3v00 | temp=27 | 59.846 | schematic |
-| ff_125C_5v50 | temp=27 | 60.126 | schematic |
-| sf_n40C_3v00 | temp=27 | 59.929 | schematic |
-| ff_125C_3v00 | temp=27 | 59.971 | schematic |
-| ss_n40C_5v50 | temp=27 | 59.978 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 60.007 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 59.896 | schematic |
-| fs_n40C_3v00 | temp=27 | 59.844 | schematic |
-| fs_125C_5v50 | temp=27 | 60.016 | schematic |
+| tt_027C_3v30 | temp=27 | 59.879 | schematic |
+| ss_n40C_3v00 | temp=27 | 59.693 | schematic |
+| ff_125C_5v50 | temp=27 | 60.106 | schematic |
+| sf_n40C_3v00 | temp=27 | 59.874 | schematic |
+| ff_125C_3v00 | temp=27 | 59.959 | schematic |
+| ss_n40C_5v50 | temp=27 | 59.782 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 59.787 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 59.885 | schematic |
+| fs_n40C_3v00 | temp=27 | 59.787 | schematic |
+| fs_125C_5v50 | temp=27 | 59.937 | schematic |
 
 ### trim_range_high
 
-VREF at code 1111 above the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 59.8265 mV (at least 52, at most 68) at fs_n40C_3v00 temp=27; 10 values from 59.827 to 60.115
+VREF at code 1111 above the ladder centre. Limit at least 52 and at most 68 mV. Status: pass. 59.799 mV (at least 52, at most 68) at ss_n40C_3v00 temp=27; 10 values from 59.799 to 60.104
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=27 | 59.926 | schematic |
-| ss_n40C_3v00 | temp=27 | 59.831 | schematic |
-| ff_125C_5v50 | temp=27 | 60.115 | schematic |
-| sf_n40C_3v00 | temp=27 | 59.916 | schematic |
-| ff_125C_3v00 | temp=27 | 59.958 | schematic |
-| ss_n40C_5v50 | temp=27 | 59.968 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 59.998 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 59.879 | schematic |
-| fs_n40C_3v00 | temp=27 | 59.827 | schematic |
-| fs_125C_5v50 | temp=27 | 60.003 | schematic |
+| tt_027C_3v30 | temp=27 | 59.908 | schematic |
+| ss_n40C_3v00 | temp=27 | 59.799 | schematic |
+| ff_125C_5v50 | temp=27 | 60.104 | schematic |
+| sf_n40C_3v00 | temp=27 | 59.901 | schematic |
+| ff_125C_3v00 | temp=27 | 59.953 | schematic |
+| ss_n40C_5v50 | temp=27 | 59.868 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 59.884 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 59.876 | schematic |
+| fs_n40C_3v00 | temp=27 | 59.812 | schematic |
+| fs_125C_5v50 | temp=27 | 59.959 | schematic |
 
 ### function_trim_step
 
-VREF step from code 1000 to 1100 in the function bench. Limit at least 28 and at most 36 mV. Status: pass. 31.973 mV (at least 28, at most 36) at tt_027C_3v30
+VREF step from code 1000 to 1100 in the function bench. Limit at least 28 and at most 36 mV. Status: pass. 31.974 mV (at least 28, at most 36) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | - | 31.973 | schematic |
+| tt_027C_3v30 | - | 31.974 | schematic |
 
 ### tc_trimmed_mismatch
 
-Box TC after one trim at 27 C and 3.3 V, fixed-seed mismatch, mean plus three sigma. Limit at most 35 ppm/C. Status: fail. 36.14347 ppm/C (at most 35) at tt_027C_3v30 vdd=3.3, 3sigma of 30 samples; 2 values from -14.895 to 36.143, 1 outside
+Box TC after one trim at 27 C and 3.3 V, fixed-seed mismatch, mean plus three sigma. Limit at most 35 ppm/C. Status: fail. 36.03155 ppm/C (at most 35) at tt_027C_3v30 vdd=3.3, 3sigma of 30 samples; 2 values from -13.046 to 36.032, 1 outside
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | -14.895 | schematic |
-| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | 36.143 | schematic |
+| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | -13.046 | schematic |
+| tt_027C_3v30 | vdd=3.3, 3sigma of 30 samples | 36.032 | schematic |
 
 ### tc_trimmed_budget
 
-Box TC after trim at 27 C, the curvature-corrected budget, at 3.0 and 5.5 V. Limit at most 20 ppm/C. Status: pass. 6.0337 ppm/C (at most 20) at sf_n40C_3v00 vdd=5.5; 20 values from 3.5688 to 6.0337
+Box TC after trim at 27 C, the curvature-corrected budget, at 3.0 and 5.5 V. Limit at most 20 ppm/C. Status: pass. 6.0259 ppm/C (at most 20) at sf_n40C_3v00 vdd=5.5; 20 values from 3.5714 to 6.0259
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | vdd=3.0 | 3.6329 | schematic |
-| tt_027C_3v30 | vdd=5.5 | 4.8195 | schematic |
-| ss_n40C_3v00 | vdd=3.0 | 3.6881 | schematic |
-| ss_n40C_3v00 | vdd=5.5 | 4.8228 | schematic |
-| ff_125C_5v50 | vdd=3.0 | 3.8805 | schematic |
-| ff_125C_5v50 | vdd=5.5 | 4.292 | schematic |
-| sf_n40C_3v00 | vdd=3.0 | 3.9038 | schematic |
-| sf_n40C_3v00 | vdd=5.5 | 6.0337 | schematic |
-| ff_125C_3v00 | vdd=3.0 | 3.8805 | schematic |
-| ff_125C_3v00 | vdd=5.5 | 4.292 | schematic |
-| ss_n40C_5v50 | vdd=3.0 | 3.6881 | schematic |
-| ss_n40C_5v50 | vdd=5.5 | 4.8228 | schematic |
-| ff_125C_5v50_rc_high | vdd=3.0 | 3.6317 | schematic |
-| ff_125C_5v50_rc_high | vdd=5.5 | 5.5774 | schematic |
-| ss_n40C_3v00_rc_low | vdd=3.0 | 4.325 | schematic |
-| ss_n40C_3v00_rc_low | vdd=5.5 | 3.5688 | schematic |
-| fs_n40C_3v00 | vdd=3.0 | 3.7754 | schematic |
-| fs_n40C_3v00 | vdd=5.5 | 4.4857 | schematic |
-| fs_125C_5v50 | vdd=3.0 | 3.7754 | schematic |
-| fs_125C_5v50 | vdd=5.5 | 4.4857 | schematic |
+| tt_027C_3v30 | vdd=3.0 | 3.633 | schematic |
+| tt_027C_3v30 | vdd=5.5 | 4.8078 | schematic |
+| ss_n40C_3v00 | vdd=3.0 | 3.6892 | schematic |
+| ss_n40C_3v00 | vdd=5.5 | 4.8086 | schematic |
+| ff_125C_5v50 | vdd=3.0 | 3.8793 | schematic |
+| ff_125C_5v50 | vdd=5.5 | 4.2828 | schematic |
+| sf_n40C_3v00 | vdd=3.0 | 3.8971 | schematic |
+| sf_n40C_3v00 | vdd=5.5 | 6.0259 | schematic |
+| ff_125C_3v00 | vdd=3.0 | 3.8793 | schematic |
+| ff_125C_3v00 | vdd=5.5 | 4.2828 | schematic |
+| ss_n40C_5v50 | vdd=3.0 | 3.6892 | schematic |
+| ss_n40C_5v50 | vdd=5.5 | 4.8086 | schematic |
+| ff_125C_5v50_rc_high | vdd=3.0 | 3.6268 | schematic |
+| ff_125C_5v50_rc_high | vdd=5.5 | 5.578 | schematic |
+| ss_n40C_3v00_rc_low | vdd=3.0 | 4.3291 | schematic |
+| ss_n40C_3v00_rc_low | vdd=5.5 | 3.5714 | schematic |
+| fs_n40C_3v00 | vdd=3.0 | 3.7764 | schematic |
+| fs_n40C_3v00 | vdd=5.5 | 4.4747 | schematic |
+| fs_125C_5v50 | vdd=3.0 | 3.7764 | schematic |
+| fs_125C_5v50 | vdd=5.5 | 4.4747 | schematic |
 
 ### least_tc_shift
 
-VREF of least box TC at 27 C and 3.3 V against that of tt, the trim target. Limit at most 2 mV. Status: pass. 0.5327 mV (at most 2) at sf_n40C_3v00 vdd=3.3; 10 values from 0.0406 to 0.5327
+VREF of least box TC at 27 C and 3.3 V against that of tt, the trim target. Limit at most 2 mV. Status: pass. 0.5399 mV (at most 2) at sf_n40C_3v00 vdd=3.3; 10 values from 0.0469 to 0.5399
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | vdd=3.3 | 0.0406 | schematic |
-| ss_n40C_3v00 | vdd=3.3 | 0.2762 | schematic |
-| ff_125C_5v50 | vdd=3.3 | 0.2169 | schematic |
-| sf_n40C_3v00 | vdd=3.3 | 0.5327 | schematic |
-| ff_125C_3v00 | vdd=3.3 | 0.2169 | schematic |
-| ss_n40C_5v50 | vdd=3.3 | 0.2762 | schematic |
-| ff_125C_5v50_rc_high | vdd=3.3 | 0.3591 | schematic |
-| ss_n40C_3v00_rc_low | vdd=3.3 | 0.3169 | schematic |
-| fs_n40C_3v00 | vdd=3.3 | 0.1824 | schematic |
-| fs_125C_5v50 | vdd=3.3 | 0.1824 | schematic |
+| tt_027C_3v30 | vdd=3.3 | 0.0469 | schematic |
+| ss_n40C_3v00 | vdd=3.3 | 0.2833 | schematic |
+| ff_125C_5v50 | vdd=3.3 | 0.2109 | schematic |
+| sf_n40C_3v00 | vdd=3.3 | 0.5399 | schematic |
+| ff_125C_3v00 | vdd=3.3 | 0.2109 | schematic |
+| ss_n40C_5v50 | vdd=3.3 | 0.2833 | schematic |
+| ff_125C_5v50_rc_high | vdd=3.3 | 0.3635 | schematic |
+| ss_n40C_3v00_rc_low | vdd=3.3 | 0.3079 | schematic |
+| fs_n40C_3v00 | vdd=3.3 | 0.1764 | schematic |
+| fs_125C_5v50 | vdd=3.3 | 0.1764 | schematic |
+
+### kit_library_vref
+
+VREF at 27 C and 3.3 V before trim with the kit's standard ngspice library in place of the combined models. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.240366 V (at least 1.21, at most 1.27) at tt_027C_3v30 temp=27 vdd=3.3
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | temp=27 vdd=3.3 | 1.2404 | schematic |
 
 ### model_vref
 
-VREF at 27 C and 3.3 V before trim, from the model. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239589 V (at least 1.21, at most 1.27) at tt_027C_3v30
+VREF at 27 C and 3.3 V before trim, from the model. Limit at least 1.21 and at most 1.27 V. Status: pass. 1.239595 V (at least 1.21, at most 1.27) at tt_027C_3v30
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
 | tt_027C_3v30 | - | 1.2396 | schematic |
 
-### pm_buffer_load
+### psrr_1k
 
-Phase margin of the buffer into 10 pF with 10 uA drawn from VREF or pushed into it. Limit at least 45 deg. Status: pass. 54.8259 deg (at least 45) at ss_n40C_3v00_rc_low iload=-10u temp=-40; 60 values from 54.826 to 79.516
+Supply rejection at 1 kHz. Limit at least 60 dB. Status: pass. 61.85233 dB (at least 60) at ss_n40C_5v50; 10 values from 61.852 to 70.776
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | iload=10u temp=-40 | 73.083 | schematic |
-| tt_027C_3v30 | iload=10u temp=27 | 72.688 | schematic |
-| tt_027C_3v30 | iload=10u temp=125 | 73.022 | schematic |
-| tt_027C_3v30 | iload=-10u temp=-40 | 59.282 | schematic |
-| tt_027C_3v30 | iload=-10u temp=27 | 62.032 | schematic |
-| tt_027C_3v30 | iload=-10u temp=125 | 64.6 | schematic |
-| ss_n40C_3v00 | iload=10u temp=-40 | 78.618 | schematic |
-| ss_n40C_3v00 | iload=10u temp=27 | 78.305 | schematic |
-| ss_n40C_3v00 | iload=10u temp=125 | 78.652 | schematic |
-| ss_n40C_3v00 | iload=-10u temp=-40 | 62.281 | schematic |
-| ss_n40C_3v00 | iload=-10u temp=27 | 65.917 | schematic |
-| ss_n40C_3v00 | iload=-10u temp=125 | 68.927 | schematic |
-| ff_125C_5v50 | iload=10u temp=-40 | 66.446 | schematic |
-| ff_125C_5v50 | iload=10u temp=27 | 65.982 | schematic |
-| ff_125C_5v50 | iload=10u temp=125 | 66.354 | schematic |
-| ff_125C_5v50 | iload=-10u temp=-40 | 55.541 | schematic |
-| ff_125C_5v50 | iload=-10u temp=27 | 57.455 | schematic |
-| ff_125C_5v50 | iload=-10u temp=125 | 59.581 | schematic |
-| sf_n40C_3v00 | iload=10u temp=-40 | 72.552 | schematic |
-| sf_n40C_3v00 | iload=10u temp=27 | 72.16 | schematic |
-| sf_n40C_3v00 | iload=10u temp=125 | 72.532 | schematic |
-| sf_n40C_3v00 | iload=-10u temp=-40 | 58.547 | schematic |
-| sf_n40C_3v00 | iload=-10u temp=27 | 61.387 | schematic |
-| sf_n40C_3v00 | iload=-10u temp=125 | 64.038 | schematic |
-| ff_125C_3v00 | iload=10u temp=-40 | 66.323 | schematic |
-| ff_125C_3v00 | iload=10u temp=27 | 65.855 | schematic |
-| ff_125C_3v00 | iload=10u temp=125 | 66.172 | schematic |
-| ff_125C_3v00 | iload=-10u temp=-40 | 54.869 | schematic |
-| ff_125C_3v00 | iload=-10u temp=27 | 56.957 | schematic |
-| ff_125C_3v00 | iload=-10u temp=125 | 59.182 | schematic |
-| ss_n40C_5v50 | iload=10u temp=-40 | 79.047 | schematic |
-| ss_n40C_5v50 | iload=10u temp=27 | 78.687 | schematic |
-| ss_n40C_5v50 | iload=10u temp=125 | 79.006 | schematic |
-| ss_n40C_5v50 | iload=-10u temp=-40 | 63.709 | schematic |
-| ss_n40C_5v50 | iload=-10u temp=27 | 66.843 | schematic |
-| ss_n40C_5v50 | iload=-10u temp=125 | 69.619 | schematic |
-| ff_125C_5v50_rc_high | iload=10u temp=-40 | 79.516 | schematic |
-| ff_125C_5v50_rc_high | iload=10u temp=27 | 79.161 | schematic |
-| ff_125C_5v50_rc_high | iload=10u temp=125 | 79.464 | schematic |
-| ff_125C_5v50_rc_high | iload=-10u temp=-40 | 63.393 | schematic |
-| ff_125C_5v50_rc_high | iload=-10u temp=27 | 66.719 | schematic |
-| ff_125C_5v50_rc_high | iload=-10u temp=125 | 69.6 | schematic |
-| ss_n40C_3v00_rc_low | iload=10u temp=-40 | 65.728 | schematic |
-| ss_n40C_3v00_rc_low | iload=10u temp=27 | 65.222 | schematic |
-| ss_n40C_3v00_rc_low | iload=10u temp=125 | 65.54 | schematic |
-| ss_n40C_3v00_rc_low | iload=-10u temp=-40 | 54.826 | schematic |
-| ss_n40C_3v00_rc_low | iload=-10u temp=27 | 56.776 | schematic |
-| ss_n40C_3v00_rc_low | iload=-10u temp=125 | 58.934 | schematic |
-| fs_n40C_3v00 | iload=10u temp=-40 | 73.554 | schematic |
-| fs_n40C_3v00 | iload=10u temp=27 | 73.167 | schematic |
-| fs_n40C_3v00 | iload=10u temp=125 | 73.471 | schematic |
-| fs_n40C_3v00 | iload=-10u temp=-40 | 59.811 | schematic |
-| fs_n40C_3v00 | iload=-10u temp=27 | 62.532 | schematic |
-| fs_n40C_3v00 | iload=-10u temp=125 | 65.064 | schematic |
-| fs_125C_5v50 | iload=10u temp=-40 | 73.846 | schematic |
-| fs_125C_5v50 | iload=10u temp=27 | 73.431 | schematic |
-| fs_125C_5v50 | iload=10u temp=125 | 73.743 | schematic |
-| fs_125C_5v50 | iload=-10u temp=-40 | 60.822 | schematic |
-| fs_125C_5v50 | iload=-10u temp=27 | 63.239 | schematic |
-| fs_125C_5v50 | iload=-10u temp=125 | 65.611 | schematic |
+| tt_027C_3v30 | - | 70.776 | schematic |
+| ss_n40C_3v00 | - | 68.944 | schematic |
+| ff_125C_5v50 | - | 65.22 | schematic |
+| sf_n40C_3v00 | - | 69.469 | schematic |
+| ff_125C_3v00 | - | 67.055 | schematic |
+| ss_n40C_5v50 | - | 61.852 | schematic |
+| ff_125C_5v50_rc_high | - | 62.561 | schematic |
+| ss_n40C_3v00_rc_low | - | 68.527 | schematic |
+| fs_n40C_3v00 | - | 68.87 | schematic |
+| fs_125C_5v50 | - | 63.749 | schematic |
+
+### pm_buffer_load
+
+Phase margin of the buffer into 10 pF with 10 uA drawn from VREF or pushed into it. Limit at least 45 deg. Status: pass. 69.162 deg (at least 45) at ss_n40C_3v00_rc_low iload=-10u temp=-40; 60 values from 69.162 to 81.785
+
+| Corner | Point | Figure | Netlist |
+|---|---|---|---|
+| tt_027C_3v30 | iload=10u temp=-40 | 78.357 | schematic |
+| tt_027C_3v30 | iload=10u temp=27 | 78.302 | schematic |
+| tt_027C_3v30 | iload=10u temp=125 | 78.563 | schematic |
+| tt_027C_3v30 | iload=-10u temp=-40 | 71.984 | schematic |
+| tt_027C_3v30 | iload=-10u temp=27 | 73.399 | schematic |
+| tt_027C_3v30 | iload=-10u temp=125 | 74.714 | schematic |
+| ss_n40C_3v00 | iload=10u temp=-40 | 81.1 | schematic |
+| ss_n40C_3v00 | iload=10u temp=27 | 81.065 | schematic |
+| ss_n40C_3v00 | iload=10u temp=125 | 81.313 | schematic |
+| ss_n40C_3v00 | iload=-10u temp=-40 | 73.695 | schematic |
+| ss_n40C_3v00 | iload=-10u temp=27 | 75.478 | schematic |
+| ss_n40C_3v00 | iload=-10u temp=125 | 76.956 | schematic |
+| ff_125C_5v50 | iload=10u temp=-40 | 74.828 | schematic |
+| ff_125C_5v50 | iload=10u temp=27 | 74.78 | schematic |
+| ff_125C_5v50 | iload=10u temp=125 | 75.133 | schematic |
+| ff_125C_5v50 | iload=-10u temp=-40 | 69.744 | schematic |
+| ff_125C_5v50 | iload=-10u temp=27 | 70.813 | schematic |
+| ff_125C_5v50 | iload=-10u temp=125 | 72.003 | schematic |
+| sf_n40C_3v00 | iload=10u temp=-40 | 78.175 | schematic |
+| sf_n40C_3v00 | iload=10u temp=27 | 78.099 | schematic |
+| sf_n40C_3v00 | iload=10u temp=125 | 78.262 | schematic |
+| sf_n40C_3v00 | iload=-10u temp=-40 | 71.694 | schematic |
+| sf_n40C_3v00 | iload=-10u temp=27 | 73.131 | schematic |
+| sf_n40C_3v00 | iload=-10u temp=125 | 74.374 | schematic |
+| ff_125C_3v00 | iload=10u temp=-40 | 74.815 | schematic |
+| ff_125C_3v00 | iload=10u temp=27 | 74.729 | schematic |
+| ff_125C_3v00 | iload=10u temp=125 | 75.008 | schematic |
+| ff_125C_3v00 | iload=-10u temp=-40 | 69.372 | schematic |
+| ff_125C_3v00 | iload=-10u temp=27 | 70.51 | schematic |
+| ff_125C_3v00 | iload=-10u temp=125 | 71.703 | schematic |
+| ss_n40C_5v50 | iload=10u temp=-40 | 81.252 | schematic |
+| ss_n40C_5v50 | iload=10u temp=27 | 81.22 | schematic |
+| ss_n40C_5v50 | iload=10u temp=125 | 81.491 | schematic |
+| ss_n40C_5v50 | iload=-10u temp=-40 | 74.453 | schematic |
+| ss_n40C_5v50 | iload=-10u temp=27 | 75.996 | schematic |
+| ss_n40C_5v50 | iload=-10u temp=125 | 77.379 | schematic |
+| ff_125C_5v50_rc_high | iload=10u temp=-40 | 81.632 | schematic |
+| ff_125C_5v50_rc_high | iload=10u temp=27 | 81.583 | schematic |
+| ff_125C_5v50_rc_high | iload=10u temp=125 | 81.785 | schematic |
+| ff_125C_5v50_rc_high | iload=-10u temp=-40 | 74.485 | schematic |
+| ff_125C_5v50_rc_high | iload=-10u temp=27 | 76.098 | schematic |
+| ff_125C_5v50_rc_high | iload=-10u temp=125 | 77.465 | schematic |
+| ss_n40C_3v00_rc_low | iload=10u temp=-40 | 74.328 | schematic |
+| ss_n40C_3v00_rc_low | iload=10u temp=27 | 74.238 | schematic |
+| ss_n40C_3v00_rc_low | iload=10u temp=125 | 74.578 | schematic |
+| ss_n40C_3v00_rc_low | iload=-10u temp=-40 | 69.162 | schematic |
+| ss_n40C_3v00_rc_low | iload=-10u temp=27 | 70.247 | schematic |
+| ss_n40C_3v00_rc_low | iload=-10u temp=125 | 71.463 | schematic |
+| fs_n40C_3v00 | iload=10u temp=-40 | 78.506 | schematic |
+| fs_n40C_3v00 | iload=10u temp=27 | 78.467 | schematic |
+| fs_n40C_3v00 | iload=10u temp=125 | 78.758 | schematic |
+| fs_n40C_3v00 | iload=-10u temp=-40 | 72.15 | schematic |
+| fs_n40C_3v00 | iload=-10u temp=27 | 73.572 | schematic |
+| fs_n40C_3v00 | iload=-10u temp=125 | 74.914 | schematic |
+| fs_125C_5v50 | iload=10u temp=-40 | 78.575 | schematic |
+| fs_125C_5v50 | iload=10u temp=27 | 78.564 | schematic |
+| fs_125C_5v50 | iload=10u temp=125 | 78.905 | schematic |
+| fs_125C_5v50 | iload=-10u temp=-40 | 72.701 | schematic |
+| fs_125C_5v50 | iload=-10u temp=27 | 73.984 | schematic |
+| fs_125C_5v50 | iload=-10u temp=125 | 75.275 | schematic |
 
 ### pm_buffer_light
 
-Phase margin of the buffer into 1 pF, unloaded and with 10 uA drawn or pushed in. Limit at least 45 deg. Status: pass. 73.5587 deg (at least 45) at ss_n40C_3v00_rc_low cload=1p iload=-10u temp=-40; 90 values from 73.559 to 90.385
+Phase margin of the buffer into 1 pF, unloaded and with 10 uA drawn or pushed in. Limit at least 45 deg. Status: pass. 76.9386 deg (at least 45) at ss_n40C_3v00_rc_low cload=1p iload=-10u temp=-40; 90 values from 76.939 to 85.772
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | cload=1p iload=10u temp=-40 | 84.699 | schematic |
-| tt_027C_3v30 | cload=1p iload=10u temp=27 | 84.843 | schematic |
-| tt_027C_3v30 | cload=1p iload=10u temp=125 | 85.49 | schematic |
-| tt_027C_3v30 | cload=1p iload=0 temp=-40 | 82.524 | schematic |
-| tt_027C_3v30 | cload=1p iload=0 temp=27 | 82.992 | schematic |
-| tt_027C_3v30 | cload=1p iload=0 temp=125 | 83.929 | schematic |
-| tt_027C_3v30 | cload=1p iload=-10u temp=-40 | 77.006 | schematic |
-| tt_027C_3v30 | cload=1p iload=-10u temp=27 | 78.988 | schematic |
-| tt_027C_3v30 | cload=1p iload=-10u temp=125 | 80.938 | schematic |
-| ss_n40C_3v00 | cload=1p iload=10u temp=-40 | 88.5 | schematic |
-| ss_n40C_3v00 | cload=1p iload=10u temp=27 | 88.728 | schematic |
-| ss_n40C_3v00 | cload=1p iload=10u temp=125 | 89.418 | schematic |
-| ss_n40C_3v00 | cload=1p iload=0 temp=-40 | 86.196 | schematic |
-| ss_n40C_3v00 | cload=1p iload=0 temp=27 | 86.742 | schematic |
-| ss_n40C_3v00 | cload=1p iload=0 temp=125 | 87.711 | schematic |
-| ss_n40C_3v00 | cload=1p iload=-10u temp=-40 | 79.225 | schematic |
-| ss_n40C_3v00 | cload=1p iload=-10u temp=27 | 81.824 | schematic |
-| ss_n40C_3v00 | cload=1p iload=-10u temp=125 | 84.081 | schematic |
-| ff_125C_5v50 | cload=1p iload=10u temp=-40 | 80.739 | schematic |
-| ff_125C_5v50 | cload=1p iload=10u temp=27 | 80.722 | schematic |
-| ff_125C_5v50 | cload=1p iload=10u temp=125 | 81.286 | schematic |
-| ff_125C_5v50 | cload=1p iload=0 temp=-40 | 78.776 | schematic |
-| ff_125C_5v50 | cload=1p iload=0 temp=27 | 79.079 | schematic |
-| ff_125C_5v50 | cload=1p iload=0 temp=125 | 79.926 | schematic |
-| ff_125C_5v50 | cload=1p iload=-10u temp=-40 | 74.718 | schematic |
-| ff_125C_5v50 | cload=1p iload=-10u temp=27 | 76.049 | schematic |
-| ff_125C_5v50 | cload=1p iload=-10u temp=125 | 77.627 | schematic |
-| sf_n40C_3v00 | cload=1p iload=10u temp=-40 | 84.392 | schematic |
-| sf_n40C_3v00 | cload=1p iload=10u temp=27 | 84.517 | schematic |
-| sf_n40C_3v00 | cload=1p iload=10u temp=125 | 85.171 | schematic |
-| sf_n40C_3v00 | cload=1p iload=0 temp=-40 | 82.178 | schematic |
-| sf_n40C_3v00 | cload=1p iload=0 temp=27 | 82.639 | schematic |
-| sf_n40C_3v00 | cload=1p iload=0 temp=125 | 83.592 | schematic |
-| sf_n40C_3v00 | cload=1p iload=-10u temp=-40 | 76.543 | schematic |
-| sf_n40C_3v00 | cload=1p iload=-10u temp=27 | 78.569 | schematic |
-| sf_n40C_3v00 | cload=1p iload=-10u temp=125 | 80.562 | schematic |
-| ff_125C_3v00 | cload=1p iload=10u temp=-40 | 79.977 | schematic |
-| ff_125C_3v00 | cload=1p iload=10u temp=27 | 80.065 | schematic |
-| ff_125C_3v00 | cload=1p iload=10u temp=125 | 80.708 | schematic |
-| ff_125C_3v00 | cload=1p iload=0 temp=-40 | 77.959 | schematic |
-| ff_125C_3v00 | cload=1p iload=0 temp=27 | 78.375 | schematic |
-| ff_125C_3v00 | cload=1p iload=0 temp=125 | 79.314 | schematic |
-| ff_125C_3v00 | cload=1p iload=-10u temp=-40 | 73.621 | schematic |
-| ff_125C_3v00 | cload=1p iload=-10u temp=27 | 75.182 | schematic |
-| ff_125C_3v00 | cload=1p iload=-10u temp=125 | 76.917 | schematic |
-| ss_n40C_5v50 | cload=1p iload=10u temp=-40 | 89.525 | schematic |
-| ss_n40C_5v50 | cload=1p iload=10u temp=27 | 89.589 | schematic |
-| ss_n40C_5v50 | cload=1p iload=10u temp=125 | 90.163 | schematic |
-| ss_n40C_5v50 | cload=1p iload=0 temp=-40 | 87.262 | schematic |
-| ss_n40C_5v50 | cload=1p iload=0 temp=27 | 87.642 | schematic |
-| ss_n40C_5v50 | cload=1p iload=0 temp=125 | 88.497 | schematic |
-| ss_n40C_5v50 | cload=1p iload=-10u temp=-40 | 80.893 | schematic |
-| ss_n40C_5v50 | cload=1p iload=-10u temp=27 | 83.04 | schematic |
-| ss_n40C_5v50 | cload=1p iload=-10u temp=125 | 85.046 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=10u temp=-40 | 89.844 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=10u temp=27 | 89.849 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=10u temp=125 | 90.385 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=0 temp=-40 | 87.524 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=0 temp=27 | 87.85 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=0 temp=125 | 88.663 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=-40 | 80.751 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=27 | 82.971 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=125 | 85.001 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=-40 | 79.616 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=27 | 79.742 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=125 | 80.415 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=0 temp=-40 | 77.653 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=0 temp=27 | 78.103 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=0 temp=125 | 79.075 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=-40 | 73.559 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=27 | 75.087 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=125 | 76.826 | schematic |
-| fs_n40C_3v00 | cload=1p iload=10u temp=-40 | 84.778 | schematic |
-| fs_n40C_3v00 | cload=1p iload=10u temp=27 | 85.002 | schematic |
-| fs_n40C_3v00 | cload=1p iload=10u temp=125 | 85.692 | schematic |
-| fs_n40C_3v00 | cload=1p iload=0 temp=-40 | 82.636 | schematic |
-| fs_n40C_3v00 | cload=1p iload=0 temp=27 | 83.169 | schematic |
-| fs_n40C_3v00 | cload=1p iload=0 temp=125 | 84.141 | schematic |
-| fs_n40C_3v00 | cload=1p iload=-10u temp=-40 | 77.157 | schematic |
-| fs_n40C_3v00 | cload=1p iload=-10u temp=27 | 79.187 | schematic |
-| fs_n40C_3v00 | cload=1p iload=-10u temp=125 | 81.158 | schematic |
-| fs_125C_5v50 | cload=1p iload=10u temp=-40 | 85.708 | schematic |
-| fs_125C_5v50 | cload=1p iload=10u temp=27 | 85.808 | schematic |
-| fs_125C_5v50 | cload=1p iload=10u temp=125 | 86.408 | schematic |
-| fs_125C_5v50 | cload=1p iload=0 temp=-40 | 83.614 | schematic |
-| fs_125C_5v50 | cload=1p iload=0 temp=27 | 84.019 | schematic |
-| fs_125C_5v50 | cload=1p iload=0 temp=125 | 84.889 | schematic |
-| fs_125C_5v50 | cload=1p iload=-10u temp=-40 | 78.533 | schematic |
-| fs_125C_5v50 | cload=1p iload=-10u temp=27 | 80.254 | schematic |
-| fs_125C_5v50 | cload=1p iload=-10u temp=125 | 82.033 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=-40 | 82.897 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=27 | 83.021 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=125 | 83.366 | schematic |
+| tt_027C_3v30 | cload=1p iload=0 temp=-40 | 81.804 | schematic |
+| tt_027C_3v30 | cload=1p iload=0 temp=27 | 82.091 | schematic |
+| tt_027C_3v30 | cload=1p iload=0 temp=125 | 82.579 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=-40 | 79.114 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=27 | 80.125 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=125 | 81.097 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=-40 | 84.887 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=27 | 85.022 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=125 | 85.355 | schematic |
+| ss_n40C_3v00 | cload=1p iload=0 temp=-40 | 83.73 | schematic |
+| ss_n40C_3v00 | cload=1p iload=0 temp=27 | 84.027 | schematic |
+| ss_n40C_3v00 | cload=1p iload=0 temp=125 | 84.501 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=-40 | 80.359 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=27 | 81.629 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=125 | 82.719 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=-40 | 80.45 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=27 | 80.563 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=125 | 80.954 | schematic |
+| ff_125C_5v50 | cload=1p iload=0 temp=-40 | 79.475 | schematic |
+| ff_125C_5v50 | cload=1p iload=0 temp=27 | 79.748 | schematic |
+| ff_125C_5v50 | cload=1p iload=0 temp=125 | 80.282 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=-40 | 77.509 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=27 | 78.273 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=125 | 79.163 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=-40 | 82.793 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=27 | 82.889 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=125 | 83.122 | schematic |
+| sf_n40C_3v00 | cload=1p iload=0 temp=-40 | 81.678 | schematic |
+| sf_n40C_3v00 | cload=1p iload=0 temp=27 | 81.944 | schematic |
+| sf_n40C_3v00 | cload=1p iload=0 temp=125 | 82.325 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=-40 | 78.928 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=27 | 79.943 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=125 | 80.823 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=-40 | 80.325 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=27 | 80.437 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=125 | 80.801 | schematic |
+| ff_125C_3v00 | cload=1p iload=0 temp=-40 | 79.307 | schematic |
+| ff_125C_3v00 | cload=1p iload=0 temp=27 | 79.586 | schematic |
+| ff_125C_3v00 | cload=1p iload=0 temp=125 | 80.094 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=-40 | 77.172 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=27 | 78.003 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=125 | 78.896 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=-40 | 85.137 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=27 | 85.246 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=125 | 85.574 | schematic |
+| ss_n40C_5v50 | cload=1p iload=0 temp=-40 | 84.022 | schematic |
+| ss_n40C_5v50 | cload=1p iload=0 temp=27 | 84.288 | schematic |
+| ss_n40C_5v50 | cload=1p iload=0 temp=125 | 84.754 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=-40 | 80.994 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=27 | 82.08 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=125 | 83.093 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=-40 | 85.451 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=27 | 85.525 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=125 | 85.772 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=0 temp=-40 | 84.307 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=0 temp=27 | 84.54 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=0 temp=125 | 84.926 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=-40 | 81.086 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=27 | 82.197 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=125 | 83.165 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=-40 | 79.93 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=27 | 80.061 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=125 | 80.497 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=0 temp=-40 | 78.944 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=0 temp=27 | 79.24 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=0 temp=125 | 79.823 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=-40 | 76.939 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=27 | 77.756 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=125 | 78.707 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=-40 | 82.921 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=27 | 83.086 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=125 | 83.481 | schematic |
+| fs_n40C_3v00 | cload=1p iload=0 temp=-40 | 81.844 | schematic |
+| fs_n40C_3v00 | cload=1p iload=0 temp=27 | 82.166 | schematic |
+| fs_n40C_3v00 | cload=1p iload=0 temp=125 | 82.7 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=-40 | 79.163 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=27 | 80.204 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=125 | 81.222 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=-40 | 83.096 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=27 | 83.254 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=125 | 83.664 | schematic |
+| fs_125C_5v50 | cload=1p iload=0 temp=-40 | 82.06 | schematic |
+| fs_125C_5v50 | cload=1p iload=0 temp=27 | 82.372 | schematic |
+| fs_125C_5v50 | cload=1p iload=0 temp=125 | 82.919 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=-40 | 79.626 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=27 | 80.559 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=125 | 81.54 | schematic |
 
 ### gm_core
 
-Gain margin of the core loop, or the margin to its near miss where the phase never reaches -180 degrees. Limit at least 10 dB. Status: pass. 12.2829 dB (at least 10) at ff_125C_5v50 temp=125; 30 values from 12.283 to 14.048
+Gain margin of the core loop, or the margin to its near miss where the phase never reaches -180 degrees. Limit at least 10 dB. Status: pass. 12.2898 dB (at least 10) at ff_125C_5v50 temp=125; 30 values from 12.29 to 14.073
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | temp=-40 | 13.762 | schematic |
-| tt_027C_3v30 | temp=27 | 13.742 | schematic |
-| tt_027C_3v30 | temp=125 | 13.009 | schematic |
-| ss_n40C_3v00 | temp=-40 | 14.048 | schematic |
-| ss_n40C_3v00 | temp=27 | 13.955 | schematic |
-| ss_n40C_3v00 | temp=125 | 13.205 | schematic |
-| ff_125C_5v50 | temp=-40 | 12.818 | schematic |
-| ff_125C_5v50 | temp=27 | 12.925 | schematic |
-| ff_125C_5v50 | temp=125 | 12.283 | schematic |
-| sf_n40C_3v00 | temp=-40 | 14.006 | schematic |
-| sf_n40C_3v00 | temp=27 | 13.979 | schematic |
-| sf_n40C_3v00 | temp=125 | 13.35 | schematic |
-| ff_125C_3v00 | temp=-40 | 13.255 | schematic |
-| ff_125C_3v00 | temp=27 | 13.288 | schematic |
-| ff_125C_3v00 | temp=125 | 12.574 | schematic |
-| ss_n40C_5v50 | temp=-40 | 13.314 | schematic |
-| ss_n40C_5v50 | temp=27 | 13.356 | schematic |
-| ss_n40C_5v50 | temp=125 | 12.735 | schematic |
-| ff_125C_5v50_rc_high | temp=-40 | 13.21 | schematic |
-| ff_125C_5v50_rc_high | temp=27 | 13.262 | schematic |
-| ff_125C_5v50_rc_high | temp=125 | 12.757 | schematic |
-| ss_n40C_3v00_rc_low | temp=-40 | 13.183 | schematic |
-| ss_n40C_3v00_rc_low | temp=27 | 13.176 | schematic |
-| ss_n40C_3v00_rc_low | temp=125 | 12.356 | schematic |
-| fs_n40C_3v00 | temp=-40 | 13.707 | schematic |
-| fs_n40C_3v00 | temp=27 | 13.647 | schematic |
-| fs_n40C_3v00 | temp=125 | 12.835 | schematic |
-| fs_125C_5v50 | temp=-40 | 13.072 | schematic |
-| fs_125C_5v50 | temp=27 | 13.12 | schematic |
-| fs_125C_5v50 | temp=125 | 12.436 | schematic |
+| tt_027C_3v30 | temp=-40 | 13.78 | schematic |
+| tt_027C_3v30 | temp=27 | 13.76 | schematic |
+| tt_027C_3v30 | temp=125 | 13.025 | schematic |
+| ss_n40C_3v00 | temp=-40 | 14.073 | schematic |
+| ss_n40C_3v00 | temp=27 | 13.981 | schematic |
+| ss_n40C_3v00 | temp=125 | 13.23 | schematic |
+| ff_125C_5v50 | temp=-40 | 12.827 | schematic |
+| ff_125C_5v50 | temp=27 | 12.933 | schematic |
+| ff_125C_5v50 | temp=125 | 12.29 | schematic |
+| sf_n40C_3v00 | temp=-40 | 14.021 | schematic |
+| sf_n40C_3v00 | temp=27 | 13.995 | schematic |
+| sf_n40C_3v00 | temp=125 | 13.367 | schematic |
+| ff_125C_3v00 | temp=-40 | 13.263 | schematic |
+| ff_125C_3v00 | temp=27 | 13.295 | schematic |
+| ff_125C_3v00 | temp=125 | 12.58 | schematic |
+| ss_n40C_5v50 | temp=-40 | 13.34 | schematic |
+| ss_n40C_5v50 | temp=27 | 13.383 | schematic |
+| ss_n40C_5v50 | temp=125 | 12.76 | schematic |
+| ff_125C_5v50_rc_high | temp=-40 | 13.23 | schematic |
+| ff_125C_5v50_rc_high | temp=27 | 13.282 | schematic |
+| ff_125C_5v50_rc_high | temp=125 | 12.776 | schematic |
+| ss_n40C_3v00_rc_low | temp=-40 | 13.195 | schematic |
+| ss_n40C_3v00_rc_low | temp=27 | 13.188 | schematic |
+| ss_n40C_3v00_rc_low | temp=125 | 12.366 | schematic |
+| fs_n40C_3v00 | temp=-40 | 13.728 | schematic |
+| fs_n40C_3v00 | temp=27 | 13.667 | schematic |
+| fs_n40C_3v00 | temp=125 | 12.854 | schematic |
+| fs_125C_5v50 | temp=-40 | 13.094 | schematic |
+| fs_125C_5v50 | temp=27 | 13.142 | schematic |
+| fs_125C_5v50 | temp=125 | 12.456 | schematic |
 
 ### gm_buffer
 
-Gain margin of the buffer loop into 10 pF and 1 pF with 10 uA drawn from VREF or pushed into it. Limit at least 10 dB. Status: pass. 16.0678 dB (at least 10) at ff_125C_5v50_rc_high cload=10p iload=10u temp=125; 120 values from 16.068 to 28.75
+Gain margin of the buffer loop into 10 pF and 1 pF with 10 uA drawn from VREF or pushed into it. Limit at least 10 dB. Status: pass. 16.9587 dB (at least 10) at ff_125C_5v50_rc_high cload=10p iload=10u temp=125; 120 values from 16.959 to 21.429
 
 | Corner | Point | Figure | Netlist |
 |---|---|---|---|
-| tt_027C_3v30 | cload=10p iload=10u temp=-40 | 17.727 | schematic |
-| tt_027C_3v30 | cload=10p iload=10u temp=27 | 17.426 | schematic |
-| tt_027C_3v30 | cload=10p iload=10u temp=125 | 16.965 | schematic |
-| tt_027C_3v30 | cload=10p iload=-10u temp=-40 | 21.116 | schematic |
-| tt_027C_3v30 | cload=10p iload=-10u temp=27 | 19.797 | schematic |
-| tt_027C_3v30 | cload=10p iload=-10u temp=125 | 18.681 | schematic |
-| tt_027C_3v30 | cload=1p iload=10u temp=-40 | 19.876 | schematic |
-| tt_027C_3v30 | cload=1p iload=10u temp=27 | 18.936 | schematic |
-| tt_027C_3v30 | cload=1p iload=10u temp=125 | 17.786 | schematic |
-| tt_027C_3v30 | cload=1p iload=-10u temp=-40 | 26.124 | schematic |
-| tt_027C_3v30 | cload=1p iload=-10u temp=27 | 22.253 | schematic |
-| tt_027C_3v30 | cload=1p iload=-10u temp=125 | 19.762 | schematic |
-| ss_n40C_3v00 | cload=10p iload=10u temp=-40 | 17.387 | schematic |
-| ss_n40C_3v00 | cload=10p iload=10u temp=27 | 17.084 | schematic |
-| ss_n40C_3v00 | cload=10p iload=10u temp=125 | 16.622 | schematic |
-| ss_n40C_3v00 | cload=10p iload=-10u temp=-40 | 22.392 | schematic |
-| ss_n40C_3v00 | cload=10p iload=-10u temp=27 | 20.492 | schematic |
-| ss_n40C_3v00 | cload=10p iload=-10u temp=125 | 19.043 | schematic |
-| ss_n40C_3v00 | cload=1p iload=10u temp=-40 | 19.326 | schematic |
-| ss_n40C_3v00 | cload=1p iload=10u temp=27 | 18.363 | schematic |
-| ss_n40C_3v00 | cload=1p iload=10u temp=125 | 17.182 | schematic |
-| ss_n40C_3v00 | cload=1p iload=-10u temp=-40 | 27.604 | schematic |
-| ss_n40C_3v00 | cload=1p iload=-10u temp=27 | 22.417 | schematic |
-| ss_n40C_3v00 | cload=1p iload=-10u temp=125 | 19.553 | schematic |
-| ff_125C_5v50 | cload=10p iload=10u temp=-40 | 17.518 | schematic |
-| ff_125C_5v50 | cload=10p iload=10u temp=27 | 17.327 | schematic |
-| ff_125C_5v50 | cload=10p iload=10u temp=125 | 16.983 | schematic |
-| ff_125C_5v50 | cload=10p iload=-10u temp=-40 | 19.481 | schematic |
-| ff_125C_5v50 | cload=10p iload=-10u temp=27 | 18.724 | schematic |
-| ff_125C_5v50 | cload=10p iload=-10u temp=125 | 18.005 | schematic |
-| ff_125C_5v50 | cload=1p iload=10u temp=-40 | 20.277 | schematic |
-| ff_125C_5v50 | cload=1p iload=10u temp=27 | 19.444 | schematic |
-| ff_125C_5v50 | cload=1p iload=10u temp=125 | 18.359 | schematic |
-| ff_125C_5v50 | cload=1p iload=-10u temp=-40 | 24.603 | schematic |
-| ff_125C_5v50 | cload=1p iload=-10u temp=27 | 21.95 | schematic |
-| ff_125C_5v50 | cload=1p iload=-10u temp=125 | 19.874 | schematic |
-| sf_n40C_3v00 | cload=10p iload=10u temp=-40 | 17.656 | schematic |
-| sf_n40C_3v00 | cload=10p iload=10u temp=27 | 17.373 | schematic |
-| sf_n40C_3v00 | cload=10p iload=10u temp=125 | 16.98 | schematic |
-| sf_n40C_3v00 | cload=10p iload=-10u temp=-40 | 20.659 | schematic |
-| sf_n40C_3v00 | cload=10p iload=-10u temp=27 | 19.508 | schematic |
-| sf_n40C_3v00 | cload=10p iload=-10u temp=125 | 18.56 | schematic |
-| sf_n40C_3v00 | cload=1p iload=10u temp=-40 | 19.331 | schematic |
-| sf_n40C_3v00 | cload=1p iload=10u temp=27 | 18.507 | schematic |
-| sf_n40C_3v00 | cload=1p iload=10u temp=125 | 17.575 | schematic |
-| sf_n40C_3v00 | cload=1p iload=-10u temp=-40 | 24.488 | schematic |
-| sf_n40C_3v00 | cload=1p iload=-10u temp=27 | 21.458 | schematic |
-| sf_n40C_3v00 | cload=1p iload=-10u temp=125 | 19.421 | schematic |
-| ff_125C_3v00 | cload=10p iload=10u temp=-40 | 18.158 | schematic |
-| ff_125C_3v00 | cload=10p iload=10u temp=27 | 17.798 | schematic |
-| ff_125C_3v00 | cload=10p iload=10u temp=125 | 17.346 | schematic |
-| ff_125C_3v00 | cload=10p iload=-10u temp=-40 | 20.005 | schematic |
-| ff_125C_3v00 | cload=10p iload=-10u temp=27 | 19.13 | schematic |
-| ff_125C_3v00 | cload=10p iload=-10u temp=125 | 18.313 | schematic |
-| ff_125C_3v00 | cload=1p iload=10u temp=-40 | 20.805 | schematic |
-| ff_125C_3v00 | cload=1p iload=10u temp=27 | 19.853 | schematic |
-| ff_125C_3v00 | cload=1p iload=10u temp=125 | 18.686 | schematic |
-| ff_125C_3v00 | cload=1p iload=-10u temp=-40 | 25.753 | schematic |
-| ff_125C_3v00 | cload=1p iload=-10u temp=27 | 22.582 | schematic |
-| ff_125C_3v00 | cload=1p iload=-10u temp=125 | 20.305 | schematic |
-| ss_n40C_5v50 | cload=10p iload=10u temp=-40 | 16.663 | schematic |
-| ss_n40C_5v50 | cload=10p iload=10u temp=27 | 16.494 | schematic |
-| ss_n40C_5v50 | cload=10p iload=10u temp=125 | 16.18 | schematic |
-| ss_n40C_5v50 | cload=10p iload=-10u temp=-40 | 21.357 | schematic |
-| ss_n40C_5v50 | cload=10p iload=-10u temp=27 | 19.795 | schematic |
-| ss_n40C_5v50 | cload=10p iload=-10u temp=125 | 18.533 | schematic |
-| ss_n40C_5v50 | cload=1p iload=10u temp=-40 | 18.789 | schematic |
-| ss_n40C_5v50 | cload=1p iload=10u temp=27 | 17.917 | schematic |
-| ss_n40C_5v50 | cload=1p iload=10u temp=125 | 16.842 | schematic |
-| ss_n40C_5v50 | cload=1p iload=-10u temp=-40 | 25.569 | schematic |
-| ss_n40C_5v50 | cload=1p iload=-10u temp=27 | 21.564 | schematic |
-| ss_n40C_5v50 | cload=1p iload=-10u temp=125 | 19.024 | schematic |
-| ff_125C_5v50_rc_high | cload=10p iload=10u temp=-40 | 16.41 | schematic |
-| ff_125C_5v50_rc_high | cload=10p iload=10u temp=27 | 16.298 | schematic |
-| ff_125C_5v50_rc_high | cload=10p iload=10u temp=125 | 16.068 | schematic |
-| ff_125C_5v50_rc_high | cload=10p iload=-10u temp=-40 | 21.034 | schematic |
-| ff_125C_5v50_rc_high | cload=10p iload=-10u temp=27 | 19.567 | schematic |
-| ff_125C_5v50_rc_high | cload=10p iload=-10u temp=125 | 18.453 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=10u temp=-40 | 18.217 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=10u temp=27 | 17.478 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=10u temp=125 | 16.621 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=-40 | 24.217 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=27 | 20.863 | schematic |
-| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=125 | 18.757 | schematic |
-| ss_n40C_3v00_rc_low | cload=10p iload=10u temp=-40 | 18.363 | schematic |
-| ss_n40C_3v00_rc_low | cload=10p iload=10u temp=27 | 17.962 | schematic |
-| ss_n40C_3v00_rc_low | cload=10p iload=10u temp=125 | 17.445 | schematic |
-| ss_n40C_3v00_rc_low | cload=10p iload=-10u temp=-40 | 20.208 | schematic |
-| ss_n40C_3v00_rc_low | cload=10p iload=-10u temp=27 | 19.305 | schematic |
-| ss_n40C_3v00_rc_low | cload=10p iload=-10u temp=125 | 18.414 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=-40 | 21.584 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=27 | 20.485 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=125 | 19.096 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=-40 | 27.437 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=27 | 23.495 | schematic |
-| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=125 | 20.784 | schematic |
-| fs_n40C_3v00 | cload=10p iload=10u temp=-40 | 17.954 | schematic |
-| fs_n40C_3v00 | cload=10p iload=10u temp=27 | 17.595 | schematic |
-| fs_n40C_3v00 | cload=10p iload=10u temp=125 | 17.061 | schematic |
-| fs_n40C_3v00 | cload=10p iload=-10u temp=-40 | 21.651 | schematic |
-| fs_n40C_3v00 | cload=10p iload=-10u temp=27 | 20.189 | schematic |
-| fs_n40C_3v00 | cload=10p iload=-10u temp=125 | 18.919 | schematic |
-| fs_n40C_3v00 | cload=1p iload=10u temp=-40 | 20.642 | schematic |
-| fs_n40C_3v00 | cload=1p iload=10u temp=27 | 19.541 | schematic |
-| fs_n40C_3v00 | cload=1p iload=10u temp=125 | 18.174 | schematic |
-| fs_n40C_3v00 | cload=1p iload=-10u temp=-40 | 28.75 | schematic |
-| fs_n40C_3v00 | cload=1p iload=-10u temp=27 | 23.412 | schematic |
-| fs_n40C_3v00 | cload=1p iload=-10u temp=125 | 20.348 | schematic |
-| fs_125C_5v50 | cload=10p iload=10u temp=-40 | 17.184 | schematic |
-| fs_125C_5v50 | cload=10p iload=10u temp=27 | 17.009 | schematic |
-| fs_125C_5v50 | cload=10p iload=10u temp=125 | 16.607 | schematic |
-| fs_125C_5v50 | cload=10p iload=-10u temp=-40 | 20.741 | schematic |
-| fs_125C_5v50 | cload=10p iload=-10u temp=27 | 19.54 | schematic |
-| fs_125C_5v50 | cload=10p iload=-10u temp=125 | 18.451 | schematic |
-| fs_125C_5v50 | cload=1p iload=10u temp=-40 | 20.062 | schematic |
-| fs_125C_5v50 | cload=1p iload=10u temp=27 | 19.07 | schematic |
-| fs_125C_5v50 | cload=1p iload=10u temp=125 | 17.794 | schematic |
-| fs_125C_5v50 | cload=1p iload=-10u temp=-40 | 26.669 | schematic |
-| fs_125C_5v50 | cload=1p iload=-10u temp=27 | 22.539 | schematic |
-| fs_125C_5v50 | cload=1p iload=-10u temp=125 | 19.809 | schematic |
+| tt_027C_3v30 | cload=10p iload=10u temp=-40 | 18.561 | schematic |
+| tt_027C_3v30 | cload=10p iload=10u temp=27 | 18.209 | schematic |
+| tt_027C_3v30 | cload=10p iload=10u temp=125 | 17.737 | schematic |
+| tt_027C_3v30 | cload=10p iload=-10u temp=-40 | 20.905 | schematic |
+| tt_027C_3v30 | cload=10p iload=-10u temp=27 | 20.025 | schematic |
+| tt_027C_3v30 | cload=10p iload=-10u temp=125 | 19.163 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=-40 | 18.786 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=27 | 18.259 | schematic |
+| tt_027C_3v30 | cload=1p iload=10u temp=125 | 17.632 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=-40 | 20.57 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=27 | 19.521 | schematic |
+| tt_027C_3v30 | cload=1p iload=-10u temp=125 | 18.532 | schematic |
+| ss_n40C_3v00 | cload=10p iload=10u temp=-40 | 18.022 | schematic |
+| ss_n40C_3v00 | cload=10p iload=10u temp=27 | 17.625 | schematic |
+| ss_n40C_3v00 | cload=10p iload=10u temp=125 | 17.087 | schematic |
+| ss_n40C_3v00 | cload=10p iload=-10u temp=-40 | 20.887 | schematic |
+| ss_n40C_3v00 | cload=10p iload=-10u temp=27 | 19.806 | schematic |
+| ss_n40C_3v00 | cload=10p iload=-10u temp=125 | 18.809 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=-40 | 18.717 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=27 | 18.144 | schematic |
+| ss_n40C_3v00 | cload=1p iload=10u temp=125 | 17.464 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=-40 | 20.723 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=27 | 19.509 | schematic |
+| ss_n40C_3v00 | cload=1p iload=-10u temp=125 | 18.414 | schematic |
+| ff_125C_5v50 | cload=10p iload=10u temp=-40 | 19.286 | schematic |
+| ff_125C_5v50 | cload=10p iload=10u temp=27 | 19.014 | schematic |
+| ff_125C_5v50 | cload=10p iload=10u temp=125 | 18.582 | schematic |
+| ff_125C_5v50 | cload=10p iload=-10u temp=-40 | 20.889 | schematic |
+| ff_125C_5v50 | cload=10p iload=-10u temp=27 | 20.279 | schematic |
+| ff_125C_5v50 | cload=10p iload=-10u temp=125 | 19.592 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=-40 | 19.49 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=27 | 18.943 | schematic |
+| ff_125C_5v50 | cload=1p iload=10u temp=125 | 18.301 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=-40 | 20.837 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=27 | 19.94 | schematic |
+| ff_125C_5v50 | cload=1p iload=-10u temp=125 | 19.034 | schematic |
+| sf_n40C_3v00 | cload=10p iload=10u temp=-40 | 18.346 | schematic |
+| sf_n40C_3v00 | cload=10p iload=10u temp=27 | 18.045 | schematic |
+| sf_n40C_3v00 | cload=10p iload=10u temp=125 | 17.726 | schematic |
+| sf_n40C_3v00 | cload=10p iload=-10u temp=-40 | 20.693 | schematic |
+| sf_n40C_3v00 | cload=10p iload=-10u temp=27 | 19.86 | schematic |
+| sf_n40C_3v00 | cload=10p iload=-10u temp=125 | 19.124 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=-40 | 18.383 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=27 | 17.925 | schematic |
+| sf_n40C_3v00 | cload=1p iload=10u temp=125 | 17.544 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=-40 | 20.098 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=27 | 19.145 | schematic |
+| sf_n40C_3v00 | cload=1p iload=-10u temp=125 | 18.416 | schematic |
+| ff_125C_3v00 | cload=10p iload=10u temp=-40 | 19.27 | schematic |
+| ff_125C_3v00 | cload=10p iload=10u temp=27 | 18.973 | schematic |
+| ff_125C_3v00 | cload=10p iload=10u temp=125 | 18.56 | schematic |
+| ff_125C_3v00 | cload=10p iload=-10u temp=-40 | 21.139 | schematic |
+| ff_125C_3v00 | cload=10p iload=-10u temp=27 | 20.416 | schematic |
+| ff_125C_3v00 | cload=10p iload=-10u temp=125 | 19.68 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=-40 | 18.892 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=27 | 18.439 | schematic |
+| ff_125C_3v00 | cload=1p iload=10u temp=125 | 17.9 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=-40 | 20.461 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=27 | 19.574 | schematic |
+| ff_125C_3v00 | cload=1p iload=-10u temp=125 | 18.725 | schematic |
+| ss_n40C_5v50 | cload=10p iload=10u temp=-40 | 18.06 | schematic |
+| ss_n40C_5v50 | cload=10p iload=10u temp=27 | 17.686 | schematic |
+| ss_n40C_5v50 | cload=10p iload=10u temp=125 | 17.118 | schematic |
+| ss_n40C_5v50 | cload=10p iload=-10u temp=-40 | 20.478 | schematic |
+| ss_n40C_5v50 | cload=10p iload=-10u temp=27 | 19.576 | schematic |
+| ss_n40C_5v50 | cload=10p iload=-10u temp=125 | 18.667 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=-40 | 19.285 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=27 | 18.622 | schematic |
+| ss_n40C_5v50 | cload=1p iload=10u temp=125 | 17.845 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=-40 | 20.946 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=27 | 19.79 | schematic |
+| ss_n40C_5v50 | cload=1p iload=-10u temp=125 | 18.666 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=10u temp=-40 | 17.735 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=10u temp=27 | 17.413 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=10u temp=125 | 16.959 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=-10u temp=-40 | 20.228 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=-10u temp=27 | 19.373 | schematic |
+| ff_125C_5v50_rc_high | cload=10p iload=-10u temp=125 | 18.557 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=-40 | 18.965 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=27 | 18.349 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=10u temp=125 | 17.735 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=-40 | 20.588 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=27 | 19.497 | schematic |
+| ff_125C_5v50_rc_high | cload=1p iload=-10u temp=125 | 18.549 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=10u temp=-40 | 19.646 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=10u temp=27 | 19.305 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=10u temp=125 | 18.798 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=-10u temp=-40 | 21.429 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=-10u temp=27 | 20.666 | schematic |
+| ss_n40C_3v00_rc_low | cload=10p iload=-10u temp=125 | 19.852 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=-40 | 19.307 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=27 | 18.834 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=10u temp=125 | 18.183 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=-40 | 20.855 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=27 | 19.936 | schematic |
+| ss_n40C_3v00_rc_low | cload=1p iload=-10u temp=125 | 18.979 | schematic |
+| fs_n40C_3v00 | cload=10p iload=10u temp=-40 | 18.83 | schematic |
+| fs_n40C_3v00 | cload=10p iload=10u temp=27 | 18.402 | schematic |
+| fs_n40C_3v00 | cload=10p iload=10u temp=125 | 17.837 | schematic |
+| fs_n40C_3v00 | cload=10p iload=-10u temp=-40 | 21.236 | schematic |
+| fs_n40C_3v00 | cload=10p iload=-10u temp=27 | 20.261 | schematic |
+| fs_n40C_3v00 | cload=10p iload=-10u temp=125 | 19.3 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=-40 | 19.111 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=27 | 18.544 | schematic |
+| fs_n40C_3v00 | cload=1p iload=10u temp=125 | 17.809 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=-40 | 21.01 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=27 | 19.87 | schematic |
+| fs_n40C_3v00 | cload=1p iload=-10u temp=125 | 18.75 | schematic |
+| fs_125C_5v50 | cload=10p iload=10u temp=-40 | 18.885 | schematic |
+| fs_125C_5v50 | cload=10p iload=10u temp=27 | 18.477 | schematic |
+| fs_125C_5v50 | cload=10p iload=10u temp=125 | 17.888 | schematic |
+| fs_125C_5v50 | cload=10p iload=-10u temp=-40 | 20.913 | schematic |
+| fs_125C_5v50 | cload=10p iload=-10u temp=27 | 20.085 | schematic |
+| fs_125C_5v50 | cload=10p iload=-10u temp=125 | 19.196 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=-40 | 19.733 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=27 | 19.068 | schematic |
+| fs_125C_5v50 | cload=1p iload=10u temp=125 | 18.237 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=-40 | 21.349 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=27 | 20.225 | schematic |
+| fs_125C_5v50 | cload=1p iload=-10u temp=125 | 19.063 | schematic |
