@@ -157,7 +157,7 @@ gives VREF against temperature, supply and trim code. The model bench
 the correction, the op-amp, the buffer and the trim switches at the corner,
 and never from the whole circuit's VREF, with which it is then compared.
 `make model` fits it at the four locked corners (0.051 to 0.056 mV, commit
-4c6c6b1) and commits their cards as model/quellcurve_CORNER.spice. The
+0ff4439, 1.4 minutes on 8 cores) and commits their cards as model/quellcurve_CORNER.spice. The
 datasheet, doc/datasheet.rst, gives the kit's absolute ratings, every row
 with its minimum, typical and maximum, conditions, source and run, the supply
 current and load regulation at every locked corner, the start-up peaks, the
