@@ -98,7 +98,7 @@ xmo20  OUT    x      VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5 w=8   l=6       ad
 * capacitor to OUT and follows VDD. The series R-C from x to VDD and xcm damp the
 * pole pair of x and OUT, which otherwise sustains a limit cycle whenever the
 * boost amplifiers saturate. xcm also keeps the output-side boost loop stable
-* into 1 pF, at about 7 dB of rejection at 100 kHz.
+* into 1 pF, and costs about 7 dB of rejection at 100 kHz.
 xrz    s2     zero   VSS   sky130_fd_pr__res_high_po w=1.41 l=30  $ 7.2 kOhm, zero of Cc at 2.8 MHz, below the boost loop's crossover
 xcc    zero   OUT          sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1   $ 8 pF, crossover 0.4 to 0.75 MHz
 xrv    x      xv     VSS   sky130_fd_pr__res_high_po w=1.41 l=129  $ 30 kOhm

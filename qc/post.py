@@ -288,12 +288,10 @@ def trim_pin():
     print(f"pin_current_max_na = {np.abs(pin_current).max() * 1e9:.4g}")
 
 
-# Strips of each chain in circuit at code 1000, and Rb against R0 in R units
+# Strips of each chain in circuit at code 1000
 R0_STRIPS, R1_UNIT_STRIPS, R1_STEP_STRIPS, RB_STRIPS, RF_STRIPS = 4, 15, 8, 14, 43
 DIVIDER_TOP_STRIPS, DIVIDER_BOTTOM_STRIPS = 1, 16
-RB_OVER_R0 = 14 / 4
 COEFFICIENT = 1e-3
-THERMAL_VOLTAGE_PER_K = BOLTZMANN_OVER_CHARGE
 
 
 def terms():
@@ -309,13 +307,13 @@ def terms():
               "top": (vref, fb, DIVIDER_TOP_STRIPS), "bottom": (fb, 0.0 * fb, DIVIDER_BOTTOM_STRIPS)}
     gain = vref / ref
     r1_drop = ref - s0
-    correction = (cx - ce) / (vb - b1) / RB_OVER_R0
+    correction = (cx - ce) / (vb - b1) * R0_STRIPS / RB_STRIPS
     kelvin = celsius + 273.15
 
     # VREF moved by a relative change of each chain, to first order
     def shift(relative):
         at_ref = (r1_drop * relative["r1"] - r1_drop / (1 + correction) * relative["r0"]
-                  - r1_drop * correction / (1 + correction) * (relative["rb"] - THERMAL_VOLTAGE_PER_K * kelvin / (cx - ce) * relative["rf"]))
+                  - r1_drop * correction / (1 + correction) * (relative["rb"] - BOLTZMANN_OVER_CHARGE * kelvin / (cx - ce) * relative["rf"]))
         return gain * at_ref + ref * (gain - 1) * (relative["top"] - relative["bottom"])
 
     # Across each strip the change is the coefficient times its own voltage, so
