@@ -53,7 +53,8 @@ named as in ``signoff/quellcurve.limits.toml``, and project rows as in
        qc_startup, which does not depend on PG.
      - ``pm_core`` at every corner and three temperatures; ``startup`` cold
        and hot; project rows ``startup_pg_held`` (PG held at 0 V or at VDD
-       for 30 us) and ``supply_dip`` (3.0 V to 1.5 V and back).
+       for 30 us) and ``supply_dip`` (from the corner's own supply to 1.5 V
+       and back).
    * - DR4
      - A start-up released by a voltage hands over cold at picoamps and takes
        about 0.3 s.
@@ -497,10 +498,11 @@ extracted core equals the schematic's.
        corner with no mismatch samples unless SAMPLES asks, and prints each
        row's conditions, limit and verdict. scripts/datasheet.py writes
        its sections into doc/datasheet.rst between markers, from the spec
-       records of a sign-off run, the kit's device list and cards, and the
-       datasheet benches ``load``, ``trim_pin`` and ``terms``, and names
-       the run of every figure. scripts/model_report.py and
-       scripts/block_area.py write their sections the same way.
+       records of a sign-off run, the transistors' ratings in the SkyWater
+       SKY130 PDK documentation, the kit's cards, and the datasheet benches
+       ``load``, ``trim_pin`` and ``terms``, and names the run of every
+       figure. scripts/model_report.py and scripts/block_area.py write
+       their sections the same way.
      - tests/test_datasheet.py (a missing or garbled record and a missing
        section fail); ``make datasheet``; ``patch --dry-run -F0 -p1`` of
        each fault on a copy of the tree; ``make sim CORNER=ss TEMP=-40``

@@ -42,8 +42,15 @@ SOFTWARE = {"Software": "scripts/datasheet.py"}
 SOURCE = "qc_array from its extracted layout and the other blocks from their schematics"
 
 # Kit files, under $PDK_ROOT
-KIT_DEVICES = "sky130A/libs.tech/xschem/sky130_fd_pr/README.md"
 KIT_MODELS = "sky130A/libs.tech/combined/continuous"
+
+# Transistor ratings: the operating voltages where the kit's SPICE models are
+# valid, from the SkyWater SKY130 PDK documentation, section Device Details
+RATINGS_SOURCE = "SkyWater SKY130 PDK documentation"
+DEVICE_RATINGS = {
+    "nfet_g5v0d10v5": {"section": "5.0V/10.5V NMOS FET", "vgs": (0, 5.5), "vds": (0, 11.0), "vbs": (0, -5.5)},
+    "pfet_g5v0d10v5": {"section": "5.0V/10.5V PMOS FET", "vgs": (0, -5.5), "vds": (0, -11.0), "vbs": (0, 5.5)},
+}
 
 # Benches whose figure is taken over a sweep of temperature or supply
 TEMPERATURE_SWEPT = ("trim", "least_tc", "dvbe", "ratio", "replica", "model")
@@ -242,33 +249,6 @@ def used_devices():
     return sorted(found)
 
 
-def kit_device_list(root):
-    """Title of the kit's device list and its description of each symbol, by symbol name."""
-    path = root / KIT_DEVICES
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file, so the kit's device ratings can't be read")
-    text = path.read_text()
-    title = re.search(r"^# (.+?)\s*$", text, re.M)
-    listing = re.search(r"^## DEVICE LIST\s*$(.*?)^## ", text, re.M | re.S)
-    if not title or not listing:
-        raise DatasheetError(f"{path}: no title or no section DEVICE LIST")
-    entries = dict(re.findall(r"^\|\s*`(\w+)\.sym`\s*\|\s*([^|]+?)\s*\|", listing[1], re.M))
-    return title[1], entries
-
-
-def device_entry(device, entries):
-    """The kit's list entry of a device, the symbol name first and then without a W..L.. suffix."""
-    for name in (device, re.sub(r"_W\w+L\w+$", "", device)):
-        if name in entries:
-            return name, entries[name]
-    raise DatasheetError(f"the kit's device list has no entry for {device}")
-
-
-def rating(text, quantity):
-    found = re.search(rf"([\d.]+)\s*V\s+{quantity}\b", text)
-    return float(found[1]) if found else None
-
-
 def subcircuit(root, file, device):
     path = root / KIT_MODELS / file
     if not path.is_file():
@@ -314,42 +294,48 @@ def capacitor_spread(root):
     return spread
 
 
-def ratings_section(root, corners):
-    title, entries = kit_device_list(root)
-    rows, gate, drain = [], [], []
-    for device in used_devices():
-        symbol, text = device_entry(device, entries)
-        rows.append([f"sky130_fd_pr__{device}", f"{symbol}: {text}"])
-        for quantity, found in (("Vgs", gate), ("Vds", drain)):
-            value = rating(text, quantity)
-            if value is not None and "fet" in device:
-                found.append(value)
-    if not gate or not drain:
-        raise DatasheetError("the kit's device list gives no Vgs or Vds rating for the block's transistors")
-    supply = min(gate + drain)
+def supply_dip():
+    """Fall, hold and return times (us) and the low level (V) of the supply dip in bench/dip.sp."""
+    path = ROOT / "bench/dip.sp"
+    found = re.search(r"^vsup\s.*pwl\(0 0 ([\d.]+)u \{vdd\} ([\d.]+)u \{vdd\} ([\d.]+)u ([\d.]+) ([\d.]+)u \4 "
+                      r"([\d.]+)u \{vdd\}\)", path.read_text(), re.M)
+    if not found:
+        raise DatasheetError(f"{path}: no supply of the form pwl(0 0 ramp {{vdd}} fall {{vdd}} low LEVEL rise LEVEL "
+                             "back {vdd})")
+    _, fall, low, level, rise, back = (float(value) for value in found.groups())
+    return {"fall_us": low - fall, "hold_us": rise - low, "return_us": back - rise, "low_v": level}
+
+
+def ratings_section(corners):
+    transistors = [device for device in used_devices() if "fet" in device]
+    unrated = [device for device in transistors if device not in DEVICE_RATINGS]
+    if not transistors or unrated:
+        raise DatasheetError(f"no rating is held for the transistors {', '.join(unrated) or '(none found)'}")
+    supply = min(abs(DEVICE_RATINGS[device]["vgs"][1]) for device in transistors)
+    drain = min(abs(DEVICE_RATINGS[device]["vds"][1]) for device in transistors)
     top = max(corner["vdd"] for corner in corners)
-    lines = banner(f"the kit's {title}, section Device list, under $PDK_ROOT") + [
-        f"The ratings below are the kit's, as its {title} (section Device list) gives them for the devices of "
-        "the block. quellcurve adds no rating of its own and no stress run.",
-        "",
-    ]
-    lines += list_table(["Device", "The kit's description"], rows, [40, 60])
-    lines += [
-        f"The supply and the TRIM pins reach the gates of g5v0d10v5 transistors whose sources sit on VSS, and "
-        f"the output and supply devices hold the supply across drain and source, so VDD and every TRIM pin "
-        f"must stay within {number(supply)} V of VSS and must not go below VSS. VREF is an output and must "
-        "not be driven.",
-        "",
-    ]
     if top > supply:
-        lines += [
-            f"The operating range of the specification reaches {number(top)} V, {number(top - supply)} V above "
-            f"the {number(supply)} V gate rating that the kit's list gives. The kit states no higher figure, so "
-            "operation above that rating rests on the foundry's qualification of these devices, which this "
-            "datasheet does not hold.",
-            "",
-        ]
-    return "\n".join(lines), supply
+        raise DatasheetError(f"the operating range reaches {number(top)} V, above the {number(supply)} V gate rating")
+
+    sections = " and ".join(DEVICE_RATINGS[device]["section"] for device in transistors)
+    lines = banner(f"the {RATINGS_SOURCE} (Device Details) and the cells' netlists") + [
+        f"The ratings below are those of the block's transistors in the {RATINGS_SOURCE} (Device Details, "
+        f"sections {sections}), where they are the operating voltages over which the kit's SPICE models are "
+        "valid. quellcurve adds no rating of its own and no stress run.",
+        "",
+    ]
+    rows = [[f"sky130_fd_pr__{device}"] + [f"{number(low)} to {number(high)} V" for low, high in
+                                            (DEVICE_RATINGS[device][term] for term in ("vgs", "vds", "vbs"))]
+            for device in transistors]
+    lines += list_table(["Device", "VGS", "VDS", "VBS"], rows, [40, 20, 20, 20])
+    lines += [
+        f"At VDD = {number(top)} V the TRIM input inverters and the start-up's release inverter hold the "
+        "whole supply from gate to source, and no drain holds more than the supply. VDD and every TRIM pin must "
+        f"therefore stay between VSS and {number(supply)} V, which keeps every gate within its {number(supply)} V "
+        f"and every drain within its {number(drain)} V. VREF is an output and must not be driven.",
+        "",
+    ]
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------
@@ -609,12 +595,15 @@ def line_regulation(run, corners):
 
 def startup_section(run, corners):
     names = ("startup", "startup_fine", "startup_peak", "dip_peak", "supply_dip", "startup_pg_held")
+    dip = supply_dip()
     lines = banner(f"the spec records of {run.name}") + [
         f"The start-up figures at each locked corner, cold and hot, are given below from the spec records of "
-        f"{run.name}, with {SOURCE}. The supply ramps from 0 V in 20 us with the pins driven at code 1000, and the "
-        "dip takes the supply from 3.0 V to 1.5 V and back. Settling is taken against the operating-point VREF of "
-        "the same run, and the peak is the highest VREF of the record. The worst of PG held at 0 V and at VDD "
-        "until 30 us is given last.",
+        f"{run.name}, with {SOURCE}. The supply ramps from 0 V in 20 us with the pins driven at code 1000. The "
+        f"dip takes the supply from the corner's own level to {dip['low_v']:g} V in {dip['fall_us']:g} us, holds it "
+        f"for {dip['hold_us']:g} us and brings it back in {dip['return_us']:g} us, and recovery is counted from the "
+        "start of "
+        "the return. Settling is taken against the operating-point VREF of the same run, and the peak is the "
+        "highest VREF of the record. The worst of PG held at 0 V and at VDD until 30 us is given last.",
         "",
     ]
     rows = []
@@ -811,7 +800,7 @@ def worst_of(records, name, pick=max):
     return records[corner][name], corner
 
 
-def terms_table(root, corners, at, terms, supply_rating):
+def terms_table(root, corners, at, terms):
     missing, _ = card_terms(root)
     spread = capacitor_spread(root)
     across, across_corner = worst_of(terms, "across_uv")
@@ -860,7 +849,7 @@ def terms_table(root, corners, at, terms, supply_rating):
                               [14, 14, 38, 34])
 
 
-def limits_section(run, root, corners, at, noise, steps, load, pins, terms, supply_rating):
+def limits_section(run, root, corners, at, noise, steps, load, pins, terms):
     _, flicker = card_terms(root)
     exponent = (flicker - 2) / 2
     pnp = [noise[corner["name"]]["share_array_pnp_pct"] for corner in corners]
@@ -881,6 +870,10 @@ def limits_section(run, root, corners, at, noise, steps, load, pins, terms, supp
 
     ramp = run.greatest("startup_peak") if run.entries("startup_peak") else None
     dip = run.greatest("dip_peak") if run.entries("dip_peak") else None
+    edges = supply_dip()
+    if edges["fall_us"] != edges["return_us"]:
+        raise DatasheetError(f"bench/dip.sp: the dip falls in {edges['fall_us']:g} us and returns in "
+                             f"{edges['return_us']:g} us, and the limits of use name one edge time")
     peak_limit = run.row("startup_peak").get("max")
     lines = banner(f"{run.name}, {run_name('benches', corners, at)}, "
                    f"{run_name('line_step', corners, at)} and {run_name('trim_pin', corners, at)}") + [
@@ -919,7 +912,8 @@ def limits_section(run, root, corners, at, noise, steps, load, pins, terms, supp
         " us of the start of a 20 us supply ramp (row ``startup``)"
     if ramp and dip:
         over = [f"{number(value, 4)} V in the {what} at {run.where(name, where)}"
-                for what, name, (where, value) in (("ramp", "startup_peak", ramp), ("dip", "dip_peak", dip))]
+                for what, name, (where, value) in (("ramp", "startup_peak", ramp),
+                                                   (f"supply dip with {edges['return_us']:g} us edges", "dip_peak", dip))]
         startup += f", but it can rise to {over[0]} and to {over[1]} (rows ``startup_peak`` and ``dip_peak``"
         if peak_limit is not None and max(ramp[1], dip[1]) > peak_limit:
             startup += f", which ask at most {number(peak_limit)} V and are open)."
@@ -929,7 +923,9 @@ def limits_section(run, root, corners, at, noise, steps, load, pins, terms, supp
     else:
         startup += ". The peak rows are pending."
     lines += [startup + " The settling to 0.05 % takes " +
-              span([value for _, value in run.entries("startup_fine")], 3) + " us (row ``startup_fine``).", ""]
+              span([value for _, value in run.entries("startup_fine")], 3) + " us (row ``startup_fine``). The row "
+              f"``dip_peak`` holds for the bench's {edges['return_us']:g} us edges only, and a faster return of the supply "
+              f"can fail it: with 1 us edges VREF can rise above {number(run.row('dip_peak')['max'])} V.", ""]
     lines += [
         f"**TRIM pins.** The pins are CMOS inputs referred to VDD and must be driven: low below 0.3 VDD and high "
         f"above 0.7 VDD, where VREF lies within {number(max(max(record['low_level_error_mv'], record['high_level_error_mv']) for record in pins.values()), 2)} mV "
@@ -938,10 +934,10 @@ def limits_section(run, root, corners, at, noise, steps, load, pins, terms, supp
         "against leakage or coupling. A released pin that drifts through mid-rail sets its switch half on and "
         f"draws up to {number(crossing, 3)} uA of supply current beyond the block's own through the pin's "
         f"inverter ({peak_at[0]}, {peak_at[1]:.1f} V, {run_name('trim_pin', corners, at)}). The pins' levels must not "
-        f"exceed VDD or the {number(supply_rating)} V rating of section 3.",
+        "exceed VDD.",
         "",
     ]
-    lines += terms_table(root, corners, at, terms, supply_rating)
+    lines += terms_table(root, corners, at, terms)
     return "\n".join(lines)
 
 
@@ -1006,7 +1002,7 @@ def plot_temperature(at):
 
 def sections(run, corners, at):
     root = kit_root()
-    ratings, supply_rating = ratings_section(root, run.corners)
+    ratings = ratings_section(run.corners)
     noise, noise_records = noise_section(corners, at)
     line_step, step_records = line_step_section(corners, at)
     load, load_records = load_section(corners, at)
@@ -1024,7 +1020,7 @@ def sections(run, corners, at):
         "noise": noise,
         "line_step": line_step,
         "limits": limits_section(run, root, corners, at, noise_records, step_records, load_records, pin_records_,
-                                 terms, supply_rating),
+                                 terms),
     }
 
 

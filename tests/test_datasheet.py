@@ -180,3 +180,34 @@ def test_missing_or_garbled_bench_record_fails(tmp_path, monkeypatch):
     (folder / "post.log").write_text("vref_unloaded_v = 1.2396\nvref_drawn_v = abc\n")
     with pytest.raises(DatasheetError, match="no figure vref_drawn_v"):
         datasheet.load_section(corners, "abc1234")
+
+
+# ---------------------------------------------------------------------------
+# Ratings
+# ---------------------------------------------------------------------------
+
+def test_ratings_cover_the_supply_range():
+    text = datasheet.ratings_section(datasheet.locked_corners())
+    assert "stay between VSS and 5.5 V" in text
+    assert "   * - sky130_fd_pr__pfet_g5v0d10v5\n     - 0 to -5.5 V\n     - 0 to -11 V\n" in text
+
+
+def test_transistor_without_a_rating_fails(monkeypatch):
+    monkeypatch.setattr(datasheet, "used_devices", lambda: ["nfet_01v8", "nfet_g5v0d10v5"])
+    with pytest.raises(DatasheetError, match="no rating is held for the transistors nfet_01v8"):
+        datasheet.ratings_section(datasheet.locked_corners())
+
+
+def test_supply_above_the_gate_rating_fails():
+    corners = [dict(corner, vdd=6.0) for corner in datasheet.locked_corners()]
+    with pytest.raises(DatasheetError, match="reaches 6 V, above the 5.5 V gate rating"):
+        datasheet.ratings_section(corners)
+
+
+def test_supply_dip_is_read_from_its_bench(tmp_path, monkeypatch):
+    assert datasheet.supply_dip() == {"fall_us": 10, "hold_us": 20, "return_us": 10, "low_v": 1.5}
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "dip.sp").write_text("vsup sup 0 dc {vdd} pwl(0 0 20u {vdd} 150u 1.5)\n")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(DatasheetError, match="no supply of the form"):
+        datasheet.supply_dip()

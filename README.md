@@ -99,11 +99,15 @@ fault by array_ratio (68.7 %).
 The project's own rows come from the same run, and all are met but the
 mismatch row below. The buffer rejects the supply by 65.2 dB or more at
 1 kHz (psrr_1k, 60 dB) and 34.0 dB or more at 100 kHz. VREF never rises
-above 1.242 V during the 20 us supply ramp (startup_peak, 1.36 V) and
-1.270 V through the supply dip (dip_peak, 1.36 V), and it settles to
-0.05 % within 88.3 us (startup_fine, 100 us), to 1 % within 71.1 us with PG
-first held at 0 V or at VDD, and within 27.1 us after the dip. The start
-aid of the correction leaves 4.39 pA in its loop at ff, 125 C
+above 1.242 V during the 20 us supply ramp (startup_peak, 1.36 V). The dip
+bench takes the supply from the corner's own level to 1.5 V in 10 us and
+back in 10 us, and VREF rises to no more than 1.270 V through it
+(dip_peak, 1.36 V). That row holds for 10 us edges only, and with 1 us
+edges VREF can rise above 1.36 V. VREF settles to 0.05 % within 88.3 us
+(startup_fine, 100 us), to 1 % within 71.1 us with PG first held at 0 V or
+at VDD, and within 27.1 us of the start of the supply's return from the
+dip (supply_dip, 100 us). The start aid of the correction leaves 4.39 pA
+in its loop at ff, 125 C
 (startup_release_o2, 10 pA). The drift after trim is 6.0 ppm/C or less at
 every locked corner (tc_trimmed_budget, 20 ppm/C), and the least-TC VREF of
 each corner lies within 0.54 mV of tt's (least_tc_shift, 2 mV). Each replica
@@ -158,7 +162,7 @@ the correction, the op-amp, the buffer and the trim switches at the corner,
 and never from the whole circuit's VREF, with which it is then compared.
 `make model` fits it at the four locked corners (0.051 to 0.056 mV, commit
 0ff4439, 1.4 minutes on 8 cores) and commits their cards as model/quellcurve_CORNER.spice. The
-datasheet, doc/datasheet.rst, gives the kit's absolute ratings, every row
+datasheet, doc/datasheet.rst, gives the absolute ratings, every row
 with its minimum, typical and maximum, conditions, source and run, the supply
 current and load regulation at every locked corner, the start-up peaks, the
 trim inputs, the noise and line transient, the limits of use, the layout and
@@ -219,8 +223,8 @@ make datasheet                  # datasheet benches, plots and the generated sec
 `make test` (build/signoff/quellcurve), so `make test` must run first, or
 SIGNOFF_RUN and RUN_COMMIT must name the folder and commit of another run. It
 runs its own benches at the four locked corners, or at those that
-DATASHEET_CORNER names with commas, and reads the kit's device list and model
-cards under PDK_ROOT for the ratings and the limits of use. The generated
+DATASHEET_CORNER names with commas, and reads the kit's model cards under
+PDK_ROOT for the limits of use. The generated
 sections stand between marker comments in doc/datasheet.rst, and
 `make model` and the area script write theirs the same way.
 
