@@ -303,6 +303,9 @@ def supply_dip():
         raise DatasheetError(f"{path}: no supply of the form pwl(0 0 ramp {{vdd}} fall {{vdd}} low LEVEL rise LEVEL "
                              "back {vdd})")
     _, fall, low, level, rise, back = (float(value) for value in found.groups())
+    if low - fall != back - rise:
+        raise DatasheetError(f"{path}: the dip falls in {low - fall:g} us and returns in {back - rise:g} us, and the "
+                             "limits of use name one edge time")
     return {"fall_us": low - fall, "hold_us": rise - low, "return_us": back - rise, "low_v": level}
 
 
@@ -593,16 +596,14 @@ def line_regulation(run, corners):
     return regulation
 
 
-def startup_section(run, corners):
+def startup_section(run, corners, dip):
     names = ("startup", "startup_fine", "startup_peak", "dip_peak", "supply_dip", "startup_pg_held")
-    dip = supply_dip()
     lines = banner(f"the spec records of {run.name}") + [
         f"The start-up figures at each locked corner, cold and hot, are given below from the spec records of "
         f"{run.name}, with {SOURCE}. The supply ramps from 0 V in 20 us with the pins driven at code 1000. The "
         f"dip takes the supply from the corner's own level to {dip['low_v']:g} V in {dip['fall_us']:g} us, holds it "
         f"for {dip['hold_us']:g} us and brings it back in {dip['return_us']:g} us, and recovery is counted from the "
-        "start of "
-        "the return. Settling is taken against the operating-point VREF of the same run, and the peak is the "
+        "start of the return. Settling is taken against the operating-point VREF of the same run, and the peak is the "
         "highest VREF of the record. The worst of PG held at 0 V and at VDD until 30 us is given last.",
         "",
     ]
@@ -849,7 +850,7 @@ def terms_table(root, corners, at, terms):
                               [14, 14, 38, 34])
 
 
-def limits_section(run, root, corners, at, noise, steps, load, pins, terms):
+def limits_section(run, root, corners, at, noise, steps, load, pins, terms, edges):
     _, flicker = card_terms(root)
     exponent = (flicker - 2) / 2
     pnp = [noise[corner["name"]]["share_array_pnp_pct"] for corner in corners]
@@ -870,10 +871,6 @@ def limits_section(run, root, corners, at, noise, steps, load, pins, terms):
 
     ramp = run.greatest("startup_peak") if run.entries("startup_peak") else None
     dip = run.greatest("dip_peak") if run.entries("dip_peak") else None
-    edges = supply_dip()
-    if edges["fall_us"] != edges["return_us"]:
-        raise DatasheetError(f"bench/dip.sp: the dip falls in {edges['fall_us']:g} us and returns in "
-                             f"{edges['return_us']:g} us, and the limits of use name one edge time")
     peak_limit = run.row("startup_peak").get("max")
     lines = banner(f"{run.name}, {run_name('benches', corners, at)}, "
                    f"{run_name('line_step', corners, at)} and {run_name('trim_pin', corners, at)}") + [
@@ -1003,6 +1000,7 @@ def plot_temperature(at):
 def sections(run, corners, at):
     root = kit_root()
     ratings = ratings_section(run.corners)
+    dip = supply_dip()
     noise, noise_records = noise_section(corners, at)
     line_step, step_records = line_step_section(corners, at)
     load, load_records = load_section(corners, at)
@@ -1013,14 +1011,14 @@ def sections(run, corners, at):
         "characteristics": characteristics_section(run),
         "supply": supply_section(run, corners, at),
         "load": load,
-        "startup": startup_section(run, run.corners),
+        "startup": startup_section(run, run.corners, dip),
         "project": project_section(run),
         "trim": trim_section(corners, at),
         "trim_pin": trim_pin,
         "noise": noise,
         "line_step": line_step,
         "limits": limits_section(run, root, corners, at, noise_records, step_records, load_records, pin_records_,
-                                 terms),
+                                 terms, dip),
     }
 
 

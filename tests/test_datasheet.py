@@ -211,3 +211,6 @@ def test_supply_dip_is_read_from_its_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     with pytest.raises(DatasheetError, match="no supply of the form"):
         datasheet.supply_dip()
+    (tmp_path / "bench" / "dip.sp").write_text("vsup sup 0 dc {vdd} pwl(0 0 20u {vdd} 150u {vdd} 160u 1.5 180u 1.5 181u {vdd})\n")
+    with pytest.raises(DatasheetError, match="falls in 10 us and returns in 1 us"):
+        datasheet.supply_dip()
