@@ -137,3 +137,20 @@ commit 7b30751). The loop bench cannot see an unstable boost loop, because
 the loop that it opens is then unstable itself, but a limit cycle at the end
 of a start-up run leaves VREF outside the 0.05 % band of startup_fine, so
 that row fails on it.
+
+## 6. Fast return from a supply dip
+
+The dip bench (bench/dip.sp) brings the supply back in 10 us, and dip_peak
+holds there. With both edges of the same deck changed to 1 us, on a copy of
+the tree at commit e1dadf0 (`signoff sim signoff/quellcurve.toml dip` at
+ff_125C_5v50 and ss_n40C_3v00, not committed), VREF peaked at 1.503 V at ff,
+125 C, 1.411 V at ss, 125 C and 1.362 V at ss, -40 C, against the row's
+1.36 V, and at 1.240 V at ff, -40 C. The peak comes on the return edge. The
+suspected cause is that the output-side boost node falls to VSS during a
+fast return, which cuts the regulated cascode while the filtered input still
+sits low, so the output gate keeps the drive it had at 1.5 V. That reading
+was not checked against the node waveforms here.
+
+Not fixed. The dip goes below the 3.0 V supply range, where the
+specification sets no limit, and the datasheet's limits of use say that the
+row holds for 10 us edges only.
